@@ -1,0 +1,34 @@
+DESIGN := designs/preamp.toml
+SULGM := build/target/release/sulgm
+SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+
+# Relative, so that a copy of the project builds into its own folder.
+export CARGO_TARGET_DIR := build/target
+
+.PHONY: all views test signoff clean
+
+all: views
+
+# VIEWS
+views: build/spice/preamp_caps.spice build/gds/preamp_caps.gds build/lef/preamp_caps.lef
+
+$(SULGM): $(SOURCES)
+	cargo build --release --locked
+	touch $@
+
+build/spice/preamp_caps.spice: $(SULGM) $(DESIGN)
+	$(SULGM) netlist --design $(DESIGN) --out build/spice
+
+build/gds/preamp_caps.gds build/lef/preamp_caps.lef &: $(SULGM) $(DESIGN)
+	$(SULGM) layout --design $(DESIGN) --gds build/gds --lef build/lef
+
+# TESTS
+test:
+	cargo test --release --locked
+
+# SIGNOFF
+signoff: views
+	signoff run signoff/preamp.toml
+
+clean:
+	rm -rf build/spice build/gds build/lef build/tests

@@ -1,0 +1,107 @@
+Design review findings
+======================
+
+The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and the plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it.
+
+In this first issue the project builds only the Ci/Cf capacitor array cell preamp_caps. That is its layout and netlist, the dummy-ring check ``sulgm rings``, a planted MIM-spacing fault that must fail DRC, and a capacitance comparison with ngspice. None of these covers DR1 to DR10, so no finding is covered yet. Each row names the part that will build its test.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 24 19 14
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test
+     - Status
+   * - DR1
+     - high
+     - At the noise budget's operating point the optimiser drives Cc to one or two MIM units (0.19 pF to 0.28 pF). The two-pole placement leaves out the first-stage node (0.3 pF to 0.6 pF) and the mirror node (several pF). A four-node solve gives 44° to 63° where the placement gives 70°, so phase_margin fails at slow and fast.
+     - The loop gain T(jf) comes from a four-node small-signal model. The tables add cgs, cgd and the drain junction capacitance. Equations 3.18 to 3.24 stay for the worked example.
+     - sulgm predict against the loop bench at tt and slow, within 10°, for the sized design and for one with one Cc unit fewer.
+     - Not built yet. Part: loop model and loop bench (issue 5).
+   * - DR2
+     - medium
+     - With the crossover at beta GBW, the unity-feedback relation reduces to Cc = gm1/(2 pi fc). At fc of 125 kHz and gm1 of 0.45 mS this gives 573 pF, the loop crosses at 1.1 kHz, and the gain at 5 kHz is 26.5 dB.
+     - K = fSP/GBW, which is beta tan(PM) in the closed loop. The loop model decides Cc, and the relation gives only the first guess.
+     - A unit test that Cc scales with beta, 31.8 pF at beta 1 and 0.28 pF at beta 1/115 for the worked example.
+     - Not built yet. Part: sizing tables and worked example (issue 3).
+   * - DR3
+     - high
+     - Nothing rewards long mirrors, so the optimiser picks 0.5 um. At ff, -40 °C and 3.6 V a 0.5 um mirror into 1.8 V copies 1.49 times its reference, and the planned 2 + 2 + 40 + 30 uA becomes 96 uA to 115 uA against the 100 uA row.
+     - Each branch current is read from the tables at the device's own VDS at each corner.
+     - sulgm predict against the op bench at all three corners, within 5%.
+     - Not built yet. Part: sizing tables (issue 3), bias models, op bench and predict comparisons (issue 4).
+   * - DR4
+     - medium
+     - M8 biases both M5 and M7. With M5 at IC 18 and M7 at IC 9 at the same length, M7 draws 60 uA instead of 30 uA, and the supply current is 102 uA against a prediction of 72 uA.
+     - M5, M7 and M8 form one bias family with one length, one IC, and widths in whole multiples of M8.
+     - A unit test that rejects a design that breaks the family, and the op bench comparison of DR3.
+     - Not built yet. Part: bias models, op bench and predict comparisons (issue 4).
+   * - DR5
+     - medium
+     - After power-up or an overload Cf holds about 1.7 V. At ff and -40 °C the pseudoresistor pair carries 1.8 fA at 0.3 V, and OUT needs 23 s to come within 0.3 V of VREF and 232 s within 0.1 V (1,120 s at ss). A larger pseudoresistor conductance would raise fL to 2.7 kHz at ff and 85 °C.
+     - A reset path MR across Cf on a new pin RST, and a settle row of 1 ms. It is not a hard switch (DR10). The two rules of the second review's cases apply to it, see doc/reset_path.md.
+     - The settle bench at every corner, a transient from power-up with RST released.
+     - Not built yet. Part: reset path and settle bench (issue 5).
+   * - DR6
+     - medium
+     - Thirteen gridded variables with five to eight values each give 1e9 to 1e11 evaluations, hours on eight cores against the 60 minutes of CI.
+     - A staged search (noise and area, then the loop, then headroom), line searches on IC, and a count bound that is printed. CI rebuilds the committed design file and compares.
+     - A unit test that the staged search and the full grid pick the same design on a small grid, and the rebuild comparison in CI.
+     - Not built yet. Part: the optimiser, which is not among the parts of issues 3 to 5.
+   * - DR7
+     - medium
+     - Area is nearly flat in the Cf unit count N. At N = 10 one added unit lowers the gain by 0.83 dB to 39.2 dB, inside the 39 dB to 41 dB window at every corner, so the fault survives.
+     - None to the design, because a design is never made weaker so that a fault gets caught. The area model counts each unit's strap and via, which favours few large units. If the sized design has N of 9 or more, the fault is listed as a miss.
+     - The extra_cf_unit fault in signoff, caught by spec:gain_5k through the ac bench.
+     - Not planted yet, and the ac bench is not built yet (issue 4). The hand-sized design file of this issue has Cf of 1 unit of about 0.28 pF and Ci of 100 units, so one added Cf unit halves the gain (6 dB), far outside the window. That is a property of this first hand-sized design, not of a sized one, and the fault is still not planted.
+   * - DR8
+     - low
+     - At the default gmin an 8.6 pA residual gives Rinc of 3.2e10 ohm at 27 °C instead of 3.7e12 ohm. At tt and -40 °C a central difference at 0 V gives -1.1e15 ohm.
+     - Rinc is the secant over ±100 mV with gmin and abstol at 1e-18, a bound above 1e13 ohm, and a failed table for a sweep that is not monotonic. Benches that set the DC level of INM use the same tolerances, and the op bench prints V(OUT) - VREF.
+     - A unit test on a fixture sweep with a sign flip, which must fail, and Rinc at tt and -40 °C, which must be positive.
+     - Not built yet. Part: sizing tables (issue 3) for the Rinc sweep, op bench (issue 4) for V(OUT) - VREF.
+   * - DR9
+     - low
+     - A mid-supply divider of two 1 Mohm resistors puts 91 nV/rtHz on VREF, which reaches IN as 105 nV/rtHz against the 31 nV/rtHz row.
+     - VREF has a noise limit of 8 nV/rtHz at 3 kHz in the pin table and the datasheet.
+     - A noise bench variant with VREF through 500 kohm and 1.2 nF, vn_3k_vref_nv printed beside vn_3k_nv.
+     - Not built yet. Part: noise bench (issue 4).
+   * - DR10
+     - medium
+     - A hard reset switch sets the feedback factor to 1 while Cc is sized for 1/115. With a 1 pF Cc and gm1 of 0.45 mS the unity-gain crossover is near 70 MHz, past the second pole, so the follower rings or oscillates. At release any offset of INM from VREF appears about 100 times larger at OUT.
+     - The reset path has a resistance R that keeps the zero 1/(2 pi R Cf) ten times below the normal crossover, about 50 Mohm for a Cf of 0.28 pF, made as a chain of long, narrow hv PMOS devices. Its time constant R Cf is about 14 us.
+     - The settle bench at every corner, which must show OUT within 50 mV of VREF and no ringing after release.
+     - Not built yet. Part: reset path, loop and settle benches (issue 5).
+
+Cases from the second review
+----------------------------
+
+Issue 7 brought two cases against the reset path of DR5 and DR10. Both hold for the plan, case 1 with smaller numbers than it gave. The reset path is not built yet and belongs to issue 5, so the outcome for both is not built yet. Each rule now stands in the reset path's description, doc/reset_path.md, and each case stays on the pending list under unbuilt:cell:reset_switch and preamp:spec:settle.
+
+The decks are in doc/studies/issue7/ with their results and the arithmetic of case 2. Both decks use single kit devices at tt and 27 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 36 22 12
+
+   * - Case
+     - The case
+     - What we found
+     - Rule now
+     - Outcome
+   * - 1
+     - Clocking the whole 50 Mohm chain with RST dumps its channel charge onto Cf. The case put the chain at 30 kohm per square, 500 um of channel at 0.3 um width and about 0.7 pC, so half of it would move OUT by more than 1 V. The settle row allows 14 fC on 0.28 pF (50 mV).
+     - With the gate at 0 V, the bulk at 3.3 V and the channel at 1.65 V the threshold is 1.29 V and the overdrive 0.36 V. A square is 71.4 kohm, so 50 Mohm needs 210 um at 0.3 um width, 63 um2 of gate (reset_chain_resistance.sp, tt). That device measures 50.1 Mohm and a cgg of 291 fF, and 95.6 fC leave through source and drain when its gate rises to 3.3 V. Half of that moves OUT by 171 mV, 3.4 times the settle window. A 0.3 um by 0.4 um switch moves 0.60 fC, 2.2 mV on 0.28 pF (reset_chain_charge.sp, tt). The charge is seven times below the case's figure but 6.8 times the budget.
+     - The chain stays on. Only a minimum-size switch between the chain and INM is clocked by RST, and its charge into INM stays within 50 mV on the Cf in use.
+     - Not built yet (issue 5).
+   * - 2
+     - No rule sets how long RST stays high. Released 2 ms after VDD steps, VREF behind 500 kohm and 1.2 nF is still 59 mV low, OUT goes to the rail, and Cf holds it for minutes at -40 °C. Even with an ideal VREF, INM charges through 50 Mohm into about 32 pF, which takes 1.6 ms and not 14 us.
+     - The hand calculation gives 1.65 V × exp(-2/0.6) = 58.9 mV at 2 ms, and 58.9 mV × 115 = 6.8 V, so OUT saturates. The minutes are DR5's figures, not rerun. 50 Mohm × 32.2 pF = 1.6 ms holds while OUT sits at a rail, and the plan's 14 us holds once the loop is linear. VREF comes within 0.2 mV after 0.6 ms × ln(1.65/0.2e-3) = 5.41 ms, and after 5.46 ms for a 1.8 V step at VDD of 3.6 V. A shortfall of 0.2 mV leaves 23 mV at OUT.
+     - RST stays high until VREF is within 0.2 mV of its final value and for at least 5.5 ms after VDD reaches its final value. The settle bench runs with that 5.5 ms pulse and VREF through 500 kohm and 1.2 nF.
+     - Not built yet (issue 5).

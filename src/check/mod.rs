@@ -1,0 +1,3 @@
+pub mod figures;
+pub mod gds_read;
+pub mod rings;

@@ -1,0 +1,398 @@
+use std::collections::{BTreeMap, HashMap};
+use std::fmt::Write;
+
+use crate::check::gds_read::FlatLayout;
+use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
+use crate::layout::geometry::Rect;
+
+// CONNECTIVITY
+// MIM stands for the top plate. Each cut joins the two conductors that it overlaps.
+const CONDUCTORS: [Layer; 4] = [METAL4, METAL5, MIM, TOPMETAL1];
+const CUTS: [(Layer, Layer, Layer); 3] = [(VIA4, METAL4, METAL5), (VMIM, MIM, TOPMETAL1), (TOPVIA1, METAL5, TOPMETAL1)];
+const BIN: i64 = 5_000;
+
+struct UnionFind {
+    parent: Vec<usize>,
+}
+
+impl UnionFind {
+    fn new(size: usize) -> Self {
+        UnionFind { parent: (0..size).collect() }
+    }
+
+    fn find(&mut self, item: usize) -> usize {
+        let mut root = item;
+        while self.parent[root] != root {
+            root = self.parent[root];
+        }
+        let mut walk = item;
+        while self.parent[walk] != root {
+            let next = self.parent[walk];
+            self.parent[walk] = root;
+            walk = next;
+        }
+        root
+    }
+
+    fn join(&mut self, first: usize, second: usize) {
+        let (a, b) = (self.find(first), self.find(second));
+        if a != b {
+            self.parent[a.max(b)] = a.min(b);
+        }
+    }
+}
+
+/// Shapes of the layout with a bin index for neighbour searches.
+struct Shapes {
+    items: Vec<(Layer, Rect)>,
+    bins: HashMap<(i64, i64), Vec<usize>>,
+}
+
+impl Shapes {
+    fn new(layout: &FlatLayout) -> Shapes {
+        let mut items = Vec::new();
+        for layer in CONDUCTORS.iter().chain(CUTS.iter().map(|(cut, _, _)| cut)) {
+            for rect in layout.on(*layer) {
+                items.push((*layer, *rect));
+            }
+        }
+        let mut bins: HashMap<(i64, i64), Vec<usize>> = HashMap::new();
+        for (index, (_, rect)) in items.iter().enumerate() {
+            for bin_x in rect.x0.div_euclid(BIN)..=rect.x1.div_euclid(BIN) {
+                for bin_y in rect.y0.div_euclid(BIN)..=rect.y1.div_euclid(BIN) {
+                    bins.entry((bin_x, bin_y)).or_default().push(index);
+                }
+            }
+        }
+        Shapes { items, bins }
+    }
+
+    fn near(&self, rect: &Rect) -> Vec<usize> {
+        let mut found = Vec::new();
+        for bin_x in rect.x0.div_euclid(BIN)..=rect.x1.div_euclid(BIN) {
+            for bin_y in rect.y0.div_euclid(BIN)..=rect.y1.div_euclid(BIN) {
+                if let Some(members) = self.bins.get(&(bin_x, bin_y)) {
+                    found.extend_from_slice(members);
+                }
+            }
+        }
+        found.sort_unstable();
+        found.dedup();
+        found
+    }
+}
+
+/// Nets of the layout, named by the labels that lie on their metal.
+pub struct Nets {
+    shapes: Shapes,
+    roots: Vec<usize>,
+    names: HashMap<usize, Vec<String>>,
+}
+
+impl Nets {
+    pub fn extract(layout: &FlatLayout) -> Result<Nets, String> {
+        let shapes = Shapes::new(layout);
+        let mut union = UnionFind::new(shapes.items.len());
+        for (index, (layer, rect)) in shapes.items.iter().enumerate() {
+            let cut = CUTS.iter().find(|(cut, _, _)| cut == layer);
+            for other in shapes.near(rect) {
+                if other <= index && cut.is_none() {
+                    continue;
+                }
+                let (other_layer, other_rect) = &shapes.items[other];
+                let joined = match cut {
+                    Some((_, below, above)) => {
+                        (other_layer == below || other_layer == above) && rect.overlaps(other_rect)
+                    }
+                    None => other_layer == layer && rect.touches(other_rect),
+                };
+                if joined {
+                    union.join(index, other);
+                }
+            }
+        }
+        let roots: Vec<usize> = (0..shapes.items.len()).map(|index| union.find(index)).collect();
+
+        let mut names: HashMap<usize, Vec<String>> = HashMap::new();
+        for label in &layout.labels {
+            let owner = shapes
+                .near(&Rect::new(label.x, label.y, label.x, label.y))
+                .into_iter()
+                .find(|&index| {
+                    let (layer, rect) = &shapes.items[index];
+                    *layer == label.metal && rect.contains_point(label.x, label.y)
+                })
+                .ok_or_else(|| {
+                    format!("label {} at ({}, {}) nm lies on no {} shape", label.text, label.x, label.y, label.metal.name)
+                })?;
+            let entry = names.entry(roots[owner]).or_default();
+            if !entry.contains(&label.text) {
+                entry.push(label.text.clone());
+            }
+        }
+        Ok(Nets { shapes, roots, names })
+    }
+
+    pub fn name(&self, root: usize) -> String {
+        match self.names.get(&root) {
+            Some(names) => names.join("+"),
+            None => format!("unnamed net {root}"),
+        }
+    }
+
+    /// The net of the top plate of a MIM rectangle, and the nets of the Metal5 under it.
+    fn plates(&self, mim: &Rect) -> (Option<usize>, Vec<usize>) {
+        let mut top = None;
+        let mut bottom = Vec::new();
+        for index in self.shapes.near(mim) {
+            let (layer, rect) = &self.shapes.items[index];
+            if *layer == MIM && rect == mim {
+                top = Some(self.roots[index]);
+            }
+            if *layer == METAL5 && rect.overlaps(mim) {
+                bottom.push(self.roots[index]);
+            }
+        }
+        bottom.sort_unstable();
+        bottom.dedup();
+        (top, bottom)
+    }
+}
+
+// ARRAYS
+#[derive(Clone, Debug, PartialEq)]
+pub struct Unit {
+    pub rect: Rect,
+    pub top: String,
+    pub bottom: String,
+    pub dummy: bool,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArrayReport {
+    pub rows: usize,
+    pub columns: usize,
+    pub pitch_x: i64,
+    pub pitch_y: i64,
+    pub active: usize,
+    pub dummies: usize,
+    pub findings: Vec<String>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct RingReport {
+    pub cell: String,
+    pub arrays: Vec<ArrayReport>,
+    pub findings: Vec<String>,
+}
+
+impl RingReport {
+    pub fn passed(&self) -> bool {
+        self.findings.is_empty() && !self.arrays.is_empty() && self.arrays.iter().all(|array| array.findings.is_empty())
+    }
+
+    pub fn text(&self) -> String {
+        let mut text = String::new();
+        writeln!(text, "cell {}", self.cell).unwrap();
+        for finding in &self.findings {
+            writeln!(text, "  {finding}").unwrap();
+        }
+        for (index, array) in self.arrays.iter().enumerate() {
+            writeln!(
+                text,
+                "capacitor array {}: {} rows by {} columns at {:.3} um by {:.3} um pitch, {} active units, {} dummies",
+                index + 1,
+                array.rows,
+                array.columns,
+                array.pitch_x as f64 / 1000.0,
+                array.pitch_y as f64 / 1000.0,
+                array.active,
+                array.dummies
+            )
+            .unwrap();
+            if array.findings.is_empty() {
+                writeln!(text, "  dummy ring: complete, every ring unit has both plates on the ground net").unwrap();
+            }
+            for finding in &array.findings {
+                writeln!(text, "  {finding}").unwrap();
+            }
+        }
+        writeln!(text, "guard ring: not checked, since no input pair is drawn yet").unwrap();
+        writeln!(text, "dummy ring: {}", if self.passed() { "PASS" } else { "FAIL" }).unwrap();
+        text
+    }
+}
+
+/// Checks that every array of MIM units has a complete ring of dummy units with both plates on `ground`.
+/// Units belong to one array where they lie closer than half a unit side to each other.
+pub fn check_dummy_rings(layout: &FlatLayout, ground: &str) -> Result<RingReport, String> {
+    let nets = Nets::extract(layout)?;
+    let mut report = RingReport { cell: layout.cell.clone(), arrays: Vec::new(), findings: Vec::new() };
+
+    let mut units = Vec::new();
+    for mim in layout.on(MIM) {
+        let (top, bottom) = nets.plates(mim);
+        let top = top.ok_or_else(|| format!("MIM shape at {mim:?} lost from its own net"))?;
+        let top_name = nets.name(top);
+        let bottom_name = match bottom.as_slice() {
+            [] => "no Metal5".to_string(),
+            [only] => nets.name(*only),
+            many => many.iter().map(|root| nets.name(*root)).collect::<Vec<_>>().join(" and "),
+        };
+        let dummy = bottom.len() == 1 && bottom[0] == top && nets.names.get(&top).is_some_and(|names| names.iter().any(|name| name == ground));
+        units.push(Unit { rect: *mim, top: top_name, bottom: bottom_name, dummy });
+    }
+    if units.is_empty() {
+        report.findings.push("no MIM units, so there is no capacitor array to check".into());
+        return Ok(report);
+    }
+
+    for members in clusters(&units) {
+        let group: Vec<&Unit> = members.iter().map(|&index| &units[index]).collect();
+        report.arrays.push(check_array(&group, ground));
+    }
+    Ok(report)
+}
+
+fn clusters(units: &[Unit]) -> Vec<Vec<usize>> {
+    let mut union = UnionFind::new(units.len());
+    for (index, unit) in units.iter().enumerate() {
+        let reach = unit.rect.width().min(unit.rect.height()) / 2;
+        for (other_index, other) in units.iter().enumerate().skip(index + 1) {
+            if unit.rect.grow(reach).touches(&other.rect) {
+                union.join(index, other_index);
+            }
+        }
+    }
+    let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+    for index in 0..units.len() {
+        groups.entry(union.find(index)).or_default().push(index);
+    }
+    groups.into_values().collect()
+}
+
+/// Positions of one axis as grid indices, when they are evenly spaced.
+fn grid_axis(positions: &[i64]) -> Result<(Vec<i64>, i64), String> {
+    let mut values = positions.to_vec();
+    values.sort_unstable();
+    values.dedup();
+    if values.len() < 2 {
+        return Ok((values, 0));
+    }
+    let steps: Vec<i64> = values.windows(2).map(|pair| pair[1] - pair[0]).collect();
+    let pitch = *steps.iter().min().unwrap();
+    if let Some(odd) = steps.iter().find(|step| **step % pitch != 0) {
+        return Err(format!("units are not on one grid: a step of {odd} nm against a pitch of {pitch} nm"));
+    }
+    let first = values[0];
+    let last = *values.last().unwrap();
+    Ok(((0..=(last - first) / pitch).map(|step| first + step * pitch).collect(), pitch))
+}
+
+fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
+    let mut report = ArrayReport {
+        rows: 0,
+        columns: 0,
+        pitch_x: 0,
+        pitch_y: 0,
+        active: group.iter().filter(|unit| !unit.dummy).count(),
+        dummies: group.iter().filter(|unit| unit.dummy).count(),
+        findings: Vec::new(),
+    };
+    let size = (group[0].rect.width(), group[0].rect.height());
+    if let Some(odd) = group.iter().find(|unit| (unit.rect.width(), unit.rect.height()) != size) {
+        report.findings.push(format!(
+            "units of different sizes in one array: {} by {} nm at {:?} against {} by {} nm",
+            odd.rect.width(),
+            odd.rect.height(),
+            odd.rect,
+            size.0,
+            size.1
+        ));
+        return report;
+    }
+    let xs: Vec<i64> = group.iter().map(|unit| unit.rect.x0).collect();
+    let ys: Vec<i64> = group.iter().map(|unit| unit.rect.y0).collect();
+    let ((columns, pitch_x), (rows, pitch_y)) = match (grid_axis(&xs), grid_axis(&ys)) {
+        (Ok(x), Ok(y)) => (x, y),
+        (Err(reason), _) | (_, Err(reason)) => {
+            report.findings.push(reason);
+            return report;
+        }
+    };
+    report.rows = rows.len();
+    report.columns = columns.len();
+    report.pitch_x = pitch_x;
+    report.pitch_y = pitch_y;
+    if rows.len() < 3 || columns.len() < 3 {
+        report.findings.push(format!(
+            "a {} by {} array has no inner site, so a dummy ring cannot surround anything",
+            rows.len(),
+            columns.len()
+        ));
+        return report;
+    }
+
+    let mut sites: HashMap<(usize, usize), &Unit> = HashMap::new();
+    for unit in group {
+        let column = columns.iter().position(|x| *x == unit.rect.x0).unwrap();
+        let row = rows.iter().position(|y| *y == unit.rect.y0).unwrap();
+        sites.insert((row, column), unit);
+    }
+    for row in 0..rows.len() {
+        for column in 0..columns.len() {
+            let on_ring = row == 0 || column == 0 || row == rows.len() - 1 || column == columns.len() - 1;
+            if !on_ring {
+                continue;
+            }
+            let place = format!("ring site at row {row}, column {column} ({:.3}, {:.3}) um", columns[column] as f64 / 1000.0, rows[row] as f64 / 1000.0);
+            match sites.get(&(row, column)) {
+                None => report.findings.push(format!("{place} has no dummy unit")),
+                Some(unit) if !unit.dummy => report.findings.push(format!(
+                    "{place} holds a unit with its top plate on {} and its bottom plate on {}, not both on {ground}",
+                    unit.top, unit.bottom
+                )),
+                Some(_) => {}
+            }
+        }
+    }
+    if report.active == 0 {
+        report.findings.push("the array has no active unit inside its ring".into());
+    }
+    report
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn even_axis_gives_every_site() {
+        let (sites, pitch) = grid_axis(&[0, 30, 10, 10, 20]).unwrap();
+        assert_eq!(pitch, 10);
+        assert_eq!(sites, vec![0, 10, 20, 30]);
+    }
+
+    #[test]
+    fn gap_in_an_axis_keeps_the_site() {
+        let (sites, pitch) = grid_axis(&[0, 10, 30]).unwrap();
+        assert_eq!(pitch, 10);
+        assert_eq!(sites.len(), 4);
+    }
+
+    #[test]
+    fn uneven_axis_fails_in_either_order() {
+        assert!(grid_axis(&[0, 10, 25]).is_err());
+        assert!(grid_axis(&[25, 10, 0]).is_err());
+        assert!(grid_axis(&[0, 15, 25]).is_err());
+    }
+
+    #[test]
+    fn union_find_joins_chains() {
+        let mut union = UnionFind::new(5);
+        union.join(0, 3);
+        union.join(3, 4);
+        assert_eq!(union.find(4), union.find(0));
+        assert_ne!(union.find(1), union.find(0));
+    }
+}

@@ -1,0 +1,43 @@
+// GDS layer numbers from the kit's layer map (sg13g2.map), and the layer names of its technology LEF.
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Layer {
+    pub name: &'static str,
+    pub layer: i16,
+    pub datatype: i16,
+}
+
+impl Layer {
+    const fn new(name: &'static str, layer: i16, datatype: i16) -> Self {
+        Layer { name, layer, datatype }
+    }
+
+    /// The text layer on which a port label of this metal is placed.
+    pub fn label(&self) -> Layer {
+        Layer::new(self.name, self.layer, LABEL_DATATYPE)
+    }
+
+    pub fn is(&self, layer: i16, datatype: i16) -> bool {
+        self.layer == layer && self.datatype == datatype
+    }
+}
+
+// Port labels lie on the metal's own layer number with datatype 25.
+pub const LABEL_DATATYPE: i16 = 25;
+
+pub const METAL4: Layer = Layer::new("Metal4", 50, 0);
+pub const VIA4: Layer = Layer::new("Via4", 66, 0);
+pub const METAL5: Layer = Layer::new("Metal5", 67, 0);
+pub const MIM: Layer = Layer::new("MIM", 36, 0);
+pub const VMIM: Layer = Layer::new("Vmim", 129, 0);
+pub const TOPVIA1: Layer = Layer::new("TopVia1", 125, 0);
+pub const TOPMETAL1: Layer = Layer::new("TopMetal1", 126, 0);
+
+pub const ALL: [Layer; 7] = [METAL4, VIA4, METAL5, MIM, VMIM, TOPVIA1, TOPMETAL1];
+
+/// The metals that carry nets and appear in LEF, lowest first.
+pub const METALS: [Layer; 3] = [METAL4, METAL5, TOPMETAL1];
+
+pub fn by_number(layer: i16, datatype: i16) -> Option<Layer> {
+    ALL.iter().copied().find(|known| known.is(layer, datatype))
+}

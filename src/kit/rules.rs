@@ -1,0 +1,42 @@
+// Design rules that the tiler uses, in nanometres, named as in the kit's rule table.
+
+pub const GRID: i64 = 5;
+
+// MIM
+pub const MIM_A_WIDTH: i64 = 1_140;
+pub const MIM_B_SPACE: i64 = 600;
+pub const MIM_C_METAL5_ENCLOSURE: i64 = 600;
+pub const MIM_D_VIA_ENCLOSURE: i64 = 360;
+pub const MIM_E_TOPMETAL1_SPACE: i64 = 600;
+pub const MIM_G_AREA_MAX_UM2: f64 = 5_625.0;
+
+// TOPVIA1 AND VMIM
+pub const TV1_A_SIZE: i64 = 420;
+pub const TV1_B_SPACE: i64 = 420;
+pub const TV1_C_METAL5_ENCLOSURE: i64 = 100;
+pub const TV1_D_TOPMETAL1_ENCLOSURE: i64 = 420;
+
+// TOPMETAL1
+pub const TM1_A_WIDTH: i64 = 1_640;
+pub const TM1_B_SPACE: i64 = 1_640;
+
+// METAL5
+pub const M5_B_SPACE: i64 = 210;
+pub const M5_F_WIDE_SPACE: i64 = 600;
+
+// VIA4
+pub const V4_A_SIZE: i64 = 190;
+pub const V4_B1_ARRAY_SPACE: i64 = 290;
+pub const V4_ENDCAP_ENCLOSURE: i64 = 50;
+
+// METAL4
+pub const M4_A_WIDTH: i64 = 200;
+pub const M4_F_WIDE_SPACE: i64 = 600;
+
+pub fn on_grid(value: i64) -> bool {
+    value % GRID == 0
+}
+
+pub fn snap_down(value: i64) -> i64 {
+    value.div_euclid(GRID) * GRID
+}

@@ -1,0 +1,587 @@
+use std::collections::VecDeque;
+use std::fmt;
+
+use crate::design::CapArray;
+use crate::kit::layers::{Layer, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA4};
+use crate::kit::rules;
+use crate::layout::geometry::{Cell, Direction, Port, Rect};
+use crate::layout::mim::{draw_unit, MimUnit};
+
+pub const CELL_NAME: &str = "preamp_caps";
+
+pub const TOP_NET: &str = "INM";
+pub const CI_NET: &str = "IN";
+pub const CF_NET: &str = "OUT";
+pub const GROUND_NET: &str = "VSS";
+
+// Metal5 band around the dummy ring that carries the dummy ties and the VSS port.
+const FRAME_WIDTH: i64 = 2_000;
+const STRAP_WIDTH: i64 = 2_000;
+const EXIT_WIDTH: i64 = 1_000;
+const PIN_LENGTH: i64 = 2_000;
+
+/// Space between neighbouring MIM units. Bottom plates of different nets face each other
+/// across it, so it holds two Metal5 enclosures of MIM and the wide-metal space.
+pub fn unit_space() -> i64 {
+    (2 * rules::MIM_C_METAL5_ENCLOSURE + rules::M5_F_WIDE_SPACE).max(rules::MIM_B_SPACE)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Role {
+    Cf,
+    Ci,
+    Dummy,
+}
+
+impl Role {
+    pub fn top_net(self) -> &'static str {
+        match self {
+            Role::Cf | Role::Ci => TOP_NET,
+            Role::Dummy => GROUND_NET,
+        }
+    }
+
+    pub fn bottom_net(self) -> &'static str {
+        match self {
+            Role::Cf => CF_NET,
+            Role::Ci => CI_NET,
+            Role::Dummy => GROUND_NET,
+        }
+    }
+}
+
+#[derive(Debug, PartialEq)]
+pub enum LayoutError {
+    OddCounts { cf: u32, ci: u32 },
+    Unroutable(String),
+    Short(String),
+}
+
+impl fmt::Display for LayoutError {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            LayoutError::OddCounts { cf, ci } => write!(
+                formatter,
+                "Cf of {cf} and Ci of {ci} units are both odd, but only the centre site stands alone \
+                 in a common-centroid array"
+            ),
+            LayoutError::Unroutable(reason) => write!(formatter, "array cannot be routed: {reason}"),
+            LayoutError::Short(reason) => write!(formatter, "tiler drew a short: {reason}"),
+        }
+    }
+}
+
+impl std::error::Error for LayoutError {}
+
+/// Site roles of the whole array, ring included. Row 0 is the south row.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Floorplan {
+    pub side: usize,
+    roles: Vec<Role>,
+}
+
+impl Floorplan {
+    /// Fills the inner sites by distance from the centre, Cf first, in pairs that mirror
+    /// through the centre, so that both groups share one centroid. The ring is all dummies.
+    pub fn new(cf: u32, ci: u32) -> Result<Floorplan, LayoutError> {
+        let odd_groups = [cf, ci].iter().filter(|count| *count % 2 == 1).count();
+        if odd_groups > 1 {
+            return Err(LayoutError::OddCounts { cf, ci });
+        }
+        let total = (cf + ci) as usize;
+        let mut inner = 1;
+        loop {
+            // An odd group takes the centre site. With no odd group an odd array would leave the
+            // centre as a dummy that no path ties to the ring, so the array is then even.
+            let has_centre = inner % 2 == 1;
+            if has_centre == (odd_groups == 1) && inner * inner >= total {
+                break;
+            }
+            inner += 1;
+        }
+
+        // Offsets from the centre in half sites, so that an even array has whole numbers too.
+        let offset = |index: usize| 2 * index as i64 - (inner as i64 - 1);
+        let mut order: Vec<(usize, usize)> = (0..inner)
+            .flat_map(|row| (0..inner).map(move |column| (row, column)))
+            .collect();
+        order.sort_by_key(|&(row, column)| {
+            let (u, v) = (offset(column), offset(row));
+            (u * u + v * v, v, u)
+        });
+
+        let centre = (inner % 2 == 1).then_some((inner / 2, inner / 2));
+        let mut pairs = Vec::new();
+        let mut paired = vec![false; inner * inner];
+        for &(row, column) in &order {
+            if Some((row, column)) == centre || paired[row * inner + column] {
+                continue;
+            }
+            let mirror = (inner - 1 - row, inner - 1 - column);
+            paired[row * inner + column] = true;
+            paired[mirror.0 * inner + mirror.1] = true;
+            pairs.push([(row, column), mirror]);
+        }
+
+        let mut inner_roles = vec![Role::Dummy; inner * inner];
+        let mut next_pair = pairs.into_iter();
+        for (role, count) in [(Role::Cf, cf), (Role::Ci, ci)] {
+            let mut left = count;
+            if left % 2 == 1 {
+                let (row, column) = centre.expect("an odd group always has a centre site");
+                inner_roles[row * inner + column] = role;
+                left -= 1;
+            }
+            for _ in 0..left / 2 {
+                let pair = next_pair.next().expect("array sized for every pair");
+                for (row, column) in pair {
+                    inner_roles[row * inner + column] = role;
+                }
+            }
+        }
+
+        let side = inner + 2;
+        let mut roles = vec![Role::Dummy; side * side];
+        for row in 0..inner {
+            for column in 0..inner {
+                roles[(row + 1) * side + column + 1] = inner_roles[row * inner + column];
+            }
+        }
+        Ok(Floorplan { side, roles })
+    }
+
+    pub fn role(&self, row: usize, column: usize) -> Role {
+        self.roles[row * self.side + column]
+    }
+
+    pub fn is_ring(&self, row: usize, column: usize) -> bool {
+        row == 0 || column == 0 || row == self.side - 1 || column == self.side - 1
+    }
+
+    pub fn count(&self, role: Role) -> usize {
+        self.roles.iter().filter(|site| **site == role).count()
+    }
+
+    /// Centroid of a group in sites, measured from the centre of the array.
+    pub fn centroid(&self, role: Role) -> (f64, f64) {
+        let centre = (self.side as f64 - 1.0) / 2.0;
+        let (mut sum_x, mut sum_y, mut count) = (0.0, 0.0, 0.0);
+        for row in 0..self.side {
+            for column in 0..self.side {
+                if self.role(row, column) == role {
+                    sum_x += column as f64 - centre;
+                    sum_y += row as f64 - centre;
+                    count += 1.0;
+                }
+            }
+        }
+        (sum_x / count, sum_y / count)
+    }
+
+    fn sites(&self) -> impl Iterator<Item = (usize, usize)> + '_ {
+        (0..self.side).flat_map(move |row| (0..self.side).map(move |column| (row, column)))
+    }
+}
+
+/// Draws the Ci/Cf array with its dummy ring, ties, straps and exits.
+pub fn draw_array(caps: &CapArray) -> Result<Cell, LayoutError> {
+    let plan = Floorplan::new(caps.cf_units, caps.ci_units)?;
+    let side = caps.unit_side_nm();
+    let pitch = side + unit_space();
+    let mut cell = Cell::new(CELL_NAME);
+
+    // UNITS
+    let mut units: Vec<MimUnit> = Vec::with_capacity(plan.side * plan.side);
+    for (row, column) in plan.sites() {
+        let role = plan.role(row, column);
+        let x = column as i64 * pitch;
+        let y = row as i64 * pitch;
+        units.push(draw_unit(&mut cell, x, y, side, role.top_net(), role.bottom_net()));
+    }
+    let unit = |row: usize, column: usize| units[row * plan.side + column];
+
+    // BOTTOM-PLATE BRIDGES
+    for (row, column) in plan.sites() {
+        let net = plan.role(row, column).bottom_net();
+        let here = unit(row, column).plate;
+        if column + 1 < plan.side && plan.role(row, column + 1).bottom_net() == net {
+            let east = unit(row, column + 1).plate;
+            cell.add(METAL5, Rect::new(here.x1, here.y0, east.x0, here.y1), net);
+        }
+        if row + 1 < plan.side && plan.role(row + 1, column).bottom_net() == net {
+            let north = unit(row + 1, column).plate;
+            cell.add(METAL5, Rect::new(here.x0, here.y1, here.x1, north.y0), net);
+        }
+        let corner_shared = row + 1 < plan.side
+            && column + 1 < plan.side
+            && [(row, column + 1), (row + 1, column), (row + 1, column + 1)]
+                .iter()
+                .all(|&(r, c)| plan.role(r, c).bottom_net() == net);
+        if corner_shared {
+            let north_east = unit(row + 1, column + 1).plate;
+            cell.add(METAL5, Rect::new(here.x1, here.y1, north_east.x0, north_east.y0), net);
+        }
+    }
+
+    // TOP-PLATE STRAPS
+    for (row, column) in plan.sites() {
+        let role = plan.role(row, column);
+        if role == Role::Dummy {
+            continue;
+        }
+        if column + 1 < plan.side && plan.role(row, column + 1) != Role::Dummy {
+            draw_strap(&mut cell, &unit(row, column), &unit(row, column + 1), TOP_NET);
+        }
+        if row + 1 < plan.side && plan.role(row + 1, column) != Role::Dummy {
+            draw_strap(&mut cell, &unit(row, column), &unit(row + 1, column), TOP_NET);
+        }
+    }
+    for (site, parent) in dummy_tree(&plan)? {
+        draw_strap(&mut cell, &unit(site.0, site.1), &unit(parent.0, parent.1), GROUND_NET);
+    }
+
+    // FRAME AND DUMMY TIES
+    let plates = units.iter().map(|unit| unit.plate).reduce(|all, plate| all.union(&plate)).unwrap();
+    let overlap = rules::MIM_C_METAL5_ENCLOSURE;
+    let outer = plates.grow(FRAME_WIDTH);
+    let south_band = Rect::new(outer.x0, outer.y0, outer.x1, plates.y0 + overlap);
+    let north_band = Rect::new(outer.x0, plates.y1 - overlap, outer.x1, outer.y1);
+    let west_band = Rect::new(outer.x0, outer.y0, plates.x0 + overlap, outer.y1);
+    let east_band = Rect::new(plates.x1 - overlap, outer.y0, outer.x1, outer.y1);
+    for band in [south_band, north_band, west_band, east_band] {
+        cell.add(METAL5, band, GROUND_NET);
+    }
+    for (row, column) in plan.sites().filter(|&(row, column)| plan.is_ring(row, column)) {
+        let pad = unit(row, column).pad;
+        let heading = if row == 0 {
+            Heading::South
+        } else if row == plan.side - 1 {
+            Heading::North
+        } else if column == 0 {
+            Heading::West
+        } else {
+            Heading::East
+        };
+        draw_tie(&mut cell, &pad, &plates, heading);
+    }
+
+    // EXITS
+    let exits = draw_exits(&mut cell, &plan, &units, outer.y0, side)?;
+
+    // LABELS AND PORTS
+    let (label_x, label_y) = exits.top_pad.centre();
+    cell.label(TOPMETAL1, TOP_NET, label_x, label_y);
+    let ground_pin = Rect::new(outer.x0, outer.y0, outer.x1, plates.y0);
+    let (ground_x, ground_y) = ground_pin.centre();
+    cell.label(METAL5, GROUND_NET, ground_x, ground_y);
+    for (net, pin) in [(CI_NET, exits.ci_pin), (CF_NET, exits.cf_pin)] {
+        let (x, y) = pin.centre();
+        cell.label(METAL4, net, x, y);
+    }
+    cell.ports = vec![
+        Port { name: TOP_NET.into(), direction: Direction::Inout, shapes: vec![(TOPMETAL1, exits.top_pad)] },
+        Port { name: CI_NET.into(), direction: Direction::Input, shapes: vec![(METAL4, exits.ci_pin)] },
+        Port { name: CF_NET.into(), direction: Direction::Inout, shapes: vec![(METAL4, exits.cf_pin)] },
+        Port { name: GROUND_NET.into(), direction: Direction::Ground, shapes: vec![(METAL5, ground_pin)] },
+    ];
+
+    check_no_shorts(&cell)?;
+    cell.move_to_origin();
+    Ok(cell)
+}
+
+/// A Topmetal1 strap between the pads of two neighbouring units, across the middle of their shared edge.
+fn draw_strap(cell: &mut Cell, first: &MimUnit, second: &MimUnit, net: &str) {
+    let (a, b) = (first.pad, second.pad);
+    let strap = if a.y0 == b.y0 {
+        let (west, east) = if a.x0 < b.x0 { (a, b) } else { (b, a) };
+        let (_, centre_y) = west.centre();
+        Rect::new(west.x1 - rules::GRID * 20, centre_y - STRAP_WIDTH / 2, east.x0 + rules::GRID * 20, centre_y + STRAP_WIDTH / 2)
+    } else {
+        let (south, north) = if a.y0 < b.y0 { (a, b) } else { (b, a) };
+        let (centre_x, _) = south.centre();
+        Rect::new(centre_x - STRAP_WIDTH / 2, south.y1 - rules::GRID * 20, centre_x + STRAP_WIDTH / 2, north.y0 + rules::GRID * 20)
+    };
+    cell.add(TOPMETAL1, strap, net);
+}
+
+/// Each inner dummy hangs on a neighbouring dummy one step nearer the ring, so that its top plate reaches VSS.
+fn dummy_tree(plan: &Floorplan) -> Result<Vec<((usize, usize), (usize, usize))>, LayoutError> {
+    let mut parent: Vec<Option<(usize, usize)>> = vec![None; plan.side * plan.side];
+    let mut reached = vec![false; plan.side * plan.side];
+    let mut queue = VecDeque::new();
+    for (row, column) in plan.sites().filter(|&(row, column)| plan.is_ring(row, column)) {
+        reached[row * plan.side + column] = true;
+        queue.push_back((row, column));
+    }
+    while let Some((row, column)) = queue.pop_front() {
+        let mut neighbours = Vec::new();
+        if row > 0 {
+            neighbours.push((row - 1, column));
+        }
+        if column > 0 {
+            neighbours.push((row, column - 1));
+        }
+        if row + 1 < plan.side {
+            neighbours.push((row + 1, column));
+        }
+        if column + 1 < plan.side {
+            neighbours.push((row, column + 1));
+        }
+        for (next_row, next_column) in neighbours {
+            let index = next_row * plan.side + next_column;
+            if !reached[index] && plan.role(next_row, next_column) == Role::Dummy {
+                reached[index] = true;
+                parent[index] = Some((row, column));
+                queue.push_back((next_row, next_column));
+            }
+        }
+    }
+    let mut tree = Vec::new();
+    for (row, column) in plan.sites() {
+        let index = row * plan.side + column;
+        if plan.role(row, column) != Role::Dummy || plan.is_ring(row, column) {
+            continue;
+        }
+        match parent[index] {
+            Some(up) => tree.push(((row, column), up)),
+            None => {
+                return Err(LayoutError::Unroutable(format!(
+                    "inner dummy at row {row}, column {column} has no dummy path to the ring"
+                )))
+            }
+        }
+    }
+    Ok(tree)
+}
+
+#[derive(Clone, Copy)]
+enum Heading {
+    South,
+    North,
+    West,
+    East,
+}
+
+/// Ties a ring dummy's top plate to the Metal5 frame with a row of TopVia1 cuts outside the MIM.
+fn draw_tie(cell: &mut Cell, pad: &Rect, plates: &Rect, heading: Heading) {
+    let via = rules::TV1_A_SIZE;
+    let via_pitch = via + 2 * rules::TV1_B_SPACE;
+    let reach = FRAME_WIDTH / 2 + via / 2 + rules::TV1_D_TOPMETAL1_ENCLOSURE;
+    let across = |low: i64, high: i64| {
+        let usable = high - low - 2 * rules::TV1_D_TOPMETAL1_ENCLOSURE;
+        let count = (usable + 2 * rules::TV1_B_SPACE) / via_pitch;
+        let span = count * via_pitch - 2 * rules::TV1_B_SPACE;
+        let first = rules::snap_down(low + (high - low - span) / 2);
+        (0..count).map(move |index| first + index * via_pitch)
+    };
+    match heading {
+        Heading::South | Heading::North => {
+            let (edge, via_centre) = match heading {
+                Heading::South => (plates.y0, plates.y0 - FRAME_WIDTH / 2),
+                _ => (plates.y1, plates.y1 + FRAME_WIDTH / 2),
+            };
+            let (near, far) = match heading {
+                Heading::South => (pad.y0, edge - reach),
+                _ => (pad.y1, edge + reach),
+            };
+            cell.add(TOPMETAL1, Rect::new(pad.x0, near, pad.x1, far), GROUND_NET);
+            for x in across(pad.x0, pad.x1) {
+                cell.add(TOPVIA1, Rect::new(x, via_centre - via / 2, x + via, via_centre + via / 2), GROUND_NET);
+            }
+        }
+        Heading::West | Heading::East => {
+            let (edge, via_centre) = match heading {
+                Heading::West => (plates.x0, plates.x0 - FRAME_WIDTH / 2),
+                _ => (plates.x1, plates.x1 + FRAME_WIDTH / 2),
+            };
+            let (near, far) = match heading {
+                Heading::West => (pad.x0, edge - reach),
+                _ => (pad.x1, edge + reach),
+            };
+            cell.add(TOPMETAL1, Rect::new(near, pad.y0, far, pad.y1), GROUND_NET);
+            for y in across(pad.y0, pad.y1) {
+                cell.add(TOPVIA1, Rect::new(via_centre - via / 2, y, via_centre + via / 2, y + via), GROUND_NET);
+            }
+        }
+    }
+}
+
+struct Exits {
+    top_pad: Rect,
+    ci_pin: Rect,
+    cf_pin: Rect,
+}
+
+/// Takes OUT and IN down to Metal4 and south to the cell edge, under one column of units.
+/// OUT leaves a quarter unit west of the column centre and IN a quarter unit east, away from the straps.
+fn draw_exits(cell: &mut Cell, plan: &Floorplan, units: &[MimUnit], edge: i64, side: i64) -> Result<Exits, LayoutError> {
+    let unit = |row: usize, column: usize| units[row * plan.side + column];
+    let cf_sites: Vec<(usize, usize)> = plan.sites().filter(|&(r, c)| plan.role(r, c) == Role::Cf).collect();
+    let main = cf_sites[0];
+    let main_unit = unit(main.0, main.1);
+    let (column_x, _) = main_unit.mim.centre();
+    let cf_x = rules::snap_down(column_x - side / 4);
+    let ci_x = rules::snap_down(column_x + side / 4);
+
+    let ci_site = (1..main.0)
+        .find(|&row| plan.role(row, main.1) == Role::Ci)
+        .map(|row| (row, main.1))
+        .ok_or_else(|| LayoutError::Unroutable("no Ci unit lies south of the Cf units in their column".into()))?;
+
+    // OUT
+    let (_, main_y) = main_unit.mim.centre();
+    draw_via4_stack(cell, cf_x, main_y, CF_NET);
+    cell.add(METAL4, Rect::new(cf_x - EXIT_WIDTH / 2, edge, cf_x + EXIT_WIDTH / 2, main_y + EXIT_WIDTH), CF_NET);
+    for &(row, column) in &cf_sites[1..] {
+        let (_, other_y) = unit(row, column).mim.centre();
+        let other_x = rules::snap_down(unit(row, column).mim.centre().0 - side / 4);
+        draw_via4_stack(cell, other_x, other_y, CF_NET);
+        cell.add(
+            METAL4,
+            Rect::new(other_x.min(cf_x) - EXIT_WIDTH / 2, other_y - EXIT_WIDTH / 2, other_x.max(cf_x) + EXIT_WIDTH / 2, other_y + EXIT_WIDTH / 2),
+            CF_NET,
+        );
+        cell.add(
+            METAL4,
+            Rect::new(cf_x - EXIT_WIDTH / 2, main_y.min(other_y) - EXIT_WIDTH / 2, cf_x + EXIT_WIDTH / 2, main_y.max(other_y) + EXIT_WIDTH / 2),
+            CF_NET,
+        );
+    }
+
+    // IN
+    let (_, ci_y) = unit(ci_site.0, ci_site.1).mim.centre();
+    draw_via4_stack(cell, ci_x, ci_y, CI_NET);
+    cell.add(METAL4, Rect::new(ci_x - EXIT_WIDTH / 2, edge, ci_x + EXIT_WIDTH / 2, ci_y + EXIT_WIDTH), CI_NET);
+
+    Ok(Exits {
+        top_pad: main_unit.pad,
+        ci_pin: Rect::new(ci_x - EXIT_WIDTH / 2, edge, ci_x + EXIT_WIDTH / 2, edge + PIN_LENGTH),
+        cf_pin: Rect::new(cf_x - EXIT_WIDTH / 2, edge, cf_x + EXIT_WIDTH / 2, edge + PIN_LENGTH),
+    })
+}
+
+/// Two by two Via4 cuts centred at (x, y), inside the exit's width, with the endcap enclosure on every side.
+fn draw_via4_stack(cell: &mut Cell, x: i64, y: i64, net: &str) {
+    let pitch = rules::V4_A_SIZE + rules::V4_B1_ARRAY_SPACE;
+    let span = pitch + rules::V4_A_SIZE;
+    debug_assert!(span + 2 * rules::V4_ENDCAP_ENCLOSURE <= EXIT_WIDTH);
+    let x0 = rules::snap_down(x - span / 2);
+    let y0 = rules::snap_down(y - span / 2);
+    for row in 0..2 {
+        for column in 0..2 {
+            cell.add(VIA4, Rect::square(x0 + column * pitch, y0 + row * pitch, rules::V4_A_SIZE), net);
+        }
+    }
+    cell.add(METAL4, Rect::new(x - EXIT_WIDTH / 2, y0 - rules::V4_ENDCAP_ENCLOSURE, x + EXIT_WIDTH / 2, y0 + span + rules::V4_ENDCAP_ENCLOSURE), net);
+}
+
+/// The tiler's own guard: no two shapes of different nets touch on one conductor layer.
+fn check_no_shorts(cell: &Cell) -> Result<(), LayoutError> {
+    let conductors: [Layer; 3] = [METAL4, METAL5, TOPMETAL1];
+    for layer in conductors {
+        let shapes: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == layer).collect();
+        for (index, first) in shapes.iter().enumerate() {
+            for second in &shapes[index + 1..] {
+                if first.net != second.net && first.rect.touches(&second.rect) {
+                    return Err(LayoutError::Short(format!(
+                        "{} of {:?} touches {} of {:?} at {:?}",
+                        layer.name, first.net, layer.name, second.net, first.rect
+                    )));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn caps(cf: u32, ci: u32) -> CapArray {
+        CapArray { unit_side_um: 13.6, cf_units: cf, ci_units: ci }
+    }
+
+    #[test]
+    fn default_array_is_thirteen_sites_with_cf_at_the_centre() {
+        let plan = Floorplan::new(1, 100).unwrap();
+        assert_eq!(plan.side, 13);
+        assert_eq!(plan.role(6, 6), Role::Cf);
+        assert_eq!(plan.count(Role::Cf), 1);
+        assert_eq!(plan.count(Role::Ci), 100);
+        assert_eq!(plan.count(Role::Dummy), 68);
+        assert_eq!(plan.centroid(Role::Ci), (0.0, 0.0));
+    }
+
+    #[test]
+    fn ring_is_all_dummies() {
+        let plan = Floorplan::new(1, 100).unwrap();
+        for row in 0..plan.side {
+            for column in 0..plan.side {
+                if plan.is_ring(row, column) {
+                    assert_eq!(plan.role(row, column), Role::Dummy);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn even_groups_share_the_centroid() {
+        for (cf, ci) in [(2, 100), (2, 6), (4, 96), (1, 8), (3, 12)] {
+            let plan = Floorplan::new(cf, ci).unwrap();
+            assert_eq!(plan.count(Role::Cf), cf as usize);
+            assert_eq!(plan.count(Role::Ci), ci as usize);
+            for role in [Role::Cf, Role::Ci] {
+                let (x, y) = plan.centroid(role);
+                assert!(x.abs() < 1e-12 && y.abs() < 1e-12, "{cf} {ci} {role:?} at {x} {y}");
+            }
+        }
+    }
+
+    #[test]
+    fn two_odd_groups_are_refused() {
+        assert_eq!(Floorplan::new(1, 3), Err(LayoutError::OddCounts { cf: 1, ci: 3 }));
+    }
+
+    #[test]
+    fn one_more_unit_grows_the_array() {
+        assert_eq!(Floorplan::new(1, 120).unwrap().side, 13);
+        assert_eq!(Floorplan::new(1, 122).unwrap().side, 15);
+        assert_eq!(Floorplan::new(2, 98).unwrap().side, 12);
+        assert_eq!(Floorplan::new(2, 100).unwrap().side, 14);
+    }
+
+    #[test]
+    fn unit_space_holds_the_rules() {
+        assert!(unit_space() >= rules::MIM_B_SPACE);
+        assert!(unit_space() - 2 * rules::MIM_C_METAL5_ENCLOSURE >= rules::M5_F_WIDE_SPACE);
+    }
+
+    #[test]
+    fn drawn_array_has_ports_and_no_shorts() {
+        let cell = draw_array(&caps(1, 100)).unwrap();
+        let names: Vec<_> = cell.ports.iter().map(|port| port.name.as_str()).collect();
+        assert_eq!(names, ["INM", "IN", "OUT", "VSS"]);
+        let bounds = cell.bounding_box().unwrap();
+        assert_eq!((bounds.x0, bounds.y0), (0, 0));
+        for port in &cell.ports {
+            for (_, rect) in &port.shapes {
+                assert!(bounds.contains(rect));
+            }
+        }
+        let mims = cell.shapes.iter().filter(|shape| shape.layer == crate::kit::layers::MIM).count();
+        assert_eq!(mims, 169);
+    }
+
+    #[test]
+    fn every_shape_is_on_the_grid() {
+        let cell = draw_array(&caps(2, 100)).unwrap();
+        for shape in &cell.shapes {
+            let rect = shape.rect;
+            for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
+                assert!(rules::on_grid(value), "{:?} on {}", rect, shape.layer.name);
+            }
+        }
+    }
+}

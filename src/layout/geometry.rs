@@ -1,0 +1,232 @@
+use crate::kit::layers::Layer;
+
+/// An axis-aligned rectangle in nanometres, lower-left inclusive.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect {
+            x0: x0.min(x1),
+            y0: y0.min(y1),
+            x1: x0.max(x1),
+            y1: y0.max(y1),
+        }
+    }
+
+    pub fn square(x0: i64, y0: i64, side: i64) -> Rect {
+        Rect::new(x0, y0, x0 + side, y0 + side)
+    }
+
+    pub fn centred(x: i64, y: i64, width: i64, height: i64) -> Rect {
+        Rect::new(x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height)
+    }
+
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
+    pub fn centre(&self) -> (i64, i64) {
+        ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+    }
+
+    pub fn grow(&self, by: i64) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
+    }
+
+    /// True where the two share area or touch along an edge or at a corner.
+    pub fn touches(&self, other: &Rect) -> bool {
+        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
+    }
+
+    /// True where the two share some area.
+    pub fn overlaps(&self, other: &Rect) -> bool {
+        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
+    }
+
+    pub fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
+    }
+
+    pub fn contains_point(&self, x: i64, y: i64) -> bool {
+        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
+    }
+
+    /// The parts of this rectangle outside another, as at most four rectangles.
+    pub fn subtract(&self, other: &Rect) -> Vec<Rect> {
+        if !self.overlaps(other) {
+            return vec![*self];
+        }
+        let mut pieces = Vec::new();
+        if other.y0 > self.y0 {
+            pieces.push(Rect::new(self.x0, self.y0, self.x1, other.y0));
+        }
+        if other.y1 < self.y1 {
+            pieces.push(Rect::new(self.x0, other.y1, self.x1, self.y1));
+        }
+        let (low, high) = (self.y0.max(other.y0), self.y1.min(other.y1));
+        if other.x0 > self.x0 {
+            pieces.push(Rect::new(self.x0, low, other.x0, high));
+        }
+        if other.x1 < self.x1 {
+            pieces.push(Rect::new(other.x1, low, self.x1, high));
+        }
+        pieces
+    }
+
+    pub fn area(&self) -> i64 {
+        self.width() * self.height()
+    }
+
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect::new(
+            self.x0.min(other.x0),
+            self.y0.min(other.y0),
+            self.x1.max(other.x1),
+            self.y1.max(other.y1),
+        )
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: Option<String>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Label {
+    pub layer: Layer,
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+/// A port: its label and the shapes that an abstract offers for connection.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub direction: Direction,
+    pub shapes: Vec<(Layer, Rect)>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Direction {
+    Input,
+    Output,
+    Inout,
+    Ground,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Cell {
+    pub name: String,
+    pub shapes: Vec<Shape>,
+    pub labels: Vec<Label>,
+    pub ports: Vec<Port>,
+}
+
+impl Cell {
+    pub fn new(name: &str) -> Cell {
+        Cell {
+            name: name.to_string(),
+            ..Default::default()
+        }
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.shapes.push(Shape {
+            layer,
+            rect,
+            net: Some(net.to_string()),
+        });
+    }
+
+    pub fn add_unnamed(&mut self, layer: Layer, rect: Rect) {
+        self.shapes.push(Shape { layer, rect, net: None });
+    }
+
+    pub fn label(&mut self, layer: Layer, text: &str, x: i64, y: i64) {
+        self.labels.push(Label {
+            layer: layer.label(),
+            text: text.to_string(),
+            x,
+            y,
+        });
+    }
+
+    /// Bounding box of every shape, or None for an empty cell.
+    pub fn bounding_box(&self) -> Option<Rect> {
+        self.shapes
+            .iter()
+            .map(|shape| shape.rect)
+            .reduce(|all, rect| all.union(&rect))
+    }
+
+    /// Moves every shape, label and port so that the bounding box starts at the origin.
+    pub fn move_to_origin(&mut self) {
+        let Some(bounds) = self.bounding_box() else { return };
+        let (dx, dy) = (-bounds.x0, -bounds.y0);
+        let shift = |rect: &Rect| Rect::new(rect.x0 + dx, rect.y0 + dy, rect.x1 + dx, rect.y1 + dy);
+        for shape in &mut self.shapes {
+            shape.rect = shift(&shape.rect);
+        }
+        for label in &mut self.labels {
+            label.x += dx;
+            label.y += dy;
+        }
+        for port in &mut self.ports {
+            for (_, rect) in &mut port.shapes {
+                *rect = shift(rect);
+            }
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn touching_and_overlapping_differ_at_an_edge() {
+        let left = Rect::new(0, 0, 10, 10);
+        let right = Rect::new(10, 0, 20, 10);
+        assert!(left.touches(&right));
+        assert!(!left.overlaps(&right));
+        assert!(!left.touches(&Rect::new(11, 0, 20, 10)));
+    }
+
+    #[test]
+    fn subtraction_keeps_the_area_outside() {
+        let outer = Rect::new(0, 0, 100, 100);
+        let hole = Rect::new(20, 30, 60, 70);
+        let pieces = outer.subtract(&hole);
+        assert_eq!(pieces.len(), 4);
+        let area: i64 = pieces.iter().map(Rect::area).sum();
+        assert_eq!(area, 100 * 100 - 40 * 40);
+        assert!(pieces.iter().all(|piece| !piece.overlaps(&hole)));
+        assert_eq!(outer.subtract(&Rect::new(200, 200, 300, 300)), vec![outer]);
+        assert!(hole.subtract(&outer).is_empty());
+    }
+
+    #[test]
+    fn corners_are_ordered() {
+        assert_eq!(Rect::new(5, 7, 1, 2), Rect::new(1, 2, 5, 7));
+    }
+
+    #[test]
+    fn centred_rectangle_keeps_its_size() {
+        let rect = Rect::centred(100, 100, 15, 21);
+        assert_eq!((rect.width(), rect.height()), (15, 21));
+    }
+}

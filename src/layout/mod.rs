@@ -1,0 +1,5 @@
+pub mod array;
+pub mod gds;
+pub mod geometry;
+pub mod lef;
+pub mod mim;

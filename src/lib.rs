@@ -1,0 +1,5 @@
+pub mod check;
+pub mod design;
+pub mod kit;
+pub mod layout;
+pub mod netlist;

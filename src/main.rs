@@ -1,0 +1,102 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use clap::{Parser, Subcommand};
+
+use sulgm::check::{gds_read, rings};
+use sulgm::design::Design;
+use sulgm::layout::{array, gds, lef};
+use sulgm::netlist;
+
+#[derive(Parser)]
+#[command(name = "sulgm", about = "Sizes, draws and checks the hydrophone preamplifier on IHP SG13G2")]
+struct Arguments {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Write the SPICE netlist of the capacitor array
+    Netlist {
+        #[arg(long, default_value = "designs/preamp.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/spice")]
+        out: PathBuf,
+    },
+    /// Draw the capacitor array and write its GDS and LEF
+    Layout {
+        #[arg(long, default_value = "designs/preamp.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
+        #[arg(long, default_value = "build/lef")]
+        lef: PathBuf,
+    },
+    /// Check the dummy ring of every capacitor array in a GDS file
+    Rings {
+        gds: PathBuf,
+        /// Cell to check, by default the only top cell
+        #[arg(long)]
+        cell: Option<String>,
+        /// Net that dummy units are tied to
+        #[arg(long, default_value = "VSS")]
+        ground: String,
+    },
+}
+
+fn create_folder(folder: &Path) -> Result<(), String> {
+    fs::create_dir_all(folder).map_err(|error| format!("cannot create {}: {error}", folder.display()))
+}
+
+fn run(arguments: Arguments) -> Result<ExitCode, String> {
+    match arguments.command {
+        Command::Netlist { design, out } => {
+            let design = Design::load(&design).map_err(|error| error.to_string())?;
+            let text = netlist::caps_subcircuit(&design.caps).map_err(|error| error.to_string())?;
+            create_folder(&out)?;
+            let path = out.join(format!("{}.spice", array::CELL_NAME));
+            fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+            let caps = &design.caps;
+            println!("wrote {}", path.display());
+            println!("unit_ff = {:.3}", caps.unit_capacitance_ff());
+            println!("ci_ff = {:.3}", caps.ci_ff());
+            println!("cf_ff = {:.3}", caps.cf_ff());
+            println!("ci_over_cf = {:.3}", caps.ci_ff() / caps.cf_ff());
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Layout { design, gds: gds_folder, lef: lef_folder } => {
+            let design = Design::load(&design).map_err(|error| error.to_string())?;
+            let cell = array::draw_array(&design.caps).map_err(|error| error.to_string())?;
+            create_folder(&gds_folder)?;
+            create_folder(&lef_folder)?;
+            let gds_path = gds_folder.join(format!("{}.gds", cell.name));
+            let lef_path = lef_folder.join(format!("{}.lef", cell.name));
+            gds::write(&cell, &gds_path)?;
+            lef::write(&cell, &lef_path)?;
+            let bounds = cell.bounding_box().ok_or("the array came out empty")?;
+            println!("wrote {} and {}", gds_path.display(), lef_path.display());
+            println!("width_um = {:.3}", bounds.width() as f64 / 1000.0);
+            println!("height_um = {:.3}", bounds.height() as f64 / 1000.0);
+            println!("area_um2 = {:.1}", bounds.area() as f64 / 1e6);
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Rings { gds, cell, ground } => {
+            let layout = gds_read::read(&gds, cell.as_deref()).map_err(|error| error.to_string())?;
+            let report = rings::check_dummy_rings(&layout, &ground)?;
+            print!("{}", report.text());
+            Ok(if report.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+        }
+    }
+}
+
+fn main() -> ExitCode {
+    match run(Arguments::parse()) {
+        Ok(code) => code,
+        Err(message) => {
+            eprintln!("sulgm: error: {message}");
+            ExitCode::from(2)
+        }
+    }
+}

@@ -1,0 +1,40 @@
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+pub const DESIGN: &str = "designs/preamp.toml";
+
+pub fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// An empty run folder under build/tests, one for each test.
+pub fn run_folder(name: &str) -> PathBuf {
+    let folder = root().join("build/tests").join(name);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+pub fn sulgm(arguments: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_sulgm"))
+        .args(arguments)
+        .current_dir(root())
+        .output()
+        .expect("sulgm runs")
+}
+
+pub fn text(bytes: &[u8]) -> String {
+    String::from_utf8_lossy(bytes).into_owned()
+}
+
+/// Draws the default design into a folder and returns the GDS path.
+pub fn build_array(folder: &Path) -> PathBuf {
+    let folder_text = folder.to_str().unwrap();
+    let output = sulgm(&["layout", "--design", DESIGN, "--gds", folder_text, "--lef", folder_text]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    folder.join("preamp_caps.gds")
+}

@@ -1,0 +1,157 @@
+mod common;
+
+use std::path::{Path, PathBuf};
+
+use gds21::{GdsElement, GdsLibrary};
+
+const MIM: (i16, i16) = (36, 0);
+const VMIM: (i16, i16) = (129, 0);
+const TOPVIA1: (i16, i16) = (125, 0);
+
+fn bounds(element: &GdsElement) -> Option<((i16, i16), (i32, i32, i32, i32))> {
+    let GdsElement::GdsBoundary(boundary) = element else { return None };
+    let xs = boundary.xy.iter().map(|point| point.x);
+    let ys = boundary.xy.iter().map(|point| point.y);
+    Some((
+        (boundary.layer, boundary.datatype),
+        (xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?),
+    ))
+}
+
+/// MIM rectangles of the drawn array, as (x0, y0, x1, y1) in database units.
+fn mim_units(library: &GdsLibrary) -> Vec<(i32, i32, i32, i32)> {
+    library.structs[0]
+        .elems
+        .iter()
+        .filter_map(bounds)
+        .filter(|(layer, _)| *layer == MIM)
+        .map(|(_, rect)| rect)
+        .collect()
+}
+
+fn inside(inner: (i32, i32, i32, i32), outer: (i32, i32, i32, i32)) -> bool {
+    outer.0 <= inner.0 && outer.1 <= inner.1 && inner.2 <= outer.2 && inner.3 <= outer.3
+}
+
+/// Writes a copy of the GDS without the shapes on `layers` that lie inside any of `areas`.
+fn copy_without(source: &Path, target: &Path, areas: &[(i32, i32, i32, i32)], layers: &[(i16, i16)]) {
+    let mut library = GdsLibrary::load(source).unwrap();
+    let before = library.structs[0].elems.len();
+    library.structs[0].elems.retain(|element| match bounds(element) {
+        Some((layer, rect)) => !(layers.contains(&layer) && areas.iter().any(|area| inside(rect, *area))),
+        None => true,
+    });
+    assert!(library.structs[0].elems.len() < before, "the copy removed nothing");
+    library.save(target).unwrap();
+}
+
+fn ring_sites(units: &[(i32, i32, i32, i32)]) -> Vec<(i32, i32, i32, i32)> {
+    let x_low = units.iter().map(|unit| unit.0).min().unwrap();
+    let x_high = units.iter().map(|unit| unit.0).max().unwrap();
+    let y_low = units.iter().map(|unit| unit.1).min().unwrap();
+    let y_high = units.iter().map(|unit| unit.1).max().unwrap();
+    units
+        .iter()
+        .copied()
+        .filter(|unit| unit.0 == x_low || unit.0 == x_high || unit.1 == y_low || unit.1 == y_high)
+        .collect()
+}
+
+fn rings(gds: &Path) -> (Option<i32>, String, String) {
+    let output = common::sulgm(&["rings", gds.to_str().unwrap()]);
+    (output.status.code(), common::text(&output.stdout), common::text(&output.stderr))
+}
+
+fn built(name: &str) -> (PathBuf, PathBuf) {
+    let folder = common::run_folder(name);
+    let gds = common::build_array(&folder);
+    (folder, gds)
+}
+
+#[test]
+fn built_array_passes() {
+    let (_, gds) = built("rings_pass");
+    let (code, stdout, stderr) = rings(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert!(stdout.contains("13 rows by 13 columns"), "{stdout}");
+    assert!(stdout.contains("101 active units, 68 dummies"), "{stdout}");
+    assert!(stdout.ends_with("dummy ring: PASS\n"), "{stdout}");
+}
+
+#[test]
+fn one_dummy_removed_is_reported() {
+    let (folder, gds) = built("rings_one_removed");
+    let library = GdsLibrary::load(&gds).unwrap();
+    let units = mim_units(&library);
+    let y_low = units.iter().map(|unit| unit.1).min().unwrap();
+    let mut south: Vec<_> = units.iter().copied().filter(|unit| unit.1 == y_low).collect();
+    south.sort();
+    let copy = folder.join("one_removed.gds");
+    copy_without(&gds, &copy, &[south[3]], &[MIM, VMIM]);
+
+    let (code, stdout, stderr) = rings(&copy);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(stdout.contains("ring site at row 0, column 3"), "{stdout}");
+    assert!(stdout.contains("has no dummy unit"), "{stdout}");
+    assert!(stdout.ends_with("dummy ring: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn removed_ring_is_reported() {
+    let (folder, gds) = built("rings_none");
+    let library = GdsLibrary::load(&gds).unwrap();
+    let ring = ring_sites(&mim_units(&library));
+    assert_eq!(ring.len(), 48);
+    let copy = folder.join("no_ring.gds");
+    copy_without(&gds, &copy, &ring, &[MIM, VMIM]);
+
+    let (code, stdout, stderr) = rings(&copy);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(stdout.contains("11 rows by 11 columns"), "{stdout}");
+    assert!(stdout.contains("top plate on INM"), "{stdout}");
+    assert!(stdout.ends_with("dummy ring: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn untied_dummy_is_reported() {
+    let (folder, gds) = built("rings_untied");
+    let library = GdsLibrary::load(&gds).unwrap();
+    let units = mim_units(&library);
+    let x_low = units.iter().map(|unit| unit.0).min().unwrap();
+    let mut west: Vec<_> = units.iter().copied().filter(|unit| unit.0 == x_low).collect();
+    west.sort_by_key(|unit| unit.1);
+    // The tie of a west dummy lies beside its MIM, so the search area reaches 5 um further west.
+    let unit = west[5];
+    let area = (unit.0 - 5_000, unit.1, unit.2, unit.3);
+    let copy = folder.join("untied.gds");
+    copy_without(&gds, &copy, &[area], &[TOPVIA1]);
+
+    let (code, stdout, stderr) = rings(&copy);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(stdout.contains("ring site at row 5, column 0"), "{stdout}");
+    assert!(stdout.contains("top plate on unnamed net"), "{stdout}");
+}
+
+#[test]
+fn missing_file_fails_with_a_clear_error() {
+    let (code, stdout, stderr) = rings(Path::new("build/tests/no_such_folder/none.gds"));
+    assert_eq!(code, Some(2), "{stdout}{stderr}");
+    assert!(stderr.contains("no GDS file at"), "{stderr}");
+    assert!(stdout.is_empty(), "{stdout}");
+}
+
+#[test]
+fn garbled_file_fails_with_a_clear_error() {
+    let (folder, gds) = built("rings_garbled");
+    let bytes = std::fs::read(&gds).unwrap();
+    let cut = folder.join("cut.gds");
+    std::fs::write(&cut, &bytes[..bytes.len() / 2]).unwrap();
+    let noise = folder.join("noise.gds");
+    std::fs::write(&noise, b"this is not a GDS stream, only some text").unwrap();
+
+    for broken in [cut, noise] {
+        let (code, stdout, stderr) = rings(&broken);
+        assert_eq!(code, Some(2), "{}: {stdout}{stderr}", broken.display());
+        assert!(stderr.contains("is not a readable GDS file"), "{stderr}");
+    }
+}

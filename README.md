@@ -1,0 +1,41 @@
+# sulgm
+
+sulgm sizes, draws and checks the hydrophone preamplifier on IHP SG13G2 thick-oxide devices. The block is the capacitive-feedback charge amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3, with a gain of Ci/Cf at 3.3 V.
+
+So far the tool draws one cell, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring. It writes the array's SPICE netlist, GDS and LEF from the design file designs/preamp.toml, and checks the dummy ring in any GDS. The transistors, the sizing from gm/ID tables and the benches are not built yet. signoff/pending lists everything that is still open.
+
+## Commands
+
+Build every view of the default design:
+
+```
+make
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`make` writes build/spice/preamp_caps.spice, build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader.
+
+| command | reads | writes |
+|---|---|---|
+| `sulgm netlist` | design file | build/spice/preamp_caps.spice, and prints Ci and Cf in fF |
+| `sulgm layout` | design file | build/gds/preamp_caps.gds and build/lef/preamp_caps.lef, and prints the cell's size |
+| `sulgm rings GDS` | a GDS file | a report of the dummy ring around each capacitor array, exit 1 when one is missing or broken and 2 when the file cannot be read |
+
+## What it needs
+
+- Rust with cargo, and the crates gds21, lef21, clap, serde, toml, chrono and rust_decimal from crates.io. chrono gives the GDS its fixed dates and rust_decimal the LEF its coordinates.
+- ngspice with the ihp-sg13g2 kit under $PDK_ROOT, for the capacitance test.
+- signoff, the project's sign-off command, which runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check and the planted faults. Only a last line of SIGNOFF PASS is signed off. Until every open item is built, `signoff run signoff/preamp.toml` ends SIGNOFF OPEN.
+
+.ci/run installs what is missing, runs `make test`, builds every view from source, runs `signoff run signoff/preamp.toml` and prints signoff/pending.
+
+## Documents
+
+- doc/capacitor_array.md, the array's hand calculation, floorplan and results.
+- doc/design_review.rst, the findings of the plan's review and the tests that cover them.
+- doc/reset_path.md, the rules for the reset path that the second review added.
