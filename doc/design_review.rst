@@ -3,7 +3,7 @@ Design review findings
 
 The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and the plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it.
 
-In this first issue the project builds only the Ci/Cf capacitor array cell preamp_caps. That is its layout and netlist, the dummy-ring check ``sulgm rings``, a planted MIM-spacing fault that must fail DRC, and a capacitance comparison with ngspice. None of these covers DR1 to DR10, so no finding is covered yet. Each row names the part that will build its test.
+So far the project has built only the Ci/Cf capacitor array cell preamp_caps, with its layout and netlist, the dummy-ring check ``sulgm rings``, a planted MIM-spacing fault that must fail DRC, and a capacitance comparison with ngspice. None of these covers DR1 to DR10, so no finding is covered yet. Each row names the part that will build its test.
 
 Findings
 --------
@@ -45,7 +45,7 @@ Findings
    * - DR5
      - medium
      - After power-up or an overload Cf holds about 1.7 V. At ff and -40 °C the pseudoresistor pair carries 1.8 fA at 0.3 V, and OUT needs 23 s to come within 0.3 V of VREF and 232 s within 0.1 V (1,120 s at ss). A larger pseudoresistor conductance would raise fL to 2.7 kHz at ff and 85 °C.
-     - A reset path MR across Cf on a new pin RST, and a settle row of 1 ms. It is not a hard switch (DR10). The two rules of the second review's cases apply to it, see doc/reset_path.md.
+     - A reset path MR across Cf on a new pin RST, and a settle row of 1 ms. It is not a hard switch (DR10). The two rules that the second review added apply to it, as the reset path note states.
      - The settle bench at every corner, a transient from power-up with RST released.
      - Not built yet. Part: reset path and settle bench (issue 5).
    * - DR6
@@ -82,9 +82,9 @@ Findings
 Cases from the second review
 ----------------------------
 
-Issue 7 brought two cases against the reset path of DR5 and DR10. Both hold for the plan, case 1 with smaller numbers than it gave. The reset path is not built yet and belongs to issue 5, so the outcome for both is not built yet. Each rule now stands in the reset path's description, doc/reset_path.md, and each case stays on the pending list under unbuilt:cell:reset_switch and preamp:spec:settle.
+Issue 7 brought two cases against the reset path of DR5 and DR10. Both hold for the plan, case 1 with smaller numbers than it gave. The reset path is not built yet and belongs to issue 5, so the outcome for both is not built yet. Each rule now stands in the reset path note, and each case stays on the pending list under unbuilt:cell:reset_switch and preamp:spec:settle.
 
-The decks are in doc/studies/issue7/ with their results and the arithmetic of case 2. Both decks use single kit devices at tt and 27 °C.
+The decks lie in doc/studies/issue7 with their results and the arithmetic of case 2. Both decks use single kit devices at tt and 27 °C.
 
 .. list-table::
    :header-rows: 1

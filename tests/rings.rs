@@ -73,7 +73,7 @@ fn built_array_passes() {
     let (_, gds) = built("rings_pass");
     let (code, stdout, stderr) = rings(&gds);
     assert_eq!(code, Some(0), "{stdout}{stderr}");
-    assert!(stdout.contains("13 rows by 13 columns"), "{stdout}");
+    assert!(stdout.contains("13 rows by 13 columns at 15.400 um by 15.400 um pitch"), "{stdout}");
     assert!(stdout.contains("101 active units, 68 dummies"), "{stdout}");
     assert!(stdout.ends_with("dummy ring: PASS\n"), "{stdout}");
 }

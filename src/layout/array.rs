@@ -575,6 +575,14 @@ mod tests {
     }
 
     #[test]
+    fn cell_size_matches_the_hand_calculation() {
+        // 13 units of 13.6 um, 12 spaces of 1.8 um, two plate enclosures of 0.6 um and two frames of 2 um.
+        let cell = draw_array(&caps(1, 100)).unwrap();
+        let bounds = cell.bounding_box().unwrap();
+        assert_eq!((bounds.width(), bounds.height()), (203_600, 203_600));
+    }
+
+    #[test]
     fn every_shape_is_on_the_grid() {
         let cell = draw_array(&caps(2, 100)).unwrap();
         for shape in &cell.shapes {

@@ -12,7 +12,12 @@ pub fn caps_subcircuit(caps: &CapArray) -> Result<String, LayoutError> {
     let plan = Floorplan::new(caps.cf_units, caps.ci_units)?;
     let side = format!("{}u", caps.unit_side_um);
     let mut text = String::new();
-    writeln!(text, "* Ci/Cf array: Cf {} units, Ci {} units of {} um square", caps.cf_units, caps.ci_units, caps.unit_side_um).unwrap();
+    writeln!(
+        text,
+        "* Ci/Cf array of {} um square units, {} for Cf and {} for Ci",
+        caps.unit_side_um, caps.cf_units, caps.ci_units
+    )
+    .unwrap();
     writeln!(text, "* written by sulgm netlist from the design file").unwrap();
     writeln!(text).unwrap();
     writeln!(text, ".subckt {CELL_NAME} {}", CAPS_PORTS.join(" ")).unwrap();

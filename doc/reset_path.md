@@ -33,7 +33,7 @@ We clock only the switch because of the chain's channel charge. When a device tu
 | chain, W 0.3 um, L 210 um | 50.1 Mohm | 95.6 fC | 171 mV for half of it |
 | switch, W 0.3 um, L 0.4 um | 57 kohm | 0.60 fC | 2.2 mV for all of it |
 
-Both rows come from reset_chain_charge.sp at tt and 27 °C, with the gate stepped from 0 V to 3.3 V, the bulk at 3.3 V and source and drain at 1.65 V. In that bias the chain has 0.36 V of overdrive and 71 kohm per square (reset_chain_resistance.sp, tt, 27 °C). If the chain were clocked, half of its charge would use the settle window more than three times over. The switch uses 4% of the budget even if all of its charge reaches INM. The decks and their figures are in doc/studies/issue7/.
+Both rows come from reset_chain_charge.sp at tt and 27 °C, with the gate stepped from 0 V to 3.3 V, the bulk at 3.3 V and source and drain at 1.65 V. In that bias the chain has 0.36 V of overdrive and 71 kohm per square (reset_chain_resistance.sp, tt, 27 °C). If the chain were clocked, half of its charge would use the settle window more than three times over. The switch uses 4% of the budget even if all of its charge reaches INM. The decks and their figures lie in doc/studies/issue7.
 
 The switch's flavour and how RST drives its gate are left to issue 5. The charge figure above is for an hv PMOS, and any switch that is used has to be simulated against the same budget.
 
@@ -41,7 +41,7 @@ The switch's flavour and how RST drives its gate are left to issue 5. The charge
 
 RST stays high until VREF is within 0.2 mV of its final value, and for at least 5.5 ms after VDD reaches its final value.
 
-After release the loop amplifies any remaining rise of VREF by (Ci + Cf + Cin)/Cf, about 115. A shortfall of 0.2 mV gives 23 mV at OUT, under half of the 50 mV settle window. A release at 2 ms leaves VREF 58.9 mV low, which would drive OUT 6.8 V and so into a rail, where Cf holds it for minutes at -40 °C (DR5). VREF comes from outside through 500 kohm and 1.2 nF, a time constant of 0.6 ms. It is within 0.2 mV of a 1.65 V step after 5.41 ms and of a 1.8 V step (VDD at 3.6 V) after 5.46 ms. We round this up to 5.5 ms, about 9.2 time constants of the VREF source. The same pulse covers the 1.1 ms that INM needs to reach VREF through the chain. The arithmetic is in doc/studies/issue7/README.md.
+After release the loop amplifies any remaining rise of VREF by (Ci + Cf + Cin)/Cf, about 115. A shortfall of 0.2 mV gives 23 mV at OUT, under half of the 50 mV settle window. A release at 2 ms leaves VREF 58.9 mV low, which would drive OUT 6.8 V and so into a rail, where Cf holds it for minutes at -40 °C (DR5). VREF comes from outside through 500 kohm and 1.2 nF, a time constant of 0.6 ms. It is within 0.2 mV of a 1.65 V step after 5.41 ms and of a 1.8 V step (VDD at 3.6 V) after 5.46 ms. We round this up to 5.5 ms, about 9.2 time constants of the VREF source. The same pulse covers the 1.1 ms that INM needs to reach VREF through the chain. The arithmetic is in the study notes beside the decks.
 
 The settle bench runs with this shortest pulse of 5.5 ms and with VREF fed through 500 kohm and 1.2 nF. settle_ms counts from the fall of RST.
 
