@@ -158,7 +158,10 @@ mod tests {
         assert!(matches!(Design::parse("[caps\nunit"), Err(DesignError::Parse(..))));
         let text = format!("{GOOD}spare_units = 3\n");
         assert!(matches!(Design::parse(&text), Err(DesignError::Parse(..))));
-        assert!(matches!(Design::parse("[caps]\nunit_side_um = 13.6\n"), Err(DesignError::Parse(..))));
+        assert!(matches!(
+            Design::parse("[caps]\nunit_side_um = 13.6\n"),
+            Err(DesignError::Parse(..))
+        ));
     }
 
     #[test]

@@ -10,7 +10,10 @@ use sulgm::layout::{array, gds, lef};
 use sulgm::netlist;
 
 #[derive(Parser)]
-#[command(name = "sulgm", about = "Sizes, draws and checks the hydrophone preamplifier on IHP SG13G2")]
+#[command(
+    name = "sulgm",
+    about = "Sizes, draws and checks the hydrophone preamplifier on IHP SG13G2"
+)]
 struct Arguments {
     #[command(subcommand)]
     command: Command,
@@ -66,7 +69,11 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             println!("ci_over_cf = {:.3}", caps.ci_ff() / caps.cf_ff());
             Ok(ExitCode::SUCCESS)
         }
-        Command::Layout { design, gds: gds_folder, lef: lef_folder } => {
+        Command::Layout {
+            design,
+            gds: gds_folder,
+            lef: lef_folder,
+        } => {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
             let cell = array::draw_array(&design.caps).map_err(|error| error.to_string())?;
             create_folder(&gds_folder)?;
@@ -86,7 +93,11 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let layout = gds_read::read(&gds, cell.as_deref()).map_err(|error| error.to_string())?;
             let report = rings::check_dummy_rings(&layout, &ground)?;
             print!("{}", report.text());
-            Ok(if report.passed() { ExitCode::SUCCESS } else { ExitCode::from(1) })
+            Ok(if report.passed() {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::from(1)
+            })
         }
     }
 }

@@ -36,6 +36,9 @@ fn reported_capacitance_matches_ngspice() {
         let reported_value = figures::figure(&reported, name).unwrap();
         let measured_value = figures::figure(&measured, name).unwrap_or_else(|error| panic!("{error}\n{log}"));
         let error = figures::agree(name, reported_value, measured_value, TOLERANCE).unwrap();
-        println!("{name}: reported {reported_value}, ngspice {measured_value}, {:+.4}%", error * 100.0);
+        println!(
+            "{name}: reported {reported_value}, ngspice {measured_value}, {:+.4}%",
+            error * 100.0
+        );
     }
 }

@@ -9,7 +9,9 @@ const VMIM: (i16, i16) = (129, 0);
 const TOPVIA1: (i16, i16) = (125, 0);
 
 fn bounds(element: &GdsElement) -> Option<((i16, i16), (i32, i32, i32, i32))> {
-    let GdsElement::GdsBoundary(boundary) = element else { return None };
+    let GdsElement::GdsBoundary(boundary) = element else {
+        return None;
+    };
     let xs = boundary.xy.iter().map(|point| point.x);
     let ys = boundary.xy.iter().map(|point| point.y);
     Some((
@@ -59,7 +61,11 @@ fn ring_sites(units: &[(i32, i32, i32, i32)]) -> Vec<(i32, i32, i32, i32)> {
 
 fn rings(gds: &Path) -> (Option<i32>, String, String) {
     let output = common::sulgm(&["rings", gds.to_str().unwrap()]);
-    (output.status.code(), common::text(&output.stdout), common::text(&output.stderr))
+    (
+        output.status.code(),
+        common::text(&output.stdout),
+        common::text(&output.stderr),
+    )
 }
 
 fn built(name: &str) -> (PathBuf, PathBuf) {
@@ -73,7 +79,10 @@ fn built_array_passes() {
     let (_, gds) = built("rings_pass");
     let (code, stdout, stderr) = rings(&gds);
     assert_eq!(code, Some(0), "{stdout}{stderr}");
-    assert!(stdout.contains("13 rows by 13 columns at 15.400 um by 15.400 um pitch"), "{stdout}");
+    assert!(
+        stdout.contains("13 rows by 13 columns at 15.400 um by 15.400 um pitch"),
+        "{stdout}"
+    );
     assert!(stdout.contains("101 active units, 68 dummies"), "{stdout}");
     assert!(stdout.ends_with("dummy ring: PASS\n"), "{stdout}");
 }

@@ -5,13 +5,21 @@ use std::collections::BTreeMap;
 pub fn parse(text: &str) -> Result<BTreeMap<String, f64>, String> {
     let mut figures = BTreeMap::new();
     for line in text.lines() {
-        let Some((name, value)) = line.split_once('=') else { continue };
+        let Some((name, value)) = line.split_once('=') else {
+            continue;
+        };
         let name = name.trim();
-        if name.is_empty() || !name.chars().all(|character| character.is_ascii_alphanumeric() || character == '_') {
+        if name.is_empty()
+            || !name
+                .chars()
+                .all(|character| character.is_ascii_alphanumeric() || character == '_')
+        {
             continue;
         }
         let value = value.trim();
-        let number: f64 = value.parse().map_err(|_| format!("figure {name} reads '{value}', not a number"))?;
+        let number: f64 = value
+            .parse()
+            .map_err(|_| format!("figure {name} reads '{value}', not a number"))?;
         if !number.is_finite() {
             return Err(format!("figure {name} is {value}"));
         }
@@ -23,7 +31,10 @@ pub fn parse(text: &str) -> Result<BTreeMap<String, f64>, String> {
 }
 
 pub fn figure(figures: &BTreeMap<String, f64>, name: &str) -> Result<f64, String> {
-    figures.get(name).copied().ok_or_else(|| format!("no figure named {name}"))
+    figures
+        .get(name)
+        .copied()
+        .ok_or_else(|| format!("no figure named {name}"))
 }
 
 /// Checks that a measured figure lies within a relative tolerance of the reported one.

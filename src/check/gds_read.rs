@@ -58,7 +58,12 @@ struct Placement {
 }
 
 impl Placement {
-    const IDENTITY: Placement = Placement { reflected: false, quarter_turns: 0, dx: 0, dy: 0 };
+    const IDENTITY: Placement = Placement {
+        reflected: false,
+        quarter_turns: 0,
+        dx: 0,
+        dy: 0,
+    };
 
     fn apply(&self, x: i64, y: i64) -> (i64, i64) {
         let y = if self.reflected { -y } else { y };
@@ -79,26 +84,44 @@ impl Placement {
         } else {
             (self.quarter_turns + inner.quarter_turns) % 4
         };
-        Placement { reflected: self.reflected != inner.reflected, quarter_turns: turns, dx, dy }
+        Placement {
+            reflected: self.reflected != inner.reflected,
+            quarter_turns: turns,
+            dx,
+            dy,
+        }
     }
 }
 
 fn placement(strans: &Option<GdsStrans>, dx: i64, dy: i64, name: &str) -> Result<Placement, ReadError> {
     let Some(strans) = strans else {
-        return Ok(Placement { dx, dy, ..Placement::IDENTITY });
+        return Ok(Placement {
+            dx,
+            dy,
+            ..Placement::IDENTITY
+        });
     };
     if strans.mag.is_some_and(|mag| (mag - 1.0).abs() > 1e-9) {
         return Err(ReadError::Unsupported(format!("instance of {name} is magnified")));
     }
     if strans.abs_mag || strans.abs_angle {
-        return Err(ReadError::Unsupported(format!("instance of {name} uses absolute magnification or angle")));
+        return Err(ReadError::Unsupported(format!(
+            "instance of {name} uses absolute magnification or angle"
+        )));
     }
     let angle = strans.angle.unwrap_or(0.0).rem_euclid(360.0);
     let turns = (angle / 90.0).round();
     if (angle - turns * 90.0).abs() > 1e-9 {
-        return Err(ReadError::Unsupported(format!("instance of {name} is turned by {angle} degrees")));
+        return Err(ReadError::Unsupported(format!(
+            "instance of {name} is turned by {angle} degrees"
+        )));
     }
-    Ok(Placement { reflected: strans.reflected, quarter_turns: (turns as u8) % 4, dx, dy })
+    Ok(Placement {
+        reflected: strans.reflected,
+        quarter_turns: (turns as u8) % 4,
+        dx,
+        dy,
+    })
 }
 
 /// Reads a GDS file and flattens the named cell, or the only top cell when no name is given.
@@ -121,8 +144,12 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
     }
     let scale = scale.round() as i64;
 
-    let structures: HashMap<&str, usize> =
-        library.structs.iter().enumerate().map(|(index, structure)| (structure.name.as_str(), index)).collect();
+    let structures: HashMap<&str, usize> = library
+        .structs
+        .iter()
+        .enumerate()
+        .map(|(index, structure)| (structure.name.as_str(), index))
+        .collect();
     let top = match cell {
         Some(wanted) => wanted.to_string(),
         None => {
@@ -159,11 +186,17 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
         return Err(ReadError::Unsupported(format!("{name} has no cell named {top}")));
     }
 
-    let mut flat = FlatLayout { cell: top.clone(), ..Default::default() };
+    let mut flat = FlatLayout {
+        cell: top.clone(),
+        ..Default::default()
+    };
     let mut stack = vec![(top, Placement::IDENTITY, 0usize)];
     while let Some((structure_name, outer, depth)) = stack.pop() {
         if depth > 64 {
-            return Err(ReadError::Garbled(name.into(), "cell hierarchy deeper than 64 levels or cyclic".into()));
+            return Err(ReadError::Garbled(
+                name.into(),
+                "cell hierarchy deeper than 64 levels or cyclic".into(),
+            ));
         }
         let index = *structures
             .get(structure_name.as_str())
@@ -171,7 +204,9 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
         for element in &library.structs[index].elems {
             match element {
                 GdsElement::GdsBoundary(boundary) => {
-                    let Some(layer) = layers::by_number(boundary.layer, boundary.datatype) else { continue };
+                    let Some(layer) = layers::by_number(boundary.layer, boundary.datatype) else {
+                        continue;
+                    };
                     let points: Vec<(i64, i64)> = boundary
                         .xy
                         .iter()
@@ -201,7 +236,12 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
                         continue;
                     };
                     let (x, y) = outer.apply(text.xy.x as i64 * scale, text.xy.y as i64 * scale);
-                    flat.labels.push(FlatLabel { metal, text: text.string.clone(), x, y });
+                    flat.labels.push(FlatLabel {
+                        metal,
+                        text: text.string.clone(),
+                        x,
+                        y,
+                    });
                 }
                 GdsElement::GdsStructRef(reference) => {
                     let inner = placement(
@@ -286,8 +326,18 @@ mod tests {
 
     #[test]
     fn placements_compose() {
-        let turn = Placement { reflected: false, quarter_turns: 1, dx: 100, dy: 0 };
-        let mirror = Placement { reflected: true, quarter_turns: 0, dx: 0, dy: 50 };
+        let turn = Placement {
+            reflected: false,
+            quarter_turns: 1,
+            dx: 100,
+            dy: 0,
+        };
+        let mirror = Placement {
+            reflected: true,
+            quarter_turns: 0,
+            dx: 0,
+            dy: 50,
+        };
         let both = turn.then(&mirror);
         for (x, y) in [(3, 7), (-5, 2)] {
             let (mx, my) = mirror.apply(x, y);

@@ -8,7 +8,11 @@ use crate::layout::geometry::Rect;
 // CONNECTIVITY
 // MIM stands for the top plate. Each cut joins the two conductors that it overlaps.
 const CONDUCTORS: [Layer; 4] = [METAL4, METAL5, MIM, TOPMETAL1];
-const CUTS: [(Layer, Layer, Layer); 3] = [(VIA4, METAL4, METAL5), (VMIM, MIM, TOPMETAL1), (TOPVIA1, METAL5, TOPMETAL1)];
+const CUTS: [(Layer, Layer, Layer); 3] = [
+    (VIA4, METAL4, METAL5),
+    (VMIM, MIM, TOPMETAL1),
+    (TOPVIA1, METAL5, TOPMETAL1),
+];
 const BIN: i64 = 5_000;
 
 struct UnionFind {
@@ -17,7 +21,9 @@ struct UnionFind {
 
 impl UnionFind {
     fn new(size: usize) -> Self {
-        UnionFind { parent: (0..size).collect() }
+        UnionFind {
+            parent: (0..size).collect(),
+        }
     }
 
     fn find(&mut self, item: usize) -> usize {
@@ -35,9 +41,9 @@ impl UnionFind {
     }
 
     fn join(&mut self, first: usize, second: usize) {
-        let (a, b) = (self.find(first), self.find(second));
-        if a != b {
-            self.parent[a.max(b)] = a.min(b);
+        let (first_root, second_root) = (self.find(first), self.find(second));
+        if first_root != second_root {
+            self.parent[first_root.max(second_root)] = first_root.min(second_root);
         }
     }
 }
@@ -123,7 +129,10 @@ impl Nets {
                     *layer == label.metal && rect.contains_point(label.x, label.y)
                 })
                 .ok_or_else(|| {
-                    format!("label {} at ({}, {}) nm lies on no {} shape", label.text, label.x, label.y, label.metal.name)
+                    format!(
+                        "label {} at ({}, {}) nm lies on no {} shape",
+                        label.text, label.x, label.y, label.metal.name
+                    )
                 })?;
             let entry = names.entry(roots[owner]).or_default();
             if !entry.contains(&label.text) {
@@ -211,7 +220,11 @@ impl RingReport {
             )
             .unwrap();
             if array.findings.is_empty() {
-                writeln!(text, "  dummy ring: complete, every ring unit has both plates on the ground net").unwrap();
+                writeln!(
+                    text,
+                    "  dummy ring: complete, every ring unit has both plates on the ground net"
+                )
+                .unwrap();
             }
             for finding in &array.findings {
                 writeln!(text, "  {finding}").unwrap();
@@ -227,7 +240,11 @@ impl RingReport {
 /// Units belong to one array where they lie closer than half a unit side to each other.
 pub fn check_dummy_rings(layout: &FlatLayout, ground: &str) -> Result<RingReport, String> {
     let nets = Nets::extract(layout)?;
-    let mut report = RingReport { cell: layout.cell.clone(), arrays: Vec::new(), findings: Vec::new() };
+    let mut report = RingReport {
+        cell: layout.cell.clone(),
+        arrays: Vec::new(),
+        findings: Vec::new(),
+    };
 
     let mut units = Vec::new();
     for mim in layout.on(MIM) {
@@ -237,13 +254,29 @@ pub fn check_dummy_rings(layout: &FlatLayout, ground: &str) -> Result<RingReport
         let bottom_name = match bottom.as_slice() {
             [] => "no Metal5".to_string(),
             [only] => nets.name(*only),
-            many => many.iter().map(|root| nets.name(*root)).collect::<Vec<_>>().join(" and "),
+            many => many
+                .iter()
+                .map(|root| nets.name(*root))
+                .collect::<Vec<_>>()
+                .join(" and "),
         };
-        let dummy = bottom.len() == 1 && bottom[0] == top && nets.names.get(&top).is_some_and(|names| names.iter().any(|name| name == ground));
-        units.push(Unit { rect: *mim, top: top_name, bottom: bottom_name, dummy });
+        let dummy = bottom.len() == 1
+            && bottom[0] == top
+            && nets
+                .names
+                .get(&top)
+                .is_some_and(|names| names.iter().any(|name| name == ground));
+        units.push(Unit {
+            rect: *mim,
+            top: top_name,
+            bottom: bottom_name,
+            dummy,
+        });
     }
     if units.is_empty() {
-        report.findings.push("no MIM units, so there is no capacitor array to check".into());
+        report
+            .findings
+            .push("no MIM units, so there is no capacitor array to check".into());
         return Ok(report);
     }
 
@@ -282,11 +315,16 @@ fn grid_axis(positions: &[i64]) -> Result<(Vec<i64>, i64), String> {
     let steps: Vec<i64> = values.windows(2).map(|pair| pair[1] - pair[0]).collect();
     let pitch = *steps.iter().min().unwrap();
     if let Some(odd) = steps.iter().find(|step| **step % pitch != 0) {
-        return Err(format!("units are not on one grid: a step of {odd} nm against a pitch of {pitch} nm"));
+        return Err(format!(
+            "units are not on one grid: a step of {odd} nm against a pitch of {pitch} nm"
+        ));
     }
     let first = values[0];
     let last = *values.last().unwrap();
-    Ok(((0..=(last - first) / pitch).map(|step| first + step * pitch).collect(), pitch))
+    Ok((
+        (0..=(last - first) / pitch).map(|step| first + step * pitch).collect(),
+        pitch,
+    ))
 }
 
 fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
@@ -300,7 +338,10 @@ fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
         findings: Vec::new(),
     };
     let size = (group[0].rect.width(), group[0].rect.height());
-    if let Some(odd) = group.iter().find(|unit| (unit.rect.width(), unit.rect.height()) != size) {
+    if let Some(odd) = group
+        .iter()
+        .find(|unit| (unit.rect.width(), unit.rect.height()) != size)
+    {
         report.findings.push(format!(
             "units of different sizes in one array: {} by {} nm at {:?} against {} by {} nm",
             odd.rect.width(),
@@ -345,7 +386,11 @@ fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
             if !on_ring {
                 continue;
             }
-            let place = format!("ring site at row {row}, column {column} ({:.3}, {:.3}) um", columns[column] as f64 / 1000.0, rows[row] as f64 / 1000.0);
+            let place = format!(
+                "ring site at row {row}, column {column} ({:.3}, {:.3}) um",
+                columns[column] as f64 / 1000.0,
+                rows[row] as f64 / 1000.0
+            );
             match sites.get(&(row, column)) {
                 None => report.findings.push(format!("{place} has no dummy unit")),
                 Some(unit) if !unit.dummy => report.findings.push(format!(
@@ -357,7 +402,9 @@ fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
         }
     }
     if report.active == 0 {
-        report.findings.push("the array has no active unit inside its ring".into());
+        report
+            .findings
+            .push("the array has no active unit inside its ring".into());
     }
     report
 }

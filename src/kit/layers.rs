@@ -1,5 +1,3 @@
-// GDS layer numbers from the kit's layer map (sg13g2.map), and the layer names of its technology LEF.
-
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Layer {
     pub name: &'static str,
@@ -24,6 +22,8 @@ impl Layer {
 
 // Port labels lie on the metal's own layer number with datatype 25.
 pub const LABEL_DATATYPE: i16 = 25;
+
+// LAYER MAP AND TECHNOLOGY LEF NAMES
 
 pub const METAL4: Layer = Layer::new("Metal4", 50, 0);
 pub const VIA4: Layer = Layer::new("Via4", 66, 0);

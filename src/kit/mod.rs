@@ -13,8 +13,7 @@ pub const MIM_PERIMETER_FF_PER_UM: f64 = 0.040;
 
 /// Capacitance of one square or rectangular cap_cmim unit at the typical corner, in fF.
 pub fn mim_capacitance_ff(width_um: f64, length_um: f64) -> f64 {
-    MIM_AREA_FF_PER_UM2 * width_um * length_um
-        + MIM_PERIMETER_FF_PER_UM * 2.0 * (width_um + length_um)
+    MIM_AREA_FF_PER_UM2 * width_um * length_um + MIM_PERIMETER_FF_PER_UM * 2.0 * (width_um + length_um)
 }
 
 #[cfg(test)]

@@ -1,5 +1,4 @@
-// Design rules that the tiler uses, in nanometres, named as in the kit's rule table.
-
+// Nanometres throughout, with the names of the kit's rule table.
 pub const GRID: i64 = 5;
 
 // MIM

@@ -216,7 +216,7 @@ pub fn draw_array(caps: &CapArray) -> Result<Cell, LayoutError> {
             && column + 1 < plan.side
             && [(row, column + 1), (row + 1, column), (row + 1, column + 1)]
                 .iter()
-                .all(|&(r, c)| plan.role(r, c).bottom_net() == net);
+                .all(|&(other_row, other_column)| plan.role(other_row, other_column).bottom_net() == net);
         if corner_shared {
             let north_east = unit(row + 1, column + 1).plate;
             cell.add(METAL5, Rect::new(here.x1, here.y1, north_east.x0, north_east.y0), net);
@@ -241,7 +241,11 @@ pub fn draw_array(caps: &CapArray) -> Result<Cell, LayoutError> {
     }
 
     // FRAME AND DUMMY TIES
-    let plates = units.iter().map(|unit| unit.plate).reduce(|all, plate| all.union(&plate)).unwrap();
+    let plates = units
+        .iter()
+        .map(|unit| unit.plate)
+        .reduce(|all, plate| all.union(&plate))
+        .unwrap();
     let overlap = rules::MIM_C_METAL5_ENCLOSURE;
     let outer = plates.grow(FRAME_WIDTH);
     let south_band = Rect::new(outer.x0, outer.y0, outer.x1, plates.y0 + overlap);
@@ -279,10 +283,26 @@ pub fn draw_array(caps: &CapArray) -> Result<Cell, LayoutError> {
         cell.label(METAL4, net, x, y);
     }
     cell.ports = vec![
-        Port { name: TOP_NET.into(), direction: Direction::Inout, shapes: vec![(TOPMETAL1, exits.top_pad)] },
-        Port { name: CI_NET.into(), direction: Direction::Input, shapes: vec![(METAL4, exits.ci_pin)] },
-        Port { name: CF_NET.into(), direction: Direction::Inout, shapes: vec![(METAL4, exits.cf_pin)] },
-        Port { name: GROUND_NET.into(), direction: Direction::Ground, shapes: vec![(METAL5, ground_pin)] },
+        Port {
+            name: TOP_NET.into(),
+            direction: Direction::Inout,
+            shapes: vec![(TOPMETAL1, exits.top_pad)],
+        },
+        Port {
+            name: CI_NET.into(),
+            direction: Direction::Input,
+            shapes: vec![(METAL4, exits.ci_pin)],
+        },
+        Port {
+            name: CF_NET.into(),
+            direction: Direction::Inout,
+            shapes: vec![(METAL4, exits.cf_pin)],
+        },
+        Port {
+            name: GROUND_NET.into(),
+            direction: Direction::Ground,
+            shapes: vec![(METAL5, ground_pin)],
+        },
     ];
 
     check_no_shorts(&cell)?;
@@ -292,15 +312,33 @@ pub fn draw_array(caps: &CapArray) -> Result<Cell, LayoutError> {
 
 /// A Topmetal1 strap between the pads of two neighbouring units, across the middle of their shared edge.
 fn draw_strap(cell: &mut Cell, first: &MimUnit, second: &MimUnit, net: &str) {
-    let (a, b) = (first.pad, second.pad);
-    let strap = if a.y0 == b.y0 {
-        let (west, east) = if a.x0 < b.x0 { (a, b) } else { (b, a) };
+    let (first_pad, second_pad) = (first.pad, second.pad);
+    let strap = if first_pad.y0 == second_pad.y0 {
+        let (west, east) = if first_pad.x0 < second_pad.x0 {
+            (first_pad, second_pad)
+        } else {
+            (second_pad, first_pad)
+        };
         let (_, centre_y) = west.centre();
-        Rect::new(west.x1 - rules::GRID * 20, centre_y - STRAP_WIDTH / 2, east.x0 + rules::GRID * 20, centre_y + STRAP_WIDTH / 2)
+        Rect::new(
+            west.x1 - rules::GRID * 20,
+            centre_y - STRAP_WIDTH / 2,
+            east.x0 + rules::GRID * 20,
+            centre_y + STRAP_WIDTH / 2,
+        )
     } else {
-        let (south, north) = if a.y0 < b.y0 { (a, b) } else { (b, a) };
+        let (south, north) = if first_pad.y0 < second_pad.y0 {
+            (first_pad, second_pad)
+        } else {
+            (second_pad, first_pad)
+        };
         let (centre_x, _) = south.centre();
-        Rect::new(centre_x - STRAP_WIDTH / 2, south.y1 - rules::GRID * 20, centre_x + STRAP_WIDTH / 2, north.y0 + rules::GRID * 20)
+        Rect::new(
+            centre_x - STRAP_WIDTH / 2,
+            south.y1 - rules::GRID * 20,
+            centre_x + STRAP_WIDTH / 2,
+            north.y0 + rules::GRID * 20,
+        )
     };
     cell.add(TOPMETAL1, strap, net);
 }
@@ -387,7 +425,11 @@ fn draw_tie(cell: &mut Cell, pad: &Rect, plates: &Rect, heading: Heading) {
             };
             cell.add(TOPMETAL1, Rect::new(pad.x0, near, pad.x1, far), GROUND_NET);
             for x in across(pad.x0, pad.x1) {
-                cell.add(TOPVIA1, Rect::new(x, via_centre - via / 2, x + via, via_centre + via / 2), GROUND_NET);
+                cell.add(
+                    TOPVIA1,
+                    Rect::new(x, via_centre - via / 2, x + via, via_centre + via / 2),
+                    GROUND_NET,
+                );
             }
         }
         Heading::West | Heading::East => {
@@ -401,7 +443,11 @@ fn draw_tie(cell: &mut Cell, pad: &Rect, plates: &Rect, heading: Heading) {
             };
             cell.add(TOPMETAL1, Rect::new(near, pad.y0, far, pad.y1), GROUND_NET);
             for y in across(pad.y0, pad.y1) {
-                cell.add(TOPVIA1, Rect::new(via_centre - via / 2, y, via_centre + via / 2, y + via), GROUND_NET);
+                cell.add(
+                    TOPVIA1,
+                    Rect::new(via_centre - via / 2, y, via_centre + via / 2, y + via),
+                    GROUND_NET,
+                );
             }
         }
     }
@@ -415,9 +461,18 @@ struct Exits {
 
 /// Takes OUT and IN down to Metal4 and south to the cell edge, under one column of units.
 /// OUT leaves a quarter unit west of the column centre and IN a quarter unit east, away from the straps.
-fn draw_exits(cell: &mut Cell, plan: &Floorplan, units: &[MimUnit], edge: i64, side: i64) -> Result<Exits, LayoutError> {
+fn draw_exits(
+    cell: &mut Cell,
+    plan: &Floorplan,
+    units: &[MimUnit],
+    edge: i64,
+    side: i64,
+) -> Result<Exits, LayoutError> {
     let unit = |row: usize, column: usize| units[row * plan.side + column];
-    let cf_sites: Vec<(usize, usize)> = plan.sites().filter(|&(r, c)| plan.role(r, c) == Role::Cf).collect();
+    let cf_sites: Vec<(usize, usize)> = plan
+        .sites()
+        .filter(|&(row, column)| plan.role(row, column) == Role::Cf)
+        .collect();
     let main = cf_sites[0];
     let main_unit = unit(main.0, main.1);
     let (column_x, _) = main_unit.mim.centre();
@@ -432,19 +487,33 @@ fn draw_exits(cell: &mut Cell, plan: &Floorplan, units: &[MimUnit], edge: i64, s
     // OUT
     let (_, main_y) = main_unit.mim.centre();
     draw_via4_stack(cell, cf_x, main_y, CF_NET);
-    cell.add(METAL4, Rect::new(cf_x - EXIT_WIDTH / 2, edge, cf_x + EXIT_WIDTH / 2, main_y + EXIT_WIDTH), CF_NET);
+    cell.add(
+        METAL4,
+        Rect::new(cf_x - EXIT_WIDTH / 2, edge, cf_x + EXIT_WIDTH / 2, main_y + EXIT_WIDTH),
+        CF_NET,
+    );
     for &(row, column) in &cf_sites[1..] {
         let (_, other_y) = unit(row, column).mim.centre();
         let other_x = rules::snap_down(unit(row, column).mim.centre().0 - side / 4);
         draw_via4_stack(cell, other_x, other_y, CF_NET);
         cell.add(
             METAL4,
-            Rect::new(other_x.min(cf_x) - EXIT_WIDTH / 2, other_y - EXIT_WIDTH / 2, other_x.max(cf_x) + EXIT_WIDTH / 2, other_y + EXIT_WIDTH / 2),
+            Rect::new(
+                other_x.min(cf_x) - EXIT_WIDTH / 2,
+                other_y - EXIT_WIDTH / 2,
+                other_x.max(cf_x) + EXIT_WIDTH / 2,
+                other_y + EXIT_WIDTH / 2,
+            ),
             CF_NET,
         );
         cell.add(
             METAL4,
-            Rect::new(cf_x - EXIT_WIDTH / 2, main_y.min(other_y) - EXIT_WIDTH / 2, cf_x + EXIT_WIDTH / 2, main_y.max(other_y) + EXIT_WIDTH / 2),
+            Rect::new(
+                cf_x - EXIT_WIDTH / 2,
+                main_y.min(other_y) - EXIT_WIDTH / 2,
+                cf_x + EXIT_WIDTH / 2,
+                main_y.max(other_y) + EXIT_WIDTH / 2,
+            ),
             CF_NET,
         );
     }
@@ -452,7 +521,11 @@ fn draw_exits(cell: &mut Cell, plan: &Floorplan, units: &[MimUnit], edge: i64, s
     // IN
     let (_, ci_y) = unit(ci_site.0, ci_site.1).mim.centre();
     draw_via4_stack(cell, ci_x, ci_y, CI_NET);
-    cell.add(METAL4, Rect::new(ci_x - EXIT_WIDTH / 2, edge, ci_x + EXIT_WIDTH / 2, ci_y + EXIT_WIDTH), CI_NET);
+    cell.add(
+        METAL4,
+        Rect::new(ci_x - EXIT_WIDTH / 2, edge, ci_x + EXIT_WIDTH / 2, ci_y + EXIT_WIDTH),
+        CI_NET,
+    );
 
     Ok(Exits {
         top_pad: main_unit.pad,
@@ -470,10 +543,23 @@ fn draw_via4_stack(cell: &mut Cell, x: i64, y: i64, net: &str) {
     let y0 = rules::snap_down(y - span / 2);
     for row in 0..2 {
         for column in 0..2 {
-            cell.add(VIA4, Rect::square(x0 + column * pitch, y0 + row * pitch, rules::V4_A_SIZE), net);
+            cell.add(
+                VIA4,
+                Rect::square(x0 + column * pitch, y0 + row * pitch, rules::V4_A_SIZE),
+                net,
+            );
         }
     }
-    cell.add(METAL4, Rect::new(x - EXIT_WIDTH / 2, y0 - rules::V4_ENDCAP_ENCLOSURE, x + EXIT_WIDTH / 2, y0 + span + rules::V4_ENDCAP_ENCLOSURE), net);
+    cell.add(
+        METAL4,
+        Rect::new(
+            x - EXIT_WIDTH / 2,
+            y0 - rules::V4_ENDCAP_ENCLOSURE,
+            x + EXIT_WIDTH / 2,
+            y0 + span + rules::V4_ENDCAP_ENCLOSURE,
+        ),
+        net,
+    );
 }
 
 /// The tiler's own guard: no two shapes of different nets touch on one conductor layer.
@@ -500,7 +586,11 @@ mod tests {
     use super::*;
 
     fn caps(cf: u32, ci: u32) -> CapArray {
-        CapArray { unit_side_um: 13.6, cf_units: cf, ci_units: ci }
+        CapArray {
+            unit_side_um: 13.6,
+            cf_units: cf,
+            ci_units: ci,
+        }
     }
 
     #[test]
@@ -570,7 +660,11 @@ mod tests {
                 assert!(bounds.contains(rect));
             }
         }
-        let mims = cell.shapes.iter().filter(|shape| shape.layer == crate::kit::layers::MIM).count();
+        let mims = cell
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == crate::kit::layers::MIM)
+            .count();
         assert_eq!(mims, 169);
     }
 

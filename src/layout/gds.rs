@@ -9,13 +9,20 @@ pub const LIBRARY_NAME: &str = "sulgm";
 
 // Fixed dates keep the GDS byte for byte the same between builds of one design.
 fn fixed_dates() -> GdsDateTimes {
-    let epoch = NaiveDate::from_ymd_opt(1970, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
-    GdsDateTimes { modified: epoch, accessed: epoch }
+    let epoch = NaiveDate::from_ymd_opt(1970, 1, 1)
+        .unwrap()
+        .and_hms_opt(0, 0, 0)
+        .unwrap();
+    GdsDateTimes {
+        modified: epoch,
+        accessed: epoch,
+    }
 }
 
 fn boundary(layer: i16, datatype: i16, rect: &Rect) -> Result<GdsElement, String> {
     let point = |x: i64, y: i64| -> Result<GdsPoint, String> {
-        let convert = |value: i64| i32::try_from(value).map_err(|_| format!("coordinate {value} nm is out of GDS range"));
+        let convert =
+            |value: i64| i32::try_from(value).map_err(|_| format!("coordinate {value} nm is out of GDS range"));
         Ok(GdsPoint::new(convert(x)?, convert(y)?))
     };
     Ok(GdsElement::GdsBoundary(GdsBoundary {
@@ -37,7 +44,9 @@ pub fn library(cell: &Cell) -> Result<GdsLibrary, String> {
     let mut structure = GdsStruct::new(cell.name.clone());
     structure.dates = fixed_dates();
     for shape in &cell.shapes {
-        structure.elems.push(boundary(shape.layer.layer, shape.layer.datatype, &shape.rect)?);
+        structure
+            .elems
+            .push(boundary(shape.layer.layer, shape.layer.datatype, &shape.rect)?);
     }
     for label in &cell.labels {
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {

@@ -24,7 +24,12 @@ impl Rect {
     }
 
     pub fn centred(x: i64, y: i64, width: i64, height: i64) -> Rect {
-        Rect::new(x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height)
+        Rect::new(
+            x - width / 2,
+            y - height / 2,
+            x - width / 2 + width,
+            y - height / 2 + height,
+        )
     }
 
     pub fn width(&self) -> i64 {

@@ -1,8 +1,8 @@
 use std::path::Path;
 
 use lef21::{
-    LefDbuPerMicron, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
-    LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry, LefUnits,
+    LefDbuPerMicron, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry, LefUnits,
 };
 use rust_decimal::Decimal;
 
@@ -30,7 +30,9 @@ fn layer_geometries(layer: &Layer, rects: &[Rect]) -> LefLayerGeometries {
 /// The cell's abstract: ports as pins, and every other piece of metal as an obstruction.
 /// Pin areas are cut out of the obstructions so that each point of metal is described once.
 pub fn library(cell: &Cell) -> Result<LefLibrary, String> {
-    let bounds = cell.bounding_box().ok_or_else(|| format!("cell {} is empty", cell.name))?;
+    let bounds = cell
+        .bounding_box()
+        .ok_or_else(|| format!("cell {} is empty", cell.name))?;
     if (bounds.x0, bounds.y0) != (0, 0) {
         return Err(format!("cell {} does not start at the origin", cell.name));
     }

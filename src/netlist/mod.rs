@@ -2,7 +2,7 @@ use std::fmt::Write;
 
 use crate::design::CapArray;
 use crate::kit::MIM_DEVICE;
-use crate::layout::array::{Floorplan, LayoutError, Role, CELL_NAME, CI_NET, CF_NET, GROUND_NET, TOP_NET};
+use crate::layout::array::{Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET};
 
 pub const CAPS_PORTS: [&str; 4] = [TOP_NET, CI_NET, CF_NET, GROUND_NET];
 
@@ -42,7 +42,11 @@ mod tests {
 
     #[test]
     fn one_instance_per_unit_and_no_multiplier() {
-        let caps = CapArray { unit_side_um: 13.6, cf_units: 1, ci_units: 100 };
+        let caps = CapArray {
+            unit_side_um: 13.6,
+            cf_units: 1,
+            ci_units: 100,
+        };
         let text = caps_subcircuit(&caps).unwrap();
         assert!(text.contains(".subckt preamp_caps INM IN OUT VSS"));
         assert_eq!(text.lines().filter(|line| line.starts_with("XCF")).count(), 1);
