@@ -2,10 +2,10 @@ use std::collections::VecDeque;
 use std::fmt;
 
 use crate::design::CapArray;
-use crate::kit::layers::{Layer, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA4};
+use crate::kit::layers::{METAL4, METAL5, METALS, TOPMETAL1, TOPVIA1, VIA4};
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Direction, Port, Rect};
-use crate::layout::mim::{draw_unit, MimUnit};
+use crate::layout::mim::{cut_row, draw_unit, MimUnit};
 
 pub const CELL_NAME: &str = "preamp_caps";
 
@@ -404,15 +404,8 @@ enum Heading {
 /// Ties a ring dummy's top plate to the Metal5 frame with a row of TopVia1 cuts outside the MIM.
 fn draw_tie(cell: &mut Cell, pad: &Rect, plates: &Rect, heading: Heading) {
     let via = rules::TV1_A_SIZE;
-    let via_pitch = via + 2 * rules::TV1_B_SPACE;
     let reach = FRAME_WIDTH / 2 + via / 2 + rules::TV1_D_TOPMETAL1_ENCLOSURE;
-    let across = |low: i64, high: i64| {
-        let usable = high - low - 2 * rules::TV1_D_TOPMETAL1_ENCLOSURE;
-        let count = (usable + 2 * rules::TV1_B_SPACE) / via_pitch;
-        let span = count * via_pitch - 2 * rules::TV1_B_SPACE;
-        let first = rules::snap_down(low + (high - low - span) / 2);
-        (0..count).map(move |index| first + index * via_pitch)
-    };
+    let across = |low: i64, high: i64| cut_row(low, high, rules::TV1_D_TOPMETAL1_ENCLOSURE);
     match heading {
         Heading::South | Heading::North => {
             let (edge, via_centre) = match heading {
@@ -564,8 +557,7 @@ fn draw_via4_stack(cell: &mut Cell, x: i64, y: i64, net: &str) {
 
 /// The tiler's own guard: no two shapes of different nets touch on one conductor layer.
 fn check_no_shorts(cell: &Cell) -> Result<(), LayoutError> {
-    let conductors: [Layer; 3] = [METAL4, METAL5, TOPMETAL1];
-    for layer in conductors {
+    for layer in METALS {
         let shapes: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == layer).collect();
         for (index, first) in shapes.iter().enumerate() {
             for second in &shapes[index + 1..] {

@@ -2,8 +2,9 @@ use crate::kit::layers::{METAL5, MIM, TOPMETAL1, VMIM};
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Rect};
 
-// Vmim sits at twice the TopVia1 space, which leaves room for the TopMetal1 enclosure of each via.
-pub const VMIM_SPACE: i64 = 2 * rules::TV1_B_SPACE;
+// Cuts sit at twice the TopVia1 space, which leaves room for the TopMetal1 enclosure of each cut.
+pub const CUT_SPACE: i64 = 2 * rules::TV1_B_SPACE;
+pub const CUT_PITCH: i64 = rules::TV1_A_SIZE + CUT_SPACE;
 
 /// One drawn cap_cmim unit: its dielectric, its top-plate pad and its bottom plate.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -13,14 +14,14 @@ pub struct MimUnit {
     pub plate: Rect,
 }
 
-/// Number of Vmim cuts along one side, and the offset of the first cut from the MIM edge.
-pub fn vmim_layout(side: i64) -> (i64, i64) {
-    let pitch = rules::TV1_A_SIZE + VMIM_SPACE;
-    let usable = side - 2 * rules::MIM_D_VIA_ENCLOSURE;
-    let count = (usable + VMIM_SPACE) / pitch;
-    let span = count * pitch - VMIM_SPACE;
-    let offset = rules::snap_down((side - span) / 2);
-    (count, offset)
+/// Lower edges of a centred row of Vmim or TopVia1 cuts between low and high, each at least
+/// `enclosure` inside them.
+pub fn cut_row(low: i64, high: i64, enclosure: i64) -> Vec<i64> {
+    let usable = high - low - 2 * enclosure;
+    let count = (usable + CUT_SPACE) / CUT_PITCH;
+    let span = count * CUT_PITCH - CUT_SPACE;
+    let first = rules::snap_down(low + (high - low - span) / 2);
+    (0..count).map(|index| first + index * CUT_PITCH).collect()
 }
 
 /// Draws a unit with its MIM lower-left corner at (x, y). The caller names the nets.
@@ -28,18 +29,17 @@ pub fn draw_unit(cell: &mut Cell, x: i64, y: i64, side: i64, top_net: &str, bott
     let mim = Rect::square(x, y, side);
     cell.add(MIM, mim, top_net);
 
-    let (count, offset) = vmim_layout(side);
-    let pitch = rules::TV1_A_SIZE + VMIM_SPACE;
-    for row in 0..count {
-        for column in 0..count {
-            let via_x = x + offset + column * pitch;
-            let via_y = y + offset + row * pitch;
-            cell.add(VMIM, Rect::square(via_x, via_y, rules::TV1_A_SIZE), top_net);
+    let columns = cut_row(x, x + side, rules::MIM_D_VIA_ENCLOSURE);
+    let rows = cut_row(y, y + side, rules::MIM_D_VIA_ENCLOSURE);
+    for via_y in &rows {
+        for via_x in &columns {
+            cell.add(VMIM, Rect::square(*via_x, *via_y, rules::TV1_A_SIZE), top_net);
         }
     }
 
-    let span = count * pitch - VMIM_SPACE;
-    let enclosed = Rect::square(x + offset, y + offset, span).grow(rules::TV1_D_TOPMETAL1_ENCLOSURE);
+    let (first_x, last_x) = (columns[0], columns[columns.len() - 1] + rules::TV1_A_SIZE);
+    let (first_y, last_y) = (rows[0], rows[rows.len() - 1] + rules::TV1_A_SIZE);
+    let enclosed = Rect::new(first_x, first_y, last_x, last_y).grow(rules::TV1_D_TOPMETAL1_ENCLOSURE);
     let (centre_x, centre_y) = enclosed.centre();
     let pad_side = enclosed.width().max(rules::TM1_A_WIDTH);
     let pad = Rect::centred(centre_x, centre_y, pad_side, pad_side);
@@ -58,11 +58,10 @@ mod tests {
     #[test]
     fn vias_keep_the_mim_enclosure() {
         for side in [1_140, 2_000, 13_600, 20_000, 75_000] {
-            let (count, offset) = vmim_layout(side);
-            assert!(count >= 1, "side {side}");
-            let pitch = rules::TV1_A_SIZE + VMIM_SPACE;
-            let last_edge = offset + (count - 1) * pitch + rules::TV1_A_SIZE;
-            assert!(offset >= rules::MIM_D_VIA_ENCLOSURE, "side {side}");
+            let cuts = cut_row(0, side, rules::MIM_D_VIA_ENCLOSURE);
+            assert!(!cuts.is_empty(), "side {side}");
+            let last_edge = cuts[cuts.len() - 1] + rules::TV1_A_SIZE;
+            assert!(cuts[0] >= rules::MIM_D_VIA_ENCLOSURE, "side {side}");
             assert!(side - last_edge >= rules::MIM_D_VIA_ENCLOSURE, "side {side}");
         }
     }
