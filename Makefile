@@ -5,7 +5,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 # Relative, so that a copy of the project builds into its own folder.
 export CARGO_TARGET_DIR := build/target
 
-.PHONY: all views test signoff clean
+.PHONY: all views checks test signoff clean
 
 all: views
 
@@ -21,6 +21,11 @@ build/spice/preamp_caps.spice: $(SULGM) $(DESIGN)
 
 build/gds/preamp_caps.gds build/lef/preamp_caps.lef &: $(SULGM) $(DESIGN)
 	$(SULGM) layout --design $(DESIGN) --gds build/gds --lef build/lef
+
+# LAYOUT CHECKS
+checks: views
+	$(SULGM) rings build/gds/preamp_caps.gds --design $(DESIGN)
+	for gds in build/gds/*.gds; do $(SULGM) cuts $$gds || exit 1; done
 
 # TESTS
 test:

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and the plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it.
+The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and a later study of single devices found DR11 and DR12. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built only the Ci/Cf capacitor array cell preamp_caps, with its layout and netlist, the dummy-ring check ``sulgm rings``, a planted MIM-spacing fault that must fail DRC, and a capacitance comparison with ngspice. None of these covers DR1 to DR10, so no finding is covered yet. Each row names the part that will build its test.
+So far the project has built only the Ci/Cf capacitor array cell preamp_caps, with its layout and netlist, the dummy check ``sulgm rings``, the cut enclosure check ``sulgm cuts``, a planted MIM-spacing fault that must fail DRC, and a capacitance comparison with ngspice. None of these covers DR1 to DR12, so no finding of the plan's review is covered yet. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -23,66 +23,101 @@ Findings
      - At the noise budget's operating point the optimiser drives Cc to one or two MIM units (0.19 pF to 0.28 pF). The two-pole placement leaves out the first-stage node (0.3 pF to 0.6 pF) and the mirror node (several pF). A four-node solve gives 44° to 63° where the placement gives 70°, so phase_margin fails at slow and fast.
      - The loop gain T(jf) comes from a four-node small-signal model. The tables add cgs, cgd and the drain junction capacitance. Equations 3.18 to 3.24 stay for the worked example.
      - sulgm predict against the loop bench at tt and slow, within 10°, for the sized design and for one with one Cc unit fewer.
-     - Not built yet. Part: loop model and loop bench (issue 5).
+     - Not built yet. Part: *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*.
    * - DR2
      - medium
      - With the crossover at beta GBW, the unity-feedback relation reduces to Cc = gm1/(2 pi fc). At fc of 125 kHz and gm1 of 0.45 mS this gives 573 pF, the loop crosses at 1.1 kHz, and the gain at 5 kHz is 26.5 dB.
      - K = fSP/GBW, which is beta tan(PM) in the closed loop. The loop model decides Cc, and the relation gives only the first guess.
      - A unit test that Cc scales with beta, 31.8 pF at beta 1 and 0.28 pF at beta 1/115 for the worked example.
-     - Not built yet. Part: sizing tables and worked example (issue 3).
+     - Not built yet. Part: *Sizing as code, part 1: gm/ID and inversion-coefficient tables, EKV fit and the worked example*.
    * - DR3
      - high
      - Nothing rewards long mirrors, so the optimiser picks 0.5 um. At ff, -40 °C and 3.6 V a 0.5 um mirror into 1.8 V copies 1.49 times its reference, and the planned 2 + 2 + 40 + 30 uA becomes 96 uA to 115 uA against the 100 uA row.
      - Each branch current is read from the tables at the device's own VDS at each corner.
      - sulgm predict against the op bench at all three corners, within 5%.
-     - Not built yet. Part: sizing tables (issue 3), bias models, op bench and predict comparisons (issue 4).
+     - Not built yet. Parts: *Sizing as code, part 1: gm/ID and inversion-coefficient tables, EKV fit and the worked example*, for the tables, and *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*, for the bias models, the op bench and the comparison.
    * - DR4
      - medium
      - M8 biases both M5 and M7. With M5 at IC 18 and M7 at IC 9 at the same length, M7 draws 60 uA instead of 30 uA, and the supply current is 102 uA against a prediction of 72 uA.
      - M5, M7 and M8 form one bias family with one length, one IC, and widths in whole multiples of M8.
      - A unit test that rejects a design that breaks the family, and the op bench comparison of DR3.
-     - Not built yet. Part: bias models, op bench and predict comparisons (issue 4).
+     - Not built yet. Part: *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
    * - DR5
      - medium
      - After power-up or an overload Cf holds about 1.7 V. At ff and -40 °C the pseudoresistor pair carries 1.8 fA at 0.3 V, and OUT needs 23 s to come within 0.3 V of VREF and 232 s within 0.1 V (1,120 s at ss). A larger pseudoresistor conductance would raise fL to 2.7 kHz at ff and 85 °C.
      - A reset path MR across Cf on a new pin RST, and a settle row of 1 ms. It is not a hard switch (DR10). The two rules that the second review added apply to it, as the reset path note states.
      - The settle bench at every corner, a transient from power-up with RST released.
-     - Not built yet. Part: reset path and settle bench (issue 5).
+     - Not built yet. Part: *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*.
    * - DR6
      - medium
      - Thirteen gridded variables with five to eight values each give 1e9 to 1e11 evaluations, hours on eight cores against the 60 minutes of CI.
      - A staged search (noise and area, then the loop, then headroom), line searches on IC, and a count bound that is printed. CI rebuilds the committed design file and compares.
      - A unit test that the staged search and the full grid pick the same design on a small grid, and the rebuild comparison in CI.
-     - Not built yet. Part: the optimiser, which is not among the parts of issues 3 to 5.
+     - Not built yet. Part: *Optimiser: least area at the worst corner*.
    * - DR7
      - medium
      - Area is nearly flat in the Cf unit count N. At N = 10 one added unit lowers the gain by 0.83 dB to 39.2 dB, inside the 39 dB to 41 dB window at every corner, so the fault survives.
      - None to the design, because a design is never made weaker so that a fault gets caught. The area model counts each unit's strap and via, which favours few large units. If the sized design has N of 9 or more, the fault is listed as a miss.
      - The extra_cf_unit fault in signoff, caught by spec:gain_5k through the ac bench.
-     - Not planted yet, and the ac bench is not built yet (issue 4). The hand-sized design file of this issue has Cf of 1 unit of about 0.28 pF and Ci of 100 units, so one added Cf unit halves the gain (6 dB), far outside the window. That is a property of this first hand-sized design, not of a sized one, and the fault is still not planted.
+     - Not planted yet. The ac bench belongs to *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*, and the sized design to *Optimiser: least area at the worst corner*. The hand-sized design file designs/preamp.toml has Cf of 1 unit of about 0.28 pF and Ci of 100 units, so one added Cf unit halves the gain (6 dB), far outside the window. That is a property of this first hand-sized design, not of a sized one, and the fault is still not planted.
    * - DR8
      - low
      - At the default gmin an 8.6 pA residual gives Rinc of 3.2e10 ohm at 27 °C instead of 3.7e12 ohm. At tt and -40 °C a central difference at 0 V gives -1.1e15 ohm.
      - Rinc is the secant over ±100 mV with gmin and abstol at 1e-18, a bound above 1e13 ohm, and a failed table for a sweep that is not monotonic. Benches that set the DC level of INM use the same tolerances, and the op bench prints V(OUT) - VREF.
      - A unit test on a fixture sweep with a sign flip, which must fail, and Rinc at tt and -40 °C, which must be positive.
-     - Not built yet. Part: sizing tables (issue 3) for the Rinc sweep, op bench (issue 4) for V(OUT) - VREF.
+     - Not built yet. Part: *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*, for both the Rinc sweep and V(OUT) - VREF.
    * - DR9
      - low
      - A mid-supply divider of two 1 Mohm resistors puts 91 nV/rtHz on VREF, which reaches IN as 105 nV/rtHz against the 31 nV/rtHz row.
      - VREF has a noise limit of 8 nV/rtHz at 3 kHz in the pin table and the datasheet.
      - A noise bench variant with VREF through 500 kohm and 1.2 nF, vn_3k_vref_nv printed beside vn_3k_nv.
-     - Not built yet. Part: noise bench (issue 4).
+     - Not built yet. Part: *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
    * - DR10
      - medium
      - A hard reset switch sets the feedback factor to 1 while Cc is sized for 1/115. With a 1 pF Cc and gm1 of 0.45 mS the unity-gain crossover is near 70 MHz, past the second pole, so the follower rings or oscillates. At release any offset of INM from VREF appears about 100 times larger at OUT.
      - The reset path has a resistance R that keeps the zero 1/(2 pi R Cf) ten times below the normal crossover, about 50 Mohm for a Cf of 0.28 pF, made as a chain of long, narrow hv PMOS devices. Its time constant R Cf is about 14 us.
      - The settle bench at every corner, which must show OUT within 50 mV of VREF and no ringing after release.
-     - Not built yet. Part: reset path, loop and settle benches (issue 5).
+     - Not built yet. Part: *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*.
+
+   * - DR11
+     - medium
+     - The NMOS input pair was chosen from one point that misleads. At 10 um by 10 um and 10 uA the NMOS is quieter (75 against 109 nV/rtHz at 1 kHz), but that PMOS is in strong inversion. At 1,000 um2, L = 1 um and 20 uA the PMOS gives 14.3 nV/rtHz against 20.6 nV/rtHz for the NMOS, and in weak inversion its flicker coefficient is about 400 nV·um against 650 nV·um. For 12 nV/rtHz at 1 kHz the pair and the Ci/Cf array come to about 0.07 mm2 with PMOS at 40 uA a device and 0.13 mm2 with NMOS.
+     - A PMOS input pair, as in the thesis, with an NMOS mirror and second stage and a PMOS bias family. The pair's well is tied to its common source. The optimiser prints the NMOS-input optimum beside the chosen one.
+     - The table build prints both flavours' gate-referred noise at 1,000 and 10,000 um2 of gate at 10 uA and 40 uA, and the choice is checked against those figures.
+     - Not built yet. Parts: *Sizing as code, part 1: gm/ID and inversion-coefficient tables, EKV fit and the worked example*, for the printed noise and the check, and *Optimiser: least area at the worst corner*, for the NMOS-input optimum.
+   * - DR12
+     - medium
+     - The PSP operating point's cgg is the intrinsic gate capacitance only. At the least-area pair sizes the overlap adds 33% to 54% for NMOS and 11% to 22% for PMOS, so a Cin from cgg alone understates the noise factor (Ci + Cf + Cin)/Ci and can cost one or two Cf units when it is corrected.
+     - Cin is cgg plus the gate overlap capacitances, from the tables at each corner.
+     - Cin of one device from the tables compared with an ngspice .ac measurement of the gate's input current at the same bias, within 10%.
+     - Not built yet. Parts: *Sizing as code, part 1: gm/ID and inversion-coefficient tables, EKV fit and the worked example*, for the tables and the comparison, and *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*, for the noise model that uses Cin.
+
+Weaknesses found by random layout faults
+----------------------------------------
+
+The built preamp_caps was altered one shape at a time, twelve times, and each copy went through the drc and lvs checks of signoff and through ``sulgm rings``. LVS caught three, and seven left a legal layout with the same circuit. The other two are these rows. Both stand in signoff/pending under the names in the first column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Row
+     - Failing case
+     - What covers it
+     - Status
+   * - check:corner_dummies
+     - The dummy MIM at (141.2, 18.0) um, one of the 20 corner dummies inside the ring, was deleted. drc, lvs and the ring check all passed, because netgen merges or drops the shorted dummies and the ring check looked at the outer ring only.
+     - ``sulgm rings`` now compares every site of the array with the design's floorplan. Each dummy site must hold a MIM unit with both plates on VSS, and a missing one is reported by row, column and position. The tests delete that corner dummy and a ring dummy from copies of the built GDS, and both fail. CI runs the check on the built array.
+     - Covered, and the row is dropped from signoff/pending.
+   * - check:cut_enclosure
+     - The TopVia1 cut at (202.39, 85.56) um was moved 1 um east, so that it hangs 0.21 um past Metal5 and 0.58 um past TopMetal1. The kit's DRC deck passes it. TV1.c and TV1.d are written with ``enclosed``, which measures only cut edges that lie inside the metal. Cont, Via1 to Via4 and TopVia2 use the same form.
+     - ``sulgm cuts`` stands in for the deck's enclosure rules. Every Vmim, Via4 and TopVia1 cut must lie wholly inside its lower and its upper metal with the enclosure of the kit's rule table, read from the kit's files. The tests move that cut on a copy and fail it, and CI runs the check on every built GDS.
+     - Stands in our check. The row stays in signoff/pending with its 'tool:' reason, since the kit's deck still passes the case.
 
 Cases from the second review
 ----------------------------
 
-Issue 7 brought two cases against the reset path of DR5 and DR10. Both hold for the plan, case 1 with smaller numbers than it gave. The reset path is not built yet and belongs to issue 5, so the outcome for both is not built yet. Each rule now stands in the reset path note, and each case stays on the pending list under unbuilt:cell:reset_switch and preamp:spec:settle.
+The second review brought two cases against the reset path of DR5 and DR10. Both hold for the plan, case 1 with smaller numbers than it gave. The reset path is not built yet and belongs to *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*, so the outcome for both is not built yet. Each rule now stands in the reset path note, and each case stays on the pending list under unbuilt:cell:reset_switch and preamp:spec:settle.
 
 The decks lie in doc/studies/issue7 with their results and the arithmetic of case 2. Both decks use single kit devices at tt and 27 °C.
 
@@ -99,9 +134,9 @@ The decks lie in doc/studies/issue7 with their results and the arithmetic of cas
      - Clocking the whole 50 Mohm chain with RST dumps its channel charge onto Cf. The case put the chain at 30 kohm per square, 500 um of channel at 0.3 um width and about 0.7 pC, so half of it would move OUT by more than 1 V. The settle row allows 14 fC on 0.28 pF (50 mV).
      - With the gate at 0 V, the bulk at 3.3 V and the channel at 1.65 V the threshold is 1.29 V and the overdrive 0.36 V. A square is 71.4 kohm, so 50 Mohm needs 210 um at 0.3 um width, 63 um2 of gate (reset_chain_resistance.sp, tt). That device measures 50.1 Mohm and a cgg of 291 fF, and 95.6 fC leave through source and drain when its gate rises to 3.3 V. Half of that moves OUT by 171 mV, 3.4 times the settle window. A 0.3 um by 0.4 um switch moves 0.60 fC, 2.2 mV on 0.28 pF (reset_chain_charge.sp, tt). The charge is seven times below the case's figure but 6.8 times the budget.
      - The chain stays on. Only a minimum-size switch between the chain and INM is clocked by RST, and its charge into INM stays within 50 mV on the Cf in use.
-     - Not built yet (issue 5).
+     - Not built yet.
    * - 2
      - No rule sets how long RST stays high. Released 2 ms after VDD steps, VREF behind 500 kohm and 1.2 nF is still 59 mV low, OUT goes to the rail, and Cf holds it for minutes at -40 °C. Even with an ideal VREF, INM charges through 50 Mohm into about 32 pF, which takes 1.6 ms and not 14 us.
      - The hand calculation gives 1.65 V × exp(-2/0.6) = 58.9 mV at 2 ms, and 58.9 mV × 115 = 6.8 V, so OUT saturates. The minutes are DR5's figures, not rerun. 50 Mohm × 32.2 pF = 1.6 ms holds while OUT sits at a rail, and the plan's 14 us holds once the loop is linear. VREF comes within 0.2 mV after 0.6 ms × ln(1.65/0.2e-3) = 5.41 ms, and after 5.46 ms for a 1.8 V step at VDD of 3.6 V. A shortfall of 0.2 mV leaves 23 mV at OUT.
      - RST stays high until VREF is within 0.2 mV of its final value and for at least 5.5 ms after VDD reaches its final value. The settle bench runs with that 5.5 ms pulse and VREF through 500 kohm and 1.2 nF.
-     - Not built yet (issue 5).
+     - Not built yet.

@@ -37,9 +37,11 @@ enum Command {
         #[arg(long, default_value = "build/lef")]
         lef: PathBuf,
     },
-    /// Check the dummy ring of every capacitor array in a GDS file
+    /// Check the dummy units of every capacitor array in a GDS file against the design's floorplan
     Rings {
         gds: PathBuf,
+        #[arg(long, default_value = "designs/preamp.toml")]
+        design: PathBuf,
         /// Cell to check, by default the only top cell
         #[arg(long)]
         cell: Option<String>,
@@ -89,9 +91,20 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             println!("area_um2 = {:.1}", bounds.area() as f64 / 1e6);
             Ok(ExitCode::SUCCESS)
         }
-        Command::Rings { gds, cell, ground } => {
+        Command::Rings {
+            gds,
+            design,
+            cell,
+            ground,
+        } => {
+            let design = Design::load(&design).map_err(|error| error.to_string())?;
+            let planned = rings::PlannedArray {
+                unit_side: design.caps.unit_side_nm(),
+                plan: array::Floorplan::new(design.caps.cf_units, design.caps.ci_units)
+                    .map_err(|error| error.to_string())?,
+            };
             let layout = gds_read::read(&gds, cell.as_deref()).map_err(|error| error.to_string())?;
-            let report = rings::check_dummy_rings(&layout, &ground)?;
+            let report = rings::check_dummy_rings(&layout, &ground, Some(&planned))?;
             print!("{}", report.text());
             Ok(if report.passed() {
                 ExitCode::SUCCESS

@@ -60,7 +60,11 @@ fn ring_sites(units: &[(i32, i32, i32, i32)]) -> Vec<(i32, i32, i32, i32)> {
 }
 
 fn rings(gds: &Path) -> (Option<i32>, String, String) {
-    let output = common::sulgm(&["rings", gds.to_str().unwrap()]);
+    rings_against(gds, Path::new(common::DESIGN))
+}
+
+fn rings_against(gds: &Path, design: &Path) -> (Option<i32>, String, String) {
+    let output = common::sulgm(&["rings", gds.to_str().unwrap(), "--design", design.to_str().unwrap()]);
     (
         output.status.code(),
         common::text(&output.stdout),
@@ -84,7 +88,8 @@ fn built_array_passes() {
         "{stdout}"
     );
     assert!(stdout.contains("101 active units, 68 dummies"), "{stdout}");
-    assert!(stdout.ends_with("dummy ring: PASS\n"), "{stdout}");
+    assert!(stdout.contains("dummy sites: all 68 of the floorplan"), "{stdout}");
+    assert!(stdout.ends_with("dummy units: PASS\n"), "{stdout}");
 }
 
 #[test]
@@ -102,7 +107,61 @@ fn one_dummy_removed_is_reported() {
     assert_eq!(code, Some(1), "{stdout}{stderr}");
     assert!(stdout.contains("ring site at row 0, column 3"), "{stdout}");
     assert!(stdout.contains("has no dummy unit"), "{stdout}");
-    assert!(stdout.ends_with("dummy ring: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+}
+
+/// The MIM rectangle at a site, counted from the south-west unit on the array's pitch.
+fn unit_at(units: &[(i32, i32, i32, i32)], row: i32, column: i32) -> (i32, i32, i32, i32) {
+    let x_low = units.iter().map(|unit| unit.0).min().unwrap();
+    let y_low = units.iter().map(|unit| unit.1).min().unwrap();
+    let mut xs: Vec<i32> = units.iter().map(|unit| unit.0).collect();
+    xs.sort();
+    xs.dedup();
+    let pitch = xs[1] - xs[0];
+    let (x, y) = (x_low + column * pitch, y_low + row * pitch);
+    *units.iter().find(|unit| unit.0 == x && unit.1 == y).unwrap()
+}
+
+#[test]
+fn one_corner_dummy_removed_is_reported() {
+    let (folder, gds) = built("rings_corner_removed");
+    let library = GdsLibrary::load(&gds).unwrap();
+    let units = mim_units(&library);
+    let corner = unit_at(&units, 1, 9);
+    assert_eq!((corner.0, corner.1), (141_200, 18_000), "the site of the random-fault run");
+    let copy = folder.join("corner_removed.gds");
+    copy_without(&gds, &copy, &[corner], &[MIM, VMIM]);
+
+    let (code, stdout, stderr) = rings(&copy);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(
+        stdout.contains("dummy site at row 1, column 9 (141.200, 18.000) um has no dummy unit"),
+        "{stdout}"
+    );
+    assert_eq!(stdout.matches(" site at ").count(), 1, "{stdout}");
+    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn floorplan_of_another_design_is_reported() {
+    let (_, gds) = built("rings_other_design");
+    let other = common::root().join("tests/cases/design_ci98.toml");
+    let (code, stdout, stderr) = rings_against(&gds, &other);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(stdout.contains("holds a unit with its top plate on INM"), "{stdout}");
+    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn design_of_another_unit_size_is_reported() {
+    let (_, gds) = built("rings_other_unit");
+    let other = common::root().join("tests/cases/design_unit13.toml");
+    let (code, stdout, stderr) = rings_against(&gds, &other);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(
+        stdout.contains("no capacitor array of 13.000 um units, the unit of the design's floorplan"),
+        "{stdout}"
+    );
 }
 
 #[test]
@@ -117,8 +176,12 @@ fn removed_ring_is_reported() {
     let (code, stdout, stderr) = rings(&copy);
     assert_eq!(code, Some(1), "{stdout}{stderr}");
     assert!(stdout.contains("11 rows by 11 columns"), "{stdout}");
+    assert!(
+        stdout.contains("where its floorplan has 13 by 13, so only its outer ring is checked"),
+        "{stdout}"
+    );
     assert!(stdout.contains("top plate on INM"), "{stdout}");
-    assert!(stdout.ends_with("dummy ring: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
 }
 
 #[test]
@@ -162,5 +225,21 @@ fn garbled_file_fails_with_a_clear_error() {
         let (code, stdout, stderr) = rings(&broken);
         assert_eq!(code, Some(2), "{}: {stdout}{stderr}", broken.display());
         assert!(stderr.contains("is not a readable GDS file"), "{stderr}");
+    }
+}
+
+#[test]
+fn missing_or_garbled_design_fails_with_a_clear_error() {
+    let (folder, gds) = built("rings_bad_design");
+    let garbled = folder.join("garbled.toml");
+    std::fs::write(&garbled, "caps = 3\n").unwrap();
+    for (design, message) in [
+        (folder.join("none.toml"), "cannot read design file"),
+        (garbled, "is not valid"),
+    ] {
+        let (code, stdout, stderr) = rings_against(&gds, &design);
+        assert_eq!(code, Some(2), "{}: {stdout}{stderr}", design.display());
+        assert!(stderr.contains(message), "{stderr}");
+        assert!(stdout.is_empty(), "{stdout}");
     }
 }

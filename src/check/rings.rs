@@ -3,6 +3,7 @@ use std::fmt::Write;
 
 use crate::check::gds_read::FlatLayout;
 use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
+use crate::layout::array::{Floorplan, Role};
 use crate::layout::geometry::Rect;
 
 // CONNECTIVITY
@@ -185,7 +186,16 @@ pub struct ArrayReport {
     pub pitch_y: i64,
     pub active: usize,
     pub dummies: usize,
+    /// Dummy sites compared with the design's floorplan, or none where the array has no floorplan.
+    pub planned_dummies: Option<usize>,
     pub findings: Vec<String>,
+}
+
+/// The floorplan that the tiler drew for an array of square units of one side.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PlannedArray {
+    pub unit_side: i64,
+    pub plan: Floorplan,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -220,10 +230,18 @@ impl RingReport {
             )
             .unwrap();
             if array.findings.is_empty() {
-                writeln!(
-                    text,
-                    "  dummy ring: complete, every ring unit has both plates on the ground net"
-                )
+                match array.planned_dummies {
+                    Some(count) => writeln!(
+                        text,
+                        "  dummy sites: all {count} of the floorplan hold a unit with both plates on the ground net, \
+                         ring included"
+                    ),
+                    None => writeln!(
+                        text,
+                        "  dummy ring: complete, every ring unit has both plates on the ground net, \
+                         inner sites not compared with a floorplan"
+                    ),
+                }
                 .unwrap();
             }
             for finding in &array.findings {
@@ -231,14 +249,19 @@ impl RingReport {
             }
         }
         writeln!(text, "guard ring: not checked, since no input pair is drawn yet").unwrap();
-        writeln!(text, "dummy ring: {}", if self.passed() { "PASS" } else { "FAIL" }).unwrap();
+        writeln!(text, "dummy units: {}", if self.passed() { "PASS" } else { "FAIL" }).unwrap();
         text
     }
 }
 
 /// Checks that every array of MIM units has a complete ring of dummy units with both plates on `ground`.
+/// An array of the planned unit size must also hold a dummy on every dummy site of its floorplan.
 /// Units belong to one array where they lie closer than half a unit side to each other.
-pub fn check_dummy_rings(layout: &FlatLayout, ground: &str) -> Result<RingReport, String> {
+pub fn check_dummy_rings(
+    layout: &FlatLayout,
+    ground: &str,
+    planned: Option<&PlannedArray>,
+) -> Result<RingReport, String> {
     let nets = Nets::extract(layout)?;
     let mut report = RingReport {
         cell: layout.cell.clone(),
@@ -280,9 +303,22 @@ pub fn check_dummy_rings(layout: &FlatLayout, ground: &str) -> Result<RingReport
         return Ok(report);
     }
 
+    let mut planned_found = false;
     for members in clusters(&units) {
         let group: Vec<&Unit> = members.iter().map(|&index| &units[index]).collect();
-        report.arrays.push(check_array(&group, ground));
+        let plan = planned.filter(|planned| {
+            group
+                .iter()
+                .all(|unit| unit.rect.width() == planned.unit_side && unit.rect.height() == planned.unit_side)
+        });
+        planned_found |= plan.is_some();
+        report.arrays.push(check_array(&group, ground, plan.map(|planned| &planned.plan)));
+    }
+    if let Some(planned) = planned.filter(|_| !planned_found) {
+        report.findings.push(format!(
+            "no capacitor array of {:.3} um units, the unit of the design's floorplan",
+            planned.unit_side as f64 / 1000.0
+        ));
     }
     Ok(report)
 }
@@ -327,7 +363,7 @@ fn grid_axis(positions: &[i64]) -> Result<(Vec<i64>, i64), String> {
     ))
 }
 
-fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
+fn check_array(group: &[&Unit], ground: &str, plan: Option<&Floorplan>) -> ArrayReport {
     let mut report = ArrayReport {
         rows: 0,
         columns: 0,
@@ -335,6 +371,7 @@ fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
         pitch_y: 0,
         active: group.iter().filter(|unit| !unit.dummy).count(),
         dummies: group.iter().filter(|unit| unit.dummy).count(),
+        planned_dummies: None,
         findings: Vec::new(),
     };
     let size = (group[0].rect.width(), group[0].rect.height());
@@ -374,6 +411,23 @@ fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
         return report;
     }
 
+    // The floorplan is compared site by site only where the grids agree. Otherwise the ring alone is checked.
+    let plan = plan.filter(|plan| {
+        let agrees = plan.side == rows.len() && plan.side == columns.len();
+        if !agrees {
+            report.findings.push(format!(
+                "the array has {} rows by {} columns of sites where its floorplan has {} by {}, \
+                 so only its outer ring is checked",
+                rows.len(),
+                columns.len(),
+                plan.side,
+                plan.side
+            ));
+        }
+        agrees
+    });
+    report.planned_dummies = plan.map(|plan| plan.count(Role::Dummy));
+
     let mut sites: HashMap<(usize, usize), &Unit> = HashMap::new();
     for unit in group {
         let column = columns.iter().position(|x| *x == unit.rect.x0).unwrap();
@@ -383,21 +437,37 @@ fn check_array(group: &[&Unit], ground: &str) -> ArrayReport {
     for row in 0..rows.len() {
         for column in 0..columns.len() {
             let on_ring = row == 0 || column == 0 || row == rows.len() - 1 || column == columns.len() - 1;
-            if !on_ring {
+            let role = match plan {
+                Some(plan) => Some(plan.role(row, column)),
+                None if on_ring => Some(Role::Dummy),
+                None => None,
+            };
+            let Some(role) = role else {
                 continue;
-            }
+            };
+            let kind = match role {
+                Role::Dummy if on_ring => "ring",
+                Role::Dummy => "dummy",
+                Role::Ci => "Ci",
+                Role::Cf => "Cf",
+            };
             let place = format!(
-                "ring site at row {row}, column {column} ({:.3}, {:.3}) um",
+                "{kind} site at row {row}, column {column} ({:.3}, {:.3}) um",
                 columns[column] as f64 / 1000.0,
                 rows[row] as f64 / 1000.0
             );
-            match sites.get(&(row, column)) {
-                None => report.findings.push(format!("{place} has no dummy unit")),
-                Some(unit) if !unit.dummy => report.findings.push(format!(
+            match (role, sites.get(&(row, column))) {
+                (Role::Dummy, None) => report.findings.push(format!("{place} has no dummy unit")),
+                (Role::Dummy, Some(unit)) if !unit.dummy => report.findings.push(format!(
                     "{place} holds a unit with its top plate on {} and its bottom plate on {}, not both on {ground}",
                     unit.top, unit.bottom
                 )),
-                Some(_) => {}
+                (Role::Dummy, Some(_)) => {}
+                (_, None) => report.findings.push(format!("{place} has no unit")),
+                (_, Some(unit)) if unit.dummy => {
+                    report.findings.push(format!("{place} holds a dummy with both plates on {ground}"))
+                }
+                _ => {}
             }
         }
     }

@@ -35,7 +35,7 @@ We clock only the switch because of the chain's channel charge. When a device tu
 
 Both rows come from reset_chain_charge.sp at tt and 27 °C, with the gate stepped from 0 V to 3.3 V, the bulk at 3.3 V and source and drain at 1.65 V. In that bias the chain has 0.36 V of overdrive and 71 kohm per square (reset_chain_resistance.sp, tt, 27 °C). If the chain were clocked, half of its charge would use the settle window more than three times over. The switch uses 4% of the budget even if all of its charge reaches INM. The decks and their figures lie in doc/studies/issue7.
 
-The switch's flavour and how RST drives its gate are left to issue 5. The charge figure above is for an hv PMOS, and any switch that is used has to be simulated against the same budget.
+The switch's flavour and how RST drives its gate are left to the part *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*. The charge figure above is for an hv PMOS, and any switch that is used has to be simulated against the same budget.
 
 ## Rule 2: how long RST stays high
 
@@ -47,4 +47,4 @@ The settle bench runs with this shortest pulse of 5.5 ms and with VREF fed throu
 
 ## Status
 
-Neither rule is built or simulated in a bench yet. The chain, the switch, preamp_pseudo and the settle bench belong to issue 5, and the pending list keeps unbuilt:cell:reset_switch and preamp:spec:settle open until then. The figures above come from single kit devices at tt, 27 °C and 3.3 V, and from hand arithmetic. The chain's resistance at the other corners and over 3.0 V to 3.6 V is not simulated yet. Issue 5 has to show that the zero stays ten times below the crossover over that spread.
+Neither rule is built or simulated in a bench yet. The chain, the switch, preamp_pseudo and the settle bench belong to the part *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*, and the pending list keeps unbuilt:cell:reset_switch and preamp:spec:settle open until then. The figures above come from single kit devices at tt, 27 °C and 3.3 V, and from hand arithmetic. The chain's resistance at the other corners and over 3.0 V to 3.6 V is not simulated yet. That part has to show that the zero stays ten times below the crossover over that spread.
