@@ -4,8 +4,10 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use sulgm::check::cuts::{self, RuleTable};
 use sulgm::check::{gds_read, rings};
 use sulgm::design::Design;
+use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::layout::{array, gds, lef};
 use sulgm::netlist;
 
@@ -46,6 +48,19 @@ enum Command {
         /// Net that dummy units are tied to
         #[arg(long, default_value = "VSS")]
         ground: String,
+    },
+    /// Check that every cut lies inside its lower and upper metal with the kit's enclosures
+    Cuts {
+        gds: PathBuf,
+        /// Cell to check, by default the only top cell
+        #[arg(long)]
+        cell: Option<String>,
+        /// Rule table, by default the kit's sg13g2_tech_default.json under $PDK_ROOT
+        #[arg(long)]
+        rules: Option<PathBuf>,
+        /// Cut layers to check, separated by commas, by default those the array tiler draws
+        #[arg(long, value_delimiter = ',')]
+        layers: Vec<String>,
     },
 }
 
@@ -92,6 +107,38 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
         Command::Rings { gds, cell, ground } => {
             let layout = gds_read::read(&gds, cell.as_deref()).map_err(|error| error.to_string())?;
             let report = rings::check_dummy_rings(&layout, &ground)?;
+            print!("{}", report.text());
+            Ok(if report.passed() {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::from(1)
+            })
+        }
+        Command::Cuts {
+            gds,
+            cell,
+            rules,
+            layers,
+        } => {
+            let names: Vec<String> = if layers.is_empty() {
+                DRAWN_CUTS.iter().map(|layer| layer.name.to_string()).collect()
+            } else {
+                layers
+            };
+            let mut checked = Vec::new();
+            for name in &names {
+                let rule = cuts::cut_rule(name.trim())?;
+                if !checked.iter().any(|known: &&cuts::CutRule| known.cut == rule.cut) {
+                    checked.push(rule);
+                }
+            }
+            let rules = match rules {
+                Some(path) => path,
+                None => RuleTable::default_path()?,
+            };
+            let table = RuleTable::load(&rules)?;
+            let layout = gds_read::read(&gds, cell.as_deref()).map_err(|error| error.to_string())?;
+            let report = cuts::check_cuts(&layout, &checked, &table)?;
             print!("{}", report.text());
             Ok(if report.passed() {
                 ExitCode::SUCCESS

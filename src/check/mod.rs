@@ -1,3 +1,5 @@
+pub mod bins;
+pub mod cuts;
 pub mod figures;
 pub mod gds_read;
 pub mod rings;

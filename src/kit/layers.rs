@@ -23,8 +23,17 @@ impl Layer {
 // Port labels lie on the metal's own layer number with datatype 25.
 pub const LABEL_DATATYPE: i16 = 25;
 
-// LAYER MAP AND TECHNOLOGY LEF NAMES
+// KIT LAYER NAMES AND NUMBERS
 
+pub const ACTIV: Layer = Layer::new("Activ", 1, 0);
+pub const GATPOLY: Layer = Layer::new("GatPoly", 5, 0);
+pub const CONT: Layer = Layer::new("Cont", 6, 0);
+pub const METAL1: Layer = Layer::new("Metal1", 8, 0);
+pub const VIA1: Layer = Layer::new("Via1", 19, 0);
+pub const METAL2: Layer = Layer::new("Metal2", 10, 0);
+pub const VIA2: Layer = Layer::new("Via2", 29, 0);
+pub const METAL3: Layer = Layer::new("Metal3", 30, 0);
+pub const VIA3: Layer = Layer::new("Via3", 49, 0);
 pub const METAL4: Layer = Layer::new("Metal4", 50, 0);
 pub const VIA4: Layer = Layer::new("Via4", 66, 0);
 pub const METAL5: Layer = Layer::new("Metal5", 67, 0);
@@ -33,7 +42,13 @@ pub const VMIM: Layer = Layer::new("Vmim", 129, 0);
 pub const TOPVIA1: Layer = Layer::new("TopVia1", 125, 0);
 pub const TOPMETAL1: Layer = Layer::new("TopMetal1", 126, 0);
 
-pub const ALL: [Layer; 7] = [METAL4, VIA4, METAL5, MIM, VMIM, TOPVIA1, TOPMETAL1];
+/// Every layer that the GDS reader keeps, lowest first.
+pub const ALL: [Layer; 16] = [
+    ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, MIM, VMIM, TOPVIA1, TOPMETAL1,
+];
+
+/// The cut layers that the array tiler draws.
+pub const DRAWN_CUTS: [Layer; 3] = [VMIM, VIA4, TOPVIA1];
 
 /// The metals that carry nets and appear in LEF, lowest first.
 pub const METALS: [Layer; 3] = [METAL4, METAL5, TOPMETAL1];

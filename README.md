@@ -25,10 +25,11 @@ make test
 | `sulgm netlist` | design file | build/spice/preamp_caps.spice, and prints Ci and Cf in fF |
 | `sulgm layout` | design file | build/gds/preamp_caps.gds and build/lef/preamp_caps.lef, and prints the cell's size |
 | `sulgm rings GDS` | a GDS file | a report of the dummy ring around each capacitor array, exit 1 when one is missing or broken and 2 when the file cannot be read |
+| `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the Vmim, Via4 and TopVia1 cuts by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts. The upper-metal endcaps M2.c1 to M5.c1 are not checked, since the rule table has no key for them. |
 
 ## What it needs
 
-- Rust with cargo, and the crates gds21, lef21, clap, serde, toml, chrono and rust_decimal from crates.io. chrono gives the GDS its fixed dates and rust_decimal the LEF its coordinates.
+- Rust with cargo, and the crates gds21, lef21, clap, serde, serde_json, toml, chrono and rust_decimal from crates.io. chrono gives the GDS its fixed dates, rust_decimal the LEF its coordinates, and serde_json reads the kit's rule table.
 - ngspice with the ihp-sg13g2 kit under $PDK_ROOT, for the capacitance test.
 - signoff, the project's sign-off command, which runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check and the planted faults. Only a last line of SIGNOFF PASS is signed off. Until every open item is built, `signoff run signoff/preamp.toml` ends SIGNOFF OPEN.
 
