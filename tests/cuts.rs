@@ -214,3 +214,27 @@ fn garbled_file_fails_with_a_clear_error() {
         assert!(!stdout.contains("PASS"), "{stdout}");
     }
 }
+
+// Each figure is worked from the drawn geometry. Vmim: ten 0.42 um cuts at a 1.26 um pitch, centred in a 13.6 um unit.
+// TopVia1: a 0.42 um cut centred on the 2 um Metal5 frame. Via4: two 0.19 um cuts 0.29 um apart across a 1 um exit.
+#[test]
+fn least_enclosures_match_the_hand_calculation() {
+    let (_, gds) = built("cuts_hand");
+    let (code, stdout, stderr) = cuts(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    let vmim = (13_600 - (10 * 420 + 9 * 840)) / 2;
+    let topvia1 = 2_000 - 1_000 - 420 / 2;
+    let via4 = (1_000 - (2 * 190 + 290)) / 2;
+    for (layer, metal, nanometres) in [
+        ("Vmim", "MIM", vmim),
+        ("TopVia1", "Metal5", topvia1),
+        ("Via4", "Metal4", via4),
+    ] {
+        let expected = format!("least {metal} enclosure 0.{nanometres:03} um");
+        let line = stdout
+            .lines()
+            .find(|line| line.starts_with(&format!("{layer}:")))
+            .unwrap();
+        assert!(line.contains(&expected), "{expected}: {stdout}");
+    }
+}

@@ -128,7 +128,11 @@ fn one_corner_dummy_removed_is_reported() {
     let library = GdsLibrary::load(&gds).unwrap();
     let units = mim_units(&library);
     let corner = unit_at(&units, 1, 9);
-    assert_eq!((corner.0, corner.1), (141_200, 18_000), "the site of the random-fault run");
+    assert_eq!(
+        (corner.0, corner.1),
+        (141_200, 18_000),
+        "the site of the random-fault run"
+    );
     let copy = folder.join("corner_removed.gds");
     copy_without(&gds, &copy, &[corner], &[MIM, VMIM]);
 

@@ -32,8 +32,8 @@ impl BinIndex {
             .collect()
     }
 
-    /// The rectangles that share area with `area`, each once.
-    pub fn overlapping(&self, area: &Rect) -> Vec<Rect> {
+    /// Numbers of the rectangles in the bins that `area` reaches, each once, in the order given.
+    pub fn near(&self, area: &Rect) -> Vec<usize> {
         let mut numbers: Vec<usize> = self
             .bins_of(area)
             .iter()
@@ -44,6 +44,11 @@ impl BinIndex {
         numbers.sort_unstable();
         numbers.dedup();
         numbers
+    }
+
+    /// The rectangles that share area with `area`, each once.
+    pub fn overlapping(&self, area: &Rect) -> Vec<Rect> {
+        self.near(area)
             .into_iter()
             .map(|number| self.rects[number])
             .filter(|rect| rect.overlaps(area))

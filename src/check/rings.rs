@@ -1,6 +1,7 @@
 use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write;
 
+use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
 use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
 use crate::layout::array::{Floorplan, Role};
@@ -52,7 +53,7 @@ impl UnionFind {
 /// Shapes of the layout with a bin index for neighbour searches.
 struct Shapes {
     items: Vec<(Layer, Rect)>,
-    bins: HashMap<(i64, i64), Vec<usize>>,
+    index: BinIndex,
 }
 
 impl Shapes {
@@ -63,29 +64,13 @@ impl Shapes {
                 items.push((*layer, *rect));
             }
         }
-        let mut bins: HashMap<(i64, i64), Vec<usize>> = HashMap::new();
-        for (index, (_, rect)) in items.iter().enumerate() {
-            for bin_x in rect.x0.div_euclid(BIN)..=rect.x1.div_euclid(BIN) {
-                for bin_y in rect.y0.div_euclid(BIN)..=rect.y1.div_euclid(BIN) {
-                    bins.entry((bin_x, bin_y)).or_default().push(index);
-                }
-            }
-        }
-        Shapes { items, bins }
+        let rects: Vec<Rect> = items.iter().map(|(_, rect)| *rect).collect();
+        let index = BinIndex::new(&rects, BIN);
+        Shapes { items, index }
     }
 
     fn near(&self, rect: &Rect) -> Vec<usize> {
-        let mut found = Vec::new();
-        for bin_x in rect.x0.div_euclid(BIN)..=rect.x1.div_euclid(BIN) {
-            for bin_y in rect.y0.div_euclid(BIN)..=rect.y1.div_euclid(BIN) {
-                if let Some(members) = self.bins.get(&(bin_x, bin_y)) {
-                    found.extend_from_slice(members);
-                }
-            }
-        }
-        found.sort_unstable();
-        found.dedup();
-        found
+        self.index.near(rect)
     }
 }
 
@@ -312,7 +297,9 @@ pub fn check_dummy_rings(
                 .all(|unit| unit.rect.width() == planned.unit_side && unit.rect.height() == planned.unit_side)
         });
         planned_found |= plan.is_some();
-        report.arrays.push(check_array(&group, ground, plan.map(|planned| &planned.plan)));
+        report
+            .arrays
+            .push(check_array(&group, ground, plan.map(|planned| &planned.plan)));
     }
     if let Some(planned) = planned.filter(|_| !planned_found) {
         report.findings.push(format!(
@@ -464,9 +451,9 @@ fn check_array(group: &[&Unit], ground: &str, plan: Option<&Floorplan>) -> Array
                 )),
                 (Role::Dummy, Some(_)) => {}
                 (_, None) => report.findings.push(format!("{place} has no unit")),
-                (_, Some(unit)) if unit.dummy => {
-                    report.findings.push(format!("{place} holds a dummy with both plates on {ground}"))
-                }
+                (_, Some(unit)) if unit.dummy => report
+                    .findings
+                    .push(format!("{place} holds a dummy with both plates on {ground}")),
                 _ => {}
             }
         }

@@ -2,7 +2,7 @@
 
 sulgm sizes, draws and checks the hydrophone preamplifier on IHP SG13G2 thick-oxide devices. The block is the capacitive-feedback charge amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3, with a gain of Ci/Cf at 3.3 V.
 
-So far the tool draws one cell, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring. It writes the array's SPICE netlist, GDS and LEF from the design file designs/preamp.toml, and checks the dummy ring in any GDS. The transistors, the sizing from gm/ID tables and the benches are not built yet. signoff/pending lists everything that is still open.
+So far the tool draws one cell, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring. It writes the array's SPICE netlist, GDS and LEF from the design file designs/preamp.toml. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan, and one measures the enclosure of every cut. The transistors, the sizing from gm/ID tables and the benches are not built yet. signoff/pending lists everything that is still open.
 
 ## Commands
 
@@ -24,8 +24,11 @@ make test
 |---|---|---|
 | `sulgm netlist` | design file | build/spice/preamp_caps.spice, and prints Ci and Cf in fF |
 | `sulgm layout` | design file | build/gds/preamp_caps.gds and build/lef/preamp_caps.lef, and prints the cell's size |
-| `sulgm rings GDS` | a GDS file | a report of the dummy ring around each capacitor array, exit 1 when one is missing or broken and 2 when the file cannot be read |
-| `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the Vmim, Via4 and TopVia1 cuts by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts. The upper-metal endcaps M2.c1 to M5.c1 are not checked, since the rule table has no key for them. |
+| `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, exit 1 when one is missing or not on VSS and 2 when a file cannot be read |
+| `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the Vmim, Via4 and TopVia1 cuts by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
+| `make checks` | the built views | runs `sulgm rings` on the array and `sulgm cuts` on every built GDS |
+
+`sulgm cuts` reads each enclosure from the kit's rule table for the KLayout deck. The upper-metal endcaps M2.c1 to M5.c1 have no key there, so our check leaves them to the kit's maximal deck.
 
 ## What it needs
 
@@ -33,7 +36,7 @@ make test
 - ngspice with the ihp-sg13g2 kit under $PDK_ROOT, for the capacitance test.
 - signoff, the project's sign-off command, which runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check and the planted faults. Only a last line of SIGNOFF PASS is signed off. Until every open item is built, `signoff run signoff/preamp.toml` ends SIGNOFF OPEN.
 
-.ci/run installs what is missing, runs `make test`, builds every view from source, runs `signoff run signoff/preamp.toml` and prints signoff/pending.
+.ci/run installs what is missing, runs `make test`, builds every view from source, runs `make checks` and `signoff run signoff/preamp.toml`, and prints signoff/pending. It fails when our own checks fail or signoff fails.
 
 ## Documents
 

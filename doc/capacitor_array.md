@@ -48,10 +48,15 @@ The cell is 203.6 um by 203.6 um, 41,453 um2 (`make views`). The checks below ra
 | Magic and netgen LVS | 169 devices and 4 ports match | the same run, lvs |
 | extraction | 689.5 fF of wiring | the same run, pex |
 | LEF abstract | size, pins and cover pass | the same run, lef |
-| dummy ring | complete, 101 active units and 68 dummies | `sulgm rings build/gds/preamp_caps.gds` |
+| dummy units against the floorplan | all 68 dummy sites hold a unit with both plates on VSS, 101 active units | `make checks`, `sulgm rings` |
+| Vmim enclosure | 16,900 cuts, least 0.920 um of MIM (MIM.d 0.360 um) and 0.420 um of TopMetal1 (TV1.d 0.420 um) | `make checks`, `sulgm cuts` |
+| Via4 enclosure | 8 cuts, least 0.165 um of Metal4 (V4.c 0.005 um, endcap V4.c1 0.050 um) and 3.665 um of Metal5 (M5.c 0.005 um) | the same run |
+| TopVia1 enclosure | 480 cuts, least 0.790 um of Metal5 (TV1.c 0.100 um) and 0.420 um of TopMetal1 (TV1.d 0.420 um) | the same run |
 | Ci, tool against ngspice | 27,961.6 fF against 27,961.6 fF | `make test`, reported_capacitance_matches_ngspice |
 | Cf, tool against ngspice | 279.616 fF against 279.616 fF | the same test |
 | planted fault mim_spacing | caught by drc, MIM.b | `signoff run signoff/preamp.toml`, faults |
+
+The least enclosures agree with the drawn geometry. Ten 0.42 um Vmim cuts at a 1.26 um pitch leave 0.92 um of a 13.6 um unit on each side. A TopVia1 cut centred on the 2 um frame keeps 0.79 um of Metal5 outside it, and the tie's TopMetal1 ends exactly TV1.d past the cut. Two 0.19 um Via4 cuts 0.29 um apart leave 0.165 um of a 1 um exit on each side. The test least_enclosures_match_the_hand_calculation compares the MIM, Metal5 and Metal4 figures with this arithmetic.
 
 The extracted coupling capacitances are these, from the pex netlist of the same run.
 
@@ -64,6 +69,14 @@ The extracted coupling capacitances are these, from the pex netlist of the same 
 | IN and OUT | 16.5 fF |
 
 The ngspice comparison uses the same cmim_core model as the tool, so it agrees to every printed digit. It is there to catch a slip in the tool's area and perimeter terms, such as a lost factor of 2 or a swapped coefficient, and it allows 1%.
+
+## Own layout checks
+
+Twelve single-shape faults in this array showed two gaps in the kit's checks, and we close both with checks of our own.
+
+- A deleted dummy inside the ring passed DRC, LVS and the ring check, because netgen merges or drops shorted dummies. `sulgm rings` now builds the floorplan from the design file and compares every site with it. Each dummy site must hold a MIM unit with both plates on VSS, and each Ci or Cf site must hold an active unit. A missing or wrongly tied unit is reported by row, column and position. Where the array in the GDS has another number of sites than the floorplan, only its outer ring is checked and the mismatch is reported.
+- A TopVia1 cut moved 1 um east passed the kit's DRC deck, because the deck's enclosure rules use `enclosed`, which sees only the cut edges inside the metal. We ran the kit's run_drc.py on that copy and it reported no violation. `sulgm cuts` measures how far the metal covers each cut on each side, against the value of the kit's rule table. The moved cut fails it, with 0.210 um hanging past Metal5 and the cut wholly outside the tie's TopMetal1. signoff/pending keeps check:cut_enclosure open, since the kit's deck still passes the case.
+- `sulgm cuts` takes Cont on Activ or GatPoly and Via1 to Via4 from the same table, ready for the transistors. It does not check the upper-metal endcaps M2.c1 to M5.c1, which have no key in the table.
 
 ## Not done here
 
