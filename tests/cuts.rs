@@ -201,13 +201,7 @@ fn unknown_cut_layer_fails_with_a_clear_error() {
 #[test]
 fn garbled_file_fails_with_a_clear_error() {
     let (folder, gds) = built("cuts_garbled");
-    let bytes = std::fs::read(&gds).unwrap();
-    let cut = folder.join("cut.gds");
-    std::fs::write(&cut, &bytes[..bytes.len() / 2]).unwrap();
-    let noise = folder.join("noise.gds");
-    std::fs::write(&noise, b"this is not a GDS stream, only some text").unwrap();
-
-    for broken in [cut, noise] {
+    for broken in common::garbled_copies(&folder, &gds) {
         let (code, stdout, stderr) = cuts(&broken);
         assert_eq!(code, Some(2), "{}: {stdout}{stderr}", broken.display());
         assert!(stderr.contains("is not a readable GDS file"), "{stderr}");

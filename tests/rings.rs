@@ -154,6 +154,12 @@ fn floorplan_of_another_design_is_reported() {
     assert_eq!(code, Some(1), "{stdout}{stderr}");
     assert!(stdout.contains("holds a unit with its top plate on INM"), "{stdout}");
     assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+
+    let more = common::root().join("tests/cases/design_ci102.toml");
+    let (code, stdout, stderr) = rings_against(&gds, &more);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert_eq!(stdout.matches("holds a dummy with both plates on VSS").count(), 2, "{stdout}");
+    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
 }
 
 #[test]
@@ -219,13 +225,7 @@ fn missing_file_fails_with_a_clear_error() {
 #[test]
 fn garbled_file_fails_with_a_clear_error() {
     let (folder, gds) = built("rings_garbled");
-    let bytes = std::fs::read(&gds).unwrap();
-    let cut = folder.join("cut.gds");
-    std::fs::write(&cut, &bytes[..bytes.len() / 2]).unwrap();
-    let noise = folder.join("noise.gds");
-    std::fs::write(&noise, b"this is not a GDS stream, only some text").unwrap();
-
-    for broken in [cut, noise] {
+    for broken in common::garbled_copies(&folder, &gds) {
         let (code, stdout, stderr) = rings(&broken);
         assert_eq!(code, Some(2), "{}: {stdout}{stderr}", broken.display());
         assert!(stderr.contains("is not a readable GDS file"), "{stderr}");

@@ -219,7 +219,7 @@ impl RingReport {
                     Some(count) => writeln!(
                         text,
                         "  dummy sites: all {count} of the floorplan hold a unit with both plates on the ground net, \
-                         ring included"
+                         ring included, and every Ci and Cf site holds an active unit"
                     ),
                     None => writeln!(
                         text,

@@ -38,3 +38,13 @@ pub fn build_array(folder: &Path) -> PathBuf {
     assert!(output.status.success(), "{}", text(&output.stderr));
     folder.join("preamp_caps.gds")
 }
+
+/// Two broken copies of a GDS file: its first half, and plain text under its name.
+pub fn garbled_copies(folder: &Path, gds: &Path) -> [PathBuf; 2] {
+    let bytes = std::fs::read(gds).unwrap();
+    let cut = folder.join("cut.gds");
+    std::fs::write(&cut, &bytes[..bytes.len() / 2]).unwrap();
+    let noise = folder.join("noise.gds");
+    std::fs::write(&noise, b"this is not a GDS stream, only some text").unwrap();
+    [cut, noise]
+}
