@@ -112,7 +112,7 @@ The built preamp_caps was altered one shape at a time, twelve times, and each co
    * - check:cut_enclosure
      - The TopVia1 cut at (202.39, 85.56) um was moved 1 um east, so that it hangs 0.21 um past Metal5 and 0.58 um past TopMetal1. The kit's DRC deck passes it. TV1.c and TV1.d are written with ``enclosed``, which measures only cut edges that lie inside the metal. Cont, Via1 to Via4 and TopVia2 use the same form.
      - ``sulgm cuts`` stands in for the deck's enclosure rules. Every Vmim, Via4 and TopVia1 cut must lie wholly inside its lower and its upper metal with the enclosure of the kit's rule table, read from the kit's files. The tests move that cut on a copy and fail it, and CI runs the check on every built GDS.
-     - Stands in our check. The row stays in signoff/pending with its 'tool:' reason, since the kit's deck still passes the case.
+     - Our check stands in. The row stays in signoff/pending with its 'tool:' reason, since the kit's deck still passes the case.
 
 Cases from the second review
 ----------------------------
