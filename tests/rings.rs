@@ -158,7 +158,11 @@ fn floorplan_of_another_design_is_reported() {
     let more = common::root().join("tests/cases/design_ci102.toml");
     let (code, stdout, stderr) = rings_against(&gds, &more);
     assert_eq!(code, Some(1), "{stdout}{stderr}");
-    assert_eq!(stdout.matches("holds a dummy with both plates on VSS").count(), 2, "{stdout}");
+    assert_eq!(
+        stdout.matches("holds a dummy with both plates on VSS").count(),
+        2,
+        "{stdout}"
+    );
     assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
 }
 
