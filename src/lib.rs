@@ -3,3 +3,5 @@ pub mod design;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod sizing;
+pub mod spice;

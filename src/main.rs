@@ -1,6 +1,9 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
+use std::sync::Mutex;
+
+use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
 
 use clap::{Parser, Subcommand};
 
@@ -10,6 +13,7 @@ use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::layout::{array, gds, lef};
 use sulgm::netlist;
+use sulgm::sizing::{corners, input_pair, tables};
 
 #[derive(Parser)]
 #[command(
@@ -50,6 +54,20 @@ enum Command {
         /// Net that dummy units are tied to
         #[arg(long, default_value = "VSS")]
         ground: String,
+    },
+    /// Build the gm/ID, inversion-coefficient and noise tables of the hv devices from ngspice
+    Tables {
+        /// Limits file whose corners are tabulated, with tt at -40 C and 85 C added
+        #[arg(long, default_value = corners::LIMITS)]
+        limits: PathBuf,
+        /// Corners to build, by default all of them
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        #[arg(long, default_value = "build/tables")]
+        out: PathBuf,
+        /// ngspice runs at once, by default one for each corner up to the number of cores
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Check that every cut lies inside its lower and upper metal with the kit's enclosures
     Cuts {
@@ -127,6 +145,12 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                 ExitCode::from(1)
             })
         }
+        Command::Tables {
+            limits,
+            corners: names,
+            out,
+            jobs,
+        } => build_tables(&limits, &names, &out, jobs),
         Command::Cuts {
             gds,
             cell,
@@ -160,6 +184,100 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             })
         }
     }
+}
+
+// TABLES
+fn build_tables(limits: &Path, names: &[String], out: &Path, jobs: Option<usize>) -> Result<ExitCode, String> {
+    let all = corners::table_corners(limits)?;
+    let chosen = corners::select(&all, names)?;
+    sulgm::spice::spiceinit().map_err(|error| error.to_string())?;
+    for corner in &chosen {
+        for path in [
+            tables::table_path(out, &corner.name),
+            tables::noise_path(out, &corner.name),
+            tables::fit_path(out, &corner.name),
+        ] {
+            if path.exists() {
+                fs::remove_file(&path).map_err(|error| format!("cannot remove {}: {error}", path.display()))?;
+            }
+        }
+    }
+    let cores = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    let jobs = jobs.unwrap_or(cores).clamp(1, chosen.len());
+    println!(
+        "{} corners, {} ngspice steps each, {jobs} runs at once",
+        chosen.len(),
+        tables::step_count()
+    );
+
+    let bars = MultiProgress::new();
+    let style = ProgressStyle::with_template("{prefix:>8} [{bar:40}] {pos}/{len} {msg}")
+        .map_err(|error| error.to_string())?
+        .progress_chars("=> ");
+    let queue = Mutex::new(chosen.iter().enumerate().collect::<Vec<_>>().into_iter());
+    let results: Mutex<Vec<(usize, Result<tables::Table, String>)>> = Mutex::new(Vec::new());
+    std::thread::scope(|scope| {
+        for _ in 0..jobs {
+            scope.spawn(|| loop {
+                let Some((index, corner)) = queue.lock().unwrap().next() else {
+                    break;
+                };
+                let bar = bars.add(ProgressBar::new(tables::step_count() as u64));
+                bar.set_style(style.clone());
+                bar.set_prefix(corner.name.clone());
+                let folder = out.join(format!("run_{}", corner.name));
+                let result = tables::build(corner, &folder, |step| bar.set_position(step as u64))
+                    .map_err(|error| format!("corner {}: {error}", corner.name));
+                bar.finish_with_message(if result.is_ok() { "done" } else { "failed" });
+                results.lock().unwrap().push((index, result));
+            });
+        }
+    });
+    let mut results = results.into_inner().unwrap();
+    results.sort_by_key(|(index, _)| *index);
+
+    // A failed corner leaves every table unwritten, so that no stale set looks complete.
+    let failures: Vec<&String> = results.iter().filter_map(|(_, result)| result.as_ref().err()).collect();
+    if !failures.is_empty() {
+        let text: Vec<String> = failures.iter().map(|failure| failure.to_string()).collect();
+        return Err(format!("no table was written\n{}", text.join("\n")));
+    }
+    let built: Vec<tables::Table> = results.into_iter().filter_map(|(_, result)| result.ok()).collect();
+    for table in &built {
+        table.write(out)?;
+    }
+
+    // EKV FIT
+    println!("\nEKV fit at VDS = {} V, VSB = 0, between IC 0.01 and 10", tables::FIT_VDS);
+    println!("corner    flavour  l_um  is_na_per_square      n  rms_error  greatest_error");
+    for table in &built {
+        for fit in &table.fits {
+            println!(
+                "{:8}  {:7}  {:4}  {:16.2}  {:5.3}  {:8.2}%  {:13.2}%",
+                table.corner.name,
+                fit.flavour.label(),
+                fit.length_um,
+                fit.specific_current_per_square() * 1e9,
+                fit.fit.slope_factor,
+                fit.fit.rms_error * 100.0,
+                fit.fit.greatest_error * 100.0
+            );
+        }
+    }
+
+    // INPUT PAIR
+    let mut holds = true;
+    for table in &built {
+        let points = input_pair::compare(table)?;
+        let areas = input_pair::budget_areas(table);
+        holds &= input_pair::pmos_choice_holds(&areas);
+        println!();
+        print!("{}", input_pair::report(&table.corner.name, &points, &areas));
+    }
+    for table in &built {
+        println!("wrote {}", tables::table_path(out, &table.corner.name).display());
+    }
+    Ok(if holds { ExitCode::SUCCESS } else { ExitCode::from(1) })
 }
 
 fn main() -> ExitCode {
