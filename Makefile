@@ -5,7 +5,7 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 # Relative, so that a copy of the project builds into its own folder.
 export CARGO_TARGET_DIR := build/target
 
-.PHONY: all views checks test signoff clean
+.PHONY: all views checks test test-example signoff clean
 
 all: views
 
@@ -30,6 +30,9 @@ checks: views
 # TESTS
 test:
 	cargo test --release --locked
+
+test-example:
+	cargo test --release --locked --test worked_example
 
 # SIGNOFF
 signoff: views

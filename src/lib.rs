@@ -3,3 +3,4 @@ pub mod design;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod sizing;

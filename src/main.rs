@@ -10,6 +10,7 @@ use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::layout::{array, gds, lef};
 use sulgm::netlist;
+use sulgm::sizing::example;
 
 #[derive(Parser)]
 #[command(
@@ -64,6 +65,8 @@ enum Command {
         #[arg(long, value_delimiter = ',')]
         layers: Vec<String>,
     },
+    /// Recompute the thesis's worked example of the Miller op-amp and compare it with the thesis
+    Example,
 }
 
 fn create_folder(folder: &Path) -> Result<(), String> {
@@ -158,6 +161,11 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             } else {
                 ExitCode::from(1)
             })
+        }
+        Command::Example => {
+            let worked = example::work(&example::INPUTS, &example::THESIS);
+            print!("{}", worked.text());
+            Ok(ExitCode::from(worked.exit_code()))
         }
     }
 }

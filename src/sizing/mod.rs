@@ -1,0 +1,2 @@
+pub mod compensation;
+pub mod example;

@@ -26,6 +26,7 @@ make test
 | `sulgm layout` | design file | build/gds/preamp_caps.gds and build/lef/preamp_caps.lef, and prints the cell's size |
 | `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, exit 1 when one is missing or not on VSS and 2 when a file cannot be read |
 | `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the Vmim, Via4 and TopVia1 cuts by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
+| `sulgm example` | nothing | prints the worked example of the thesis's section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `make checks` | the built views | runs `sulgm rings` on the array and `sulgm cuts` on every built GDS |
 
 `sulgm cuts` reads each enclosure from the kit's rule table for the KLayout deck. The upper-metal endcaps M2.c1 to M5.c1 have no key there, so our check leaves them to the kit's maximal deck.
