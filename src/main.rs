@@ -13,7 +13,7 @@ use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::layout::{array, gds, lef};
 use sulgm::netlist;
-use sulgm::sizing::{corners, input_pair, tables};
+use sulgm::sizing::{corners, example, input_pair, tables};
 
 #[derive(Parser)]
 #[command(
@@ -82,6 +82,8 @@ enum Command {
         #[arg(long, value_delimiter = ',')]
         layers: Vec<String>,
     },
+    /// Recompute the thesis's worked example of the Miller op-amp and compare it with the thesis
+    Example,
 }
 
 fn create_folder(folder: &Path) -> Result<(), String> {
@@ -182,6 +184,11 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             } else {
                 ExitCode::from(1)
             })
+        }
+        Command::Example => {
+            let worked = example::work(&example::INPUTS, &example::THESIS);
+            print!("{}", worked.text());
+            Ok(ExitCode::from(worked.exit_code()))
         }
     }
 }
