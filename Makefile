@@ -5,7 +5,9 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 # Relative, so that a copy of the project builds into its own folder.
 export CARGO_TARGET_DIR := build/target
 
-.PHONY: all views checks test test-example signoff clean
+LIMITS := signoff/preamp.limits.toml
+
+.PHONY: all views tables checks test test-example signoff clean
 
 all: views
 
@@ -21,6 +23,15 @@ build/spice/preamp_caps.spice: $(SULGM) $(DESIGN)
 
 build/gds/preamp_caps.gds build/lef/preamp_caps.lef &: $(SULGM) $(DESIGN)
 	$(SULGM) layout --design $(DESIGN) --gds build/gds --lef build/lef
+
+# DEVICE TABLES
+# The corners come from the limits file, so a stamp stands for the set of tables.
+tables: build/tables/built
+
+build/tables/built: $(SULGM) $(LIMITS)
+	rm -f $@
+	$(SULGM) tables --limits $(LIMITS) --out build/tables
+	touch $@
 
 # LAYOUT CHECKS
 checks: views
@@ -39,4 +50,4 @@ signoff: views
 	signoff run signoff/preamp.toml
 
 clean:
-	rm -rf build/spice build/gds build/lef build/tests
+	rm -rf build/spice build/gds build/lef build/tables build/tests
