@@ -3,7 +3,7 @@ Design review findings
 
 The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and a later study of single devices found DR11 and DR12. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built only the Ci/Cf capacitor array cell preamp_caps, with its layout and netlist, the dummy check ``sulgm rings``, the cut enclosure check ``sulgm cuts``, a planted MIM-spacing fault that must fail DRC, and a capacitance comparison with ngspice. None of these covers DR1 to DR12, so no finding of the plan's review is covered yet. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
+So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, and the device tables with the EKV fit and the worked example. DR2 is covered, and DR11 and DR12 are covered for the tables' part. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -29,13 +29,13 @@ Findings
      - With the crossover at beta GBW, the unity-feedback relation reduces to Cc = gm1/(2 pi fc). At fc of 125 kHz and gm1 of 0.45 mS this gives 573 pF, the loop crosses at 1.1 kHz, and the gain at 5 kHz is 26.5 dB.
      - K = fSP/GBW, which is beta tan(PM) in the closed loop. The loop model decides Cc, and the relation gives only the first guess.
      - A unit test that Cc scales with beta, 31.8 pF at beta 1 and 0.28 pF at beta 1/115 for the worked example.
-     - Not built yet. Part: *Sizing as code, part 1: gm/ID and inversion-coefficient tables, EKV fit and the worked example*.
+     - Covered. cc_scales_with_beta and cc_proportional_to_beta hold the scaling, and cc_first_guess_at_beta_1_and_1_over_115 gives 31.8 pF and 0.277 pF. The loop model that decides Cc belongs to *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*.
    * - DR3
      - high
      - Nothing rewards long mirrors, so the optimiser picks 0.5 um. At ff, -40 °C and 3.6 V a 0.5 um mirror into 1.8 V copies 1.49 times its reference, and the planned 2 + 2 + 40 + 30 uA becomes 96 uA to 115 uA against the 100 uA row.
      - Each branch current is read from the tables at the device's own VDS at each corner.
      - sulgm predict against the op bench at all three corners, within 5%.
-     - Not built yet. Parts: *Sizing as code, part 1: gm/ID and inversion-coefficient tables, EKV fit and the worked example*, for the tables, and *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*, for the bias models, the op bench and the comparison.
+     - Tables built. They hold every device at eight values of VDS at every corner. The bias models, the op bench and the comparison belong to *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
    * - DR4
      - medium
      - M8 biases both M5 and M7. With M5 at IC 18 and M7 at IC 9 at the same length, M7 draws 60 uA instead of 30 uA, and the supply current is 102 uA against a prediction of 72 uA.
@@ -84,7 +84,7 @@ Findings
      - The NMOS input pair was chosen from one point that misleads. At 10 um by 10 um and 10 uA the NMOS is quieter (75 against 109 nV/rtHz at 1 kHz), but that PMOS is in strong inversion. At 1,000 um2, L = 1 um and 20 uA the PMOS gives 14.3 nV/rtHz against 20.6 nV/rtHz for the NMOS, and in weak inversion its flicker coefficient is about 400 nV·um against 650 nV·um. For 12 nV/rtHz at 1 kHz the pair and the Ci/Cf array come to about 0.07 mm2 with PMOS at 40 uA a device and 0.13 mm2 with NMOS.
      - A PMOS input pair, as in the thesis, with an NMOS mirror and second stage and a PMOS bias family. The pair's well is tied to its common source. The optimiser prints the NMOS-input optimum beside the chosen one.
      - The table build prints both flavours' gate-referred noise at 1,000 and 10,000 um2 of gate at 10 uA and 40 uA, and the choice is checked against those figures.
-     - Not built yet. Parts: *Sizing as code, part 1: gm/ID and inversion-coefficient tables, EKV fit and the worked example*, for the printed noise and the check, and *Optimiser: least area at the worst corner*, for the NMOS-input optimum.
+     - Covered for the tables. ``sulgm tables`` prints the figures at every corner and checks which flavour needs less gate area for the pair's noise budget at 3 kHz. An NMOS pair needs 1.85 to 2.28 times the PMOS pair's area, so the choice holds. At 10,000 um2, 10 uA and 3 kHz the NMOS is slightly quieter, because the white floor dominates there. The device tables note gives the figures. The NMOS-input optimum belongs to *Optimiser: least area at the worst corner*.
    * - DR12
      - medium
      - The PSP operating point's cgg is the intrinsic gate capacitance only. At the least-area pair sizes the overlap adds 33% to 54% for NMOS and 11% to 22% for PMOS, so a Cin from cgg alone understates the noise factor (Ci + Cf + Cin)/Ci and can cost one or two Cf units when it is corrected.

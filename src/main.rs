@@ -235,7 +235,12 @@ fn build_tables(limits: &Path, names: &[String], out: &Path, jobs: Option<usize>
                 let folder = out.join(format!("run_{}", corner.name));
                 let result = tables::build(corner, &folder, |step| bar.set_position(step as u64))
                     .map_err(|error| format!("corner {}: {error}", corner.name));
-                bar.finish_with_message(if result.is_ok() { "done" } else { "failed" });
+                let outcome = if result.is_ok() { "done" } else { "failed" };
+                bar.finish_with_message(outcome);
+                // Without a terminal the bars are hidden, so a plain line reports the corner.
+                if bars.is_hidden() {
+                    println!("corner {}: {outcome}", corner.name);
+                }
                 results.lock().unwrap().push((index, result));
             });
         }

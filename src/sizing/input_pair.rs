@@ -187,6 +187,8 @@ pub fn report(corner: &str, points: &[PairPoint], areas: &[BudgetArea]) -> Strin
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::sizing::corners::Corner;
+    use crate::sizing::tables::{Flicker, NoisePoint};
 
     fn point(nmos: f64, pmos: f64) -> PairPoint {
         PairPoint {
@@ -205,6 +207,58 @@ mod tests {
             nmos_um2: nmos,
             pmos_um2: pmos,
         }
+    }
+
+    fn flat_table(kf: f64) -> Table {
+        let noise = [1e-10, 1e-8, 1e-6]
+            .iter()
+            .map(|density| NoisePoint {
+                flavour: Flavour::Nmos,
+                length_um: LENGTH_UM,
+                density: *density,
+                id: *density,
+                vgs: 0.6,
+                vds: 1.0,
+                gm: 1e-6,
+                frequencies: vec![],
+                sv_width: vec![],
+                flicker: Flicker {
+                    kf,
+                    slope: 1.0,
+                    white: 0.0,
+                    greatest_error: 0.0,
+                },
+            })
+            .collect();
+        Table {
+            corner: Corner {
+                name: "tt".to_string(),
+                process: "tt".to_string(),
+                res: None,
+                cap: None,
+                vdd: 3.3,
+                temp: 27.0,
+            },
+            dc: vec![],
+            noise,
+            fits: vec![],
+        }
+    }
+
+    #[test]
+    fn matching_area_by_hand() {
+        // Flicker noise alone: Sv = kf / (area f), so the area for a target is kf / (target^2 f).
+        // 650 nV um at 1 kHz is a kf of 4.2e-10 V^2 um^2 at 1 Hz.
+        let kf = (650e-9_f64).powi(2) * 1e3;
+        let table = flat_table(kf);
+        let target = 13.4e-9;
+        let area = matching_area(&table, Flavour::Nmos, target, 10e-6, 3e3, 1_000.0).unwrap();
+        let by_hand = kf / (target * target * 3e3);
+        assert!((area / by_hand - 1.0).abs() < 1e-6, "{area} against {by_hand}");
+        assert!((by_hand - 784.3).abs() < 0.1, "{by_hand}");
+        // A target that needs an area far past the bracket is out of reach.
+        assert!(matching_area(&table, Flavour::Nmos, 0.1e-9, 10e-6, 3e3, 1_000.0).is_none());
+        assert!(matching_area(&table, Flavour::Pmos, target, 10e-6, 3e3, 1_000.0).is_none());
     }
 
     #[test]
