@@ -87,6 +87,40 @@ The numbers favour the PMOS pair. For the same noise at 3 kHz an NMOS pair needs
 
 There is one point where the NMOS is the quieter device. At 10,000 um2, 10 uA and 3 kHz, at every corner, the NMOS gives 7.3 nV/rtHz against 7.6 nV/rtHz at tt. At that size the flicker term has fallen below the white floor, and in weak inversion the white floor goes as n/gm, where the NMOS's n of 1.32 beats the PMOS's 1.51. Such a pair holds more than twenty times the gate area that the budget needs, so the point does not change the choice. These figures come from the same run at commit 5918f67.
 
+## Comparisons with ngspice
+
+tests/table_comparisons.rs builds the tt table once with `sulgm tables --corner tt` and compares it at one point of each kind with a direct ngspice run of one device at another size, each in its own run folder. The figures below come from `cargo test --release --test table_comparisons` at the commit that added the test.
+
+| figure | device and bias | table | ngspice | difference | tolerance |
+|---|---|---|---|---|---|
+| ID per um | pmos, L 1 um, W 37 um, VGS 0.6 V, VDS 1.2 V | 23.72 nA | 23.69 nA | -0.12% | 2% |
+| gm per um | same | 515.3 nS | 514.2 nS | -0.20% | 2% |
+| ID per um | nmos, L 1 um, W 37 um in 4 fingers, same bias | 101.7 nA | 101.9 nA | +0.24% | 2% |
+| gm per um | same | 2.308 uS | 2.314 uS | +0.25% | 2% |
+| Sv at 1 kHz | pmos, L 2 um, W 40 um, 400 nA | 3.499e-15 V²/Hz | 3.500e-15 V²/Hz | +0.05% | 10% |
+| Sv at 3 kHz | same | 2.095e-15 V²/Hz | 2.096e-15 V²/Hz | +0.06% | 10% |
+| sqrt(K/Cox) at 1 kHz | same | 395.4 nV·um | 395.5 nV·um | +0.03% | 10% |
+| Sv at 1 kHz | nmos, L 2 um, W 40 um, 385 nA | 6.417e-15 V²/Hz | 6.391e-15 V²/Hz | -0.42% | 10% |
+| Sv at 3 kHz | same | 2.897e-15 V²/Hz | 2.885e-15 V²/Hz | -0.42% | 10% |
+| sqrt(K/Cox) at 1 kHz | same | 649.1 nV·um | 648.3 nV·um | -0.13% | 10% |
+| Cin per um | pmos, L 1 um, W 37 um, VGS 0.6 V, VDS 1.2 V | 2.220 fF | 2.217 fF | -0.15% | 10% |
+| Cin per um | nmos, same | 2.456 fF | 2.445 fF | -0.44% | 10% |
+| n | pmos, L 1 um, fit against hand | 1.510 | 1.538 | +1.8% | 5% |
+| IS | same, for W 10 um | 1.099 uA | 1.191 uA | +8.3% | 20% |
+| n | nmos, L 1 um, fit against hand | 1.316 | 1.338 | +1.7% | 5% |
+| IS | same, for W 10 um | 2.702 uA | 2.803 uA | +3.7% | 20% |
+
+- The gm and ID run is a plain `.op` with the gate and drain on voltage sources.
+- The noise run holds the gate at the table's VGS and the drain at 1.0 V with voltage sources, senses the drain current with a CCVS, and reads the gate-referred noise as inoise with the gate source as input. The flicker coefficient takes off the white floor at 1 MHz.
+- The gate capacitance is -Im(Ig)/(2 pi f) at 10 kHz with a 1 V AC source on the gate. Without the overlap, cgg alone misses the measured Cin by 15% for the PMOS and 31% for the NMOS, beyond the 10% that finding DR12 allows. The overlap itself, cgsol + cgdol, agrees within 1.4%.
+- The hand calculation of the EKV terms takes n = 1/(UT max(gm/ID)) and IS at the current where gm/ID falls to 0.618 of its peak, from the same sweep as the fit. The fit's least squares over IC 0.01 to 10 moves them by the amounts shown.
+
+Each tolerance is well inside a factor of 2, which moves a figure by 50% or more.
+
+### Wide NMOS fingers
+
+A single sg13_hv_nmos finger wider than about 20 um does not follow the 10 um table per um. At L = 1 um, VGS 0.6 V and VDS 1.2 V, one 37 um finger carries 8.7% less current per um than the table, because its VTH is 3.4 mV higher, while a 20 um finger stays within 1.4% and four fingers of 9.25 um within 0.3%. The NMOS noise comparison shows the same effect, since the single 40 um finger carries 3.9% less current than the table at the table's VGS. The noise is compared at the measured current, so it still holds. The test of a single 37 um finger stays in tests/table_comparisons.rs as a listed miss, ignored by `make test`. The sizing must therefore split NMOS devices into fingers of 20 um or less. We did not run the PMOS at finger widths above 37 um.
+
 ## Worked example
 
 `sulgm example` recomputes the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, from GBW 25 MHz, PM 70°, CL 10 pF, gm1 5 mS, IC 0.1, kappa 0.7 and UT 0.026 V.
