@@ -29,6 +29,18 @@ struct Limits {
 }
 
 impl Corner {
+    #[cfg(test)]
+    pub fn typical() -> Corner {
+        Corner {
+            name: "tt".to_string(),
+            process: "tt".to_string(),
+            res: None,
+            cap: None,
+            vdd: 3.3,
+            temp: 27.0,
+        }
+    }
+
     pub fn mos_library(&self) -> String {
         format!("mos_{}", self.process)
     }

@@ -231,14 +231,7 @@ mod tests {
             })
             .collect();
         Table {
-            corner: Corner {
-                name: "tt".to_string(),
-                process: "tt".to_string(),
-                res: None,
-                cap: None,
-                vdd: 3.3,
-                temp: 27.0,
-            },
+            corner: Corner::typical(),
             dc: vec![],
             noise,
             fits: vec![],

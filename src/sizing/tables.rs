@@ -865,20 +865,9 @@ fn read_rows<T>(path: &Path, header: &str, parse: impl Fn(&[&str]) -> Result<T, 
 mod tests {
     use super::*;
 
-    fn corner() -> Corner {
-        Corner {
-            name: "tt".to_string(),
-            process: "tt".to_string(),
-            res: None,
-            cap: None,
-            vdd: 3.3,
-            temp: 27.0,
-        }
-    }
-
     #[test]
     fn deck_loads_the_corner_once_and_counts_its_steps() {
-        let text = deck(&corner());
+        let text = deck(&Corner::typical());
         assert_eq!(text.matches("\n.lib ").count(), 1);
         assert!(text.contains(".lib cornerMOShv.lib mos_tt\n.temp 27\n"));
         assert_eq!(text.matches("\ndc Vgs ").count(), sweeps().len());
@@ -959,7 +948,7 @@ mod tests {
             })
             .collect();
         Table {
-            corner: corner(),
+            corner: Corner::typical(),
             dc: vec![],
             noise,
             fits: vec![],
