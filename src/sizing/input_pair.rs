@@ -187,8 +187,6 @@ pub fn report(corner: &str, points: &[PairPoint], areas: &[BudgetArea]) -> Strin
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::sizing::corners::Corner;
-    use crate::sizing::tables::{Flicker, NoisePoint};
 
     fn point(nmos: f64, pmos: f64) -> PairPoint {
         PairPoint {
@@ -209,41 +207,12 @@ mod tests {
         }
     }
 
-    fn flat_table(kf: f64) -> Table {
-        let noise = [1e-10, 1e-8, 1e-6]
-            .iter()
-            .map(|density| NoisePoint {
-                flavour: Flavour::Nmos,
-                length_um: LENGTH_UM,
-                density: *density,
-                id: *density,
-                vgs: 0.6,
-                vds: 1.0,
-                gm: 1e-6,
-                frequencies: vec![],
-                sv_width: vec![],
-                flicker: Flicker {
-                    kf,
-                    slope: 1.0,
-                    white: 0.0,
-                    greatest_error: 0.0,
-                },
-            })
-            .collect();
-        Table {
-            corner: Corner::typical(),
-            dc: vec![],
-            noise,
-            fits: vec![],
-        }
-    }
-
     #[test]
     fn matching_area_by_hand() {
         // Flicker noise alone: Sv = kf / (area f), so the area for a target is kf / (target^2 f).
         // 650 nV um at 1 kHz is a kf of 4.2e-10 V^2 um^2 at 1 Hz.
         let kf = (650e-9_f64).powi(2) * 1e3;
-        let table = flat_table(kf);
+        let table = Table::flicker_only(Flavour::Nmos, LENGTH_UM, &[(1e-10, kf), (1e-8, kf), (1e-6, kf)]);
         let target = 13.4e-9;
         let area = matching_area(&table, Flavour::Nmos, target, 10e-6, 3e3, 1_000.0).unwrap();
         let by_hand = kf / (target * target * 3e3);

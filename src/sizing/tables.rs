@@ -601,6 +601,37 @@ const NOISE_HEADER: &str = "flavour,l_um,density_a_per_um,id_a_per_um,vgs_v,vds_
 const FIT_HEADER: &str = "flavour,l_um,is_a,is_a_per_square,n,rms_error,greatest_error,points";
 
 impl Table {
+    /// A typical-corner table of pure flicker noise, one point for each (density, kf), for unit tests.
+    #[cfg(test)]
+    pub fn flicker_only(flavour: Flavour, length_um: f64, points: &[(f64, f64)]) -> Table {
+        let noise = points
+            .iter()
+            .map(|(density, kf)| NoisePoint {
+                flavour,
+                length_um,
+                density: *density,
+                id: *density,
+                vgs: 0.8,
+                vds: NOISE_VDS,
+                gm: 1e-6,
+                frequencies: vec![],
+                sv_width: vec![],
+                flicker: Flicker {
+                    kf: *kf,
+                    slope: 1.0,
+                    white: 0.0,
+                    greatest_error: 0.0,
+                },
+            })
+            .collect();
+        Table {
+            corner: Corner::typical(),
+            dc: vec![],
+            noise,
+            fits: vec![],
+        }
+    }
+
     pub fn fit(&self, flavour: Flavour, length_um: f64) -> Option<&LengthFit> {
         self.fits.iter().find(|fit| fit.flavour == flavour && fit.length_um == length_um)
     }
@@ -926,44 +957,15 @@ mod tests {
         assert!(fit_flicker(&frequencies[..3], &values[..3], 2.0).is_err());
     }
 
-    fn noise_table(points: &[(f64, f64)]) -> Table {
-        let noise = points
-            .iter()
-            .map(|(density, kf)| NoisePoint {
-                flavour: Flavour::Pmos,
-                length_um: 1.0,
-                density: *density,
-                id: *density,
-                vgs: 0.8,
-                vds: NOISE_VDS,
-                gm: 1e-6,
-                frequencies: vec![],
-                sv_width: vec![],
-                flicker: Flicker {
-                    kf: *kf,
-                    slope: 1.0,
-                    white: 0.0,
-                    greatest_error: 0.0,
-                },
-            })
-            .collect();
-        Table {
-            corner: Corner::typical(),
-            dc: vec![],
-            noise,
-            fits: vec![],
-        }
-    }
-
     #[test]
     fn gate_noise_interpolates_in_log_density() {
-        let table = noise_table(&[(1e-9, 1e-10), (1e-7, 4e-10)]);
+        let table = Table::flicker_only(Flavour::Pmos, 1.0, &[(1e-9, 1e-10), (1e-7, 4e-10)]);
         let exact = table.gate_noise(Flavour::Pmos, 1.0, 1000.0, 1e-6, 1e3).unwrap();
         assert!((exact / (1e-10 / 1000.0 / 1e3) - 1.0).abs() < 1e-9);
         // One decade up of two: the geometric mean of 1 and 4.
         let between = table.gate_noise(Flavour::Pmos, 1.0, 1000.0, 1e-5, 1e3).unwrap();
         assert!((between / (2e-10 / 1000.0 / 1e3) - 1.0).abs() < 1e-9, "{between}");
-        let reversed = noise_table(&[(1e-7, 4e-10), (1e-9, 1e-10)]);
+        let reversed = Table::flicker_only(Flavour::Pmos, 1.0, &[(1e-7, 4e-10), (1e-9, 1e-10)]);
         assert_eq!(reversed.gate_noise(Flavour::Pmos, 1.0, 1000.0, 1e-5, 1e3).unwrap(), between);
         assert!(table.gate_noise(Flavour::Pmos, 1.0, 1000.0, 1e-3, 1e3).is_err());
         assert!(table.gate_noise(Flavour::Pmos, 1.0, 1000.0, 1e-7, 1e3).is_err());
