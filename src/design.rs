@@ -4,11 +4,97 @@ use std::path::Path;
 use serde::{Deserialize, Serialize};
 
 use crate::kit::{self, rules};
+use crate::sizing::tables::Flavour;
+
+/// Widest finger that the device tables hold for. A single 37 um sg13_hv_nmos finger carries 8.7%
+/// less current per um than the 10 um table, and a 20 um finger stays within 1.4%.
+pub const FINGER_WIDTH_MAX_UM: f64 = 20.0;
 
 #[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Design {
     pub caps: CapArray,
+    pub devices: Devices,
+    pub compensation: Compensation,
+    pub pseudoresistor: Pseudoresistor,
+}
+
+/// The op-amp's transistors. M2 repeats M1 and M4 repeats M3.
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Devices {
+    pub m1: Mos,
+    pub m3: Mos,
+    pub m5: Mos,
+    pub m6: Mos,
+    pub m7: Mos,
+    pub m8: Mos,
+}
+
+/// A transistor of equal fingers. The total width is finger_width_um times fingers.
+#[derive(Clone, Copy, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Mos {
+    pub finger_width_um: f64,
+    pub fingers: u32,
+    pub length_um: f64,
+}
+
+/// Miller capacitor Cc of array units in series with the rhigh nulling resistor Rz.
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Compensation {
+    pub cc_units: u32,
+    pub rz_width_um: f64,
+    pub rz_length_um: f64,
+}
+
+/// MP1 and MP2, two equal diode-connected hv PMOS in series between INM and OUT.
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Pseudoresistor {
+    pub width_um: f64,
+    pub length_um: f64,
+}
+
+/// The device roles of the plan, with their flavour and the device that each names.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Role {
+    InputPair,
+    Mirror,
+    Tail,
+    SecondStage,
+    CurrentSource,
+    BiasDiode,
+}
+
+impl Role {
+    pub const ALL: [Role; 6] = [
+        Role::InputPair,
+        Role::Mirror,
+        Role::Tail,
+        Role::SecondStage,
+        Role::CurrentSource,
+        Role::BiasDiode,
+    ];
+
+    pub fn flavour(self) -> Flavour {
+        match self {
+            Role::Mirror | Role::SecondStage => Flavour::Nmos,
+            _ => Flavour::Pmos,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Role::InputPair => "M1",
+            Role::Mirror => "M3",
+            Role::Tail => "M5",
+            Role::SecondStage => "M6",
+            Role::CurrentSource => "M7",
+            Role::BiasDiode => "M8",
+        }
+    }
 }
 
 /// The Ci/Cf array: square cap_cmim units of one size.
@@ -53,7 +139,151 @@ impl Design {
         let design: Design =
             toml::from_str(text).map_err(|error| DesignError::Parse(String::new(), error.to_string()))?;
         design.caps.validate()?;
+        design.devices.validate()?;
+        design.compensation.validate()?;
+        design.pseudoresistor.validate()?;
         Ok(design)
+    }
+}
+
+/// A length in um as whole nanometres on the kit's grid, or None.
+fn on_grid_nm(value_um: f64) -> Option<i64> {
+    let nm = (value_um * 1000.0).round();
+    if !value_um.is_finite() || (nm - value_um * 1000.0).abs() > 1e-6 || !rules::on_grid(nm as i64) {
+        return None;
+    }
+    Some(nm as i64)
+}
+
+fn least_length_nm(flavour: Flavour) -> i64 {
+    match flavour {
+        Flavour::Nmos => rules::GAT_A3_HV_NMOS_LENGTH,
+        Flavour::Pmos => rules::GAT_A4_HV_PMOS_LENGTH,
+    }
+}
+
+impl Mos {
+    pub fn width_um(&self) -> f64 {
+        self.finger_width_um * self.fingers as f64
+    }
+
+    pub fn gate_area_um2(&self) -> f64 {
+        self.width_um() * self.length_um
+    }
+
+    fn validate(&self, name: &str, flavour: Flavour) -> Result<(), DesignError> {
+        let invalid = |reason: String| Err(DesignError::Invalid(format!("{name}: {reason}")));
+        let (Some(finger), Some(length)) = (on_grid_nm(self.finger_width_um), on_grid_nm(self.length_um)) else {
+            return invalid(format!("finger width and length must be positive multiples of {} nm", rules::GRID));
+        };
+        if finger <= 0 || self.fingers == 0 {
+            return invalid("needs at least one finger of positive width".to_string());
+        }
+        if self.finger_width_um > FINGER_WIDTH_MAX_UM {
+            return invalid(format!(
+                "finger of {} um is wider than the {FINGER_WIDTH_MAX_UM} um for which the device tables hold",
+                self.finger_width_um
+            ));
+        }
+        let least = least_length_nm(flavour);
+        if length < least {
+            return invalid(format!(
+                "length {} um is below the {} um of a {}",
+                self.length_um,
+                least as f64 / 1000.0,
+                flavour.device()
+            ));
+        }
+        Ok(())
+    }
+}
+
+impl Devices {
+    pub fn device(&self, role: Role) -> &Mos {
+        match role {
+            Role::InputPair => &self.m1,
+            Role::Mirror => &self.m3,
+            Role::Tail => &self.m5,
+            Role::SecondStage => &self.m6,
+            Role::CurrentSource => &self.m7,
+            Role::BiasDiode => &self.m8,
+        }
+    }
+
+    /// Every device of its role, then the bias family of finding DR4. M8's gate voltage sets the
+    /// current per square of M5 and M7, so the three share one length and one finger, and M5 and
+    /// M7 have whole multiples of M8's fingers.
+    pub fn validate(&self) -> Result<(), DesignError> {
+        for role in Role::ALL {
+            self.device(role).validate(role.name(), role.flavour())?;
+        }
+        let diode = &self.m8;
+        for role in [Role::Tail, Role::CurrentSource] {
+            let device = self.device(role);
+            let name = role.name();
+            if device.length_um != diode.length_um {
+                return Err(DesignError::Invalid(format!(
+                    "{name} has length {} um and M8 {} um, but the bias family M5, M7 and M8 shares one length (DR4)",
+                    device.length_um, diode.length_um
+                )));
+            }
+            if device.finger_width_um != diode.finger_width_um {
+                return Err(DesignError::Invalid(format!(
+                    "{name} has fingers of {} um and M8 of {} um, but the bias family M5, M7 and M8 shares one finger (DR4)",
+                    device.finger_width_um, diode.finger_width_um
+                )));
+            }
+            if device.fingers % diode.fingers != 0 {
+                return Err(DesignError::Invalid(format!(
+                    "{name} has {} fingers, not a whole multiple of M8's {}, so its width is no whole multiple of M8's (DR4)",
+                    device.fingers, diode.fingers
+                )));
+            }
+        }
+        Ok(())
+    }
+
+    /// Width of a family member over M8's, a whole number once the design is valid.
+    pub fn family_ratio(&self, role: Role) -> u32 {
+        self.device(role).fingers / self.m8.fingers
+    }
+}
+
+impl Compensation {
+    pub fn rz_ohm(&self) -> f64 {
+        kit::rhigh_resistance_ohm(self.rz_width_um, self.rz_length_um)
+    }
+
+    fn validate(&self) -> Result<(), DesignError> {
+        if self.cc_units == 0 {
+            return Err(DesignError::Invalid("Cc needs at least one unit".into()));
+        }
+        let (Some(width), Some(length)) = (on_grid_nm(self.rz_width_um), on_grid_nm(self.rz_length_um)) else {
+            return Err(DesignError::Invalid(format!(
+                "Rz width and length must be positive multiples of {} nm",
+                rules::GRID
+            )));
+        };
+        if width < rules::RHI_A_WIDTH || length <= 0 {
+            return Err(DesignError::Invalid(format!(
+                "Rz of {} um by {} um is narrower than the {} um of rhigh (Rhi.a) or has no length",
+                self.rz_width_um,
+                self.rz_length_um,
+                rules::RHI_A_WIDTH as f64 / 1000.0
+            )));
+        }
+        Ok(())
+    }
+}
+
+impl Pseudoresistor {
+    fn validate(&self) -> Result<(), DesignError> {
+        let pair = Mos {
+            finger_width_um: self.width_um,
+            fingers: 1,
+            length_um: self.length_um,
+        };
+        pair.validate("MP1 and MP2", Flavour::Pmos)
     }
 }
 
@@ -111,11 +341,73 @@ impl CapArray {
     }
 }
 
+/// A whole design for unit tests, written apart from designs/preamp.toml so that the tests do not
+/// follow the sized design.
+#[cfg(test)]
+pub const EXAMPLE: &str = "\
+[caps]
+unit_side_um = 13.6
+cf_units = 1
+ci_units = 100
+
+[devices.m1]
+finger_width_um = 20.0
+fingers = 40
+length_um = 1.0
+
+[devices.m3]
+finger_width_um = 10.0
+fingers = 2
+length_um = 8.0
+
+[devices.m5]
+finger_width_um = 10.0
+fingers = 20
+length_um = 4.0
+
+[devices.m6]
+finger_width_um = 20.0
+fingers = 2
+length_um = 1.0
+
+[devices.m7]
+finger_width_um = 10.0
+fingers = 15
+length_um = 4.0
+
+[devices.m8]
+finger_width_um = 10.0
+fingers = 1
+length_um = 4.0
+
+[compensation]
+cc_units = 3
+rz_width_um = 1.0
+rz_length_um = 14.0
+
+[pseudoresistor]
+width_um = 1.0
+length_um = 1.0
+";
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    const GOOD: &str = "[caps]\nunit_side_um = 13.6\ncf_units = 1\nci_units = 100\n";
+    const GOOD: &str = EXAMPLE;
+
+    fn invalid(text: &str) -> bool {
+        matches!(Design::parse(text), Err(DesignError::Invalid(_)))
+    }
+
+    /// The example with one line of a section replaced, panicking when the line is not there.
+    fn changed(section: &str, from: &str, to: &str) -> String {
+        let start = GOOD.find(section).unwrap_or_else(|| panic!("no {section}"));
+        let offset = GOOD[start..].find(from).unwrap_or_else(|| panic!("no {from} in {section}"));
+        let mut text = GOOD.to_string();
+        text.replace_range(start + offset..start + offset + from.len(), to);
+        text
+    }
 
     #[test]
     fn reads_the_array() {
@@ -126,40 +418,94 @@ mod tests {
     }
 
     #[test]
+    fn reads_the_devices() {
+        let design = Design::parse(GOOD).unwrap();
+        assert_eq!(design.devices.m1.width_um(), 800.0);
+        assert_eq!(design.devices.m1.gate_area_um2(), 800.0);
+        assert_eq!(design.devices.family_ratio(Role::Tail), 20);
+        assert_eq!(design.devices.family_ratio(Role::CurrentSource), 15);
+        assert!((design.compensation.rz_ohm() - 20_855.652).abs() < 1e-2);
+    }
+
+    #[test]
     fn unit_just_below_mim_width_fails() {
-        let text = GOOD.replace("13.6", "1.13");
-        assert!(matches!(Design::parse(&text), Err(DesignError::Invalid(_))));
-        let text = GOOD.replace("13.6", "1.14");
-        assert!(Design::parse(&text).is_ok());
+        assert!(invalid(&changed("[caps]", "13.6", "1.13")));
+        assert!(Design::parse(&changed("[caps]", "13.6", "1.14")).is_ok());
     }
 
     #[test]
     fn unit_just_above_mim_area_fails() {
-        let text = GOOD.replace("13.6", "75.01");
-        assert!(matches!(Design::parse(&text), Err(DesignError::Invalid(_))));
-        let text = GOOD.replace("13.6", "75.0");
-        assert!(Design::parse(&text).is_ok());
+        assert!(invalid(&changed("[caps]", "13.6", "75.01")));
+        assert!(Design::parse(&changed("[caps]", "13.6", "75.0")).is_ok());
     }
 
     #[test]
     fn off_grid_unit_fails() {
-        let text = GOOD.replace("13.6", "13.605");
-        assert!(matches!(Design::parse(&text), Err(DesignError::Invalid(_))));
+        assert!(invalid(&changed("[caps]", "13.6", "13.605")));
     }
 
     #[test]
     fn zero_units_fail() {
-        let text = GOOD.replace("cf_units = 1", "cf_units = 0");
-        assert!(matches!(Design::parse(&text), Err(DesignError::Invalid(_))));
+        assert!(invalid(&changed("[caps]", "cf_units = 1", "cf_units = 0")));
+        assert!(invalid(&changed("[compensation]", "cc_units = 3", "cc_units = 0")));
+    }
+
+    #[test]
+    fn bias_family_with_another_length_fails() {
+        let text = changed("[devices.m7]", "length_um = 4.0", "length_um = 2.0");
+        let error = Design::parse(&text).unwrap_err().to_string();
+        assert!(error.contains("M7 has length 2 um and M8 4 um"), "{error}");
+        assert!(invalid(&changed("[devices.m5]", "length_um = 4.0", "length_um = 8.0")));
+        assert!(invalid(&changed("[devices.m8]", "length_um = 4.0", "length_um = 2.0")));
+    }
+
+    #[test]
+    fn bias_family_with_another_finger_fails() {
+        let text = changed("[devices.m5]", "finger_width_um = 10.0", "finger_width_um = 15.0");
+        let error = Design::parse(&text).unwrap_err().to_string();
+        assert!(error.contains("M5 has fingers of 15 um and M8 of 10 um"), "{error}");
+    }
+
+    #[test]
+    fn bias_family_with_a_broken_multiple_fails() {
+        // M8 of two fingers: M5's 20 is a multiple and M7's 15 is not.
+        let text = changed("[devices.m8]", "fingers = 1", "fingers = 2");
+        let error = Design::parse(&text).unwrap_err().to_string();
+        assert!(error.contains("M7 has 15 fingers, not a whole multiple of M8's 2"), "{error}");
+        // M8 of five fingers divides both.
+        assert!(Design::parse(&changed("[devices.m8]", "fingers = 1", "fingers = 5")).is_ok());
+    }
+
+    #[test]
+    fn finger_just_past_the_tables_fails() {
+        assert!(invalid(&changed("[devices.m1]", "finger_width_um = 20.0", "finger_width_um = 20.005")));
+        assert!(Design::parse(&changed("[devices.m1]", "finger_width_um = 20.0", "finger_width_um = 19.995")).is_ok());
+    }
+
+    #[test]
+    fn length_just_below_the_kit_fails() {
+        assert!(invalid(&changed("[devices.m3]", "length_um = 8.0", "length_um = 0.445")));
+        assert!(Design::parse(&changed("[devices.m3]", "length_um = 8.0", "length_um = 0.45")).is_ok());
+        assert!(invalid(&changed("[pseudoresistor]", "length_um = 1.0", "length_um = 0.395")));
+        assert!(Design::parse(&changed("[pseudoresistor]", "length_um = 1.0", "length_um = 0.4")).is_ok());
+    }
+
+    #[test]
+    fn narrow_or_off_grid_rz_fails() {
+        assert!(invalid(&changed("[compensation]", "rz_width_um = 1.0", "rz_width_um = 0.495")));
+        assert!(Design::parse(&changed("[compensation]", "rz_width_um = 1.0", "rz_width_um = 0.5")).is_ok());
+        assert!(invalid(&changed("[compensation]", "rz_length_um = 14.0", "rz_length_um = 14.001")));
     }
 
     #[test]
     fn garbled_or_unknown_keys_fail() {
         assert!(matches!(Design::parse("[caps\nunit"), Err(DesignError::Parse(..))));
-        let text = format!("{GOOD}spare_units = 3\n");
+        let text = GOOD.replace("ci_units = 100\n", "ci_units = 100\nspare_units = 3\n");
+        assert!(matches!(Design::parse(&text), Err(DesignError::Parse(..))));
+        let text = GOOD.replace("[devices.m6]", "[devices.m9]");
         assert!(matches!(Design::parse(&text), Err(DesignError::Parse(..))));
         assert!(matches!(
-            Design::parse("[caps]\nunit_side_um = 13.6\n"),
+            Design::parse("[caps]\nunit_side_um = 13.6\ncf_units = 1\nci_units = 100\n"),
             Err(DesignError::Parse(..))
         ));
     }

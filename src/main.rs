@@ -27,7 +27,7 @@ struct Arguments {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write the SPICE netlist of the capacitor array
+    /// Write the SPICE netlists of the preamplifier and its three cells
     Netlist {
         #[arg(long, default_value = "designs/preamp.toml")]
         design: PathBuf,
@@ -94,16 +94,27 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
     match arguments.command {
         Command::Netlist { design, out } => {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
-            let text = netlist::caps_subcircuit(&design.caps).map_err(|error| error.to_string())?;
+            let caps = netlist::caps_subcircuit(&design.caps).map_err(|error| error.to_string())?;
+            let whole = netlist::preamp_netlist(&design).map_err(|error| error.to_string())?;
             create_folder(&out)?;
-            let path = out.join(format!("{}.spice", array::CELL_NAME));
-            fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+            for (cell, text) in [
+                (netlist::TOP_CELL, whole),
+                (netlist::OPAMP_CELL, netlist::opamp_subcircuit(&design)),
+                (array::CELL_NAME, caps),
+                (netlist::PSEUDO_CELL, netlist::pseudo_subcircuit(&design)),
+            ] {
+                let path = out.join(format!("{cell}.spice"));
+                fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+                println!("wrote {}", path.display());
+            }
             let caps = &design.caps;
-            println!("wrote {}", path.display());
+            let compensation = &design.compensation;
             println!("unit_ff = {:.3}", caps.unit_capacitance_ff());
             println!("ci_ff = {:.3}", caps.ci_ff());
             println!("cf_ff = {:.3}", caps.cf_ff());
             println!("ci_over_cf = {:.3}", caps.ci_ff() / caps.cf_ff());
+            println!("cc_ff = {:.3}", compensation.cc_units as f64 * caps.unit_capacitance_ff());
+            println!("rz_ohm = {:.1}", compensation.rz_ohm());
             Ok(ExitCode::SUCCESS)
         }
         Command::Layout {

@@ -72,6 +72,15 @@ fn rings_against(gds: &Path, design: &Path) -> (Option<i32>, String, String) {
     )
 }
 
+/// The default design with one line of its capacitor array changed, written into the run folder.
+fn array_variant(folder: &Path, from: &str, to: &str) -> PathBuf {
+    let text = std::fs::read_to_string(common::root().join(common::DESIGN)).unwrap();
+    assert!(text.contains(from), "the default design has no line {from}");
+    let path = folder.join(format!("design_{}.toml", to.replace([' ', '='], "")));
+    std::fs::write(&path, text.replacen(from, to, 1)).unwrap();
+    path
+}
+
 fn built(name: &str) -> (PathBuf, PathBuf) {
     let folder = common::run_folder(name);
     let gds = common::build_array(&folder);
@@ -148,14 +157,16 @@ fn one_corner_dummy_removed_is_reported() {
 
 #[test]
 fn floorplan_of_another_design_is_reported() {
-    let (_, gds) = built("rings_other_design");
-    let other = common::root().join("tests/cases/design_ci98.toml");
+    // Two Ci units fewer, so that two Ci sites of the drawn array are dummy sites of the design.
+    let (folder, gds) = built("rings_other_design");
+    let other = array_variant(&folder, "ci_units = 100\n", "ci_units = 98\n");
     let (code, stdout, stderr) = rings_against(&gds, &other);
     assert_eq!(code, Some(1), "{stdout}{stderr}");
     assert!(stdout.contains("holds a unit with its top plate on INM"), "{stdout}");
     assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
 
-    let more = common::root().join("tests/cases/design_ci102.toml");
+    // Two Ci units more, so that two dummy sites of the drawn array are Ci sites of the design.
+    let more = array_variant(&folder, "ci_units = 100\n", "ci_units = 102\n");
     let (code, stdout, stderr) = rings_against(&gds, &more);
     assert_eq!(code, Some(1), "{stdout}{stderr}");
     assert_eq!(
@@ -168,8 +179,8 @@ fn floorplan_of_another_design_is_reported() {
 
 #[test]
 fn design_of_another_unit_size_is_reported() {
-    let (_, gds) = built("rings_other_unit");
-    let other = common::root().join("tests/cases/design_unit13.toml");
+    let (folder, gds) = built("rings_other_unit");
+    let other = array_variant(&folder, "unit_side_um = 13.6\n", "unit_side_um = 13.0\n");
     let (code, stdout, stderr) = rings_against(&gds, &other);
     assert_eq!(code, Some(1), "{stdout}{stderr}");
     assert!(

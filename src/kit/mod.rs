@@ -5,6 +5,21 @@ pub const KIT_NAME: &str = "ihp-sg13g2";
 
 // DEVICES
 pub const MIM_DEVICE: &str = "cap_cmim";
+pub const HV_NMOS: &str = "sg13_hv_nmos";
+pub const HV_PMOS: &str = "sg13_hv_pmos";
+pub const HIGH_RESISTOR: &str = "rhigh";
+
+// RHIGH MODEL
+// Sheet resistance, width loss and head resistance of rhigh at the typical corner (res_typ in cornerRES.lib).
+// The width loss is taken twice, once by the subcircuit's weff and once by the model's xw.
+pub const RHIGH_SHEET_OHM: f64 = 1360.0;
+pub const RHIGH_WIDTH_LOSS_UM: f64 = 0.08;
+pub const RHIGH_HEAD_OHM_UM: f64 = 80.0;
+
+/// Resistance of one straight rhigh body at the typical corner, in ohm, with both heads.
+pub fn rhigh_resistance_ohm(width_um: f64, length_um: f64) -> f64 {
+    RHIGH_SHEET_OHM * length_um / (width_um - RHIGH_WIDTH_LOSS_UM) + 2.0 * RHIGH_HEAD_OHM_UM / width_um
+}
 
 // CAP_CMIM MODEL
 // Area and perimeter terms of cmim_core at the typical corner (cap_typ in cornerCAP.lib).
@@ -25,6 +40,13 @@ mod tests {
         // 13.6 um square: 277.44 fF of area and 2.176 fF of perimeter.
         let capacitance = mim_capacitance_ff(13.6, 13.6);
         assert!((capacitance - 279.616).abs() < 1e-9, "{capacitance}");
+    }
+
+    #[test]
+    fn rhigh_from_sheet_and_heads() {
+        // 1 um by 14 um: 14 / 0.92 squares of 1360 ohm and two heads of 80 ohm.
+        let resistance = rhigh_resistance_ohm(1.0, 14.0);
+        assert!((resistance - (20_695.652 + 160.0)).abs() < 1e-2, "{resistance}");
     }
 
     #[test]

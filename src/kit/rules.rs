@@ -32,6 +32,11 @@ pub const V4_ENDCAP_ENCLOSURE: i64 = 50;
 pub const M4_A_WIDTH: i64 = 200;
 pub const M4_F_WIDE_SPACE: i64 = 600;
 
+// HV DEVICES
+pub const GAT_A3_HV_NMOS_LENGTH: i64 = 450;
+pub const GAT_A4_HV_PMOS_LENGTH: i64 = 400;
+pub const RHI_A_WIDTH: i64 = 500;
+
 pub fn on_grid(value: i64) -> bool {
     value % GRID == 0
 }

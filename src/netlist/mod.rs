@@ -1,10 +1,115 @@
 use std::fmt::Write;
 
-use crate::design::CapArray;
-use crate::kit::MIM_DEVICE;
+use crate::design::{CapArray, Design, Mos};
+use crate::kit::{HIGH_RESISTOR, HV_NMOS, HV_PMOS, MIM_DEVICE};
 use crate::layout::array::{Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET};
 
 pub const CAPS_PORTS: [&str; 4] = [TOP_NET, CI_NET, CF_NET, GROUND_NET];
+
+pub const TOP_CELL: &str = "preamp";
+pub const OPAMP_CELL: &str = "preamp_opamp";
+pub const PSEUDO_CELL: &str = "preamp_pseudo";
+/// The pins of the plan. RST has nothing behind it until the reset path is built.
+pub const TOP_PORTS: [&str; 7] = ["VDD", "VSS", "IN", "OUT", "VREF", "IBIAS", "RST"];
+pub const OPAMP_PORTS: [&str; 6] = ["VDD", "VSS", "VREF", "INM", "OUT", "IBIAS"];
+pub const PSEUDO_PORTS: [&str; 2] = ["INM", "OUT"];
+
+const WRITTEN_BY: &str = "* written by sulgm netlist from the design file";
+
+fn mos_line(name: &str, terminals: [&str; 4], model: &str, device: &Mos) -> String {
+    format!(
+        "{name} {} {model} w={}u l={}u ng={}",
+        terminals.join(" "),
+        round_um(device.width_um()),
+        device.length_um,
+        device.fingers
+    )
+}
+
+/// A width in um without the binary noise of a product, such as 0.30000000000000004.
+fn round_um(value: f64) -> f64 {
+    (value * 1e6).round() / 1e6
+}
+
+/// The two-stage Miller op-amp. INM drives M1, whose drain carries the diode M3, so INM is the
+/// inverting input through the inverting second stage.
+pub fn opamp_subcircuit(design: &Design) -> String {
+    let devices = &design.devices;
+    let compensation = &design.compensation;
+    let side = format!("{}u", design.caps.unit_side_um);
+    let mut text = String::new();
+    writeln!(text, "* two-stage Miller op-amp with nulling resistor").unwrap();
+    writeln!(text, "{WRITTEN_BY}").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, ".subckt {OPAMP_CELL} {}", OPAMP_PORTS.join(" ")).unwrap();
+    writeln!(text, "* INPUT PAIR, WELL ON THE COMMON SOURCE").unwrap();
+    writeln!(text, "{}", mos_line("XM1", ["MIRROR", "INM", "TAIL", "TAIL"], HV_PMOS, &devices.m1)).unwrap();
+    writeln!(text, "{}", mos_line("XM2", ["STAGE1", "VREF", "TAIL", "TAIL"], HV_PMOS, &devices.m1)).unwrap();
+    writeln!(text, "* MIRROR LOAD").unwrap();
+    writeln!(text, "{}", mos_line("XM3", ["MIRROR", "MIRROR", "VSS", "VSS"], HV_NMOS, &devices.m3)).unwrap();
+    writeln!(text, "{}", mos_line("XM4", ["STAGE1", "MIRROR", "VSS", "VSS"], HV_NMOS, &devices.m3)).unwrap();
+    writeln!(text, "* BIAS FAMILY").unwrap();
+    writeln!(text, "{}", mos_line("XM8", ["IBIAS", "IBIAS", "VDD", "VDD"], HV_PMOS, &devices.m8)).unwrap();
+    writeln!(text, "{}", mos_line("XM5", ["TAIL", "IBIAS", "VDD", "VDD"], HV_PMOS, &devices.m5)).unwrap();
+    writeln!(text, "{}", mos_line("XM7", ["OUT", "IBIAS", "VDD", "VDD"], HV_PMOS, &devices.m7)).unwrap();
+    writeln!(text, "* SECOND STAGE").unwrap();
+    writeln!(text, "{}", mos_line("XM6", ["OUT", "STAGE1", "VSS", "VSS"], HV_NMOS, &devices.m6)).unwrap();
+    writeln!(text, "* COMPENSATION, BOTTOM PLATES ON OUT").unwrap();
+    writeln!(
+        text,
+        "XRZ STAGE1 ZERO VSS {HIGH_RESISTOR} w={}u l={}u",
+        compensation.rz_width_um, compensation.rz_length_um
+    )
+    .unwrap();
+    for index in 1..=compensation.cc_units {
+        writeln!(text, "XCC{index} ZERO OUT {MIM_DEVICE} w={side} l={side}").unwrap();
+    }
+    writeln!(text, ".ends {OPAMP_CELL}").unwrap();
+    text
+}
+
+/// MP1 and MP2 back to back. Each has its gate and drain on the middle node and its N-well on its source.
+pub fn pseudo_subcircuit(design: &Design) -> String {
+    let pair = Mos {
+        finger_width_um: design.pseudoresistor.width_um,
+        fingers: 1,
+        length_um: design.pseudoresistor.length_um,
+    };
+    let mut text = String::new();
+    writeln!(text, "* pseudoresistor pair across Cf").unwrap();
+    writeln!(text, "{WRITTEN_BY}").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, ".subckt {PSEUDO_CELL} {}", PSEUDO_PORTS.join(" ")).unwrap();
+    writeln!(text, "{}", mos_line("XMP1", ["MIDDLE", "MIDDLE", "INM", "INM"], HV_PMOS, &pair)).unwrap();
+    writeln!(text, "{}", mos_line("XMP2", ["MIDDLE", "MIDDLE", "OUT", "OUT"], HV_PMOS, &pair)).unwrap();
+    writeln!(text, ".ends {PSEUDO_CELL}").unwrap();
+    text
+}
+
+/// The top cell alone. The summing node INM is an inner net of it.
+pub fn top_subcircuit() -> String {
+    let mut text = String::new();
+    writeln!(text, "* hydrophone preamplifier, gain Ci/Cf").unwrap();
+    writeln!(text, "{WRITTEN_BY}").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, ".subckt {TOP_CELL} {}", TOP_PORTS.join(" ")).unwrap();
+    writeln!(text, "XOPAMP {} {OPAMP_CELL}", OPAMP_PORTS.join(" ")).unwrap();
+    writeln!(text, "XCAPS {} {CELL_NAME}", CAPS_PORTS.join(" ")).unwrap();
+    writeln!(text, "XPSEUDO {} {PSEUDO_CELL}", PSEUDO_PORTS.join(" ")).unwrap();
+    writeln!(text, ".ends {TOP_CELL}").unwrap();
+    text
+}
+
+/// The whole block in one file: the top cell and the three cells below it.
+pub fn preamp_netlist(design: &Design) -> Result<String, LayoutError> {
+    Ok([
+        top_subcircuit(),
+        opamp_subcircuit(design),
+        caps_subcircuit(&design.caps)?,
+        pseudo_subcircuit(design),
+    ]
+    .join("\n"))
+}
 
 /// The array's schematic, one cap_cmim instance for each unit that the tiler draws.
 /// Each unit is its own instance rather than one instance with m, and the top plate comes first.
@@ -39,6 +144,56 @@ pub fn caps_subcircuit(caps: &CapArray) -> Result<String, LayoutError> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::design::EXAMPLE;
+
+    fn example() -> Design {
+        Design::parse(EXAMPLE).unwrap()
+    }
+
+    fn instances<'a>(text: &'a str, prefix: &str) -> Vec<&'a str> {
+        text.lines().filter(|line| line.starts_with(prefix)).collect()
+    }
+
+    #[test]
+    fn opamp_has_every_device_once() {
+        let text = opamp_subcircuit(&example());
+        assert!(text.contains(".subckt preamp_opamp VDD VSS VREF INM OUT IBIAS\n"));
+        assert!(text.contains("XM1 MIRROR INM TAIL TAIL sg13_hv_pmos w=800u l=1u ng=40\n"));
+        assert!(text.contains("XM2 STAGE1 VREF TAIL TAIL sg13_hv_pmos w=800u l=1u ng=40\n"));
+        assert!(text.contains("XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=20u l=8u ng=2\n"));
+        assert!(text.contains("XM5 TAIL IBIAS VDD VDD sg13_hv_pmos w=200u l=4u ng=20\n"));
+        assert!(text.contains("XM7 OUT IBIAS VDD VDD sg13_hv_pmos w=150u l=4u ng=15\n"));
+        assert!(text.contains("XM8 IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=4u ng=1\n"));
+        assert!(text.contains("XM6 OUT STAGE1 VSS VSS sg13_hv_nmos w=40u l=1u ng=2\n"));
+        assert!(text.contains("XRZ STAGE1 ZERO VSS rhigh w=1u l=14u\n"));
+        assert_eq!(instances(&text, "XCC").len(), 3);
+        assert!(text.contains("XCC3 ZERO OUT cap_cmim w=13.6u l=13.6u\n"));
+        assert_eq!(instances(&text, "XM").len(), 8);
+        assert!(!text.contains(" m="));
+    }
+
+    #[test]
+    fn pseudoresistor_is_back_to_back() {
+        let text = pseudo_subcircuit(&example());
+        assert!(text.contains(".subckt preamp_pseudo INM OUT\n"));
+        assert!(text.contains("XMP1 MIDDLE MIDDLE INM INM sg13_hv_pmos w=1u l=1u ng=1\n"));
+        assert!(text.contains("XMP2 MIDDLE MIDDLE OUT OUT sg13_hv_pmos w=1u l=1u ng=1\n"));
+    }
+
+    #[test]
+    fn top_joins_the_cells_on_their_ports() {
+        let text = preamp_netlist(&example()).unwrap();
+        assert!(text.starts_with("* hydrophone preamplifier"));
+        assert!(text.contains(".subckt preamp VDD VSS IN OUT VREF IBIAS RST\n"));
+        assert!(text.contains("XOPAMP VDD VSS VREF INM OUT IBIAS preamp_opamp\n"));
+        assert!(text.contains("XCAPS INM IN OUT VSS preamp_caps\n"));
+        assert!(text.contains("XPSEUDO INM OUT preamp_pseudo\n"));
+        for cell in ["preamp", "preamp_opamp", "preamp_caps", "preamp_pseudo"] {
+            assert_eq!(text.matches(&format!(".subckt {cell} ")).count(), 1, "{cell}");
+            assert_eq!(text.matches(&format!(".ends {cell}\n")).count(), 1, "{cell}");
+        }
+        assert!(!text.contains(" m="));
+    }
 
     #[test]
     fn one_instance_per_unit_and_no_multiplier() {
