@@ -13,7 +13,7 @@ use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::layout::{array, gds, lef};
 use sulgm::netlist;
-use sulgm::sizing::{corners, example, input_pair, tables};
+use sulgm::sizing::{corners, example, input_pair, predict, tables};
 
 #[derive(Parser)]
 #[command(
@@ -81,6 +81,18 @@ enum Command {
         /// Cut layers to check, separated by commas, by default those the array tiler draws
         #[arg(long, value_delimiter = ',')]
         layers: Vec<String>,
+    },
+    /// Predict the supply current, gm1 and the noise density of the design at every corner from the tables
+    Predict {
+        #[arg(long, default_value = "designs/preamp.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = corners::LIMITS)]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        /// Corners to predict, by default all of those in the tables
+        #[arg(long = "corner")]
+        corners: Vec<String>,
     },
     /// Recompute the thesis's worked example of the Miller op-amp and compare it with the thesis
     Example,
@@ -195,6 +207,22 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             } else {
                 ExitCode::from(1)
             })
+        }
+        Command::Predict {
+            design,
+            limits,
+            tables: folder,
+            corners: names,
+        } => {
+            let design = Design::load(&design).map_err(|error| error.to_string())?;
+            let chosen = corners::select(&corners::table_corners(&limits)?, &names)?;
+            let mut predictions = Vec::new();
+            for corner in &chosen {
+                let table = tables::Table::load(&folder, corner)?;
+                predictions.push(predict::predict(&table, &design, 0.0)?);
+            }
+            print!("{}", predict::report(&predictions));
+            Ok(ExitCode::SUCCESS)
         }
         Command::Example => {
             let worked = example::work(&example::INPUTS, &example::THESIS);

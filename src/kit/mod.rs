@@ -28,7 +28,22 @@ pub const MIM_PERIMETER_FF_PER_UM: f64 = 0.040;
 
 /// Capacitance of one square or rectangular cap_cmim unit at the typical corner, in fF.
 pub fn mim_capacitance_ff(width_um: f64, length_um: f64) -> f64 {
-    MIM_AREA_FF_PER_UM2 * width_um * length_um + MIM_PERIMETER_FF_PER_UM * 2.0 * (width_um + length_um)
+    mim_capacitance_at_ff(width_um, length_um, 1.0)
+}
+
+/// The same with the area term scaled, as cornerCAP.lib scales it at a capacitor corner.
+pub fn mim_capacitance_at_ff(width_um: f64, length_um: f64, area_scale: f64) -> f64 {
+    area_scale * MIM_AREA_FF_PER_UM2 * width_um * length_um + MIM_PERIMETER_FF_PER_UM * 2.0 * (width_um + length_um)
+}
+
+/// The area scale of cap_cmim at a capacitor corner of cornerCAP.lib, typical when none is given.
+pub fn mim_area_scale(corner: Option<&str>) -> Result<f64, String> {
+    match corner {
+        None | Some("typ") => Ok(1.0),
+        Some("bcs") => Ok(0.9),
+        Some("wcs") => Ok(1.1),
+        Some(other) => Err(format!("capacitor corner {other} is not typ, bcs or wcs")),
+    }
 }
 
 #[cfg(test)]
@@ -47,6 +62,16 @@ mod tests {
         // 1 um by 14 um: 14 / 0.92 squares of 1360 ohm and two heads of 80 ohm.
         let resistance = rhigh_resistance_ohm(1.0, 14.0);
         assert!((resistance - (20_695.652 + 160.0)).abs() < 1e-2, "{resistance}");
+    }
+
+    #[test]
+    fn capacitor_corners_scale_the_area_term_only() {
+        let wcs = mim_capacitance_at_ff(13.6, 13.6, mim_area_scale(Some("wcs")).unwrap());
+        assert!((wcs - (1.1 * 277.44 + 2.176)).abs() < 1e-9, "{wcs}");
+        let bcs = mim_capacitance_at_ff(13.6, 13.6, mim_area_scale(Some("bcs")).unwrap());
+        assert!((bcs - (0.9 * 277.44 + 2.176)).abs() < 1e-9, "{bcs}");
+        assert_eq!(mim_area_scale(None).unwrap(), 1.0);
+        assert!(mim_area_scale(Some("worst")).is_err());
     }
 
     #[test]

@@ -4,3 +4,6 @@ pub mod ekv;
 pub mod example;
 pub mod input_pair;
 pub mod tables;
+pub mod bias;
+pub mod noise;
+pub mod predict;

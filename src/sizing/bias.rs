@@ -1,0 +1,259 @@
+use crate::design::{Design, Mos, Role};
+use crate::sizing::tables::{DcPoint, Flavour, Table, VGS_STEP};
+
+/// The reference current that the chip's bias generator draws out of IBIAS through M8, from the
+/// pin table of the plan.
+pub const IBIAS: f64 = 2e-6;
+/// Fixed-point steps of the tail loop, which settles to 1e-9 in under ten.
+const TAIL_STEPS: usize = 50;
+const TAIL_TOLERANCE: f64 = 1e-9;
+const BISECTION_STEPS: usize = 60;
+
+/// One device of the design on the tables of one corner, at VSB = 0, since every well and body
+/// of the op-amp sits on its own source. Values are interpolated linearly in VDS and in VGS,
+/// the drain current in log over VGS.
+pub struct Device<'a> {
+    pub name: &'static str,
+    pub flavour: Flavour,
+    pub width_um: f64,
+    pub length_um: f64,
+    /// One VGS sweep for each tabulated VDS, in rising VDS.
+    curves: Vec<(f64, Vec<&'a DcPoint>)>,
+}
+
+impl<'a> Device<'a> {
+    pub fn new(table: &'a Table, name: &'static str, flavour: Flavour, mos: &Mos) -> Result<Device<'a>, String> {
+        let mut curves: Vec<(f64, Vec<&DcPoint>)> = Vec::new();
+        for point in table
+            .dc
+            .iter()
+            .filter(|point| point.flavour == flavour && point.length_um == mos.length_um && point.vsb == 0.0)
+        {
+            match curves.iter_mut().find(|(vds, _)| *vds == point.vds) {
+                Some((_, curve)) => curve.push(point),
+                None => curves.push((point.vds, vec![point])),
+            }
+        }
+        if curves.is_empty() {
+            return Err(format!(
+                "{name}: the tables of corner {} hold no {} at L = {} um",
+                table.corner.name,
+                flavour.device(),
+                mos.length_um
+            ));
+        }
+        curves.sort_by(|a, b| a.0.total_cmp(&b.0));
+        for (vds, curve) in &mut curves {
+            curve.sort_by(|a, b| a.vgs.total_cmp(&b.vgs));
+            let regular = curve
+                .iter()
+                .enumerate()
+                .all(|(index, point)| (point.vgs - index as f64 * VGS_STEP).abs() < 1e-6);
+            if curve.len() < 2 || !regular {
+                return Err(format!("{name}: the VGS sweep at VDS {vds} V is not the table's grid"));
+            }
+        }
+        Ok(Device {
+            name,
+            flavour,
+            width_um: mos.width_um(),
+            length_um: mos.length_um,
+            curves,
+        })
+    }
+
+    pub fn of_role(table: &'a Table, design: &Design, role: Role) -> Result<Device<'a>, String> {
+        Device::new(table, role.name(), role.flavour(), design.devices.device(role))
+    }
+
+    /// The tabulated point per um of width at this bias. VSB is left at 0.
+    pub fn point(&self, vgs: f64, vds: f64) -> Result<DcPoint, String> {
+        let (least, greatest) = (self.curves[0].0, self.curves[self.curves.len() - 1].0);
+        if !(vds >= least - 1e-9 && vds <= greatest + 1e-9) {
+            return Err(format!(
+                "{} at VDS {vds:.3} V lies outside the tables' {least} V to {greatest} V",
+                self.name
+            ));
+        }
+        let upper = self.curves.iter().position(|(value, _)| *value >= vds - 1e-9).unwrap_or(self.curves.len() - 1);
+        let lower = upper.saturating_sub(1);
+        let below = self.along_vgs(&self.curves[lower].1, vgs)?;
+        if lower == upper || (self.curves[upper].0 - vds).abs() < 1e-9 {
+            return self.along_vgs(&self.curves[upper].1, vgs);
+        }
+        let above = self.along_vgs(&self.curves[upper].1, vgs)?;
+        let fraction = (vds - self.curves[lower].0) / (self.curves[upper].0 - self.curves[lower].0);
+        Ok(blend(&below, &above, fraction, vgs, vds))
+    }
+
+    fn along_vgs(&self, curve: &[&DcPoint], vgs: f64) -> Result<DcPoint, String> {
+        let top = curve[curve.len() - 1].vgs;
+        if !(vgs >= 0.0 && vgs <= top + 1e-9) {
+            return Err(format!("{} at VGS {vgs:.3} V lies outside the tables' 0 V to {top} V", self.name));
+        }
+        let lower = ((vgs / VGS_STEP).floor() as usize).min(curve.len() - 2);
+        let fraction = (vgs - curve[lower].vgs) / VGS_STEP;
+        Ok(blend(curve[lower], curve[lower + 1], fraction, vgs, curve[lower].vds))
+    }
+
+    /// Drain current of the whole device.
+    pub fn current(&self, vgs: f64, vds: f64) -> Result<f64, String> {
+        Ok(self.point(vgs, vds)?.id * self.width_um)
+    }
+
+    /// The VGS at which the device carries this current, by bisection over the table's VGS,
+    /// with VDS following VGS through `vds_of`. The bracket first shrinks to where that VDS lies
+    /// inside the tables.
+    pub fn gate_voltage(&self, current: f64, vds_of: impl Fn(f64) -> f64) -> Result<f64, String> {
+        let top = self.curves[0].1[self.curves[0].1.len() - 1].vgs;
+        let steps = (top / VGS_STEP).round() as usize;
+        let excess = |vgs: f64| self.current(vgs, vds_of(vgs)).map(|value| value - current);
+        let low = (0..=steps).map(|step| step as f64 * VGS_STEP).find(|vgs| excess(*vgs).is_ok());
+        let high = (0..=steps).rev().map(|step| step as f64 * VGS_STEP).find(|vgs| excess(*vgs).is_ok());
+        let (Some(mut low), Some(mut high)) = (low, high) else {
+            return Err(format!("{} has no VGS at which its VDS lies inside the tables", self.name));
+        };
+        if low > high || excess(low)? > 0.0 || excess(high)? < 0.0 {
+            return Err(format!(
+                "{} cannot carry {:.3} uA with VGS between {low:.2} V and {high:.2} V, where its VDS lies inside the tables",
+                self.name,
+                current * 1e6
+            ));
+        }
+        for _ in 0..BISECTION_STEPS {
+            let middle = 0.5 * (low + high);
+            if excess(middle)? < 0.0 {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        Ok(0.5 * (low + high))
+    }
+
+    /// The VGS of a diode-connected device that carries this current.
+    pub fn diode_voltage(&self, current: f64) -> Result<f64, String> {
+        self.gate_voltage(current, |vgs| vgs)
+    }
+}
+
+/// Linear blend of two points, with the drain current in log where both carry current.
+fn blend(a: &DcPoint, b: &DcPoint, fraction: f64, vgs: f64, vds: f64) -> DcPoint {
+    let linear = |x: f64, y: f64| x + fraction * (y - x);
+    let id = if a.id > 0.0 && b.id > 0.0 {
+        (a.id.ln() + fraction * (b.id.ln() - a.id.ln())).exp()
+    } else {
+        linear(a.id, b.id)
+    };
+    DcPoint {
+        flavour: a.flavour,
+        length_um: a.length_um,
+        vgs,
+        vds,
+        vsb: a.vsb,
+        id,
+        gm: linear(a.gm, b.gm),
+        gds: linear(a.gds, b.gds),
+        gmb: linear(a.gmb, b.gmb),
+        cgg: linear(a.cgg, b.cgg),
+        cgs: linear(a.cgs, b.cgs),
+        cgd: linear(a.cgd, b.cgd),
+        cgsol: linear(a.cgsol, b.cgsol),
+        cgdol: linear(a.cgdol, b.cgdol),
+        cjd: linear(a.cjd, b.cjd),
+        vth: linear(a.vth, b.vth),
+    }
+}
+
+/// The operating point of the op-amp at one corner, with the output at VREF, as the DC feedback
+/// through the pseudoresistor holds it. Voltages are magnitudes from each device's source.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Bias {
+    pub corner: String,
+    pub vdd: f64,
+    pub vref: f64,
+    pub vsg8: f64,
+    pub tail_current: f64,
+    pub vsd5: f64,
+    pub vsg1: f64,
+    pub vsd1: f64,
+    pub vgs3: f64,
+    pub second_stage_current: f64,
+    pub vsd7: f64,
+    pub vgs6: f64,
+    pub supply_current: f64,
+    pub gm1: f64,
+    pub gm3: f64,
+    pub gm6: f64,
+    /// Gate capacitance of M1, overlap included (DR12).
+    pub cin: f64,
+    pub tail_steps: usize,
+}
+
+/// Each branch current is read at its own device's VDS at this corner (DR3). M5 and M7 take
+/// M8's gate voltage, which makes them copies of M8 only as far as their drains allow.
+pub fn solve(table: &Table, design: &Design) -> Result<Bias, String> {
+    let vdd = table.corner.vdd;
+    let vref = vdd / 2.0;
+    let input = Device::of_role(table, design, Role::InputPair)?;
+    let mirror = Device::of_role(table, design, Role::Mirror)?;
+    let tail = Device::of_role(table, design, Role::Tail)?;
+    let second = Device::of_role(table, design, Role::SecondStage)?;
+    let source = Device::of_role(table, design, Role::CurrentSource)?;
+    let diode = Device::of_role(table, design, Role::BiasDiode)?;
+
+    // BIAS FAMILY
+    let vsg8 = diode.diode_voltage(IBIAS)?;
+
+    // TAIL LOOP
+    // The tail current sets M1's VSG and so the tail node, which sets M5's VSD and the tail current.
+    let mut tail_current = IBIAS * design.devices.family_ratio(Role::Tail) as f64;
+    let mut tail_steps = None;
+    for step in 1..=TAIL_STEPS {
+        let branch = tail_current / 2.0;
+        let vgs3 = mirror.diode_voltage(branch)?;
+        let vsg1 = input.gate_voltage(branch, |vsg| vref + vsg - vgs3)?;
+        let next = tail.current(vsg8, vdd - vref - vsg1)?;
+        let settled = (next - tail_current).abs() <= TAIL_TOLERANCE * tail_current;
+        tail_current = next;
+        if settled {
+            tail_steps = Some(step);
+            break;
+        }
+    }
+    let Some(tail_steps) = tail_steps else {
+        return Err(format!("the tail loop did not settle in {TAIL_STEPS} steps at corner {}", table.corner.name));
+    };
+    let branch = tail_current / 2.0;
+    let vgs3 = mirror.diode_voltage(branch)?;
+    let vsg1 = input.gate_voltage(branch, |vsg| vref + vsg - vgs3)?;
+    let vsd1 = vref + vsg1 - vgs3;
+    let vsd5 = vdd - vref - vsg1;
+
+    // SECOND STAGE
+    let vsd7 = vdd - vref;
+    let second_stage_current = source.current(vsg8, vsd7)?;
+    let vgs6 = second.gate_voltage(second_stage_current, |_| vref)?;
+
+    let pair_point = input.point(vsg1, vsd1)?;
+    Ok(Bias {
+        corner: table.corner.name.clone(),
+        vdd,
+        vref,
+        vsg8,
+        tail_current,
+        vsd5,
+        vsg1,
+        vsd1,
+        vgs3,
+        second_stage_current,
+        vsd7,
+        vgs6,
+        supply_current: IBIAS + tail_current + second_stage_current,
+        gm1: pair_point.gm * input.width_um,
+        gm3: mirror.point(vgs3, vgs3)?.gm * mirror.width_um,
+        gm6: second.point(vgs6, vref)?.gm * second.width_um,
+        cin: pair_point.gate_capacitance() * input.width_um,
+        tail_steps,
+    })
+}
