@@ -3,7 +3,7 @@ Design review findings
 
 The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and a later study of single devices found DR11 and DR12. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, and the device tables with the EKV fit and the worked example. DR2 is covered, and DR11 and DR12 are covered for the tables' part. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
+So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, and the device tables with the EKV fit and the worked example. DR2 is covered, DR11 and DR12 are covered for the tables' part, and DR8 is covered for the Rinc sweep. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -65,7 +65,7 @@ Findings
      - At the default gmin an 8.6 pA residual gives Rinc of 3.2e10 ohm at 27 °C instead of 3.7e12 ohm. At tt and -40 °C a central difference at 0 V gives -1.1e15 ohm.
      - Rinc is the secant over ±100 mV with gmin and abstol at 1e-18, a bound above 1e13 ohm, and a failed table for a sweep that is not monotonic. Benches that set the DC level of INM use the same tolerances, and the op bench prints V(OUT) - VREF.
      - A unit test on a fixture sweep with a sign flip, which must fail, and Rinc at tt and -40 °C, which must be positive.
-     - Not built yet. Part: *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*, for both the Rinc sweep and V(OUT) - VREF.
+     - Covered in part. ``sulgm::sizing::pseudo`` sweeps the pair as the netlister writes it, with INM at half the supply, and takes the secant over ±100 mV with gmin and abstol at 1e-18. Rinc is 3.28e12 ohm at tt and 27 °C, within 0.1% of two separate operating points. The fixture sweep with a sign flip fails as not monotonic. At tt and -40 °C the sweep is not monotonic either, because ngspice resolves the current only to about 1e-17 A at 1.65 V, so that test is a listed miss. The benches and V(OUT) - VREF belong to *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
    * - DR9
      - low
      - A mid-supply divider of two 1 Mohm resistors puts 91 nV/rtHz on VREF, which reaches IN as 105 nV/rtHz against the 31 nV/rtHz row.

@@ -18,7 +18,7 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp_caps.spice, build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices.
+`make` writes build/spice/preamp_caps.spice, build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points.
 
 | command | reads | writes |
 |---|---|---|
@@ -47,6 +47,7 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 
 | test | what misses |
 |---|---|
+| pseudoresistor, rinc_is_positive_at_tt_cold | at tt and -40 °C the pair's current over ±100 mV is near 0.1 fA, and with INM at 1.65 V ngspice resolves it only to about 0.01 fA, more than the 0.008 fA that a 10 mV step adds. The sweep is then not monotonic and Rinc fails, although its secant is a positive 1.2e15 ohm |
 | table_comparisons, nmos_gm_and_id_match_a_single_wide_finger | a single 37 um sg13_hv_nmos finger carries 8.7% less current per um than the 10 um table, so the tables hold only for fingers of about 20 um or less (see the device tables note) |
 
 ## Documents
