@@ -3,6 +3,7 @@ pub mod corners;
 pub mod ekv;
 pub mod example;
 pub mod input_pair;
+pub mod pseudo;
 pub mod tables;
 pub mod bias;
 pub mod noise;
