@@ -7,18 +7,20 @@ export CARGO_TARGET_DIR := build/target
 
 LIMITS := signoff/preamp.limits.toml
 
-.PHONY: all views tables checks test test-example signoff clean
+.PHONY: all views tables predict checks test test-example signoff clean
 
 all: views
 
 # VIEWS
-views: build/spice/preamp_caps.spice build/gds/preamp_caps.gds build/lef/preamp_caps.lef
+NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_caps.spice build/spice/preamp_pseudo.spice
+
+views: $(NETLISTS) build/gds/preamp_caps.gds build/lef/preamp_caps.lef
 
 $(SULGM): $(SOURCES)
 	cargo build --release --locked
 	touch $@
 
-build/spice/preamp_caps.spice: $(SULGM) $(DESIGN)
+$(NETLISTS) &: $(SULGM) $(DESIGN)
 	$(SULGM) netlist --design $(DESIGN) --out build/spice
 
 build/gds/preamp_caps.gds build/lef/preamp_caps.lef &: $(SULGM) $(DESIGN)
@@ -32,6 +34,10 @@ build/tables/built: $(SULGM) $(LIMITS)
 	rm -f $@
 	$(SULGM) tables --limits $(LIMITS) --out build/tables
 	touch $@
+
+# PREDICTIONS
+predict: tables
+	$(SULGM) predict --design $(DESIGN) --limits $(LIMITS) --tables build/tables
 
 # LAYOUT CHECKS
 checks: views

@@ -14,7 +14,7 @@ Vrst rst vss 0
 XDUT vdd vss in out vref ibias rst preamp
 
 * VREF FILTER
-* Rref is 1 mohm, too small to add noise, for the first run and 500 kohm for
+* Rref is 1 milliohm, too small to add noise, for the first run and 500 kohm for
 * the second, where with Cref it leaves 8 nV/rtHz on VREF at 3 kHz.
 Rref vref_source vref 1m
 Cref vref vss 1.2n

@@ -4,7 +4,7 @@
 
 * SUPPLY AND REFERENCES
 * Ground starts at mid-supply and moves onto INM before the final op, because
-* the 55 mohm resistors inside the cap_cmim units on INM carry a rounding current
+* the 55 milliohm resistors inside the cap_cmim units on INM carry a rounding current
 * that grows with the voltage of INM, and the pseudoresistor turns it into
 * hundreds of mV at OUT.
 Vss vss 0 {-vdd/2}

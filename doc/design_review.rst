@@ -3,7 +3,7 @@ Design review findings
 
 The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and a later study of single devices found DR11 and DR12. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, and the device tables with the EKV fit and the worked example. DR2 is covered, DR11 and DR12 are covered for the tables' part, and DR8 is covered for the Rinc sweep. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
+So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the hand-sized design file of the whole block with its netlists, the bias and noise models, and the op, ac and noise benches on the schematic. DR2, DR3, DR4, DR8, DR9 and DR12 are covered, and DR11 for the tables' part. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -35,13 +35,13 @@ Findings
      - Nothing rewards long mirrors, so the optimiser picks 0.5 um. At ff, -40 °C and 3.6 V a 0.5 um mirror into 1.8 V copies 1.49 times its reference, and the planned 2 + 2 + 40 + 30 uA becomes 96 uA to 115 uA against the 100 uA row.
      - Each branch current is read from the tables at the device's own VDS at each corner.
      - sulgm predict against the op bench at all three corners, within 5%.
-     - Tables built. They hold every device at eight values of VDS at every corner. The bias models, the op bench and the comparison belong to *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
+     - Covered. The bias model of ``sulgm predict`` reads M5's and M7's currents from the tables at their own VDS at every corner, with the tail node found from M1's and M3's bias. tests/predictions.rs compares the predicted supply current with the op bench on the schematic at tt, slow and fast, and it agrees within 0.01% against the 5% allowed. The hand-sized design uses L = 4 um for the bias family, and its supply current stays between 72.06 uA and 72.12 uA over the five table corners.
    * - DR4
      - medium
      - M8 biases both M5 and M7. With M5 at IC 18 and M7 at IC 9 at the same length, M7 draws 60 uA instead of 30 uA, and the supply current is 102 uA against a prediction of 72 uA.
      - M5, M7 and M8 form one bias family with one length, one IC, and widths in whole multiples of M8.
      - A unit test that rejects a design that breaks the family, and the op bench comparison of DR3.
-     - Not built yet. Part: *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
+     - Covered. The design file gives M5, M7 and M8 each as fingers of one width, and it is refused when their lengths or finger widths differ or when M5's or M7's finger count is no whole multiple of M8's. Unit tests in the design module refuse each of these, and tests/predictions.rs refuses a design with M7 at another length in ``sulgm predict``. One length and one finger width at one gate voltage give the three one IC. The op bench comparison is that of DR3.
    * - DR5
      - medium
      - After power-up or an overload Cf holds about 1.7 V. At ff and -40 °C the pseudoresistor pair carries 1.8 fA at 0.3 V, and OUT needs 23 s to come within 0.3 V of VREF and 232 s within 0.1 V (1,120 s at ss). A larger pseudoresistor conductance would raise fL to 2.7 kHz at ff and 85 °C.
@@ -59,19 +59,19 @@ Findings
      - Area is nearly flat in the Cf unit count N. At N = 10 one added unit lowers the gain by 0.83 dB to 39.2 dB, inside the 39 dB to 41 dB window at every corner, so the fault survives.
      - None to the design, because a design is never made weaker so that a fault gets caught. The area model counts each unit's strap and via, which favours few large units. If the sized design has N of 9 or more, the fault is listed as a miss.
      - The extra_cf_unit fault in signoff, caught by spec:gain_5k through the ac bench.
-     - Not planted yet. The ac bench belongs to *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*, and the sized design to *Optimiser: least area at the worst corner*. The hand-sized design file designs/preamp.toml has Cf of 1 unit of about 0.28 pF and Ci of 100 units, so one added Cf unit halves the gain (6 dB), far outside the window. That is a property of this first hand-sized design, not of a sized one, and the fault is still not planted.
+     - Planted for the hand-sized design. The hand-sized design file has Cf of one unit of about 0.28 pF and Ci of 100 units, so one added Cf unit halves the gain, and spec:gain_5k/schematic catches the fault with 33.96 dB. That is a property of this first hand-sized design, not of a sized one. Whether the fault survives the sized design belongs to *Optimiser: least area at the worst corner*.
    * - DR8
      - low
      - At the default gmin an 8.6 pA residual gives Rinc of 3.2e10 ohm at 27 °C instead of 3.7e12 ohm. At tt and -40 °C a central difference at 0 V gives -1.1e15 ohm.
      - Rinc is the secant over ±100 mV with gmin and abstol at 1e-18, a bound above 1e13 ohm, and a failed table for a sweep that is not monotonic. Benches that set the DC level of INM use the same tolerances, and the op bench prints V(OUT) - VREF.
      - A unit test on a fixture sweep with a sign flip, which must fail, and Rinc at tt and -40 °C, which must be positive.
-     - Covered in part. ``sulgm::sizing::pseudo`` sweeps the pair as the netlister writes it, with INM at half the supply, and takes the secant over ±100 mV with gmin and abstol at 1e-18. Rinc is 3.28e12 ohm at tt and 27 °C, within 0.1% of two separate operating points. The fixture sweep with a sign flip fails as not monotonic. At tt and -40 °C the sweep is not monotonic either, because ngspice resolves the current only to about 1e-17 A at 1.65 V, so that test is a listed miss. The benches and V(OUT) - VREF belong to *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
+     - Covered. ``sulgm predict`` sweeps the pair as the netlister writes it at every corner, with INM at half the supply, and takes the secant over ±100 mV with gmin and abstol at 1e-18. Rinc is 3.28e12 ohm at tt and 27 °C, within 0.1% of two separate operating points. The fixture sweep with a sign flip fails as not monotonic. At tt and -40 °C a 10 mV step adds about 8e-18 A, less than the 1e-17 A that ngspice leaves unresolved at 1.65 V. The sweep therefore writes the residual current of its INM source beside the current, and a step back within twice the largest residual counts as flat. The secant at -40 °C is then positive and above the bound, and a sweep whose whole span lies within that resolution fails. The benches use the same tolerances, and the op bench prints V(OUT) - VREF, -0.31 mV to -0.45 mV over the three corners.
    * - DR9
      - low
      - A mid-supply divider of two 1 Mohm resistors puts 91 nV/rtHz on VREF, which reaches IN as 105 nV/rtHz against the 31 nV/rtHz row.
      - VREF has a noise limit of 8 nV/rtHz at 3 kHz in the pin table and the datasheet.
      - A noise bench variant with VREF through 500 kohm and 1.2 nF, vn_3k_vref_nv printed beside vn_3k_nv.
-     - Not built yet. Part: *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
+     - Covered. benches/noise.sp runs .noise twice, with VREF fed through 1 milliohm and then through 500 kohm, with 1.2 nF on VREF in both. On the schematic vn_3k_vref_nv is 20.2, 23.7 and 16.4 nV/rtHz at tt, slow and fast beside vn_3k_nv of 18.5, 21.9 and 14.7. ``sulgm predict`` adds the same source through the same divider and agrees within 4.4% at tt.
    * - DR10
      - medium
      - A hard reset switch sets the feedback factor to 1 while Cc is sized for 1/115. With a 1 pF Cc and gm1 of 0.45 mS the unity-gain crossover is near 70 MHz, past the second pole, so the follower rings or oscillates. At release any offset of INM from VREF appears about 100 times larger at OUT.
@@ -90,7 +90,7 @@ Findings
      - The PSP operating point's cgg is the intrinsic gate capacitance only. At the least-area pair sizes the overlap adds 33% to 54% for NMOS and 11% to 22% for PMOS, so a Cin from cgg alone understates the noise factor (Ci + Cf + Cin)/Ci and can cost one or two Cf units when it is corrected.
      - Cin is cgg plus the gate overlap capacitances, from the tables at each corner.
      - Cin of one device from the tables compared with an ngspice .ac measurement of the gate's input current at the same bias, within 10%.
-     - Covered for the tables. The tables hold cgsol and cgdol beside cgg at every point, and the tool's gate capacitance is their sum. tests/table_comparisons.rs compares it with -Im(Ig)/(2 pi f) of one 37 um device in an ngspice .ac run at 10 kHz, and it agrees within 0.5% for both flavours, while cgg alone misses by 15% for the PMOS and 31% for the NMOS. The noise model that uses Cin belongs to *Sizing as code, part 2: noise and bias models, the preamplifier schematic and its benches*.
+     - Covered for the tables. The tables hold cgsol and cgdol beside cgg at every point, and the tool's gate capacitance is their sum. tests/table_comparisons.rs compares it with -Im(Ig)/(2 pi f) of one 37 um device in an ngspice .ac run at 10 kHz, and it agrees within 0.5% for both flavours, while cgg alone misses by 15% for the PMOS and 31% for the NMOS. The noise model of ``sulgm predict`` uses this Cin of M1 plus 100 fF for the routing of INM in the divider (Ci + Cf + Cin)/Ci. On the schematic at tt the op point gives 1.787 pF against 1.889 pF from the tables, and the predicted noise agrees with the noise bench within 4.1%.
 
 Weaknesses found by random layout faults
 ----------------------------------------

@@ -219,7 +219,8 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let mut predictions = Vec::new();
             for corner in &chosen {
                 let table = tables::Table::load(&folder, corner)?;
-                predictions.push(predict::predict(&table, &design, 0.0)?);
+                let run = folder.join(format!("pseudo_{}", corner.name));
+                predictions.push(predict::predict_corner(&table, &design, &run)?);
             }
             print!("{}", predict::report(&predictions));
             Ok(ExitCode::SUCCESS)

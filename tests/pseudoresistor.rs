@@ -52,11 +52,13 @@ fn rinc_is_positive_at_tt() {
     assert!(!rinc.bound, "at 27 C the pair should conduct well below 1e13 ohm, not {rinc}");
 }
 
+/// At -40 C a 10 mV step adds about 8e-18 A, near the 1e-17 A that ngspice resolves with INM at
+/// 1.65 V, so the sweep steps back within its resolution and the secant lies above the bound.
 #[test]
-#[ignore = "listed miss: at tt and -40 C the sweep is not monotonic. With INM at 1.65 V ngspice resolves the pair's current to about 1e-17 A, and a 10 mV step adds only 8e-18 A"]
 fn rinc_is_positive_at_tt_cold() {
     let rinc = measured(&common::run_folder("rinc_is_positive_at_tt_cold"), &typical("tt_cold", -40.0));
     assert!(rinc.ohm > 0.0, "{rinc}");
+    assert!(rinc.bound, "at -40 C the pair should lie above 1e13 ohm, not {rinc}");
 }
 
 // HAND CHECK

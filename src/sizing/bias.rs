@@ -11,7 +11,7 @@ const BISECTION_STEPS: usize = 60;
 
 /// One device of the design on the tables of one corner, at VSB = 0, since every well and body
 /// of the op-amp sits on its own source. Values are interpolated linearly in VDS and in VGS,
-/// the drain current in log over VGS.
+/// except the drain current, which is interpolated in log over VGS.
 pub struct Device<'a> {
     pub name: &'static str,
     pub flavour: Flavour,
@@ -83,7 +83,7 @@ impl<'a> Device<'a> {
         }
         let above = self.along_vgs(&self.curves[upper].1, vgs)?;
         let fraction = (vds - self.curves[lower].0) / (self.curves[upper].0 - self.curves[lower].0);
-        Ok(blend(&below, &above, fraction, vgs, vds))
+        Ok(blend(&below, &above, fraction, false, vgs, vds))
     }
 
     fn along_vgs(&self, curve: &[&DcPoint], vgs: f64) -> Result<DcPoint, String> {
@@ -93,7 +93,7 @@ impl<'a> Device<'a> {
         }
         let lower = ((vgs / VGS_STEP).floor() as usize).min(curve.len() - 2);
         let fraction = (vgs - curve[lower].vgs) / VGS_STEP;
-        Ok(blend(curve[lower], curve[lower + 1], fraction, vgs, curve[lower].vds))
+        Ok(blend(curve[lower], curve[lower + 1], fraction, true, vgs, curve[lower].vds))
     }
 
     /// Drain current of the whole device.
@@ -137,10 +137,11 @@ impl<'a> Device<'a> {
     }
 }
 
-/// Linear blend of two points, with the drain current in log where both carry current.
-fn blend(a: &DcPoint, b: &DcPoint, fraction: f64, vgs: f64, vds: f64) -> DcPoint {
+/// Linear blend of two points. Along VGS the drain current blends in log where both carry
+/// current, since below threshold it grows exponentially with VGS.
+fn blend(a: &DcPoint, b: &DcPoint, fraction: f64, log_current: bool, vgs: f64, vds: f64) -> DcPoint {
     let linear = |x: f64, y: f64| x + fraction * (y - x);
-    let id = if a.id > 0.0 && b.id > 0.0 {
+    let id = if log_current && a.id > 0.0 && b.id > 0.0 {
         (a.id.ln() + fraction * (b.id.ln() - a.id.ln())).exp()
     } else {
         linear(a.id, b.id)
@@ -256,4 +257,112 @@ pub fn solve(table: &Table, design: &Design) -> Result<Bias, String> {
         cin: pair_point.gate_capacitance() * input.width_um,
         tail_steps,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sizing::corners::Corner;
+    use crate::sizing::tables::{vgs_values, VDS_VALUES};
+
+    const SLOPE: f64 = 0.1;
+
+    /// An exponential device: ID per um = 1e-9 exp(VGS/0.1) (1 + 0.1 VDS) up to 1 V of VGS,
+    /// gm per um exactly ID/0.1, and gate capacitance 1 fF/um.
+    fn synthetic(flavour: Flavour, length_um: f64) -> Table {
+        let mut dc = Vec::new();
+        for vds in VDS_VALUES {
+            for vgs in vgs_values() {
+                let id = 1e-9 * (vgs.min(1.0) / SLOPE).exp() * (1.0 + 0.1 * vds);
+                dc.push(DcPoint {
+                    flavour,
+                    length_um,
+                    vgs,
+                    vds,
+                    vsb: 0.0,
+                    id,
+                    gm: id / SLOPE,
+                    gds: 0.0,
+                    gmb: 0.0,
+                    cgg: 0.8e-15,
+                    cgs: 0.0,
+                    cgd: 0.0,
+                    cgsol: 0.1e-15,
+                    cgdol: 0.1e-15,
+                    cjd: 0.0,
+                    vth: 0.5,
+                });
+            }
+        }
+        Table {
+            corner: Corner::typical(),
+            dc,
+            noise: vec![],
+            fits: vec![],
+        }
+    }
+
+    fn mos(width_um: f64, length_um: f64) -> Mos {
+        Mos {
+            finger_width_um: width_um,
+            fingers: 1,
+            length_um,
+        }
+    }
+
+    #[test]
+    fn interpolates_between_grid_points() {
+        let table = synthetic(Flavour::Pmos, 1.0);
+        let device = Device::new(&table, "M1", Flavour::Pmos, &mos(10.0, 1.0)).unwrap();
+        // Off the grid in both VGS and VDS: the current is exact in log over VGS and linear in VDS.
+        let current = device.current(0.505, 1.0).unwrap();
+        let expected = 10.0 * 1e-9 * (0.505_f64 / SLOPE).exp() * 1.1;
+        assert!((current / expected - 1.0).abs() < 1e-9, "{current:e} against {expected:e}");
+        let point = device.point(0.505, 1.0).unwrap();
+        assert!((point.gate_capacitance() - 1e-15).abs() < 1e-24);
+    }
+
+    #[test]
+    fn gate_voltage_inverts_the_current() {
+        let table = synthetic(Flavour::Nmos, 8.0);
+        let device = Device::new(&table, "M3", Flavour::Nmos, &mos(20.0, 8.0)).unwrap();
+        let vgs = 0.6123;
+        let current = device.current(vgs, 1.2).unwrap();
+        assert!((device.gate_voltage(current, |_| 1.2).unwrap() - vgs).abs() < 1e-9);
+        // A diode: VDS follows VGS, so the current carries its own (1 + 0.1 VGS).
+        let diode = device.diode_voltage(current).unwrap();
+        let back = device.current(diode, diode).unwrap();
+        assert!((back / current - 1.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn current_out_of_reach_fails() {
+        let table = synthetic(Flavour::Nmos, 8.0);
+        let device = Device::new(&table, "M6", Flavour::Nmos, &mos(1.0, 8.0)).unwrap();
+        // The synthetic device stops rising at 1 V of VGS, near 26 uA per um at 1.65 V.
+        let error = device.gate_voltage(1e-3, |_| 1.65).unwrap_err();
+        assert!(error.contains("M6 cannot carry 1000.000 uA"), "{error}");
+        assert!(device.gate_voltage(1e-20, |_| 1.65).is_err());
+    }
+
+    #[test]
+    fn bias_outside_the_tables_fails() {
+        let table = synthetic(Flavour::Pmos, 1.0);
+        let device = Device::new(&table, "M5", Flavour::Pmos, &mos(10.0, 1.0)).unwrap();
+        let error = device.current(0.8, 0.05).unwrap_err();
+        assert!(error.contains("M5 at VDS 0.050 V lies outside"), "{error}");
+        assert!(device.current(0.8, 3.7).is_err());
+        assert!(device.current(-0.1, 1.0).is_err());
+        assert!(device.current(3.61, 1.0).is_err());
+        // A VDS that leaves the tables at every VGS.
+        assert!(device.gate_voltage(1e-6, |_| 5.0).is_err());
+    }
+
+    #[test]
+    fn length_not_in_the_tables_fails() {
+        let table = synthetic(Flavour::Pmos, 1.0);
+        let error = Device::new(&table, "M1", Flavour::Pmos, &mos(10.0, 2.0)).err().unwrap();
+        assert!(error.contains("no sg13_hv_pmos at L = 2 um"), "{error}");
+        assert!(Device::new(&table, "M3", Flavour::Nmos, &mos(10.0, 1.0)).is_err());
+    }
 }

@@ -1,8 +1,11 @@
 use std::fmt::Write as _;
 
+use std::path::Path;
+
 use crate::design::Design;
 use crate::sizing::bias::{self, Bias};
 use crate::sizing::noise::{self, Noise};
+use crate::sizing::pseudo::{self, Rinc};
 use crate::sizing::tables::Table;
 
 pub const FREQUENCIES: [f64; 2] = [1e3, 3e3];
@@ -12,6 +15,9 @@ pub const FREQUENCIES: [f64; 2] = [1e3, 3e3];
 pub struct Prediction {
     pub corner: String,
     pub bias: Bias,
+    pub rinc: Rinc,
+    /// fL = 1/(2 pi Rinc Cf), an upper bound when Rinc is.
+    pub fl_hz: f64,
     /// At 1 kHz and 3 kHz.
     pub noise: Vec<Noise>,
 }
@@ -22,17 +28,23 @@ impl Prediction {
     }
 }
 
-/// `pseudoresistor_current` is the pair's current noise at INM in A^2/Hz at this corner.
-pub fn predict(table: &Table, design: &Design, pseudoresistor_current: f64) -> Result<Prediction, String> {
-    let bias = bias::solve(table, design).map_err(|reason| format!("corner {}: {reason}", table.corner.name))?;
+/// Every figure at the table's corner. The pseudoresistor's sweep runs in `folder`.
+pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<Prediction, String> {
+    let name = &table.corner.name;
+    let rinc = pseudo::measure(design, &table.corner, folder).map_err(|reason| format!("corner {name}: {reason}"))?;
+    let bias = bias::solve(table, design).map_err(|reason| format!("corner {name}: {reason}"))?;
+    let current_noise = rinc.current_noise(&table.corner);
     let noise = FREQUENCIES
         .iter()
-        .map(|frequency| noise::predict(table, design, &bias, pseudoresistor_current, *frequency))
+        .map(|frequency| noise::predict(table, design, &bias, current_noise, *frequency))
         .collect::<Result<Vec<_>, String>>()
-        .map_err(|reason| format!("corner {}: {reason}", table.corner.name))?;
+        .map_err(|reason| format!("corner {name}: {reason}"))?;
+    let (_, cf) = noise::feedback_capacitors(table, design)?;
     Ok(Prediction {
-        corner: table.corner.name.clone(),
+        corner: name.clone(),
         bias,
+        rinc,
+        fl_hz: rinc.fl_hz(cf),
         noise,
     })
 }
@@ -59,6 +71,11 @@ pub fn report(predictions: &[Prediction]) -> String {
             high.density() * 1e9,
             high.density_with_vref() * 1e9
         );
+    }
+    let _ = writeln!(text, "\ncorner    rinc_ohm           fl_hz");
+    for prediction in predictions {
+        let limit = if prediction.rinc.bound { "below " } else { "" };
+        let _ = writeln!(text, "{:8}  {:17}  {limit}{:.3e}", prediction.corner, prediction.rinc.to_string(), prediction.fl_hz);
     }
     let _ = writeln!(text, "\ncorner    vsg8_v  vsg1_v  vsd1_v  vgs3_v  vsd5_v  vgs6_v  tail_ua  second_ua");
     for prediction in predictions {

@@ -20,6 +20,7 @@ const END_TOLERANCE: f64 = 1e-6;
 pub const DATA_FILE: &str = "pseudo.txt";
 const VOLTAGE_VECTOR: &str = "across";
 const CURRENT_VECTOR: &str = "current";
+const RESIDUAL_VECTOR: &str = "residual";
 const DONE: &str = "sulgm pseudoresistor done";
 
 /// Incremental resistance of the pseudoresistor pair, the secant over ±100 mV.
@@ -101,15 +102,22 @@ pub fn deck(design: &Design, corner: &Corner) -> String {
     let _ = writeln!(text, "let {VOLTAGE_VECTOR} = v(OUT) - v(INM)");
     text.push_str("* Current from OUT through the pair into INM.\n");
     let _ = writeln!(text, "let {CURRENT_VECTOR} = -i(Vacross)");
-    let _ = writeln!(text, "wrdata {DATA_FILE} {VOLTAGE_VECTOR} {CURRENT_VECTOR}");
+    text.push_str("* Vinm carries no current but for ngspice's residual, which sets what the sweep resolves.\n");
+    let _ = writeln!(text, "let {RESIDUAL_VECTOR} = i(Vinm)");
+    let _ = writeln!(text, "wrdata {DATA_FILE} {VOLTAGE_VECTOR} {CURRENT_VECTOR} {RESIDUAL_VECTOR}");
     let _ = writeln!(text, "echo \"{DONE}\"\n.endc\n.end");
     text
 }
 
 // SECANT
 /// Rinc from a sweep of the current through the pair against the voltage across it. The current
-/// must rise strictly with the voltage over the whole sweep.
-pub fn from_sweep(voltages: &[f64], currents: &[f64]) -> Result<Rinc, String> {
+/// must rise with the voltage over the whole sweep. A step back no larger than `resolution`, the
+/// current that ngspice leaves unresolved, is taken as flat, because near 0 V at -40 °C a 10 mV
+/// step adds less current than that.
+pub fn from_sweep(voltages: &[f64], currents: &[f64], resolution: f64) -> Result<Rinc, String> {
+    if !(resolution >= 0.0 && resolution.is_finite()) {
+        return Err(format!("the sweep's resolution {resolution:e} A is not a current"));
+    }
     if voltages.len() != currents.len() {
         return Err(format!("the sweep holds {} voltages and {} currents", voltages.len(), currents.len()));
     }
@@ -144,9 +152,15 @@ pub fn from_sweep(voltages: &[f64], currents: &[f64]) -> Result<Rinc, String> {
         ));
     }
 
+    if high.1 - low.1 <= 2.0 * resolution {
+        return Err(format!(
+            "the current over ±100 mV changes by {:.3e} A, within twice the sweep's resolution of {resolution:.3e} A",
+            high.1 - low.1
+        ));
+    }
     for pair in points.windows(2) {
         let ((lower_voltage, lower_current), (upper_voltage, upper_current)) = (pair[0], pair[1]);
-        if upper_voltage <= lower_voltage || upper_current <= lower_current {
+        if upper_voltage <= lower_voltage || upper_current < lower_current - resolution {
             return Err(format!(
                 "the current is not monotonic in the voltage across the pair: {lower_current:.3e} A at {:+.1} mV and {upper_current:.3e} A at {:+.1} mV",
                 lower_voltage * 1e3,
@@ -165,12 +179,14 @@ pub fn from_sweep(voltages: &[f64], currents: &[f64]) -> Result<Rinc, String> {
 }
 
 // RUN
-/// Rinc from a file that the deck's wrdata writes.
+/// Rinc from a file that the deck's wrdata writes. The resolution is twice the largest residual.
 pub fn read_sweep(path: &Path) -> Result<Rinc, String> {
     let data = DataFile::read(path).map_err(|error| error.to_string())?;
     let voltages = data.column(VOLTAGE_VECTOR).map_err(|error| format!("{}: {error}", path.display()))?;
     let currents = data.column(CURRENT_VECTOR).map_err(|error| format!("{}: {error}", path.display()))?;
-    let rinc = from_sweep(&voltages, &currents).map_err(|reason| format!("{}: {reason}", path.display()))?;
+    let residuals = data.column(RESIDUAL_VECTOR).map_err(|error| format!("{}: {error}", path.display()))?;
+    let resolution = 2.0 * residuals.iter().map(|value| value.abs()).fold(0.0, f64::max);
+    let rinc = from_sweep(&voltages, &currents, resolution).map_err(|reason| format!("{}: {reason}", path.display()))?;
     if voltages.len() != point_count() {
         return Err(format!(
             "{} holds {} points, not the {} of the sweep",
@@ -215,29 +231,29 @@ mod tests {
         assert!(text.contains(".options gmin=1e-18 abstol=1e-18\n"));
         assert!(text.contains("Vinm INM 0 1.65\nVacross OUT INM 0\nXPSEUDO INM OUT preamp_pseudo\n"));
         assert!(text.contains("dc Vacross -0.1 0.1 0.01\n"));
-        assert!(text.contains("wrdata pseudo.txt across current\n"));
+        assert!(text.contains("wrdata pseudo.txt across current residual\n"));
         assert_eq!(point_count(), 21);
     }
 
     #[test]
     fn secant_of_a_linear_sweep() {
         let (voltages, currents) = linear(3.2e12);
-        let rinc = from_sweep(&voltages, &currents).unwrap();
+        let rinc = from_sweep(&voltages, &currents, 0.0).unwrap();
         assert!(!rinc.bound);
         assert!((rinc.ohm / 3.2e12 - 1.0).abs() < 1e-9, "{rinc:?}");
         let reversed: Vec<f64> = voltages.iter().rev().copied().collect();
         let reversed_currents: Vec<f64> = currents.iter().rev().copied().collect();
-        assert_eq!(from_sweep(&reversed, &reversed_currents).unwrap(), rinc);
+        assert_eq!(from_sweep(&reversed, &reversed_currents, 0.0).unwrap(), rinc);
     }
 
     #[test]
     fn bound_above_1e13_ohm() {
         let (voltages, currents) = linear(0.99e13);
-        let below = from_sweep(&voltages, &currents).unwrap();
+        let below = from_sweep(&voltages, &currents, 0.0).unwrap();
         assert!(!below.bound);
         assert!((below.ohm / 0.99e13 - 1.0).abs() < 1e-9, "{below:?}");
         let (voltages, currents) = linear(1.01e13);
-        let above = from_sweep(&voltages, &currents).unwrap();
+        let above = from_sweep(&voltages, &currents, 0.0).unwrap();
         assert_eq!(above, Rinc { ohm: 1e13, bound: true });
         assert_eq!(above.to_string(), "above 1e13 ohm");
     }
@@ -246,7 +262,7 @@ mod tests {
     fn refuses_a_bad_sweep() {
         let (voltages, currents) = linear(3.2e12);
         let expect = |voltages: &[f64], currents: &[f64], words: &str| {
-            let error = from_sweep(voltages, currents).unwrap_err();
+            let error = from_sweep(voltages, currents, 1e-17).unwrap_err();
             assert!(error.contains(words), "{error}");
         };
         expect(&voltages, &currents[1..], "21 voltages and 20 currents");
@@ -266,6 +282,27 @@ mod tests {
         let mut garbled = currents.clone();
         garbled[3] = f64::NAN;
         expect(&voltages, &garbled, "holds NaN");
+        assert!(from_sweep(&voltages, &currents, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn step_back_within_the_resolution_is_flat() {
+        // 1e15 ohm: 1e-17 A a step, so a step back of 0.5e-17 A lies within a resolution of 1e-17 A.
+        let (voltages, mut currents) = linear(1e15);
+        currents[11] = currents[10] - 0.5e-17;
+        assert_eq!(from_sweep(&voltages, &currents, 1e-17).unwrap(), Rinc { ohm: 1e13, bound: true });
+        currents[11] = currents[10] - 1.5e-17;
+        let error = from_sweep(&voltages, &currents, 1e-17).unwrap_err();
+        assert!(error.contains("not monotonic"), "{error}");
+    }
+
+    #[test]
+    fn sweep_below_its_resolution_fails() {
+        // 2e-16 A over the sweep against twice a resolution of 1.05e-16 A, and then of 0.9e-16 A.
+        let (voltages, currents) = linear(1e15);
+        let error = from_sweep(&voltages, &currents, 1.05e-16).unwrap_err();
+        assert!(error.contains("within twice the sweep's resolution"), "{error}");
+        assert!(from_sweep(&voltages, &currents, 0.9e-16).is_ok());
     }
 
     #[test]

@@ -1,0 +1,205 @@
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::sync::OnceLock;
+
+use sulgm::design::Design;
+use sulgm::sizing::corners::{self, Corner};
+use sulgm::sizing::predict::{self, Prediction};
+use sulgm::sizing::tables::Table;
+use sulgm::spice;
+
+use common::{root, run_folder, sulgm, text};
+
+const SPECIFICATION_CORNERS: [&str; 3] = ["tt", "slow", "fast"];
+const CURRENT_TOLERANCE: f64 = 0.05;
+const SMALL_SIGNAL_TOLERANCE: f64 = 0.30;
+
+// SETUP
+/// Tables of the three corners and the netlists of the default design, built once into one
+/// folder for all tests of this file.
+struct Built {
+    folder: PathBuf,
+    corners: Vec<Corner>,
+    predictions: Vec<Prediction>,
+}
+
+fn built() -> &'static Built {
+    static BUILT: OnceLock<Built> = OnceLock::new();
+    BUILT.get_or_init(|| {
+        let folder = run_folder("predictions");
+        let tables = folder.join("tables");
+        let mut arguments = vec!["tables", "--out", tables.to_str().unwrap()];
+        for name in SPECIFICATION_CORNERS {
+            arguments.extend(["--corner", name]);
+        }
+        let output = sulgm(&arguments);
+        assert!(output.status.success(), "{}{}", text(&output.stdout), text(&output.stderr));
+        let spice_folder = folder.join("spice");
+        let output = sulgm(&["netlist", "--out", spice_folder.to_str().unwrap()]);
+        assert!(output.status.success(), "{}", text(&output.stderr));
+
+        let design = Design::load(&root().join(common::DESIGN)).unwrap();
+        let all = corners::table_corners(&root().join(corners::LIMITS)).unwrap();
+        let names: Vec<String> = SPECIFICATION_CORNERS.iter().map(|name| name.to_string()).collect();
+        let corners = corners::select(&all, &names).unwrap();
+        let predictions = corners
+            .iter()
+            .map(|corner| {
+                let table = Table::load(&tables, corner).unwrap();
+                predict::predict_corner(&table, &design, &folder.join(format!("pseudo_{}", corner.name))).unwrap()
+            })
+            .collect();
+        Built {
+            folder,
+            corners,
+            predictions,
+        }
+    })
+}
+
+impl Built {
+    fn corner(&self, name: &str) -> (&Corner, &Prediction) {
+        let index = self.corners.iter().position(|corner| corner.name == name).unwrap();
+        (&self.corners[index], &self.predictions[index])
+    }
+}
+
+// DECKS
+/// What signoff puts before a bench: the corner's models, temperature and supply, and the cells.
+fn header(corner: &Corner, netlist: &Path) -> String {
+    format!(
+        ".lib cornerMOShv.lib {}\n.lib cornerRES.lib res_{}\n.lib cornerCAP.lib cap_{}\n.temp {}\n.param vdd={}\n.include {}\n",
+        corner.mos_library(),
+        corner.res.as_deref().unwrap_or("typ"),
+        corner.cap.as_deref().unwrap_or("typ"),
+        corner.temp,
+        corner.vdd,
+        netlist.display()
+    )
+}
+
+/// A bench of benches/ with the header after its title line and more lines before its .endc.
+fn bench_deck(bench: &str, corner: &Corner, netlist: &Path, extra: &str) -> String {
+    let text = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
+    let (title, body) = text.split_once('\n').unwrap();
+    assert_eq!(body.matches("\n.endc").count(), 1, "{bench} has one control block");
+    let body = body.replace("\n.endc", &format!("\n{extra}.endc"));
+    format!("{title}\n{}{body}", header(corner, netlist))
+}
+
+/// Runs a deck and reads every "name = number" line that it prints.
+fn figures(name: &str, deck: &str) -> Vec<(String, f64)> {
+    let folder = built().folder.join(name);
+    let log = spice::run(&folder, deck, |_| {}).unwrap_or_else(|error| panic!("{name}: {error}"));
+    log.lines()
+        .filter_map(|line| {
+            let (key, value) = line.split_once(" = ")?;
+            Some((key.trim().to_string(), value.trim().parse::<f64>().ok()?))
+        })
+        .collect()
+}
+
+fn figure(figures: &[(String, f64)], name: &str) -> f64 {
+    let values: Vec<f64> = figures.iter().filter(|(key, _)| key == name).map(|(_, value)| *value).collect();
+    assert_eq!(values.len(), 1, "{name} printed {} times in {figures:?}", values.len());
+    values[0]
+}
+
+fn netlist() -> PathBuf {
+    built().folder.join("spice/preamp.spice")
+}
+
+fn assert_within(name: &str, predicted: f64, simulated: f64, tolerance: f64) {
+    let error = predicted / simulated - 1.0;
+    println!("{name}: predicted {predicted:.4e}, ngspice {simulated:.4e}, {:+.2}%", error * 100.0);
+    assert!(error.abs() <= tolerance, "{name} misses ngspice by {:.1}%", error * 100.0);
+}
+
+// COMPARISONS
+#[test]
+fn supply_current_matches_the_op_bench_at_every_corner() {
+    for name in SPECIFICATION_CORNERS {
+        let (corner, prediction) = built().corner(name);
+        let printed = figures(&format!("op_{name}"), &bench_deck("op.sp", corner, &netlist(), ""));
+        let simulated = figure(&printed, "idd_ua") * 1e-6;
+        assert_within(&format!("supply current at {name}"), prediction.bias.supply_current, simulated, CURRENT_TOLERANCE);
+    }
+}
+
+#[test]
+fn gm1_matches_the_schematic_op_point_at_tt_and_slow() {
+    let probe = "let gm1_us = @n.xdut.xopamp.xm1.nsg13_hv_pmos[gm]*1e6\necho \"gm1_us = $&gm1_us\"\n";
+    for name in ["tt", "slow"] {
+        let (corner, prediction) = built().corner(name);
+        let printed = figures(&format!("gm1_{name}"), &bench_deck("op.sp", corner, &netlist(), probe));
+        let simulated = figure(&printed, "gm1_us") * 1e-6;
+        assert_within(&format!("gm1 at {name}"), prediction.bias.gm1, simulated, SMALL_SIGNAL_TOLERANCE);
+    }
+}
+
+#[test]
+fn noise_matches_the_noise_bench_at_tt_and_slow() {
+    for name in ["tt", "slow"] {
+        let (corner, prediction) = built().corner(name);
+        let printed = figures(&format!("noise_{name}"), &bench_deck("noise.sp", corner, &netlist(), ""));
+        let noise = prediction.noise_at(3e3).unwrap();
+        let simulated = figure(&printed, "vn_3k_nv") * 1e-9;
+        assert_within(&format!("noise at 3 kHz at {name}"), noise.density(), simulated, SMALL_SIGNAL_TOLERANCE);
+        let simulated = figure(&printed, "vn_3k_vref_nv") * 1e-9;
+        assert_within(
+            &format!("noise at 3 kHz with VREF's source at {name}"),
+            noise.density_with_vref(),
+            simulated,
+            SMALL_SIGNAL_TOLERANCE,
+        );
+    }
+}
+
+// COMMAND
+#[test]
+fn predict_prints_every_corner() {
+    let tables = built().folder.join("tables");
+    let mut arguments = vec!["predict", "--tables", tables.to_str().unwrap()];
+    for name in SPECIFICATION_CORNERS {
+        arguments.extend(["--corner", name]);
+    }
+    let output = sulgm(&arguments);
+    let stdout = text(&output.stdout);
+    assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
+    assert!(stdout.starts_with("corner    idd_ua  gm1_us"), "{stdout}");
+    for name in SPECIFICATION_CORNERS {
+        assert_eq!(stdout.lines().filter(|line| line.starts_with(&format!("{name} "))).count(), 3, "{stdout}");
+    }
+    let (_, prediction) = built().corner("tt");
+    let row = stdout.lines().find(|line| line.starts_with("tt ")).unwrap();
+    let printed: f64 = row.split_whitespace().nth(1).unwrap().parse().unwrap();
+    assert!((printed - prediction.bias.supply_current * 1e6).abs() < 0.01, "{row}");
+}
+
+#[test]
+fn predict_without_tables_fails() {
+    let folder = run_folder("predict_without_tables_fails");
+    let output = sulgm(&["predict", "--tables", folder.to_str().unwrap(), "--corner", "tt"]);
+    let stderr = text(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "{stderr}");
+    assert!(stderr.contains("cannot read"), "{stderr}");
+}
+
+#[test]
+fn predict_with_a_broken_design_fails() {
+    let folder = run_folder("predict_with_a_broken_design_fails");
+    let design = std::fs::read_to_string(root().join(common::DESIGN)).unwrap();
+    let broken = folder.join("design.toml");
+    // M7 at another length than M8 breaks the bias family of DR4.
+    let start = design.find("[devices.m7]").unwrap();
+    let mut changed = design.clone();
+    let offset = changed[start..].find("length_um = 4.0").unwrap();
+    changed.replace_range(start + offset..start + offset + 15, "length_um = 2.0");
+    std::fs::write(&broken, changed).unwrap();
+    let tables = built().folder.join("tables");
+    let output = sulgm(&["predict", "--design", broken.to_str().unwrap(), "--tables", tables.to_str().unwrap(), "--corner", "tt"]);
+    let stderr = text(&output.stderr);
+    assert_eq!(output.status.code(), Some(2), "{stderr}");
+    assert!(stderr.contains("bias family"), "{stderr}");
+}

@@ -2,7 +2,9 @@
 
 sulgm sizes, draws and checks the hydrophone preamplifier on IHP SG13G2 thick-oxide devices. The block is the capacitive-feedback charge amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3, with a gain of Ci/Cf at 3.3 V.
 
-So far the tool draws one cell, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring. It writes the array's SPICE netlist, GDS and LEF from the design file designs/preamp.toml. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan, and one measures the enclosure of every cut. The tool also builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. The transistors, the noise, bias and loop models, the optimiser and the benches are not built yet. signoff/pending lists everything that is still open.
+The design file designs/preamp.toml holds the whole block, sized by hand until the optimiser exists. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_caps and preamp_pseudo. It draws one cell so far, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring, and writes its GDS and LEF. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan, and one measures the enclosure of every cut.
+
+The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1 and noise at every corner. The op, ac and noise benches in benches/ measure the schematic at the three corners of the specification. The loop model, the loop and settle benches, the reset path, the optimiser and the layout of the op-amp are not built yet. signoff/pending lists everything that is still open.
 
 ## Commands
 
@@ -18,17 +20,19 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp_caps.spice, build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points.
+`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_caps.spice and preamp_pseudo.spice, and build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1 and noise with the benches on the schematic.
 
 | command | reads | writes |
 |---|---|---|
-| `sulgm netlist` | design file | build/spice/preamp_caps.spice, and prints Ci and Cf in fF |
+| `sulgm netlist` | design file | build/spice/preamp.spice with the top cell and its three cells, and each cell on its own, and prints Ci, Cf and Cc in fF and Rz in ohm |
 | `sulgm layout` | design file | build/gds/preamp_caps.gds and build/lef/preamp_caps.lef, and prints the cell's size |
 | `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, exit 1 when one is missing or not on VSS and 2 when a file cannot be read |
 | `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the Vmim, Via4 and TopVia1 cuts by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
+| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, and the bias voltages. Exit 2 when a table, the design or a sweep fails |
 | `make tables` | | runs `sulgm tables` for every corner |
+| `make predict` | | runs `sulgm predict` on the tables |
 | `make checks` | the built views | runs `sulgm rings` on the array and `sulgm cuts` on every built GDS |
 
 `sulgm cuts` reads each enclosure from the kit's rule table for the KLayout deck. The upper-metal endcaps M2.c1 to M5.c1 have no key there, so our check leaves them to the kit's maximal deck.
@@ -39,7 +43,19 @@ make test
 - ngspice with the ihp-sg13g2 kit under $PDK_ROOT, for the tables and the tests that compare with ngspice.
 - signoff, the project's sign-off command, which runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check and the planted faults. Only a last line of SIGNOFF PASS is signed off. Until every open item is built, `signoff run signoff/preamp.toml` ends SIGNOFF OPEN.
 
-.ci/run installs what is missing, runs `make test`, builds every view and the tables from source, runs `make checks` and `signoff run signoff/preamp.toml`, prints signoff/pending and runs the listed misses. It fails when the tests, the tables, our own checks or signoff fail.
+.ci/run installs what is missing, runs `make test`, builds every view and the tables from source, runs `make predict`, `make checks` and `signoff run signoff/preamp.toml`, prints signoff/pending and runs the listed misses. It fails when the tests, the tables, the predictions, our own checks or signoff fail.
+
+## Benches
+
+The benches are plain ngspice decks that signoff runs with the corner's models and the cells. `signoff sim signoff/preamp.toml BENCH --schematic` runs one on the schematic while the block has no layout.
+
+| bench | figures |
+|---|---|
+| benches/op.sp | idd_ua, the current from VDD with the 2 uA of IBIAS, vout_offset_mv and input_offset_uv |
+| benches/ac.sp | gain_2k6_db, gain_5k_db and gain_8k2_db with 10 pF on OUT, and f_low_hz and f_high_hz |
+| benches/noise.sp | vn_1k_nv and vn_3k_nv at IN, and vn_3k_vref_nv with VREF through 500 kohm and 1.2 nF |
+
+Each bench moves its ground onto INM before it measures, because ngspice's rounding in the cap_cmim units would otherwise move the DC level of OUT by hundreds of mV. The hand-sizing note explains this and gives the figures.
 
 ## Listed misses
 
@@ -47,7 +63,6 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 
 | test | what misses |
 |---|---|
-| pseudoresistor, rinc_is_positive_at_tt_cold | at tt and -40 °C the pair's current over ±100 mV is near 0.1 fA, and with INM at 1.65 V ngspice resolves it only to about 0.01 fA, more than the 0.008 fA that a 10 mV step adds. The sweep is then not monotonic and Rinc fails, although its secant is a positive 1.2e15 ohm |
 | table_comparisons, nmos_gm_and_id_match_a_single_wide_finger | a single 37 um sg13_hv_nmos finger carries 8.7% less current per um than the 10 um table, so the tables hold only for fingers of about 20 um or less (see the device tables note) |
 
 ## Documents
@@ -55,4 +70,5 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 - doc/capacitor_array.md, the array's hand calculation, floorplan and results.
 - doc/device_tables.md, the device tables, the EKV fit, the flicker noise, the input-pair comparison and the worked example.
 - doc/design_review.rst, the findings of the plan's review and the tests that cover them.
+- doc/hand_sizing.md, the hand calculation of the design file, the predictions and the bench figures on the schematic.
 - doc/reset_path.md, the rules for the reset path that the second review added.
