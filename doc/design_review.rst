@@ -90,7 +90,7 @@ Findings
      - The PSP operating point's cgg is the intrinsic gate capacitance only. At the least-area pair sizes the overlap adds 33% to 54% for NMOS and 11% to 22% for PMOS, so a Cin from cgg alone understates the noise factor (Ci + Cf + Cin)/Ci and can cost one or two Cf units when it is corrected.
      - Cin is cgg plus the gate overlap capacitances, from the tables at each corner.
      - Cin of one device from the tables compared with an ngspice .ac measurement of the gate's input current at the same bias, within 10%.
-     - Covered for the tables. The tables hold cgsol and cgdol beside cgg at every point, and the tool's gate capacitance is their sum. tests/table_comparisons.rs compares it with -Im(Ig)/(2 pi f) of one 37 um device in an ngspice .ac run at 10 kHz, and it agrees within 0.5% for both flavours, while cgg alone misses by 15% for the PMOS and 31% for the NMOS. The noise model of ``sulgm predict`` uses this Cin of M1 plus 100 fF for the routing of INM in the divider (Ci + Cf + Cin)/Ci. On the schematic at tt the op point gives 1.787 pF against 1.889 pF from the tables, and the predicted noise agrees with the noise bench within 4.1%.
+     - Covered for the tables. The tables hold cgsol and cgdol beside cgg at every point, and the tool's gate capacitance is their sum. tests/table_comparisons.rs compares it with -Im(Ig)/(2 pi f) of one 37 um device in an ngspice .ac run at 10 kHz, and it agrees within 0.5% for both flavours, while cgg alone misses by 15% for the PMOS and 31% for the NMOS. The noise model of ``sulgm predict`` uses this Cin of M1 plus 100 fF for the routing of INM in the divider (Ci + Cf + Cin)/Ci. On the schematic at tt the op point gives 1.787 pF against 1.789 pF from the tables, and the predicted noise agrees with the noise bench within 4.1%.
 
 Weaknesses found by random layout faults
 ----------------------------------------

@@ -4,8 +4,9 @@ use std::process::Command;
 
 use sulgm::check::figures;
 
-// The reported Ci and Cf come from unit area and perimeter. A swapped term or a lost
-// factor of 2 moves them by far more than 1%, while the same model in ngspice agrees exactly.
+// The reported Ci, Cf and Cc come from unit area and perimeter, and Rz from the sheet and heads.
+// A swapped term or a lost factor of 2 moves them by far more than 1%, while the same model in
+// ngspice agrees exactly.
 const TOLERANCE: f64 = 0.01;
 
 #[test]
@@ -33,6 +34,44 @@ fn reported_capacitance_matches_ngspice() {
     let measured = figures::parse(&log).unwrap();
 
     for name in ["ci_ff", "cf_ff"] {
+        let reported_value = figures::figure(&reported, name).unwrap();
+        let measured_value = figures::figure(&measured, name).unwrap_or_else(|error| panic!("{error}\n{log}"));
+        let error = figures::agree(name, reported_value, measured_value, TOLERANCE).unwrap();
+        println!(
+            "{name}: reported {reported_value}, ngspice {measured_value}, {:+.4}%",
+            error * 100.0
+        );
+    }
+}
+
+/// Rz and Cc as the netlister writes them into preamp_opamp, each lifted out onto nets of its own.
+#[test]
+fn reported_compensation_matches_ngspice() {
+    let folder = common::run_folder("compensation");
+    let folder_text = folder.to_str().unwrap();
+    let output = common::sulgm(&["netlist", "--design", common::DESIGN, "--out", folder_text]);
+    assert!(output.status.success(), "{}", common::text(&output.stderr));
+    let reported = figures::parse(&common::text(&output.stdout)).unwrap();
+    let opamp = std::fs::read_to_string(folder.join("preamp_opamp.spice")).unwrap();
+
+    // RZ ALONE AT DC, CC UNITS IN PARALLEL AT 10 KHZ
+    let resistor = opamp.lines().find(|line| line.starts_with("XRZ STAGE1 ZERO VSS ")).expect("an Rz line");
+    let units: Vec<&str> = opamp.lines().filter(|line| line.starts_with("XCC")).collect();
+    assert!(!units.is_empty(), "no Cc unit in\n{opamp}");
+    let mut deck = String::from("* Rz and Cc of the op-amp\n\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n");
+    deck.push_str("Vrz rz 0 dc 1\n");
+    deck.push_str(&resistor.replacen("XRZ STAGE1 ZERO VSS ", "XRZ rz 0 0 ", 1));
+    deck.push_str("\nVcc cc 0 dc 0 ac 1\n");
+    for unit in &units {
+        let (name, rest) = unit.split_once(" ZERO OUT ").expect("a Cc unit between ZERO and OUT");
+        deck.push_str(&format!("{name} cc 0 {rest}\n"));
+    }
+    deck.push_str(".control\nset num_threads=1\nop\nlet rz_ohm = 1/(-i(Vrz))\necho \"rz_ohm = $&rz_ohm\"\n");
+    deck.push_str("ac lin 1 10k 10k\nlet cc_ff = mag(i(Vcc))/(2*pi*10e3)*1e15\necho \"cc_ff = $&cc_ff\"\n.endc\n.end\n");
+
+    let log = sulgm::spice::run(&folder.join("run"), &deck, |_| {}).unwrap_or_else(|error| panic!("{error}"));
+    let measured = figures::parse(&log).unwrap();
+    for name in ["rz_ohm", "cc_ff"] {
         let reported_value = figures::figure(&reported, name).unwrap();
         let measured_value = figures::figure(&measured, name).unwrap_or_else(|error| panic!("{error}\n{log}"));
         let error = figures::agree(name, reported_value, measured_value, TOLERANCE).unwrap();

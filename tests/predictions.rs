@@ -14,6 +14,9 @@ use common::{root, run_folder, sulgm, text};
 const SPECIFICATION_CORNERS: [&str; 3] = ["tt", "slow", "fast"];
 const CURRENT_TOLERANCE: f64 = 0.05;
 const SMALL_SIGNAL_TOLERANCE: f64 = 0.30;
+/// The allowance of finding DR12 for Cin from the tables.
+const CAPACITANCE_TOLERANCE: f64 = 0.10;
+const VOLTAGE_TOLERANCE: f64 = 0.01;
 
 // SETUP
 /// Tables of the three corners and the netlists of the default design, built once into one
@@ -127,14 +130,35 @@ fn supply_current_matches_the_op_bench_at_every_corner() {
     }
 }
 
+/// gm1 as the issue asks, and the other small-signal figures that `sulgm predict` prints. M5's
+/// VSD is a difference of two nets, so it holds with the bench's ground on INM.
 #[test]
-fn gm1_matches_the_schematic_op_point_at_tt_and_slow() {
-    let probe = "let gm1_us = @n.xdut.xopamp.xm1.nsg13_hv_pmos[gm]*1e6\necho \"gm1_us = $&gm1_us\"\n";
+fn small_signal_figures_match_the_schematic_op_point_at_tt_and_slow() {
+    let device = |name: &str, flavour: &str, quantity: &str| format!("@n.xdut.xopamp.x{name}.nsg13_hv_{flavour}[{quantity}]");
+    let cin = ["cgg", "cgsol", "cgdol"].map(|quantity| device("m1", "pmos", quantity)).join(" + ");
+    let probe = format!(
+        "let gm1_us = {}*1e6\nlet gm3_us = {}*1e6\nlet gm6_us = {}*1e6\nlet cin_pf = ({cin})*1e12\nlet vsd5_v = v(vdd) - v(xdut.xopamp.tail)\n\
+         echo \"gm1_us = $&gm1_us\"\necho \"gm3_us = $&gm3_us\"\necho \"gm6_us = $&gm6_us\"\necho \"cin_pf = $&cin_pf\"\necho \"vsd5_v = $&vsd5_v\"\n",
+        device("m1", "pmos", "gm"),
+        device("m3", "nmos", "gm"),
+        device("m6", "nmos", "gm")
+    );
     for name in ["tt", "slow"] {
         let (corner, prediction) = built().corner(name);
-        let printed = figures(&format!("gm1_{name}"), &bench_deck("op.sp", corner, &netlist(), probe));
-        let simulated = figure(&printed, "gm1_us") * 1e-6;
-        assert_within(&format!("gm1 at {name}"), prediction.bias.gm1, simulated, SMALL_SIGNAL_TOLERANCE);
+        let bias = &prediction.bias;
+        let printed = figures(&format!("small_signal_{name}"), &bench_deck("op.sp", corner, &netlist(), &probe));
+        for (figure_name, predicted, scale, tolerance) in [
+            ("gm1_us", bias.gm1, 1e-6, SMALL_SIGNAL_TOLERANCE),
+            ("gm3_us", bias.gm3, 1e-6, SMALL_SIGNAL_TOLERANCE),
+            ("gm6_us", bias.gm6, 1e-6, SMALL_SIGNAL_TOLERANCE),
+            ("cin_pf", bias.cin, 1e-12, CAPACITANCE_TOLERANCE),
+        ] {
+            let simulated = figure(&printed, figure_name) * scale;
+            assert_within(&format!("{figure_name} at {name}"), predicted, simulated, tolerance);
+        }
+        let vsd5 = figure(&printed, "vsd5_v");
+        println!("M5's VSD at {name}: predicted {:.4} V, ngspice {vsd5:.4} V", bias.vsd5);
+        assert!((bias.vsd5 - vsd5).abs() < VOLTAGE_TOLERANCE, "M5's VSD at {name}: {} V against {vsd5} V", bias.vsd5);
     }
 }
 
@@ -167,7 +191,7 @@ fn predict_prints_every_corner() {
     let output = sulgm(&arguments);
     let stdout = text(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
-    assert!(stdout.starts_with("corner    idd_ua  gm1_us"), "{stdout}");
+    assert!(stdout.contains("\ncorner    idd_ua  gm1_us"), "{stdout}");
     for name in SPECIFICATION_CORNERS {
         assert_eq!(stdout.lines().filter(|line| line.starts_with(&format!("{name} "))).count(), 3, "{stdout}");
     }

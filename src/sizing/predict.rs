@@ -51,6 +51,11 @@ pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<P
 
 pub fn report(predictions: &[Prediction]) -> String {
     let mut text = String::new();
+    let _ = writeln!(
+        text,
+        "cin_pf is M1's gate with both overlaps, and the divider adds {:.0} fF of INM routing to it",
+        noise::INM_ROUTING * 1e15
+    );
     let _ = writeln!(text, "corner    idd_ua  gm1_us  gm3_us  gm6_us  cin_pf  factor  vn_1k_nv  vn_3k_nv  vn_3k_vref_nv");
     for prediction in predictions {
         let bias = &prediction.bias;
@@ -65,7 +70,7 @@ pub fn report(predictions: &[Prediction]) -> String {
             bias.gm1 * 1e6,
             bias.gm3 * 1e6,
             bias.gm6 * 1e6,
-            high.cin * 1e12,
+            bias.cin * 1e12,
             high.factor,
             low.density() * 1e9,
             high.density() * 1e9,

@@ -41,7 +41,7 @@ We start from the plan's current budget of 2 uA for IBIAS, 40 uA for the first s
 - **Bias family.** M5, M7 and M8 share L = 4 um and one 10 um finger (DR4). M8 carries 2 uA at 0.2 uA/um, IC 8, with VSG of 0.89 V. M5 is 20 fingers and M7 15, so they copy 40 uA and 30 uA. At 4 um the channel-length modulation is small enough that the copies stay within 0.3% at every corner, although M5's drain sits 0.93 V to 1.17 V from VDD and M7's at VDD/2 (DR3).
 - **Second stage.** M6 carries 30 uA at L = 1 um in two 20 um fingers, IC 2.8, for a gm6 of 0.39 mS. Its VGS of 0.71 V is 0.28 V below M3's, so M4's drain sits lower than M3's. The first stage's gain makes this an input offset of about 0.4 mV.
 - **Headroom.** At slow M5 keeps 0.93 V across it and M1 1.03 V, both well above saturation at their inversion levels.
-- **Compensation.** Cin is 1.89 pF at tt, so beta = Cf/(Ci + Cf + Cin) is 1/108. With three Cc units (0.84 pF) the op-amp's GBW is gm1/(2 pi Cc), 82 MHz, and the loop crosses near beta GBW, 0.76 MHz. The second pole gm6/(2 pi CL) with CL of 10.3 pF lies at 6.0 MHz. Rz follows equation 3.24, (CL + Cc)/(gm6 Cc), which is 34 kohm and puts the zero onto the second pole at tt. A rhigh body 1 um wide and 23 um long gives 34.2 kohm. The loop model and the loop bench of part 3 decide the phase margin, and these values are only a first choice.
+- **Compensation.** Cin of M1 is 1.79 pF at tt, 1.89 pF with the routing of INM, so beta = Cf/(Ci + Cf + Cin) is 1/108. With three Cc units (0.84 pF) the op-amp's GBW is gm1/(2 pi Cc), 82 MHz, and the loop crosses near beta GBW, 0.76 MHz. The second pole gm6/(2 pi CL) with CL of 10.3 pF lies at 6.0 MHz. Rz follows equation 3.24, (CL + Cc)/(gm6 Cc), which is 34 kohm and puts the zero onto the second pole at tt. A rhigh body 1 um wide and 23 um long gives 34.2 kohm. The loop model and the loop bench of part 3 decide the phase margin, and these values are only a first choice.
 - **Pseudoresistor.** Two 1 um by 1 um devices give an Rinc of 3.3e12 ohm at tt, so fL lies far below the 2.6 kHz row at every corner.
 
 ## Predictions
@@ -50,13 +50,13 @@ We start from the plan's current budget of 2 uA for IBIAS, 40 uA for the first s
 
 These figures come from `make predict` on the tables that `make tables` builds.
 
-| corner | idd (uA) | gm1 (uS) | Cin (pF) | divider | noise at 1 kHz (nV/rtHz) | noise at 3 kHz (nV/rtHz) | with VREF's source (nV/rtHz) | Rinc (ohm) | fL (Hz) |
+| corner | idd (uA) | gm1 (uS) | Cin of M1 (pF) | divider | noise at 1 kHz (nV/rtHz) | noise at 3 kHz (nV/rtHz) | with VREF's source (nV/rtHz) | Rinc (ohm) | fL (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 72.09 | 432.9 | 1.889 | 1.078 | 31.5 | 19.2 | 21.1 | 3.28e12 | 0.17 |
-| slow | 72.06 | 359.1 | 1.834 | 1.070 | 37.0 | 22.8 | 24.6 | 1.35e11 | 3.9 |
-| fast | 72.12 | 550.7 | 1.989 | 1.089 | 25.3 | 15.3 | 17.2 | above 1e13 | below 0.063 |
-| tt_cold | 72.07 | 542.3 | 1.946 | 1.080 | 26.0 | 15.7 | 17.4 | above 1e13 | below 0.057 |
-| tt_hot | 72.12 | 364.4 | 1.871 | 1.077 | 36.2 | 22.3 | 24.2 | 5.46e10 | 10.4 |
+| tt | 72.09 | 432.9 | 1.789 | 1.078 | 31.5 | 19.2 | 21.1 | 3.28e12 | 0.17 |
+| slow | 72.06 | 359.1 | 1.734 | 1.070 | 37.0 | 22.8 | 24.6 | 1.35e11 | 3.9 |
+| fast | 72.12 | 550.7 | 1.889 | 1.089 | 25.3 | 15.3 | 17.2 | above 1e13 | below 0.063 |
+| tt_cold | 72.07 | 542.3 | 1.846 | 1.080 | 26.0 | 15.7 | 17.4 | above 1e13 | below 0.057 |
+| tt_hot | 72.12 | 364.4 | 1.771 | 1.077 | 36.2 | 22.3 | 24.2 | 5.46e10 | 10.4 |
 
 ## Schematic benches
 
@@ -95,6 +95,9 @@ tests/predictions.rs builds the tables of the three corners, runs `predict_corne
 |---|---|---|---|---|---|
 | gm1 (uS) | tt | 432.9 | 431.9 | +0.2% | 30% |
 | gm1 (uS) | slow | 359.1 | 359.0 | +0.0% | 30% |
+| gm3 (uS) | tt | 96.6 | 96.7 | -0.1% | 30% |
+| gm6 (uS) | tt | 391.0 | 389.6 | +0.4% | 30% |
+| Cin of M1 (pF) | tt | 1.789 | 1.787 | +0.1% | 10% |
 | noise at 3 kHz (nV/rtHz) | tt | 19.22 | 18.48 | +4.1% | 30% |
 | noise at 3 kHz (nV/rtHz) | slow | 22.77 | 21.91 | +3.9% | 30% |
 | with VREF's source (nV/rtHz) | tt | 21.08 | 20.20 | +4.4% | 30% |
@@ -102,7 +105,7 @@ tests/predictions.rs builds the tables of the three corners, runs `predict_corne
 | supply current (uA) | slow | 72.06 | 72.06 | +0.00% | 5% |
 | supply current (uA) | fast | 72.12 | 72.12 | +0.00% | 5% |
 
-The op point of the schematic gives Cin = 1.787 pF at tt against 1.889 pF from the tables, which explains part of the 4% in noise, and the 100 fF of routing that the schematic lacks adds 0.3%.
+The test also compares gm3, gm6 and Cin at slow, within 0.4%, and M5's VSD within 0.5 mV at both corners. The 100 fF of routing that the schematic lacks adds 0.3% to the predicted noise. We have not split the rest of the 4% between the noise tables' fixed VDS of 1.0 V and their interpolation between bias points.
 
 The midband gain was checked by hand at tt. Ci/Cf of 100 gives 40 dB. The pseudoresistor pair adds 1.16 fF across Cf, which takes Ci/Cf to 39.964 dB, and the op-amp's gain of about 15,400 at 5 kHz and -81° makes a loop gain near 140, which takes 0.010 dB more, 39.954 dB against the bench's 39.955 dB.
 
