@@ -1,5 +1,6 @@
 mod common;
 
+use std::collections::BTreeMap;
 use std::process::Command;
 
 use sulgm::check::figures;
@@ -8,6 +9,18 @@ use sulgm::check::figures;
 // A swapped term or a lost factor of 2 moves them by far more than 1%, while the same model in
 // ngspice agrees exactly.
 const TOLERANCE: f64 = 0.01;
+
+fn compare(reported: &BTreeMap<String, f64>, measured: &BTreeMap<String, f64>, names: &[&str], log: &str) {
+    for name in names {
+        let reported_value = figures::figure(reported, name).unwrap();
+        let measured_value = figures::figure(measured, name).unwrap_or_else(|error| panic!("{error}\n{log}"));
+        let error = figures::agree(name, reported_value, measured_value, TOLERANCE).unwrap();
+        println!(
+            "{name}: reported {reported_value}, ngspice {measured_value}, {:+.4}%",
+            error * 100.0
+        );
+    }
+}
 
 #[test]
 fn reported_capacitance_matches_ngspice() {
@@ -33,15 +46,7 @@ fn reported_capacitance_matches_ngspice() {
     assert!(run.status.success(), "ngspice failed:\n{log}");
     let measured = figures::parse(&log).unwrap();
 
-    for name in ["ci_ff", "cf_ff"] {
-        let reported_value = figures::figure(&reported, name).unwrap();
-        let measured_value = figures::figure(&measured, name).unwrap_or_else(|error| panic!("{error}\n{log}"));
-        let error = figures::agree(name, reported_value, measured_value, TOLERANCE).unwrap();
-        println!(
-            "{name}: reported {reported_value}, ngspice {measured_value}, {:+.4}%",
-            error * 100.0
-        );
-    }
+    compare(&reported, &measured, &["ci_ff", "cf_ff"], &log);
 }
 
 /// Rz and Cc as the netlister writes them into preamp_opamp, each lifted out onto nets of its own.
@@ -71,13 +76,5 @@ fn reported_compensation_matches_ngspice() {
 
     let log = sulgm::spice::run(&folder.join("run"), &deck, |_| {}).unwrap_or_else(|error| panic!("{error}"));
     let measured = figures::parse(&log).unwrap();
-    for name in ["rz_ohm", "cc_ff"] {
-        let reported_value = figures::figure(&reported, name).unwrap();
-        let measured_value = figures::figure(&measured, name).unwrap_or_else(|error| panic!("{error}\n{log}"));
-        let error = figures::agree(name, reported_value, measured_value, TOLERANCE).unwrap();
-        println!(
-            "{name}: reported {reported_value}, ngspice {measured_value}, {:+.4}%",
-            error * 100.0
-        );
-    }
+    compare(&reported, &measured, &["rz_ohm", "cc_ff"], &log);
 }

@@ -5,7 +5,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use sulgm::design::Design;
-use sulgm::sizing::corners::Corner;
+use sulgm::sizing::corners::{self, Corner};
 use sulgm::sizing::pseudo::{self, Rinc};
 use sulgm::spice::{self, DataFile};
 
@@ -19,15 +19,10 @@ fn design() -> Design {
     Design::load(&common::root().join(common::DESIGN)).unwrap()
 }
 
-fn typical(name: &str, temp: f64) -> Corner {
-    Corner {
-        name: name.to_string(),
-        process: "tt".to_string(),
-        res: None,
-        cap: None,
-        vdd: 3.3,
-        temp,
-    }
+/// A corner of the tables, from the limits file.
+fn corner(name: &str) -> Corner {
+    let all = corners::table_corners(&common::root().join(corners::LIMITS)).unwrap();
+    corners::select(&all, &[name.to_string()]).unwrap().remove(0)
 }
 
 fn measured(folder: &Path, corner: &Corner) -> Rinc {
@@ -47,7 +42,7 @@ fn fixture() -> PathBuf {
 // SWEEPS
 #[test]
 fn rinc_is_positive_at_tt() {
-    let rinc = measured(&common::run_folder("rinc_is_positive_at_tt"), &typical("tt", 27.0));
+    let rinc = measured(&common::run_folder("rinc_is_positive_at_tt"), &corner("tt"));
     assert!(rinc.ohm > 0.0, "{rinc}");
     assert!(!rinc.bound, "at 27 C the pair should conduct well below 1e13 ohm, not {rinc}");
 }
@@ -56,7 +51,7 @@ fn rinc_is_positive_at_tt() {
 /// 1.65 V, so the sweep steps back within its resolution and the secant lies above the bound.
 #[test]
 fn rinc_is_positive_at_tt_cold() {
-    let rinc = measured(&common::run_folder("rinc_is_positive_at_tt_cold"), &typical("tt_cold", -40.0));
+    let rinc = measured(&common::run_folder("rinc_is_positive_at_tt_cold"), &corner("tt_cold"));
     assert!(rinc.ohm > 0.0, "{rinc}");
     assert!(rinc.bound, "at -40 C the pair should lie above 1e13 ohm, not {rinc}");
 }
@@ -97,7 +92,7 @@ fn operating_points(folder: &Path, corner: &Corner, design: &Design) -> (f64, f6
 #[test]
 fn secant_matches_two_operating_points() {
     let folder = common::run_folder("secant_matches_two_operating_points");
-    let corner = typical("tt", 27.0);
+    let corner = corner("tt");
     let rinc = measured(&folder.join("sweep"), &corner);
     let (plus, minus) = operating_points(&folder.join("op"), &corner, &design());
     println!("operating points: {plus:.4e} A at +100 mV, {minus:.4e} A at -100 mV");
@@ -151,7 +146,7 @@ fn sweep_without_the_upper_end_fails() {
 #[test]
 fn failed_run_fails() {
     let folder = common::run_folder("failed_run_fails");
-    let mut corner = typical("tt", 27.0);
+    let mut corner = corner("tt");
     corner.process = "nokit".to_string();
     let error = pseudo::measure(&design(), &corner, &folder).unwrap_err();
     assert!(error.contains("ngspice failed"), "{error}");

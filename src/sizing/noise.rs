@@ -59,25 +59,13 @@ pub fn feedback_capacitors(table: &Table, design: &Design) -> Result<(f64, f64),
 
 /// `pseudoresistor_current` is the pair's current noise at INM in A^2/Hz.
 pub fn predict(table: &Table, design: &Design, bias: &Bias, pseudoresistor_current: f64, frequency: f64) -> Result<Noise, String> {
-    let pair_device = design.devices.device(Role::InputPair);
-    let mirror_device = design.devices.device(Role::Mirror);
-    let branch = bias.tail_current / 2.0;
-    let input = table.gate_noise(
-        Role::InputPair.flavour(),
-        pair_device.length_um,
-        pair_device.width_um(),
-        branch,
-        frequency,
-    )?;
-    let load = table.gate_noise(
-        Role::Mirror.flavour(),
-        mirror_device.length_um,
-        mirror_device.width_um(),
-        branch,
-        frequency,
-    )?;
-    let pair = 2.0 * input;
-    let mirror = 2.0 * load * (bias.gm3 / bias.gm1).powi(2);
+    // Gate-referred noise of one device of a first-stage branch.
+    let branch = |role: Role| {
+        let device = design.devices.device(role);
+        table.gate_noise(role.flavour(), device.length_um, device.width_um(), bias.tail_current / 2.0, frequency)
+    };
+    let pair = 2.0 * branch(Role::InputPair)?;
+    let mirror = 2.0 * branch(Role::Mirror)? * (bias.gm3 / bias.gm1).powi(2);
     let (ci, cf) = feedback_capacitors(table, design)?;
     let cin = bias.cin + INM_ROUTING;
     let thermal = 4.0 * BOLTZMANN * (table.corner.temp + 273.15);
