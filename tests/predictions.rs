@@ -1,8 +1,10 @@
 mod common;
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
 
+use sulgm::check::figures;
 use sulgm::design::Design;
 use sulgm::sizing::corners::{self, Corner};
 use sulgm::sizing::predict::{self, Prediction};
@@ -92,21 +94,14 @@ fn bench_deck(bench: &str, corner: &Corner, netlist: &Path, extra: &str) -> Stri
 }
 
 /// Runs a deck and reads every "name = number" line that it prints.
-fn figures(name: &str, deck: &str) -> Vec<(String, f64)> {
+fn figures(name: &str, deck: &str) -> BTreeMap<String, f64> {
     let folder = built().folder.join(name);
     let log = spice::run(&folder, deck, |_| {}).unwrap_or_else(|error| panic!("{name}: {error}"));
-    log.lines()
-        .filter_map(|line| {
-            let (key, value) = line.split_once(" = ")?;
-            Some((key.trim().to_string(), value.trim().parse::<f64>().ok()?))
-        })
-        .collect()
+    figures::parse(&log).unwrap_or_else(|error| panic!("{name}: {error}"))
 }
 
-fn figure(figures: &[(String, f64)], name: &str) -> f64 {
-    let values: Vec<f64> = figures.iter().filter(|(key, _)| key == name).map(|(_, value)| *value).collect();
-    assert_eq!(values.len(), 1, "{name} printed {} times in {figures:?}", values.len());
-    values[0]
+fn figure(printed: &BTreeMap<String, f64>, name: &str) -> f64 {
+    figures::figure(printed, name).unwrap_or_else(|error| panic!("{error} in {printed:?}"))
 }
 
 fn netlist() -> PathBuf {
