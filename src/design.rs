@@ -17,6 +17,7 @@ pub struct Design {
     pub devices: Devices,
     pub compensation: Compensation,
     pub pseudoresistor: Pseudoresistor,
+    pub reset: Reset,
 }
 
 /// The op-amp's transistors. M2 repeats M1 and M4 repeats M3.
@@ -55,6 +56,19 @@ pub struct Compensation {
 pub struct Pseudoresistor {
     pub width_um: f64,
     pub length_um: f64,
+}
+
+/// The reset path MR across Cf. A chain of long, narrow hv PMOS runs from OUT with its gates on
+/// VSS, so that it is always on, and one small hv NMOS switch, the only device that RST drives,
+/// joins its far end to INM (reset path note, rule 1).
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Reset {
+    pub chain_devices: u32,
+    pub chain_width_um: f64,
+    pub chain_length_um: f64,
+    pub switch_width_um: f64,
+    pub switch_length_um: f64,
 }
 
 /// The device roles of the plan, with their flavour and the device that each names.
@@ -142,6 +156,7 @@ impl Design {
         design.devices.validate()?;
         design.compensation.validate()?;
         design.pseudoresistor.validate()?;
+        design.reset.validate()?;
         Ok(design)
     }
 }
@@ -287,6 +302,43 @@ impl Pseudoresistor {
     }
 }
 
+impl Reset {
+    /// One device of the chain.
+    pub fn chain_device(&self) -> Mos {
+        Mos {
+            finger_width_um: self.chain_width_um,
+            fingers: 1,
+            length_um: self.chain_length_um,
+        }
+    }
+
+    pub fn switch(&self) -> Mos {
+        Mos {
+            finger_width_um: self.switch_width_um,
+            fingers: 1,
+            length_um: self.switch_length_um,
+        }
+    }
+
+    fn validate(&self) -> Result<(), DesignError> {
+        if self.chain_devices == 0 {
+            return Err(DesignError::Invalid("the reset chain needs at least one device".into()));
+        }
+        self.chain_device().validate("the reset chain", Flavour::Pmos)?;
+        self.switch().validate("the reset switch", Flavour::Nmos)?;
+        let least = rules::contacted_activ_width();
+        for (name, width) in [("reset chain", self.chain_width_um), ("reset switch", self.switch_width_um)] {
+            if on_grid_nm(width).is_some_and(|nm| nm < least) {
+                return Err(DesignError::Invalid(format!(
+                    "the {name} is {width} um wide, below the {} um of Activ that holds an end contact (Cnt.a and Cnt.c)",
+                    least as f64 / 1000.0
+                )));
+            }
+        }
+        Ok(())
+    }
+}
+
 impl CapArray {
     /// Unit side in nanometres. Sides sit on twice the grid so that a unit's centre is on the grid.
     pub fn unit_side_nm(&self) -> i64 {
@@ -388,6 +440,13 @@ rz_length_um = 14.0
 [pseudoresistor]
 width_um = 1.0
 length_um = 1.0
+
+[reset]
+chain_devices = 4
+chain_width_um = 0.3
+chain_length_um = 50.0
+switch_width_um = 0.3
+switch_length_um = 0.45
 ";
 
 #[cfg(test)]
@@ -495,6 +554,20 @@ mod tests {
         assert!(invalid(&changed("[compensation]", "rz_width_um = 1.0", "rz_width_um = 0.495")));
         assert!(Design::parse(&changed("[compensation]", "rz_width_um = 1.0", "rz_width_um = 0.5")).is_ok());
         assert!(invalid(&changed("[compensation]", "rz_length_um = 14.0", "rz_length_um = 14.001")));
+    }
+
+    #[test]
+    fn reset_path_just_past_the_kit_fails() {
+        assert!(invalid(&changed("[reset]", "chain_width_um = 0.3", "chain_width_um = 0.295")));
+        assert!(invalid(&changed("[reset]", "switch_width_um = 0.3", "switch_width_um = 0.295")));
+        assert!(invalid(&changed("[reset]", "switch_length_um = 0.45", "switch_length_um = 0.445")));
+        assert!(invalid(&changed("[reset]", "chain_length_um = 50.0", "chain_length_um = 0.395")));
+        assert!(Design::parse(&changed("[reset]", "chain_length_um = 50.0", "chain_length_um = 0.4")).is_ok());
+        assert!(invalid(&changed("[reset]", "chain_devices = 4", "chain_devices = 0")));
+        let error = Design::parse(&changed("[reset]", "chain_width_um = 0.3", "chain_width_um = 0.295"))
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("below the 0.3 um of Activ"), "{error}");
     }
 
     #[test]

@@ -25,6 +25,11 @@ fn tiler_rules_match_the_kit_table() {
         ("Vn_c1", rules::V4_ENDCAP_ENCLOSURE),
         ("Mn_a", rules::M4_A_WIDTH),
         ("Mn_f", rules::M4_F_WIDE_SPACE),
+        ("Gat_a3", rules::GAT_A3_HV_NMOS_LENGTH),
+        ("Gat_a4", rules::GAT_A4_HV_PMOS_LENGTH),
+        ("Rhi_a", rules::RHI_A_WIDTH),
+        ("Cnt_a", rules::CNT_A_SIZE),
+        ("Cnt_c", rules::CNT_C_ACTIV_ENCLOSURE),
     ];
     let mismatches: Vec<String> = pairs
         .iter()

@@ -37,6 +37,15 @@ pub const GAT_A3_HV_NMOS_LENGTH: i64 = 450;
 pub const GAT_A4_HV_PMOS_LENGTH: i64 = 400;
 pub const RHI_A_WIDTH: i64 = 500;
 
+// CONTACTS
+pub const CNT_A_SIZE: i64 = 160;
+pub const CNT_C_ACTIV_ENCLOSURE: i64 = 70;
+
+/// Narrowest straight Activ that holds a contact at its end, the least width of a one-finger device.
+pub const fn contacted_activ_width() -> i64 {
+    CNT_A_SIZE + 2 * CNT_C_ACTIV_ENCLOSURE
+}
+
 pub fn on_grid(value: i64) -> bool {
     value % GRID == 0
 }

@@ -9,10 +9,9 @@ pub const CAPS_PORTS: [&str; 4] = [TOP_NET, CI_NET, CF_NET, GROUND_NET];
 pub const TOP_CELL: &str = "preamp";
 pub const OPAMP_CELL: &str = "preamp_opamp";
 pub const PSEUDO_CELL: &str = "preamp_pseudo";
-/// The pins of the plan. RST has nothing behind it until the reset path is built.
 pub const TOP_PORTS: [&str; 7] = ["VDD", "VSS", "IN", "OUT", "VREF", "IBIAS", "RST"];
 pub const OPAMP_PORTS: [&str; 6] = ["VDD", "VSS", "VREF", "INM", "OUT", "IBIAS"];
-pub const PSEUDO_PORTS: [&str; 2] = ["INM", "OUT"];
+pub const PSEUDO_PORTS: [&str; 5] = ["INM", "OUT", "RST", "VDD", "VSS"];
 
 const WRITTEN_BY: &str = "* written by sulgm netlist from the design file";
 
@@ -68,20 +67,37 @@ pub fn opamp_subcircuit(design: &Design) -> String {
     text
 }
 
-/// MP1 and MP2 back to back. Each has its gate and drain on the middle node and its N-well on its source.
+/// MP1 and MP2 back to back, each with its gate and drain on the middle node and its N-well on its
+/// source, and the reset path beside them. The chain runs from OUT with its gates on VSS and its
+/// well on VDD, and the switch joins its far end to INM while RST is high.
 pub fn pseudo_subcircuit(design: &Design) -> String {
     let pair = Mos {
         finger_width_um: design.pseudoresistor.width_um,
         fingers: 1,
         length_um: design.pseudoresistor.length_um,
     };
+    let reset = &design.reset;
     let mut text = String::new();
-    writeln!(text, "* pseudoresistor pair across Cf").unwrap();
+    writeln!(text, "* pseudoresistor pair across Cf, with the reset path").unwrap();
     writeln!(text, "{WRITTEN_BY}").unwrap();
     writeln!(text).unwrap();
     writeln!(text, ".subckt {PSEUDO_CELL} {}", PSEUDO_PORTS.join(" ")).unwrap();
+    writeln!(text, "* PSEUDORESISTOR").unwrap();
     writeln!(text, "{}", mos_line("XMP1", ["MIDDLE", "MIDDLE", "INM", "INM"], HV_PMOS, &pair)).unwrap();
     writeln!(text, "{}", mos_line("XMP2", ["MIDDLE", "MIDDLE", "OUT", "OUT"], HV_PMOS, &pair)).unwrap();
+    writeln!(text, "* RESET CHAIN, ALWAYS ON").unwrap();
+    let link = |index: u32| match index {
+        0 => "OUT".to_string(),
+        last if last == reset.chain_devices => "RESET".to_string(),
+        inner => format!("CHAIN{inner}"),
+    };
+    for index in 1..=reset.chain_devices {
+        let (drain, source) = (link(index - 1), link(index));
+        let line = mos_line(&format!("XMR{index}"), [&drain, "VSS", &source, "VDD"], HV_PMOS, &reset.chain_device());
+        writeln!(text, "{line}").unwrap();
+    }
+    writeln!(text, "* RESET SWITCH").unwrap();
+    writeln!(text, "{}", mos_line("XMS", ["RESET", "RST", "INM", "VSS"], HV_NMOS, &reset.switch())).unwrap();
     writeln!(text, ".ends {PSEUDO_CELL}").unwrap();
     text
 }
@@ -175,9 +191,24 @@ mod tests {
     #[test]
     fn pseudoresistor_is_back_to_back() {
         let text = pseudo_subcircuit(&example());
-        assert!(text.contains(".subckt preamp_pseudo INM OUT\n"));
+        assert!(text.contains(".subckt preamp_pseudo INM OUT RST VDD VSS\n"));
         assert!(text.contains("XMP1 MIDDLE MIDDLE INM INM sg13_hv_pmos w=1u l=1u ng=1\n"));
         assert!(text.contains("XMP2 MIDDLE MIDDLE OUT OUT sg13_hv_pmos w=1u l=1u ng=1\n"));
+    }
+
+    #[test]
+    fn reset_chain_runs_from_out_to_the_switch() {
+        let text = pseudo_subcircuit(&example());
+        assert!(text.contains("XMR1 OUT VSS CHAIN1 VDD sg13_hv_pmos w=0.3u l=50u ng=1\n"));
+        assert!(text.contains("XMR2 CHAIN1 VSS CHAIN2 VDD sg13_hv_pmos w=0.3u l=50u ng=1\n"));
+        assert!(text.contains("XMR4 CHAIN3 VSS RESET VDD sg13_hv_pmos w=0.3u l=50u ng=1\n"));
+        assert_eq!(instances(&text, "XMR").len(), 4);
+        assert!(text.contains("XMS RESET RST INM VSS sg13_hv_nmos w=0.3u l=0.45u ng=1\n"));
+        let mut design = example();
+        design.reset.chain_devices = 1;
+        let text = pseudo_subcircuit(&design);
+        assert!(text.contains("XMR1 OUT VSS RESET VDD sg13_hv_pmos"), "{text}");
+        assert_eq!(instances(&text, "XMR").len(), 1);
     }
 
     #[test]
@@ -187,7 +218,7 @@ mod tests {
         assert!(text.contains(".subckt preamp VDD VSS IN OUT VREF IBIAS RST\n"));
         assert!(text.contains("XOPAMP VDD VSS VREF INM OUT IBIAS preamp_opamp\n"));
         assert!(text.contains("XCAPS INM IN OUT VSS preamp_caps\n"));
-        assert!(text.contains("XPSEUDO INM OUT preamp_pseudo\n"));
+        assert!(text.contains("XPSEUDO INM OUT RST VDD VSS preamp_pseudo\n"));
         for cell in ["preamp", "preamp_opamp", "preamp_caps", "preamp_pseudo"] {
             assert_eq!(text.matches(&format!(".subckt {cell} ")).count(), 1, "{cell}");
             assert_eq!(text.matches(&format!(".ends {cell}\n")).count(), 1, "{cell}");

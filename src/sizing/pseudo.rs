@@ -95,6 +95,9 @@ pub fn deck(design: &Design, corner: &Corner) -> String {
     text.push_str("* Vacross sets OUT against INM, and its branch carries the whole current of the pair.\n");
     let _ = writeln!(text, "Vinm INM 0 {}", corner.vdd / 2.0);
     text.push_str("Vacross OUT INM 0\n");
+    text.push_str("* The reset path sits in the same cell, held open with RST on VSS as in normal operation.\n");
+    let _ = writeln!(text, "Vsupply VDD 0 {}", corner.vdd);
+    text.push_str("Vground VSS 0 0\nVrst RST 0 0\n");
     let _ = writeln!(text, "XPSEUDO {} {PSEUDO_CELL}", PSEUDO_PORTS.join(" "));
 
     text.push_str("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n");
@@ -102,7 +105,7 @@ pub fn deck(design: &Design, corner: &Corner) -> String {
     let _ = writeln!(text, "let {VOLTAGE_VECTOR} = v(OUT) - v(INM)");
     text.push_str("* Current from OUT through the pair into INM.\n");
     let _ = writeln!(text, "let {CURRENT_VECTOR} = -i(Vacross)");
-    text.push_str("* Vinm carries no current but for ngspice's residual, which sets what the sweep resolves.\n");
+    text.push_str("* Vinm carries only ngspice's residual and the leakage of the open switch, which set what the sweep resolves.\n");
     let _ = writeln!(text, "let {RESIDUAL_VECTOR} = i(Vinm)");
     let _ = writeln!(text, "wrdata {DATA_FILE} {VOLTAGE_VECTOR} {CURRENT_VECTOR} {RESIDUAL_VECTOR}");
     let _ = writeln!(text, "echo \"{DONE}\"\n.endc\n.end");
@@ -229,7 +232,8 @@ mod tests {
         assert_eq!(text.matches("\n.lib ").count(), 1);
         assert!(text.contains(".lib cornerMOShv.lib mos_tt\n.temp 27\n"));
         assert!(text.contains(".options gmin=1e-18 abstol=1e-18\n"));
-        assert!(text.contains("Vinm INM 0 1.65\nVacross OUT INM 0\nXPSEUDO INM OUT preamp_pseudo\n"));
+        assert!(text.contains("Vinm INM 0 1.65\nVacross OUT INM 0\n"));
+        assert!(text.contains("Vsupply VDD 0 3.3\nVground VSS 0 0\nVrst RST 0 0\nXPSEUDO INM OUT RST VDD VSS preamp_pseudo\n"));
         assert!(text.contains("dc Vacross -0.1 0.1 0.01\n"));
         assert!(text.contains("wrdata pseudo.txt across current residual\n"));
         assert_eq!(point_count(), 21);
