@@ -82,7 +82,7 @@ enum Command {
         #[arg(long, value_delimiter = ',')]
         layers: Vec<String>,
     },
-    /// Predict the supply current, gm1 and the noise density of the design at every corner from the tables
+    /// Predict the supply current, gm1, the noise density, the phase margin and the reset path of the design at every corner
     Predict {
         #[arg(long, default_value = "designs/preamp.toml")]
         design: PathBuf,
@@ -219,7 +219,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let mut predictions = Vec::new();
             for corner in &chosen {
                 let table = tables::Table::load(&folder, corner)?;
-                let run = folder.join(format!("pseudo_{}", corner.name));
+                let run = folder.join(format!("predict_{}", corner.name));
                 predictions.push(predict::predict_corner(&table, &design, &run)?);
             }
             print!("{}", predict::report(&predictions));

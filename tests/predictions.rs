@@ -19,6 +19,14 @@ const SMALL_SIGNAL_TOLERANCE: f64 = 0.30;
 /// The allowance of finding DR12 for Cin from the tables.
 const CAPACITANCE_TOLERANCE: f64 = 0.10;
 const VOLTAGE_TOLERANCE: f64 = 0.01;
+/// The allowance of finding DR1 for the phase margin against the loop bench, in degrees.
+const PHASE_MARGIN_TOLERANCE_DEG: f64 = 10.0;
+/// The closed-loop gain against the ac bench, in dB. A lost factor of 2 in Ci or Cf is 6 dB.
+const GAIN_TOLERANCE_DB: f64 = 0.1;
+/// fL against the ac bench's -3 dB point. A lost factor of 2 or of pi is far outside.
+const LOW_CORNER_TOLERANCE: f64 = 0.30;
+/// The closed reset path against an AC measurement of the same cell.
+const RESET_TOLERANCE: f64 = 0.05;
 
 // SETUP
 /// Tables of the three corners and the netlists of the default design, built once into one
@@ -52,7 +60,7 @@ fn built() -> &'static Built {
             .iter()
             .map(|corner| {
                 let table = Table::load(&tables, corner).unwrap();
-                predict::predict_corner(&table, &design, &folder.join(format!("pseudo_{}", corner.name))).unwrap()
+                predict::predict_corner(&table, &design, &folder.join(format!("predict_{}", corner.name))).unwrap()
             })
             .collect();
         Built {
@@ -175,6 +183,89 @@ fn noise_matches_the_noise_bench_at_tt_and_slow() {
     }
 }
 
+/// The loop bench joins the three cells with a Tian probe, so it runs on the whole netlist.
+fn phase_margin_matches(label: &str, design: &Design, netlist: &Path) {
+    for name in ["tt", "slow"] {
+        let (corner, _) = built().corner(name);
+        let table = Table::load(&built().folder.join("tables"), corner).unwrap();
+        let run = built().folder.join(format!("{label}_predict_{name}"));
+        let prediction = predict::predict_corner(&table, design, &run).unwrap();
+        let printed = figures(&format!("{label}_loop_{name}"), &bench_deck("loop.sp", corner, netlist, ""));
+        let simulated = figure(&printed, "pm_deg");
+        let predicted = prediction.stability.crossing.phase_margin_deg;
+        println!(
+            "phase margin of {label} at {name}: predicted {predicted:.2} deg at {:.4e} Hz, loop bench {simulated:.2} deg at {:.4e} Hz",
+            prediction.stability.crossing.frequency,
+            figure(&printed, "crossover_hz")
+        );
+        assert!(
+            (predicted - simulated).abs() <= PHASE_MARGIN_TOLERANCE_DEG,
+            "phase margin of {label} at {name}: {predicted:.2} deg against {simulated:.2} deg"
+        );
+    }
+}
+
+#[test]
+fn phase_margin_matches_the_loop_bench_at_tt_and_slow() {
+    let design = Design::load(&root().join(common::DESIGN)).unwrap();
+    phase_margin_matches("design", &design, &netlist());
+}
+
+#[test]
+fn phase_margin_with_one_cc_unit_fewer_matches_the_loop_bench() {
+    let mut design = Design::load(&root().join(common::DESIGN)).unwrap();
+    design.compensation.cc_units -= 1;
+    let folder = built().folder.join("fewer_cc");
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("design.toml");
+    std::fs::write(&path, toml::to_string(&design).unwrap()).unwrap();
+    let spice_folder = folder.join("spice");
+    let output = sulgm(&["netlist", "--design", path.to_str().unwrap(), "--out", spice_folder.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    phase_margin_matches("fewer_cc", &design, &spice_folder.join("preamp.spice"));
+}
+
+#[test]
+fn closed_loop_gain_and_low_corner_match_the_ac_bench_at_tt() {
+    let (corner, prediction) = built().corner("tt");
+    let printed = figures("ac_tt", &bench_deck("ac.sp", corner, &netlist(), ""));
+    for (frequency, name) in [(2.6e3, "gain_2k6_db"), (5e3, "gain_5k_db"), (8.2e3, "gain_8k2_db")] {
+        let predicted = prediction.stability.gain_at(frequency).unwrap();
+        let simulated = figure(&printed, name);
+        println!("{name} at tt: predicted {predicted:.4} dB, ac bench {simulated:.4} dB");
+        assert!((predicted - simulated).abs() <= GAIN_TOLERANCE_DB, "{name}: {predicted} dB against {simulated} dB");
+    }
+    assert!(!prediction.rinc.bound, "Rinc at tt is a bound, so fL cannot be compared there");
+    assert_within("fL at tt", prediction.fl_hz, figure(&printed, "f_low_hz"), LOW_CORNER_TOLERANCE);
+}
+
+/// A second simulation of the closed reset path: the AC admittance of the cell at 1 Hz, where
+/// the chain's capacitance carries nothing.
+#[test]
+fn reset_path_matches_an_ac_measurement_at_tt() {
+    let (corner, prediction) = built().corner("tt");
+    let deck = format!(
+        "* reset path by AC\n{}\
+         Vinm inm 0 {{vdd/2}}\nVacross out inm dc 0 ac 1\nVsupply vdd 0 {{vdd}}\nVground vss 0 0\nVrst rst 0 {{vdd}}\n\
+         XPSEUDO inm out rst vdd vss preamp_pseudo\n.options gmin=1e-18 abstol=1e-18\n\
+         .control\nset num_threads=1\nac lin 1 1 1\nlet reset_ohm = 1/mag(i(Vacross))\necho \"reset_ohm = $&reset_ohm\"\n.endc\n.end\n",
+        header(corner, &netlist())
+    );
+    let printed = figures("reset_ac_tt", &deck);
+    assert_within("reset path at tt", prediction.reset_ohm, figure(&printed, "reset_ohm"), RESET_TOLERANCE);
+}
+
+/// DR10: the zero of the closed reset path with Cf lies ten times or more below the crossover.
+#[test]
+fn reset_zero_lies_ten_times_below_the_crossover_at_every_corner() {
+    for name in SPECIFICATION_CORNERS {
+        let (_, prediction) = built().corner(name);
+        let ratio = prediction.stability.crossing.frequency / prediction.reset_zero_hz();
+        println!("{name}: reset path {:.2} Mohm, zero {:.2} kHz, crossover over zero {ratio:.1}", prediction.reset_ohm * 1e-6, prediction.reset_zero_hz() * 1e-3);
+        assert!(ratio >= sulgm::sizing::reset::ZERO_SEPARATION, "{name}: the crossover lies only {ratio:.1} times above the zero");
+    }
+}
+
 // COMMAND
 #[test]
 fn predict_prints_every_corner() {
@@ -187,8 +278,9 @@ fn predict_prints_every_corner() {
     let stdout = text(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
     assert!(stdout.contains("\ncorner    idd_ua  gm1_us"), "{stdout}");
+    assert!(stdout.contains("\ncorner    pm_deg  crossover_hz"), "{stdout}");
     for name in SPECIFICATION_CORNERS {
-        assert_eq!(stdout.lines().filter(|line| line.starts_with(&format!("{name} "))).count(), 3, "{stdout}");
+        assert_eq!(stdout.lines().filter(|line| line.starts_with(&format!("{name} "))).count(), 5, "{stdout}");
     }
     let (_, prediction) = built().corner("tt");
     let row = stdout.lines().find(|line| line.starts_with("tt ")).unwrap();

@@ -16,9 +16,33 @@ pub const RHIGH_SHEET_OHM: f64 = 1360.0;
 pub const RHIGH_WIDTH_LOSS_UM: f64 = 0.08;
 pub const RHIGH_HEAD_OHM_UM: f64 = 80.0;
 
+// Temperature coefficients of rmod_rhigh in resistors_mod.lib, about its reference of 27 C. They
+// apply to the body and the heads alike, while a resistor corner changes only the sheet.
+pub const RHIGH_TC1_PER_K: f64 = -2300e-6;
+pub const RHIGH_TC2_PER_K2: f64 = 2.1e-6;
+pub const RHIGH_REFERENCE_C: f64 = 27.0;
+
 /// Resistance of one straight rhigh body at the typical corner, in ohm, with both heads.
 pub fn rhigh_resistance_ohm(width_um: f64, length_um: f64) -> f64 {
     RHIGH_SHEET_OHM * length_um / (width_um - RHIGH_WIDTH_LOSS_UM) + 2.0 * RHIGH_HEAD_OHM_UM / width_um
+}
+
+/// Sheet resistance of rhigh at a resistor corner of cornerRES.lib, typical when none is given.
+pub fn rhigh_sheet_ohm(corner: Option<&str>) -> Result<f64, String> {
+    match corner {
+        None | Some("typ") => Ok(RHIGH_SHEET_OHM),
+        Some("bcs") => Ok(1020.0),
+        Some("wcs") => Ok(1700.0),
+        Some(other) => Err(format!("resistor corner {other} is not typ, bcs or wcs")),
+    }
+}
+
+/// The same body at a resistor corner and a temperature in C.
+pub fn rhigh_resistance_at_ohm(width_um: f64, length_um: f64, corner: Option<&str>, temp: f64) -> Result<f64, String> {
+    let sheet = rhigh_sheet_ohm(corner)?;
+    let rise = temp - RHIGH_REFERENCE_C;
+    let scale = 1.0 + RHIGH_TC1_PER_K * rise + RHIGH_TC2_PER_K2 * rise * rise;
+    Ok(scale * (sheet * length_um / (width_um - RHIGH_WIDTH_LOSS_UM) + 2.0 * RHIGH_HEAD_OHM_UM / width_um))
 }
 
 // CAP_CMIM MODEL
@@ -62,6 +86,20 @@ mod tests {
         // 1 um by 14 um: 14 / 0.92 squares of 1360 ohm and two heads of 80 ohm.
         let resistance = rhigh_resistance_ohm(1.0, 14.0);
         assert!((resistance - (20_695.652 + 160.0)).abs() < 1e-2, "{resistance}");
+    }
+
+    #[test]
+    fn rhigh_corner_scales_the_sheet_and_temperature_scales_all() {
+        let typical = rhigh_resistance_at_ohm(1.0, 14.0, None, 27.0).unwrap();
+        assert!((typical - rhigh_resistance_ohm(1.0, 14.0)).abs() < 1e-9);
+        let wcs = rhigh_resistance_at_ohm(1.0, 14.0, Some("wcs"), 27.0).unwrap();
+        assert!((wcs - (1700.0 * 14.0 / 0.92 + 160.0)).abs() < 1e-6, "{wcs}");
+        // 58 K above the reference: 1 - 0.1334 + 0.00706.
+        let hot = rhigh_resistance_at_ohm(1.0, 14.0, None, 85.0).unwrap();
+        assert!((hot / typical - 0.873664).abs() < 1e-6, "{hot}");
+        let cold = rhigh_resistance_at_ohm(1.0, 14.0, Some("bcs"), -40.0).unwrap();
+        assert!((cold - 1.163527 * (1020.0 * 14.0 / 0.92 + 160.0)).abs() < 1e-2, "{cold}");
+        assert!(rhigh_resistance_at_ohm(1.0, 14.0, Some("nokit"), 27.0).is_err());
     }
 
     #[test]

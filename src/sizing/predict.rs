@@ -4,8 +4,10 @@ use std::path::Path;
 
 use crate::design::Design;
 use crate::sizing::bias::{self, Bias};
+use crate::sizing::loop_gain::{self, Network, Stability, GAIN_FREQUENCIES};
 use crate::sizing::noise::{self, Noise};
 use crate::sizing::pseudo::{self, Rinc};
+use crate::sizing::reset;
 use crate::sizing::tables::Table;
 
 pub const FREQUENCIES: [f64; 2] = [1e3, 3e3];
@@ -20,19 +22,31 @@ pub struct Prediction {
     pub fl_hz: f64,
     /// At 1 kHz and 3 kHz.
     pub noise: Vec<Noise>,
+    pub network: Network,
+    pub stability: Stability,
+    /// The closed reset path around V(OUT) = V(INM) at half the supply.
+    pub reset_ohm: f64,
 }
 
 impl Prediction {
     pub fn noise_at(&self, frequency: f64) -> Option<&Noise> {
         self.noise.iter().find(|noise| noise.frequency == frequency)
     }
+
+    /// The zero of the closed reset path with Cf, 1/(2 pi R Cf).
+    pub fn reset_zero_hz(&self) -> f64 {
+        reset::zero_hz(self.reset_ohm, self.network.cf)
+    }
 }
 
-/// Every figure at the table's corner. The pseudoresistor's sweep runs in `folder`.
+/// Every figure at the table's corner. The pseudoresistor's sweep and the reset path's run go in
+/// folders of their own below `folder`.
 pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<Prediction, String> {
     let name = &table.corner.name;
-    let rinc = pseudo::measure(design, &table.corner, folder).map_err(|reason| format!("corner {name}: {reason}"))?;
-    let bias = bias::solve(table, design).map_err(|reason| format!("corner {name}: {reason}"))?;
+    let within = |reason: String| format!("corner {name}: {reason}");
+    let rinc = pseudo::measure(design, &table.corner, &folder.join("pseudo")).map_err(within)?;
+    let reset_ohm = reset::measure(design, &table.corner, &folder.join("reset")).map_err(within)?;
+    let bias = bias::solve(table, design).map_err(within)?;
     let current_noise = rinc.current_noise(&table.corner);
     let noise = FREQUENCIES
         .iter()
@@ -40,12 +54,17 @@ pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<P
         .collect::<Result<Vec<_>, String>>()
         .map_err(|reason| format!("corner {name}: {reason}"))?;
     let (_, cf) = noise::feedback_capacitors(table, design)?;
+    let network = Network::new(table, design, &bias, &rinc).map_err(within)?;
+    let stability = loop_gain::analyse(&network).map_err(within)?;
     Ok(Prediction {
         corner: name.clone(),
         bias,
         rinc,
         fl_hz: rinc.fl_hz(cf),
         noise,
+        network,
+        stability,
+        reset_ohm,
     })
 }
 
@@ -81,6 +100,46 @@ pub fn report(predictions: &[Prediction]) -> String {
     for prediction in predictions {
         let limit = if prediction.rinc.bound { "below " } else { "" };
         let _ = writeln!(text, "{:8}  {:17}  {limit}{:.3e}", prediction.corner, prediction.rinc.to_string(), prediction.fl_hz);
+    }
+    let _ = writeln!(
+        text,
+        "\nloop gain of the four-node model with {:.0} pF on OUT, crossing and closed-loop gain",
+        loop_gain::LOAD_CAPACITANCE * 1e12
+    );
+    let _ = writeln!(text, "corner    pm_deg  crossover_hz  gain_2k6_db  gain_5k_db  gain_8k2_db  opamp_1hz_db");
+    for prediction in predictions {
+        let stability = &prediction.stability;
+        let gains: Vec<String> = GAIN_FREQUENCIES
+            .iter()
+            .zip([11, 10, 11])
+            .map(|(frequency, width)| format!("{:width$.3}", stability.gain_at(*frequency).unwrap_or(f64::NAN)))
+            .collect();
+        let _ = writeln!(
+            text,
+            "{:8}  {:6.1}  {:12.4e}  {}  {:12.1}",
+            prediction.corner,
+            stability.crossing.phase_margin_deg,
+            stability.crossing.frequency,
+            gains.join("  "),
+            stability.opamp_gain_db
+        );
+    }
+    let _ = writeln!(
+        text,
+        "\nreset path closed, its zero with Cf and how far the crossover lies above it, at least {:.0} times (DR10)",
+        reset::ZERO_SEPARATION
+    );
+    let _ = writeln!(text, "corner    reset_mohm  zero_khz  crossover_over_zero");
+    for prediction in predictions {
+        let zero = prediction.reset_zero_hz();
+        let _ = writeln!(
+            text,
+            "{:8}  {:10.2}  {:8.2}  {:19.1}",
+            prediction.corner,
+            prediction.reset_ohm * 1e-6,
+            zero * 1e-3,
+            prediction.stability.crossing.frequency / zero
+        );
     }
     let _ = writeln!(text, "\ncorner    vsg8_v  vsg1_v  vsd1_v  vgs3_v  vsd5_v  vgs6_v  tail_ua  second_ua");
     for prediction in predictions {
