@@ -78,3 +78,32 @@ fn reported_compensation_matches_ngspice() {
     let measured = figures::parse(&log).unwrap();
     compare(&reported, &measured, &["rz_ohm", "cc_ff"], &log);
 }
+
+/// Rz at the resistor corner and temperature of each specification corner, as the loop model takes it.
+#[test]
+fn rz_at_every_corner_matches_ngspice() {
+    let design = sulgm::design::Design::load(&common::root().join(common::DESIGN)).unwrap();
+    let compensation = &design.compensation;
+    let limits = common::root().join(sulgm::sizing::corners::LIMITS);
+    let text = std::fs::read_to_string(&limits).unwrap();
+    for corner in sulgm::sizing::corners::specification_corners(&text).unwrap() {
+        let res = corner.res.as_deref().unwrap_or("typ");
+        let deck = format!(
+            "* Rz at corner {}\n\n.lib cornerRES.lib res_{res}\n.temp {}\nVrz rz 0 dc 1\nXRZ rz 0 0 rhigh w={}u l={}u\n\
+             .control\nset num_threads=1\nop\nlet rz_ohm = 1/(-i(Vrz))\necho \"rz_ohm = $&rz_ohm\"\n.endc\n.end\n",
+            corner.name, corner.temp, compensation.rz_width_um, compensation.rz_length_um
+        );
+        let folder = common::run_folder(&format!("rz_{}", corner.name));
+        let log = sulgm::spice::run(&folder, &deck, |_| {}).unwrap_or_else(|error| panic!("{error}"));
+        let measured = figures::figure(&figures::parse(&log).unwrap(), "rz_ohm").unwrap();
+        let reported = sulgm::kit::rhigh_resistance_at_ohm(
+            compensation.rz_width_um,
+            compensation.rz_length_um,
+            corner.res.as_deref(),
+            corner.temp,
+        )
+        .unwrap();
+        let error = figures::agree("rz_ohm", reported, measured, TOLERANCE).unwrap();
+        println!("Rz at {}: model {reported:.1} ohm, ngspice {measured:.1} ohm, {:+.4}%", corner.name, error * 100.0);
+    }
+}
