@@ -7,7 +7,7 @@ export CARGO_TARGET_DIR := build/target
 
 LIMITS := signoff/preamp.limits.toml
 
-.PHONY: all views tables predict checks test test-example signoff clean
+.PHONY: all views tables predict checks test test-example signoff crossings clean
 
 all: views
 
@@ -54,6 +54,21 @@ test-example:
 # SIGNOFF
 signoff: views
 	signoff run signoff/preamp.toml
+
+# CROSSINGS
+# Outside CI: every bench on the schematic at the crossings of the operating ranges, once.
+CROSSINGS := doc/studies/crossings/crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+BENCHES := op ac noise loop settle
+
+crossings: views
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    for bench in $(BENCHES); do \
+	        signoff sim $(CROSSINGS) $$bench --schematic --corner $$corner >build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
+	    done; \
+	done
+	cat build/crossings/*.txt
 
 clean:
 	rm -rf build/spice build/gds build/lef build/tables build/tests

@@ -12,9 +12,9 @@ The design file designs/preamp.toml holds the whole block, sized by hand until t
 | OUT | op-amp output and bottom plate of Cf |
 | VREF | gate of M2, mid-supply from outside |
 | IBIAS | drain and gate of M8, 2 uA drawn out by the chip's bias generator |
-| RST | nothing behind it yet, since the reset path belongs to part 3 of sizing as code |
+| RST | active high, closes the reset path across Cf |
 
-The summing node INM is an inner net of the top cell. It is a port of preamp_opamp, preamp_caps and preamp_pseudo.
+The summing node INM is an inner net of the top cell. It is a port of preamp_opamp, preamp_caps and preamp_pseudo. preamp_pseudo holds the pseudoresistor pair and the reset path, and has the ports INM, OUT, RST, VDD and VSS.
 
 ## Devices
 
@@ -27,8 +27,12 @@ The summing node INM is an inner net of the top cell. It is a port of preamp_opa
 | M7 | sg13_hv_pmos | 15 of 10 um | 150 | 4 | 30 uA |
 | M8 | sg13_hv_pmos | 1 of 10 um | 10 | 4 | 2 uA |
 | MP1, MP2 | sg13_hv_pmos | 1 | 1 | 1 | none at DC |
+| MR1 to MR4 | sg13_hv_pmos | 1 | 0.3 | 50 | none at DC |
+| MS | sg13_hv_nmos | 1 | 0.3 | 0.45 | none at DC |
 | Cc | cap_cmim | 3 array units | | | 0.84 pF |
 | Rz | rhigh | | 1 | 23 | 34.2 kohm |
+
+MR1 to MR4 are the reset chain from OUT, with their gates on VSS and their well on VDD, so that they are always on. MS is the reset switch between the chain and INM, with its gate on RST. The reset path note gives their rules and the loop model note their figures.
 
 M1's gate is INM and M3 is the diode on M1's side, so INM is the inverting input through the inverting second stage. The pair's N-well is tied to the tail. Every other PMOS has its well on VDD, and every NMOS its body on VSS. Cc's bottom plates face OUT. No finger is wider than 20 um, because a single 37 um NMOS finger carries 8.7% less current per um than the 10 um table (device tables note, Wide NMOS fingers), and the design file refuses wider fingers.
 
@@ -41,7 +45,8 @@ We start from the plan's current budget of 2 uA for IBIAS, 40 uA for the first s
 - **Bias family.** M5, M7 and M8 share L = 4 um and one 10 um finger (DR4). M8 carries 2 uA at 0.2 uA/um, IC 8, with VSG of 0.89 V. M5 is 20 fingers and M7 15, so they copy 40 uA and 30 uA. At 4 um the channel-length modulation is small enough that the copies stay within 0.3% at every corner, although M5's drain sits 0.93 V to 1.17 V from VDD and M7's at VDD/2 (DR3).
 - **Second stage.** M6 carries 30 uA at L = 1 um in two 20 um fingers, IC 2.8, for a gm6 of 0.39 mS. Its VGS of 0.71 V is 0.28 V below M3's, so M4's drain sits lower than M3's. The first stage's gain makes this an input offset of about 0.4 mV.
 - **Headroom.** At slow M5 keeps 0.93 V across it and M1 1.03 V, both well above saturation at their inversion levels.
-- **Compensation.** Cin of M1 is 1.79 pF at tt, 1.89 pF with the routing of INM, so beta = Cf/(Ci + Cf + Cin) is 1/108. With three Cc units (0.84 pF) the op-amp's GBW is gm1/(2 pi Cc), 82 MHz, and the loop crosses near beta GBW, 0.76 MHz. The second pole gm6/(2 pi CL) with CL of 10.3 pF lies at 6.0 MHz. Rz follows equation 3.24, (CL + Cc)/(gm6 Cc), which is 34 kohm and puts the zero onto the second pole at tt. A rhigh body 1 um wide and 23 um long gives 34.2 kohm. The loop model and the loop bench of part 3 decide the phase margin, and these values are only a first choice.
+- **Compensation.** Cin of M1 is 1.79 pF at tt, 1.89 pF with the routing of INM, so beta = Cf/(Ci + Cf + Cin) is 1/108. With three Cc units (0.84 pF) the op-amp's GBW is gm1/(2 pi Cc), 82 MHz, and the loop crosses near beta GBW, 0.76 MHz. The second pole gm6/(2 pi CL) with CL of 10.3 pF lies at 6.0 MHz. Rz follows equation 3.24, (CL + Cc)/(gm6 Cc), which is 34 kohm and puts the zero onto the second pole at tt. A rhigh body 1 um wide and 23 um long gives 34.2 kohm. The loop model note gives the phase margin that the loop model and the loop bench find for this choice.
+- **Reset path.** Four devices of 0.3 um by 50 um give 667 squares, about 47 Mohm at tt with the 71 kohm per square of the reset path study, and so a zero of 12 kHz with Cf, 59 times below the crossover. The switch is the shortest hv NMOS, 0.3 um by 0.45 um, driven by RST directly, so that the block needs no inverter.
 - **Pseudoresistor.** Two 1 um by 1 um devices give an Rinc of 3.3e12 ohm at tt, so fL lies far below the 2.6 kHz row at every corner.
 
 ## Predictions
@@ -52,11 +57,13 @@ These figures come from `make predict` on the tables that `make tables` builds.
 
 | corner | idd (uA) | gm1 (uS) | Cin of M1 (pF) | divider | noise at 1 kHz (nV/rtHz) | noise at 3 kHz (nV/rtHz) | with VREF's source (nV/rtHz) | Rinc (ohm) | fL (Hz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 72.09 | 432.9 | 1.789 | 1.078 | 31.5 | 19.2 | 21.1 | 3.28e12 | 0.17 |
-| slow | 72.06 | 359.1 | 1.734 | 1.070 | 37.0 | 22.8 | 24.6 | 1.35e11 | 3.9 |
+| tt | 72.09 | 432.9 | 1.789 | 1.078 | 31.5 | 19.2 | 21.1 | 3.26e12 | 0.17 |
+| slow | 72.06 | 359.1 | 1.734 | 1.070 | 37.0 | 22.8 | 24.6 | 1.31e11 | 3.9 |
 | fast | 72.12 | 550.7 | 1.889 | 1.089 | 25.3 | 15.3 | 17.2 | above 1e13 | below 0.063 |
 | tt_cold | 72.07 | 542.3 | 1.846 | 1.080 | 26.0 | 15.7 | 17.4 | above 1e13 | below 0.057 |
-| tt_hot | 72.12 | 364.4 | 1.771 | 1.077 | 36.2 | 22.3 | 24.2 | 5.46e10 | 10.4 |
+| tt_hot | 72.12 | 364.4 | 1.771 | 1.077 | 36.2 | 22.3 | 24.2 | 5.40e10 | 10.5 |
+
+Rinc is taken with the reset path in the same cell and its switch open, so its off-state leakage lies in parallel with the pair. It lowers Rinc by 0.5% at tt and 3% at slow against the pair alone.
 
 ## Schematic benches
 
