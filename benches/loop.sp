@@ -52,7 +52,14 @@ let t_deg = cph(t)*180/pi
 meas ac crossover_hz when t_db=0 cross=last
 set crossover = "$&crossover_hz"
 meas ac phase_deg find t_deg at=$crossover
-let pm_deg = 180 + phase_deg
+* The last crossing is the one that falls only while |T| ends the sweep below 1.
+* Otherwise pm_deg stays undefined and its print stops the run with an error.
+let end_db = t_db[length(t_db) - 1]
+if end_db lt 0
+  let pm_deg = 180 + phase_deg
+else
+  echo "|T| is 1 or more at the end of the sweep, so the loop has no phase margin here"
+end
 print pm_deg
 
 * RESET PATH CLOSED
@@ -78,7 +85,12 @@ let t_deg = cph(t)*180/pi
 meas ac crossover_reset_hz when t_db=0 cross=last
 set crossover = "$&crossover_reset_hz"
 meas ac phase_reset_deg find t_deg at=$crossover
-let pm_reset_deg = 180 + phase_reset_deg
+let end_db = t_db[length(t_db) - 1]
+if end_db lt 0
+  let pm_reset_deg = 180 + phase_reset_deg
+else
+  echo "|T| is 1 or more at the end of the sweep with RST high, so the loop has no phase margin here"
+end
 print pm_reset_deg
 .endc
 .end

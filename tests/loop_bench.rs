@@ -507,6 +507,27 @@ fn loop_gain_above_1_fails() {
     );
 }
 
+/// Parallel resonance of the trap's 0.253 uH with the 10 pF load lifts |T| above 1 again at
+/// 91 MHz and keeps it there to the end of the sweep. The last crossing then rises, and the deck
+/// must refuse it rather than read a margin there.
+#[test]
+fn loop_gain_rising_above_1_at_the_end_fails() {
+    let stand_in = StandIn::new(OpAmp {
+        gm1: 0.1,
+        ..OUTPUT_FIRST
+    })
+    .with_trap(Trap {
+        ohm: 1.0,
+        henry: 0.253e-6,
+        farad: 10e-9,
+    });
+    let crossings = stand_in.crossings(false);
+    assert_eq!(crossings.len(), 2, "{crossings:?}");
+    assert!(stand_in.return_ratio(SWEEP_HZ.1, false).norm() > 1.0);
+    let log = refused("rising_at_the_end", &stand_in, &stand_in.cells());
+    assert!(log.contains("|T| is 1 or more at the end of the sweep"), "{log}");
+}
+
 // MISSING CELL
 #[test]
 fn missing_pseudo_cell_fails() {

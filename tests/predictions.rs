@@ -21,6 +21,8 @@ const CAPACITANCE_TOLERANCE: f64 = 0.10;
 const VOLTAGE_TOLERANCE: f64 = 0.01;
 /// The allowance of finding DR1 for the phase margin against the loop bench, in degrees.
 const PHASE_MARGIN_TOLERANCE_DEG: f64 = 10.0;
+/// The crossover against the loop bench. A lost factor of 2 in gm1 or Cc is far outside.
+const CROSSOVER_TOLERANCE: f64 = 0.20;
 /// The closed-loop gain against the ac bench, in dB. A lost factor of 2 in Ci or Cf is 6 dB.
 const GAIN_TOLERANCE_DB: f64 = 0.1;
 /// fL against the ac bench's -3 dB point. A lost factor of 2 or of pi is far outside.
@@ -201,6 +203,12 @@ fn phase_margin_matches(label: &str, design: &Design, netlist: &Path) {
         assert!(
             (predicted - simulated).abs() <= PHASE_MARGIN_TOLERANCE_DEG,
             "phase margin of {label} at {name}: {predicted:.2} deg against {simulated:.2} deg"
+        );
+        assert_within(
+            &format!("crossover of {label} at {name}"),
+            prediction.stability.crossing.frequency,
+            figure(&printed, "crossover_hz"),
+            CROSSOVER_TOLERANCE,
         );
     }
 }
