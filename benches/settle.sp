@@ -11,16 +11,18 @@
 .options method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES
-* VDD, IN and the VREF source ramp up together in 100 us. RST follows VDD and
-* falls in 10 ns at 5.5 ms after the ramp, the shortest pulse of rule 2 of the
-* reset path.
-* Ground sits at mid-supply, near INM, because the 55 milliohm resistors in the
+* VDD and VSS ramp apart from ground in 100 us, so that IN and the VREF source
+* stay at mid-supply and every node starts at 0 V, an operating point that holds
+* with no supply. Cref holds VREF near VSS at first, as it would on the chip.
+* RST follows VDD and falls in 10 ns at 5.5 ms after the ramp, the shortest
+* pulse of rule 2 of the reset path.
+* Ground ends at mid-supply, near INM, because the 55 milliohm resistors in the
 * cap_cmim units turn INM's distance from ground into a rounding current of
 * some pA, which moved OUT by tens of mV after the fall with ground on VSS.
-Vss vss 0 {-vdd/2}
-Vdd vdd vss pwl(0 0 {ramp} {vdd})
-Vin in vss pwl(0 0 {ramp} {vdd/2})
-Vref vref_source vss pwl(0 0 {ramp} {vdd/2})
+Vss vss 0 pwl(0 0 {ramp} {-vdd/2})
+Vdd vdd 0 pwl(0 0 {ramp} {vdd/2})
+Vin in 0 0
+Vref vref_source 0 0
 Rref vref_source vref 500k
 Cref vref vss 1.2n
 Vrst rst vss pwl(0 0 {ramp} {vdd} {release} {vdd} {release + 10n} 0)
