@@ -65,7 +65,7 @@ crossings: views
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(BENCHES); do \
-	        signoff sim $(CROSSINGS) $$bench --schematic --corner $$corner >build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
+	        signoff sim $(CROSSINGS) $$bench --schematic --samples 0 --corner $$corner >build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
 	    done; \
 	done
 	cat build/crossings/*.txt

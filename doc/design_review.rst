@@ -3,7 +3,7 @@ Design review findings
 
 The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and a later study of single devices found DR11 and DR12. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the hand-sized design file of the whole block with its netlists, the bias and noise models, and the op, ac and noise benches on the schematic. DR2, DR3, DR4, DR8, DR9 and DR12 are covered, and DR11 for the tables' part. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
+So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the hand-sized design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, and the op, ac, noise, loop and settle benches on the schematic. DR1, DR2, DR3, DR4, DR5, DR8, DR9, DR10 and DR12 are covered on the schematic, and DR11 for the tables' part. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
      - At the noise budget's operating point the optimiser drives Cc to one or two MIM units (0.19 pF to 0.28 pF). The two-pole placement leaves out the first-stage node (0.3 pF to 0.6 pF) and the mirror node (several pF). A four-node solve gives 44° to 63° where the placement gives 70°, so phase_margin fails at slow and fast.
      - The loop gain T(jf) comes from a four-node small-signal model. The tables add cgs, cgd and the drain junction capacitance. Equations 3.18 to 3.24 stay for the worked example.
      - sulgm predict against the loop bench at tt and slow, within 10°, for the sized design and for one with one Cc unit fewer.
-     - Not built yet. Part: *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*.
+     - Covered on the schematic for the hand-sized design, which stands in for the sized one until the optimiser exists. The loop model of ``sulgm predict`` solves the mirror node, the first-stage output with C1, the node between Rz and Cc, and OUT with the load and the feedback network, from the tables at each device's bias. benches/loop.sp measures T with a Tian probe. tests/predictions.rs compares them at tt and slow for three Cc units and for two, and they agree within 0.2° (84.32° against 84.36° at tt with three units, 76.50° against 76.67° with two). The loop model note gives the figures.
    * - DR2
      - medium
      - With the crossover at beta GBW, the unity-feedback relation reduces to Cc = gm1/(2 pi fc). At fc of 125 kHz and gm1 of 0.45 mS this gives 573 pF, the loop crosses at 1.1 kHz, and the gain at 5 kHz is 26.5 dB.
@@ -47,7 +47,7 @@ Findings
      - After power-up or an overload Cf holds about 1.7 V. At ff and -40 °C the pseudoresistor pair carries 1.8 fA at 0.3 V, and OUT needs 23 s to come within 0.3 V of VREF and 232 s within 0.1 V (1,120 s at ss). A larger pseudoresistor conductance would raise fL to 2.7 kHz at ff and 85 °C.
      - A reset path MR across Cf on a new pin RST, and a settle row of 1 ms. It is not a hard switch (DR10). The two rules that the second review added apply to it, as the reset path note states.
      - The settle bench at every corner, a transient from power-up with RST released.
-     - Not built yet. Part: *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*.
+     - Covered on the schematic. preamp_pseudo holds an always-on chain of four hv PMOS of 0.3 um by 50 um and an hv NMOS switch on RST. benches/settle.sp ramps the supply, holds RST high for 5.5 ms and releases it, and OUT lies within 50 mV of VREF from the fall on at tt, slow and fast, so settle_ms is 0 against the 1 ms row. The reset path note gives the figures.
    * - DR6
      - medium
      - Thirteen gridded variables with five to eight values each give 1e9 to 1e11 evaluations, hours on eight cores against the 60 minutes of CI.
@@ -77,7 +77,7 @@ Findings
      - A hard reset switch sets the feedback factor to 1 while Cc is sized for 1/115. With a 1 pF Cc and gm1 of 0.45 mS the unity-gain crossover is near 70 MHz, past the second pole, so the follower rings or oscillates. At release any offset of INM from VREF appears about 100 times larger at OUT.
      - The reset path has a resistance R that keeps the zero 1/(2 pi R Cf) ten times below the normal crossover, about 50 Mohm for a Cf of 0.28 pF, made as a chain of long, narrow hv PMOS devices. Its time constant R Cf is about 14 us.
      - The settle bench at every corner, which must show OUT within 50 mV of VREF and no ringing after release.
-     - Not built yet. Part: *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*.
+     - Covered on the schematic. The closed path measures 25.7 Mohm to 88.6 Mohm over the five table corners in ``sulgm predict``, and its zero with Cf lies 40.7 to 92.4 times below the loop model's crossover, which tests/predictions.rs requires to be ten times or more at tt, slow and fast. The loop bench with RST high gives 84.3°, 85.6° and 81.9° at tt, slow and fast, within 0.1° of RST low. The settle bench shows 0.25 mV to 0.90 mV peak to peak in the last 0.5 ms before release and 0.12 mV to 0.35 mV at the end of the run.
 
    * - DR11
      - medium
@@ -117,7 +117,7 @@ The built preamp_caps was altered one shape at a time, twelve times, and each co
 Cases from the second review
 ----------------------------
 
-The second review brought two cases against the reset path of DR5 and DR10. Both hold for the plan, case 1 with smaller numbers than it gave. The reset path is not built yet and belongs to *Sizing as code, part 3: the loop model, the loop and settle benches, and the reset path*, so the outcome for both is not built yet. Each rule now stands in the reset path note, and each case stays on the pending list under unbuilt:cell:reset_switch and preamp:spec:settle.
+The second review brought two cases against the reset path of DR5 and DR10. Both hold for the plan, case 1 with smaller numbers than it gave. Each rule stands in the reset path note. The reset path is now built in the schematic under both rules, and the settle bench holds it. Its layout stays on the pending list under unbuilt:cell:reset_switch.
 
 The decks lie in doc/studies/issue7 with their results and the arithmetic of case 2. Both decks use single kit devices at tt and 27 °C.
 
@@ -134,9 +134,9 @@ The decks lie in doc/studies/issue7 with their results and the arithmetic of cas
      - Clocking the whole 50 Mohm chain with RST dumps its channel charge onto Cf. The case put the chain at 30 kohm per square, 500 um of channel at 0.3 um width and about 0.7 pC, so half of it would move OUT by more than 1 V. The settle row allows 14 fC on 0.28 pF (50 mV).
      - With the gate at 0 V, the bulk at 3.3 V and the channel at 1.65 V the threshold is 1.29 V and the overdrive 0.36 V. A square is 71.4 kohm, so 50 Mohm needs 210 um at 0.3 um width, 63 um2 of gate (reset_chain_resistance.sp, tt). That device measures 50.1 Mohm and a cgg of 291 fF, and 95.6 fC leave through source and drain when its gate rises to 3.3 V. Half of that moves OUT by 171 mV, 3.4 times the settle window. A 0.3 um by 0.4 um switch moves 0.60 fC, 2.2 mV on 0.28 pF (reset_chain_charge.sp, tt). The charge is seven times below the case's figure but 6.8 times the budget.
      - The chain stays on. Only a minimum-size switch between the chain and INM is clocked by RST, and its charge into INM stays within 50 mV on the Cf in use.
-     - Not built yet.
+     - Built in the schematic. The switch is an hv NMOS of 0.3 um by 0.45 um, and the settle bench measures a step of 2.2 mV to 3.9 mV at the fall of RST over the three corners.
    * - 2
      - No rule sets how long RST stays high. Released 2 ms after VDD steps, VREF behind 500 kohm and 1.2 nF is still 59 mV low, OUT goes to the rail, and Cf holds it for minutes at -40 °C. Even with an ideal VREF, INM charges through 50 Mohm into about 32 pF, which takes 1.6 ms and not 14 us.
      - The hand calculation gives 1.65 V × exp(-2/0.6) = 58.9 mV at 2 ms, and 58.9 mV × 115 = 6.8 V, so OUT saturates. The minutes are DR5's figures, not rerun. 50 Mohm × 32.2 pF = 1.6 ms holds while OUT sits at a rail, and the plan's 14 us holds once the loop is linear. VREF comes within 0.2 mV after 0.6 ms × ln(1.65/0.2e-3) = 5.41 ms, and after 5.46 ms for a 1.8 V step at VDD of 3.6 V. A shortfall of 0.2 mV leaves 23 mV at OUT.
      - RST stays high until VREF is within 0.2 mV of its final value and for at least 5.5 ms after VDD reaches its final value. The settle bench runs with that 5.5 ms pulse and VREF through 500 kohm and 1.2 nF.
-     - Not built yet.
+     - Built in the settle bench. The error 2.5 ms after the fall is 15.5 mV to 20.3 mV over the three corners, within the 23 mV that the rule allows for VREF's last rise.

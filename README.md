@@ -2,9 +2,9 @@
 
 sulgm sizes, draws and checks the hydrophone preamplifier on IHP SG13G2 thick-oxide devices. The block is the capacitive-feedback charge amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3, with a gain of Ci/Cf at 3.3 V.
 
-The design file designs/preamp.toml holds the whole block, sized by hand until the optimiser exists. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_caps and preamp_pseudo. It draws one cell so far, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring, and writes its GDS and LEF. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan, and one measures the enclosure of every cut.
+The design file designs/preamp.toml holds the whole block, sized by hand until the optimiser exists. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_caps and preamp_pseudo, which holds the pseudoresistor pair and the reset path that RST closes across Cf. It draws one cell so far, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring, and writes its GDS and LEF. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan, and one measures the enclosure of every cut.
 
-The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1 and noise at every corner. The op, ac and noise benches in benches/ measure the schematic at the three corners of the specification. The loop model, the loop and settle benches, the reset path, the optimiser and the layout of the op-amp are not built yet. signoff/pending lists everything that is still open.
+The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification. The optimiser and the layout of the op-amp and the pseudoresistor cell are not built yet. signoff/pending lists everything that is still open.
 
 ## Commands
 
@@ -20,7 +20,7 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_caps.spice and preamp_pseudo.spice, and build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1 and noise with the benches on the schematic.
+`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_caps.spice and preamp_pseudo.spice, and build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs and tests/settle_bench.rs run the loop and settle benches on ideal stand-ins of the cells whose figures are known by hand.
 
 | command | reads | writes |
 |---|---|---|
@@ -30,10 +30,11 @@ make test
 | `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the Vmim, Via4 and TopVia1 cuts by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
-| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, and the bias voltages. Exit 2 when a table, the design or a sweep fails |
+| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, and the bias voltages. Exit 2 when a table, the design, a sweep or the loop model fails |
 | `make tables` | | runs `sulgm tables` for every corner |
 | `make predict` | | runs `sulgm predict` on the tables |
 | `make checks` | the built views | runs `sulgm rings` on the array and `sulgm cuts` on every built GDS |
+| `make crossings` | the built netlists | runs every bench on the schematic at the four crossings of the operating ranges, outside CI, into build/crossings |
 
 `sulgm cuts` reads each enclosure from the kit's rule table for the KLayout deck. The upper-metal endcaps M2.c1 to M5.c1 have no key there, so our check leaves them to the kit's maximal deck.
 
@@ -54,8 +55,10 @@ The benches are plain ngspice decks that signoff runs with the corner's models a
 | benches/op.sp | idd_ua, the current from VDD with the 2 uA of IBIAS, vout_offset_mv and input_offset_uv |
 | benches/ac.sp | gain_2k6_db, gain_5k_db and gain_8k2_db with 10 pF on OUT, and f_low_hz and f_high_hz |
 | benches/noise.sp | vn_1k_nv and vn_3k_nv at IN, and vn_3k_vref_nv with VREF through 500 kohm and 1.2 nF |
+| benches/loop.sp | pm_deg and crossover_hz of the loop by Tian probe at the op-amp's output with 10 pF on OUT, and pm_reset_deg and crossover_reset_hz with RST high |
+| benches/settle.sp | settle_ms from the fall of RST after power-up until OUT stays within 50 mV of VREF, and the ripple before and after the fall |
 
-Each bench moves its ground onto INM before it measures, because ngspice's rounding in the cap_cmim units would otherwise move the DC level of OUT by hundreds of mV. The hand-sizing note explains this and gives the figures.
+The op, ac, noise and loop benches move their ground onto INM before they measure, because ngspice's rounding in the cap_cmim units would otherwise move the DC level of OUT by hundreds of mV. The hand-sizing note explains this and gives the figures. The settle bench cannot move its ground during the run, so its ground ends at mid-supply, near INM. The loop bench joins preamp_opamp, preamp_caps and preamp_pseudo itself, so that it can break the loop at the op-amp's output.
 
 ## Listed misses
 
@@ -71,4 +74,7 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 - doc/device_tables.md, the device tables, the EKV fit, the flicker noise, the input-pair comparison and the worked example.
 - doc/design_review.rst, the findings of the plan's review and the tests that cover them.
 - doc/hand_sizing.md, the hand calculation of the design file, the predictions and the bench figures on the schematic.
-- doc/reset_path.md, the rules for the reset path that the second review added.
+- doc/loop_model.md, the four-node loop model, the loop bench and their figures.
+- doc/reset_path.md, the reset path, its two rules and the settle bench.
+- doc/studies/crossings, the benches at the crossings of the operating ranges.
+- doc/studies/reset_chain, the reset chain at the corners and at the rails.

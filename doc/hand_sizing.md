@@ -75,24 +75,26 @@ The benches in benches/ run on the schematic through `signoff sim signoff/preamp
 | ac | gain_2k6_db, gain_5k_db, gain_8k2_db, f_low_hz, f_high_hz, with 10 pF on OUT |
 | noise | vn_1k_nv, vn_3k_nv, vn_3k_vref_nv with VREF through 500 kohm and 1.2 nF, vref_share_3k_nv |
 
-These figures come from `signoff sim signoff/preamp.toml BENCH --schematic` at each corner.
+These figures come from `signoff sim signoff/preamp.toml BENCH --schematic --samples 0 --corner C` at each corner, with the reset path in the netlist.
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
 | idd_ua | at most 100 | 72.09 | 72.06 | 72.12 |
-| vout_offset_mv | | -0.36 | -0.45 | -0.31 |
+| vout_offset_mv | | 0.69 | 0.03 | 5.50 |
 | gain_2k6_db | at least 37 | 39.955 | 39.956 | 39.953 |
 | gain_5k_db | 39 to 41 | 39.955 | 39.956 | 39.953 |
 | gain_8k2_db | at least 37 | 39.954 | 39.955 | 39.953 |
-| f_low_hz | | 0.15 | 3.5 | 0.0010 |
-| f_high_hz | | 876,000 | 648,000 | 1,283,000 |
+| f_low_hz | | 0.15 | 3.5 | 0.0017 |
+| f_high_hz | | 833,000 | 618,000 | 1,215,000 |
 | vn_1k_nv | stretch, at most 12 | 30.4 | 35.8 | 24.4 |
 | vn_3k_nv | at most 31 | 18.5 | 21.9 | 14.7 |
 | vn_3k_vref_nv | | 20.2 | 23.7 | 16.4 |
 
+The reset path's open switch leaks from INM to the substrate, which moves OUT by a few mV where the pseudoresistor is highest (reset path note, Normal operation). Before the reset path was built the offset was -0.36 mV, -0.45 mV and -0.31 mV.
+
 Over the 40 mismatch seeds at tt, the 5 kHz gain runs from 39.94 dB to 39.97 dB and the noise at 3 kHz from 18.4 to 18.5 nV/rtHz.
 
-Every binding row that a schematic can show without the loop and settle benches is met at all three corners. The stretch row at 1 kHz is missed by a factor of 2 to 3, as the plan expects for a design of this area.
+Every binding row is met on the schematic at all three corners. The loop model note gives the phase margin and the reset path note the settle figures. The stretch row at 1 kHz is missed by a factor of 2 to 3, as the plan expects for a design of this area.
 
 ## Predictions against the schematic
 
@@ -127,6 +129,5 @@ The quarter-area pair fails only at slow, with 24.95 nV/rtHz to 35.33 nV/rtHz ov
 
 ## Not covered yet
 
-- The phase margin, the settle row and the reset path belong to part 3 of sizing as code. The compensation above is a first choice that no loop bench has checked.
 - The benches run on the schematic only. The block has no layout, so the extracted items of every row stay open.
-- The predictions ignore the pseudoresistor's flicker noise and the reset switch's leakage. Neither is modelled at zero bias.
+- The predictions ignore the pseudoresistor's flicker noise and the reset switch's junction leakage into INM.
