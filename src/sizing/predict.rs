@@ -109,18 +109,16 @@ pub fn report(predictions: &[Prediction]) -> String {
     let _ = writeln!(text, "corner    pm_deg  crossover_hz  gain_2k6_db  gain_5k_db  gain_8k2_db  opamp_1hz_db");
     for prediction in predictions {
         let stability = &prediction.stability;
-        let gains: Vec<String> = GAIN_FREQUENCIES
-            .iter()
-            .zip([11, 10, 11])
-            .map(|(frequency, width)| format!("{:width$.3}", stability.gain_at(*frequency).unwrap_or(f64::NAN)))
-            .collect();
+        let gain = |frequency: f64| stability.gain_at(frequency).unwrap_or(f64::NAN);
         let _ = writeln!(
             text,
-            "{:8}  {:6.1}  {:12.4e}  {}  {:12.1}",
+            "{:8}  {:6.1}  {:12.4e}  {:11.3}  {:10.3}  {:11.3}  {:12.1}",
             prediction.corner,
             stability.crossing.phase_margin_deg,
             stability.crossing.frequency,
-            gains.join("  "),
+            gain(GAIN_FREQUENCIES[0]),
+            gain(GAIN_FREQUENCIES[1]),
+            gain(GAIN_FREQUENCIES[2]),
             stability.opamp_gain_db
         );
     }

@@ -74,12 +74,13 @@ pub fn point_count() -> usize {
     (2.0 * SWEEP_HALF_SPAN / SWEEP_STEP).round() as usize + 1
 }
 
-/// The pair as the netlister writes it, with INM at half the supply and OUT swept around it.
-pub fn deck(design: &Design, corner: &Corner) -> String {
+/// The cell preamp_pseudo as the netlister writes it, with INM at half the supply, OUT set against
+/// INM by Vacross and RST at `rst_volts`. The pseudoresistor sweep and the reset path run on it.
+pub fn cell_deck(design: &Design, corner: &Corner, title: &str, rst_volts: f64) -> String {
     let mut text = String::new();
     let _ = writeln!(
         text,
-        "* sulgm pseudoresistor sweep at corner {}, {} and {} C\n",
+        "* sulgm {title} at corner {}, {} and {} C\n",
         corner.name,
         corner.mos_library(),
         corner.temp
@@ -92,14 +93,20 @@ pub fn deck(design: &Design, corner: &Corner) -> String {
     text.push_str(&pseudo_subcircuit(design));
 
     text.push_str("\n* BIAS\n");
-    text.push_str("* Vacross sets OUT against INM, and its branch carries the whole current of the pair.\n");
+    text.push_str("* Vacross sets OUT against INM, and its branch carries the whole current from OUT.\n");
     let _ = writeln!(text, "Vinm INM 0 {}", corner.vdd / 2.0);
     text.push_str("Vacross OUT INM 0\n");
-    text.push_str("* The reset path sits in the same cell, held open with RST on VSS as in normal operation.\n");
     let _ = writeln!(text, "Vsupply VDD 0 {}", corner.vdd);
-    text.push_str("Vground VSS 0 0\nVrst RST 0 0\n");
+    text.push_str("Vground VSS 0 0\n");
+    let _ = writeln!(text, "Vrst RST 0 {rst_volts}");
     let _ = writeln!(text, "XPSEUDO {} {PSEUDO_CELL}", PSEUDO_PORTS.join(" "));
+    text
+}
 
+/// The pair with the reset path held open, RST on VSS as in normal operation, and OUT swept
+/// around INM.
+pub fn deck(design: &Design, corner: &Corner) -> String {
+    let mut text = cell_deck(design, corner, "pseudoresistor sweep", 0.0);
     text.push_str("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n");
     let _ = writeln!(text, "dc Vacross {} {SWEEP_HALF_SPAN} {SWEEP_STEP}", -SWEEP_HALF_SPAN);
     let _ = writeln!(text, "let {VOLTAGE_VECTOR} = v(OUT) - v(INM)");
@@ -234,6 +241,7 @@ mod tests {
         assert!(text.contains(".options gmin=1e-18 abstol=1e-18\n"));
         assert!(text.contains("Vinm INM 0 1.65\nVacross OUT INM 0\n"));
         assert!(text.contains("Vsupply VDD 0 3.3\nVground VSS 0 0\nVrst RST 0 0\nXPSEUDO INM OUT RST VDD VSS preamp_pseudo\n"));
+        assert!(text.starts_with("* sulgm pseudoresistor sweep at corner tt"));
         assert!(text.contains("dc Vacross -0.1 0.1 0.01\n"));
         assert!(text.contains("wrdata pseudo.txt across current residual\n"));
         assert_eq!(point_count(), 21);

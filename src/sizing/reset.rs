@@ -4,8 +4,8 @@ use std::path::Path;
 
 use crate::check::figures;
 use crate::design::Design;
-use crate::netlist::{pseudo_subcircuit, PSEUDO_CELL, PSEUDO_PORTS};
 use crate::sizing::corners::Corner;
+use crate::sizing::pseudo;
 use crate::spice;
 
 /// Half the span of V(OUT) - V(INM) over which the closed path is measured, in V.
@@ -15,29 +15,9 @@ pub const ZERO_SEPARATION: f64 = 10.0;
 const FIGURE: &str = "reset_ohm";
 const DONE: &str = "sulgm reset path done";
 
-/// The cell as the netlister writes it, with RST high and OUT stepped around INM at half the supply.
+/// The cell with RST high and OUT stepped around INM at half the supply.
 pub fn deck(design: &Design, corner: &Corner) -> String {
-    let mut text = String::new();
-    let _ = writeln!(
-        text,
-        "* sulgm reset path at corner {}, {} and {} C\n",
-        corner.name,
-        corner.mos_library(),
-        corner.temp
-    );
-    let _ = writeln!(text, ".lib cornerMOShv.lib {}", corner.mos_library());
-    let _ = writeln!(text, ".temp {}", corner.temp);
-    text.push_str(".options gmin=1e-18 abstol=1e-18\n\n");
-    text.push_str(&pseudo_subcircuit(design));
-
-    text.push_str("\n* BIAS\n");
-    let _ = writeln!(text, "Vinm INM 0 {}", corner.vdd / 2.0);
-    text.push_str("Vacross OUT INM 0\n");
-    let _ = writeln!(text, "Vsupply VDD 0 {}", corner.vdd);
-    text.push_str("Vground VSS 0 0\n");
-    let _ = writeln!(text, "Vrst RST 0 {}", corner.vdd);
-    let _ = writeln!(text, "XPSEUDO {} {PSEUDO_CELL}", PSEUDO_PORTS.join(" "));
-
+    let mut text = pseudo::cell_deck(design, corner, "reset path", corner.vdd);
     text.push_str("\n.control\nset num_threads=1\n");
     let _ = writeln!(text, "dc Vacross {} {HALF_SPAN} {}", -HALF_SPAN, 2.0 * HALF_SPAN);
     text.push_str("* Current from OUT through the chain and the switch into INM.\n");
@@ -81,7 +61,7 @@ mod tests {
     fn deck_closes_the_switch_of_the_drawn_cell() {
         let design = Design::parse(EXAMPLE).unwrap();
         let text = deck(&design, &Corner::typical());
-        assert!(text.contains(&pseudo_subcircuit(&design)));
+        assert!(text.contains(&crate::netlist::pseudo_subcircuit(&design)));
         assert!(text.contains(".lib cornerMOShv.lib mos_tt\n.temp 27\n"));
         assert!(text.contains("Vrst RST 0 3.3\nXPSEUDO INM OUT RST VDD VSS preamp_pseudo\n"));
         assert!(text.contains("dc Vacross -0.01 0.01 0.02\n"));
