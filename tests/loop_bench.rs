@@ -2,9 +2,9 @@ mod common;
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
-use std::ops::{Add, Div, Mul, Sub};
 
 use sulgm::check::figures;
+use sulgm::sizing::loop_gain::Complex;
 use sulgm::spice::{self, SpiceError};
 
 use common::{root, run_folder};
@@ -19,72 +19,6 @@ const SWEEP_HZ: (f64, f64) = (1.0, 100e6);
 /// and the series voltage alone by more than 160 deg or finds no crossing.
 const MARGIN_TOLERANCE_DEG: f64 = 0.1;
 const CROSSOVER_TOLERANCE: f64 = 0.002;
-
-// COMPLEX ARITHMETIC
-#[derive(Clone, Copy, Debug)]
-struct Complex {
-    re: f64,
-    im: f64,
-}
-
-impl Complex {
-    fn real(re: f64) -> Complex {
-        Complex { re, im: 0.0 }
-    }
-
-    fn imaginary(im: f64) -> Complex {
-        Complex { re: 0.0, im }
-    }
-
-    fn norm(self) -> f64 {
-        self.re.hypot(self.im)
-    }
-
-    fn arg(self) -> f64 {
-        self.im.atan2(self.re)
-    }
-}
-
-impl Add for Complex {
-    type Output = Complex;
-    fn add(self, other: Complex) -> Complex {
-        Complex {
-            re: self.re + other.re,
-            im: self.im + other.im,
-        }
-    }
-}
-
-impl Sub for Complex {
-    type Output = Complex;
-    fn sub(self, other: Complex) -> Complex {
-        Complex {
-            re: self.re - other.re,
-            im: self.im - other.im,
-        }
-    }
-}
-
-impl Mul for Complex {
-    type Output = Complex;
-    fn mul(self, other: Complex) -> Complex {
-        Complex {
-            re: self.re * other.re - self.im * other.im,
-            im: self.re * other.im + self.im * other.re,
-        }
-    }
-}
-
-impl Div for Complex {
-    type Output = Complex;
-    fn div(self, other: Complex) -> Complex {
-        let scale = other.re * other.re + other.im * other.im;
-        Complex {
-            re: (self.re * other.re + self.im * other.im) / scale,
-            im: (self.im * other.re - self.re * other.im) / scale,
-        }
-    }
-}
 
 // STAND-INS
 /// The values of tests/cases/loop_opamp.sp: G1 drives STAGE1 from INM, which R1 and C1 load, Cc
@@ -200,7 +134,7 @@ impl StandIn {
     /// ia = (Y2 + Yc) va + (gm2 - Yc) STAGE1, so y11 = Y2 + Yc + (gm2 - Yc) Yc/(Y1 + Yc) and
     /// y12 = (gm2 - Yc) gm1 beta/(Y1 + Yc).
     fn return_ratio(&self, frequency: f64, reset: bool) -> Complex {
-        let s = Complex::imaginary(2.0 * PI * frequency);
+        let s = Complex::new(0.0, 2.0 * PI * frequency);
         let conductance = |ohm: f64| Complex::real(1.0 / ohm);
         let capacitor = |farad: f64| s * Complex::real(farad);
         let opamp = &self.opamp;
@@ -240,10 +174,10 @@ impl StandIn {
         let (start, stop) = SWEEP_HZ;
         let steps = ((stop / start).log10() * POINTS_PER_DECADE).round() as usize;
         let frequency = |step: usize| start * 10f64.powf(step as f64 / POINTS_PER_DECADE);
-        let level = |frequency: f64| self.return_ratio(frequency, reset).norm().ln();
+        let level = |frequency: f64| self.return_ratio(frequency, reset).magnitude().ln();
 
         let mut crossings = Vec::new();
-        let mut phase = self.return_ratio(start, reset).arg();
+        let mut phase = self.return_ratio(start, reset).argument();
         for step in 0..steps {
             let (low, high) = (frequency(step), frequency(step + 1));
             if (level(low) > 0.0) != (level(high) > 0.0) {
@@ -258,13 +192,13 @@ impl StandIn {
                 }
                 let crossover = (0.5 * (below + above)).exp();
                 let at_crossover =
-                    phase + wrapped(self.return_ratio(crossover, reset).arg() - self.return_ratio(low, reset).arg());
+                    phase + wrapped(self.return_ratio(crossover, reset).argument() - self.return_ratio(low, reset).argument());
                 crossings.push(Crossing {
                     hz: crossover,
                     margin_deg: 180.0 + at_crossover.to_degrees(),
                 });
             }
-            phase += wrapped(self.return_ratio(high, reset).arg() - self.return_ratio(low, reset).arg());
+            phase += wrapped(self.return_ratio(high, reset).argument() - self.return_ratio(low, reset).argument());
         }
         crossings
     }
@@ -479,7 +413,7 @@ fn loop_gain_below_1_fails() {
         ..INSIDE_FIRST
     });
     assert!(stand_in.crossings(false).is_empty());
-    assert!(stand_in.return_ratio(SWEEP_HZ.0, false).norm() < 1.0);
+    assert!(stand_in.return_ratio(SWEEP_HZ.0, false).magnitude() < 1.0);
     let log = refused("below_1", &stand_in, &stand_in.cells());
     assert!(
         log.contains("meas ac crossover_hz when t_db=0 cross=last failed"),
@@ -499,7 +433,7 @@ fn loop_gain_above_1_fails() {
         c2: 1e-15,
     });
     assert!(stand_in.crossings(false).is_empty());
-    assert!(stand_in.return_ratio(SWEEP_HZ.1, false).norm() > 1.0);
+    assert!(stand_in.return_ratio(SWEEP_HZ.1, false).magnitude() > 1.0);
     let log = refused("above_1", &stand_in, &stand_in.cells());
     assert!(
         log.contains("meas ac crossover_hz when t_db=0 cross=last failed"),
@@ -523,7 +457,7 @@ fn loop_gain_rising_above_1_at_the_end_fails() {
     });
     let crossings = stand_in.crossings(false);
     assert_eq!(crossings.len(), 2, "{crossings:?}");
-    assert!(stand_in.return_ratio(SWEEP_HZ.1, false).norm() > 1.0);
+    assert!(stand_in.return_ratio(SWEEP_HZ.1, false).magnitude() > 1.0);
     let log = refused("rising_at_the_end", &stand_in, &stand_in.cells());
     assert!(log.contains("|T| is 1 or more at the end of the sweep"), "{log}");
 }

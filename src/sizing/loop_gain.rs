@@ -193,9 +193,7 @@ impl Network {
         let [c1, c2, c3, c4, c6, c7] =
             [(&m1, w1), (&m2, w2), (&m3, w3), (&m4, w4), (&m6, w6), (&m7, w7)].map(|(point, width)| Capacitances::of(point, width));
 
-        let scale = kit::mim_area_scale(corner.cap.as_deref())?;
-        let side = design.caps.unit_side_um;
-        let unit = kit::mim_capacitance_at_ff(side, side, scale) * 1e-15;
+        let unit = noise::unit_capacitance(table, design)?;
         let (ci, cf) = noise::feedback_capacitors(table, design)?;
         let compensation = &design.compensation;
         let rz = kit::rhigh_resistance_at_ohm(

@@ -49,11 +49,16 @@ impl Noise {
     }
 }
 
-/// Ci and Cf of the design at the corner's capacitor corner, in farad.
-pub fn feedback_capacitors(table: &Table, design: &Design) -> Result<(f64, f64), String> {
+/// One array unit at the corner's capacitor corner, in farad.
+pub fn unit_capacitance(table: &Table, design: &Design) -> Result<f64, String> {
     let scale = kit::mim_area_scale(table.corner.cap.as_deref())?;
     let side = design.caps.unit_side_um;
-    let unit = kit::mim_capacitance_at_ff(side, side, scale) * 1e-15;
+    Ok(kit::mim_capacitance_at_ff(side, side, scale) * 1e-15)
+}
+
+/// Ci and Cf of the design at the corner's capacitor corner, in farad.
+pub fn feedback_capacitors(table: &Table, design: &Design) -> Result<(f64, f64), String> {
+    let unit = unit_capacitance(table, design)?;
     Ok((design.caps.ci_units as f64 * unit, design.caps.cf_units as f64 * unit))
 }
 
