@@ -18,6 +18,49 @@ pub struct Design {
     pub compensation: Compensation,
     pub pseudoresistor: Pseudoresistor,
     pub reset: Reset,
+    /// The op-amp's input flavour. It is never read from a design file, since only the optimiser's
+    /// comparison of finding DR11 builds an NMOS input, and it stays in memory.
+    #[serde(skip)]
+    pub input: InputFlavour,
+    /// The figures that sulgm size predicted for each specification row, kept for the reader.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub predicted: Vec<PredictedRow>,
+}
+
+/// Flavour of the input pair, the tail and the bias family. The mirror and the second stage take
+/// the other flavour.
+#[derive(Clone, Copy, Debug, Default, Deserialize, Serialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum InputFlavour {
+    #[default]
+    Pmos,
+    Nmos,
+}
+
+impl InputFlavour {
+    pub fn is_pmos(&self) -> bool {
+        *self == InputFlavour::Pmos
+    }
+
+    pub fn flavour(self) -> Flavour {
+        match self {
+            InputFlavour::Pmos => Flavour::Pmos,
+            InputFlavour::Nmos => Flavour::Nmos,
+        }
+    }
+}
+
+/// One specification row as sulgm size predicted it: the worst figure over the corners, the
+/// corner that gave it and the figure at every corner.
+#[derive(Clone, Debug, Deserialize, Serialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PredictedRow {
+    pub row: String,
+    pub figure: String,
+    pub worst: f64,
+    pub binding_corner: String,
+    pub corners: Vec<String>,
+    pub values: Vec<f64>,
 }
 
 /// The op-amp's transistors. M2 repeats M1 and M4 repeats M3.
@@ -83,6 +126,22 @@ pub enum Role {
 }
 
 impl Role {
+    /// Flavour of the role in the chosen PMOS-input op-amp.
+    pub fn flavour(self) -> Flavour {
+        self.flavour_for(InputFlavour::Pmos)
+    }
+
+    pub fn flavour_for(self, input: InputFlavour) -> Flavour {
+        let same = input.flavour();
+        match self {
+            Role::Mirror | Role::SecondStage => match same {
+                Flavour::Pmos => Flavour::Nmos,
+                Flavour::Nmos => Flavour::Pmos,
+            },
+            _ => same,
+        }
+    }
+
     pub const ALL: [Role; 6] = [
         Role::InputPair,
         Role::Mirror,
@@ -91,13 +150,6 @@ impl Role {
         Role::CurrentSource,
         Role::BiasDiode,
     ];
-
-    pub fn flavour(self) -> Flavour {
-        match self {
-            Role::Mirror | Role::SecondStage => Flavour::Nmos,
-            _ => Flavour::Pmos,
-        }
-    }
 
     pub fn name(self) -> &'static str {
         match self {
@@ -140,6 +192,10 @@ impl fmt::Display for DesignError {
 impl std::error::Error for DesignError {}
 
 impl Design {
+    pub fn flavour(&self, role: Role) -> Flavour {
+        role.flavour_for(self.input)
+    }
+
     pub fn load(path: &Path) -> Result<Design, DesignError> {
         let name = path.display().to_string();
         let text = std::fs::read_to_string(path).map_err(|error| DesignError::Read(name.clone(), error))?;
@@ -153,7 +209,7 @@ impl Design {
         let design: Design =
             toml::from_str(text).map_err(|error| DesignError::Parse(String::new(), error.to_string()))?;
         design.caps.validate()?;
-        design.devices.validate()?;
+        design.devices.validate(design.input)?;
         design.compensation.validate()?;
         design.pseudoresistor.validate()?;
         design.reset.validate()?;
@@ -228,9 +284,9 @@ impl Devices {
     /// Every device of its role, then the bias family of finding DR4. M8's gate voltage sets the
     /// current per square of M5 and M7, so the three share one length and one finger, and M5 and
     /// M7 have whole multiples of M8's fingers.
-    pub fn validate(&self) -> Result<(), DesignError> {
+    pub fn validate(&self, input: InputFlavour) -> Result<(), DesignError> {
         for role in Role::ALL {
-            self.device(role).validate(role.name(), role.flavour())?;
+            self.device(role).validate(role.name(), role.flavour_for(input))?;
         }
         let diode = &self.m8;
         for role in [Role::Tail, Role::CurrentSource] {

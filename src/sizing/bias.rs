@@ -1,3 +1,5 @@
+use std::borrow::Cow;
+
 use crate::design::{Design, Mos, Role};
 use crate::sizing::tables::{DcPoint, Flavour, Table, VGS_STEP};
 
@@ -9,6 +11,61 @@ const TAIL_STEPS: usize = 50;
 const TAIL_TOLERANCE: f64 = 1e-9;
 const BISECTION_STEPS: usize = 60;
 
+/// One VGS sweep at one VDS, in rising VGS on the table's grid.
+type Curve<'a> = (f64, Vec<&'a DcPoint>);
+
+/// The VSB = 0 sweeps of every flavour and length of one table, gathered once, so that the
+/// optimiser's many design points find a device's sweeps without a pass over the whole table.
+pub struct Sweeps<'a> {
+    pub table: &'a Table,
+    devices: Vec<(Flavour, f64, Vec<Curve<'a>>)>,
+}
+
+impl<'a> Sweeps<'a> {
+    pub fn new(table: &'a Table) -> Sweeps<'a> {
+        let mut devices: Vec<(Flavour, f64, Vec<&'a DcPoint>)> = Vec::new();
+        for point in table.dc.iter().filter(|point| point.vsb == 0.0) {
+            match devices
+                .iter_mut()
+                .find(|(flavour, length, _)| *flavour == point.flavour && *length == point.length_um)
+            {
+                Some((_, _, points)) => points.push(point),
+                None => devices.push((point.flavour, point.length_um, vec![point])),
+            }
+        }
+        Sweeps {
+            table,
+            devices: devices
+                .into_iter()
+                .map(|(flavour, length, points)| (flavour, length, group(points)))
+                .collect(),
+        }
+    }
+
+    fn curves(&self, flavour: Flavour, length_um: f64) -> Option<&[Curve<'a>]> {
+        self.devices
+            .iter()
+            .find(|(kind, length, _)| *kind == flavour && *length == length_um)
+            .map(|(_, _, curves)| curves.as_slice())
+    }
+}
+
+/// The points of one device as one VGS sweep for each VDS, both rising.
+fn group<'a>(points: impl IntoIterator<Item = &'a DcPoint>) -> Vec<Curve<'a>> {
+    let mut curves: Vec<Curve<'a>> = Vec::new();
+    for point in points {
+        match curves.iter_mut().find(|(vds, _)| *vds == point.vds) {
+            Some((_, curve)) => curve.push(point),
+            None => curves.push((point.vds, vec![point])),
+        }
+    }
+    curves.sort_by(|a, b| a.0.total_cmp(&b.0));
+    for (_, curve) in curves.iter_mut() {
+        curve.sort_by(|a, b| a.vgs.total_cmp(&b.vgs));
+    }
+    curves
+}
+
 /// One device of the design on the tables of one corner, at VSB = 0, since every well and body
 /// of the op-amp sits on its own source. Values are interpolated linearly in VDS and in VGS,
 /// except the drain current, which is interpolated in log over VGS.
@@ -18,22 +75,27 @@ pub struct Device<'a> {
     pub width_um: f64,
     pub length_um: f64,
     /// One VGS sweep for each tabulated VDS, in rising VDS.
-    curves: Vec<(f64, Vec<&'a DcPoint>)>,
+    curves: Cow<'a, [Curve<'a>]>,
 }
 
 impl<'a> Device<'a> {
     pub fn new(table: &'a Table, name: &'static str, flavour: Flavour, mos: &Mos) -> Result<Device<'a>, String> {
-        let mut curves: Vec<(f64, Vec<&DcPoint>)> = Vec::new();
-        for point in table
+        let points = table
             .dc
             .iter()
-            .filter(|point| point.flavour == flavour && point.length_um == mos.length_um && point.vsb == 0.0)
-        {
-            match curves.iter_mut().find(|(vds, _)| *vds == point.vds) {
-                Some((_, curve)) => curve.push(point),
-                None => curves.push((point.vds, vec![point])),
-            }
-        }
+            .filter(|point| point.flavour == flavour && point.length_um == mos.length_um && point.vsb == 0.0);
+        Device::checked(table, name, flavour, mos, Cow::Owned(group(points)))
+    }
+
+    pub fn from_sweeps<'s>(sweeps: &'s Sweeps<'a>, name: &'static str, flavour: Flavour, mos: &Mos) -> Result<Device<'s>, String>
+    where
+        'a: 's,
+    {
+        let curves = sweeps.curves(flavour, mos.length_um).unwrap_or(&[]);
+        Device::checked(sweeps.table, name, flavour, mos, Cow::Borrowed(curves))
+    }
+
+    fn checked(table: &Table, name: &'static str, flavour: Flavour, mos: &Mos, curves: Cow<'a, [Curve<'a>]>) -> Result<Device<'a>, String> {
         if curves.is_empty() {
             return Err(format!(
                 "{name}: the tables of corner {} hold no {} at L = {} um",
@@ -42,9 +104,7 @@ impl<'a> Device<'a> {
                 mos.length_um
             ));
         }
-        curves.sort_by(|a, b| a.0.total_cmp(&b.0));
-        for (vds, curve) in &mut curves {
-            curve.sort_by(|a, b| a.vgs.total_cmp(&b.vgs));
+        for (vds, curve) in curves.iter() {
             let regular = curve
                 .iter()
                 .enumerate()
@@ -62,8 +122,11 @@ impl<'a> Device<'a> {
         })
     }
 
-    pub fn of_role(table: &'a Table, design: &Design, role: Role) -> Result<Device<'a>, String> {
-        Device::new(table, role.name(), role.flavour(), design.devices.device(role))
+    pub fn of_role<'s>(sweeps: &'s Sweeps<'a>, design: &Design, role: Role) -> Result<Device<'s>, String>
+    where
+        'a: 's,
+    {
+        Device::from_sweeps(sweeps, role.name(), design.flavour(role), design.devices.device(role))
     }
 
     /// The tabulated point per um of width at this bias. VSB is left at 0.
@@ -194,14 +257,19 @@ pub struct Bias {
 /// Each branch current is read at its own device's VDS at this corner (DR3). M5 and M7 take
 /// M8's gate voltage, which makes them copies of M8 only as far as their drains allow.
 pub fn solve(table: &Table, design: &Design) -> Result<Bias, String> {
+    solve_on(&Sweeps::new(table), design)
+}
+
+pub fn solve_on(sweeps: &Sweeps, design: &Design) -> Result<Bias, String> {
+    let table = sweeps.table;
     let vdd = table.corner.vdd;
     let vref = vdd / 2.0;
-    let input = Device::of_role(table, design, Role::InputPair)?;
-    let mirror = Device::of_role(table, design, Role::Mirror)?;
-    let tail = Device::of_role(table, design, Role::Tail)?;
-    let second = Device::of_role(table, design, Role::SecondStage)?;
-    let source = Device::of_role(table, design, Role::CurrentSource)?;
-    let diode = Device::of_role(table, design, Role::BiasDiode)?;
+    let input = Device::of_role(sweeps, design, Role::InputPair)?;
+    let mirror = Device::of_role(sweeps, design, Role::Mirror)?;
+    let tail = Device::of_role(sweeps, design, Role::Tail)?;
+    let second = Device::of_role(sweeps, design, Role::SecondStage)?;
+    let source = Device::of_role(sweeps, design, Role::CurrentSource)?;
+    let diode = Device::of_role(sweeps, design, Role::BiasDiode)?;
 
     // BIAS FAMILY
     let vsg8 = diode.diode_voltage(IBIAS)?;

@@ -4,7 +4,7 @@ use std::ops::{Add, Div, Mul, Neg, Sub};
 
 use crate::design::{Design, Mos, Role};
 use crate::kit;
-use crate::sizing::bias::{Bias, Device};
+use crate::sizing::bias::{Bias, Device, Sweeps};
 use crate::sizing::noise::{self, INM_ROUTING};
 use crate::sizing::pseudo::Rinc;
 use crate::sizing::tables::{DcPoint, Flavour, Table};
@@ -175,21 +175,26 @@ impl Capacitances {
 }
 
 /// Every device's body sits on its source, so each point is read at VSB = 0, as the bias solve does.
-fn device_point(table: &Table, design: &Design, role: Role, vgs: f64, vds: f64) -> Result<(DcPoint, f64), String> {
-    let device = Device::of_role(table, design, role)?;
+fn device_point(sweeps: &Sweeps, design: &Design, role: Role, vgs: f64, vds: f64) -> Result<(DcPoint, f64), String> {
+    let device = Device::of_role(sweeps, design, role)?;
     Ok((device.point(vgs, vds)?, device.width_um))
 }
 
 impl Network {
     pub fn new(table: &Table, design: &Design, bias: &Bias, rinc: &Rinc) -> Result<Network, String> {
+        Network::on(&Sweeps::new(table), design, bias, rinc)
+    }
+
+    pub fn on(sweeps: &Sweeps, design: &Design, bias: &Bias, rinc: &Rinc) -> Result<Network, String> {
+        let table = sweeps.table;
         let corner = &table.corner;
         let vsd2 = bias.vref + bias.vsg1 - bias.vgs6;
-        let (m1, w1) = device_point(table, design, Role::InputPair, bias.vsg1, bias.vsd1)?;
-        let (m2, w2) = device_point(table, design, Role::InputPair, bias.vsg1, vsd2)?;
-        let (m3, w3) = device_point(table, design, Role::Mirror, bias.vgs3, bias.vgs3)?;
-        let (m4, w4) = device_point(table, design, Role::Mirror, bias.vgs3, bias.vgs6)?;
-        let (m6, w6) = device_point(table, design, Role::SecondStage, bias.vgs6, bias.vref)?;
-        let (m7, w7) = device_point(table, design, Role::CurrentSource, bias.vsg8, bias.vsd7)?;
+        let (m1, w1) = device_point(sweeps, design, Role::InputPair, bias.vsg1, bias.vsd1)?;
+        let (m2, w2) = device_point(sweeps, design, Role::InputPair, bias.vsg1, vsd2)?;
+        let (m3, w3) = device_point(sweeps, design, Role::Mirror, bias.vgs3, bias.vgs3)?;
+        let (m4, w4) = device_point(sweeps, design, Role::Mirror, bias.vgs3, bias.vgs6)?;
+        let (m6, w6) = device_point(sweeps, design, Role::SecondStage, bias.vgs6, bias.vref)?;
+        let (m7, w7) = device_point(sweeps, design, Role::CurrentSource, bias.vsg8, bias.vsd7)?;
         let [c1, c2, c3, c4, c6, c7] =
             [(&m1, w1), (&m2, w2), (&m3, w3), (&m4, w4), (&m6, w6), (&m7, w7)].map(|(point, width)| Capacitances::of(point, width));
 
@@ -222,7 +227,7 @@ impl Network {
             ci,
             cf,
             cin: bias.cin + INM_ROUTING,
-            pseudo_capacitance: pseudo_capacitance(table, design)?,
+            pseudo_capacitance: pseudo_capacitance(sweeps, design)?,
             pseudo_conductance: 1.0 / rinc.ohm,
         };
         network.validate()?;
@@ -336,13 +341,13 @@ impl Network {
 /// drain sit on the middle node and its source and well on the outer one, so the gate to source
 /// and bulk capacitance and the drain junction to the well join the middle node to INM or OUT.
 /// The tables start at VDS 0.1 V, which we take for 0 V.
-fn pseudo_capacitance(table: &Table, design: &Design) -> Result<f64, String> {
+fn pseudo_capacitance(sweeps: &Sweeps, design: &Design) -> Result<f64, String> {
     let pair = Mos {
         finger_width_um: design.pseudoresistor.width_um,
         fingers: 1,
         length_um: design.pseudoresistor.length_um,
     };
-    let device = Device::new(table, "MP1", Flavour::Pmos, &pair)?;
+    let device = Device::from_sweeps(sweeps, "MP1", Flavour::Pmos, &pair)?;
     let least_vds = crate::sizing::tables::VDS_VALUES[0];
     let one = Capacitances::of(&device.point(0.0, least_vds)?, device.width_um);
     Ok((one.gate_source + one.drain) / 2.0)

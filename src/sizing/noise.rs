@@ -67,7 +67,7 @@ pub fn predict(table: &Table, design: &Design, bias: &Bias, pseudoresistor_curre
     // Gate-referred noise of one device of a first-stage branch.
     let branch = |role: Role| {
         let device = design.devices.device(role);
-        table.gate_noise(role.flavour(), device.length_um, device.width_um(), bias.tail_current / 2.0, frequency)
+        table.gate_noise(design.flavour(role), device.length_um, device.width_um(), bias.tail_current / 2.0, frequency)
     };
     let pair = 2.0 * branch(Role::InputPair)?;
     let mirror = 2.0 * branch(Role::Mirror)? * (bias.gm3 / bias.gm1).powi(2);
