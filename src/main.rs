@@ -13,6 +13,7 @@ use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::layout::{array, gds, lef};
 use sulgm::netlist;
+use sulgm::optimize::size;
 use sulgm::sizing::{corners, example, input_pair, predict, tables};
 
 #[derive(Parser)]
@@ -93,6 +94,24 @@ enum Command {
         /// Corners to predict, by default all of those in the tables
         #[arg(long = "corner")]
         corners: Vec<String>,
+    },
+    /// Size the preamplifier for least area with every binding row held at every corner, and write the design file
+    Size {
+        #[arg(long, default_value = corners::LIMITS)]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        /// The parts that the search does not size
+        #[arg(long, default_value = size::FIXED_PARTS)]
+        fixed: PathBuf,
+        #[arg(long, default_value = "designs/preamp.toml")]
+        out: PathBuf,
+        /// Folder of the pseudoresistor and reset path runs
+        #[arg(long, default_value = "build/size")]
+        runs: PathBuf,
+        /// Leave out the trade against noise at 1 kHz and the NMOS-input comparison
+        #[arg(long)]
+        design_only: bool,
     },
     /// Recompute the thesis's worked example of the Miller op-amp and compare it with the thesis
     Example,
@@ -223,6 +242,26 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                 predictions.push(predict::predict_corner(&table, &design, &run)?);
             }
             print!("{}", predict::report(&predictions));
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Size {
+            limits,
+            tables,
+            fixed,
+            out,
+            runs,
+            design_only,
+        } => {
+            let inputs = size::Inputs {
+                limits,
+                tables,
+                fixed,
+                out,
+                runs,
+                progress: true,
+                design_only,
+            };
+            print!("{}", size::run(&inputs)?);
             Ok(ExitCode::SUCCESS)
         }
         Command::Example => {

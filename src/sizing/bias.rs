@@ -18,7 +18,8 @@ type Curve<'a> = (f64, Vec<&'a DcPoint>);
 /// optimiser's many design points find a device's sweeps without a pass over the whole table.
 pub struct Sweeps<'a> {
     pub table: &'a Table,
-    devices: Vec<(Flavour, f64, Vec<Curve<'a>>)>,
+    /// Each device's sweeps, with the VDS of a sweep that is not on the table's VGS grid.
+    devices: Vec<(Flavour, f64, Vec<Curve<'a>>, Option<f64>)>,
 }
 
 impl<'a> Sweeps<'a> {
@@ -37,17 +38,35 @@ impl<'a> Sweeps<'a> {
             table,
             devices: devices
                 .into_iter()
-                .map(|(flavour, length, points)| (flavour, length, group(points)))
+                .map(|(flavour, length, points)| {
+                    let curves = group(points);
+                    let irregular = irregular(&curves);
+                    (flavour, length, curves, irregular)
+                })
                 .collect(),
         }
     }
 
-    fn curves(&self, flavour: Flavour, length_um: f64) -> Option<&[Curve<'a>]> {
+    fn curves(&self, flavour: Flavour, length_um: f64) -> Option<(&[Curve<'a>], Option<f64>)> {
         self.devices
             .iter()
-            .find(|(kind, length, _)| *kind == flavour && *length == length_um)
-            .map(|(_, _, curves)| curves.as_slice())
+            .find(|(kind, length, _, _)| *kind == flavour && *length == length_um)
+            .map(|(_, _, curves, irregular)| (curves.as_slice(), *irregular))
     }
+}
+
+/// The VDS of the first sweep that is too short or off the table's VGS grid.
+fn irregular(curves: &[Curve]) -> Option<f64> {
+    curves
+        .iter()
+        .find(|(_, curve)| {
+            curve.len() < 2
+                || !curve
+                    .iter()
+                    .enumerate()
+                    .all(|(index, point)| (point.vgs - index as f64 * VGS_STEP).abs() < 1e-6)
+        })
+        .map(|(vds, _)| *vds)
 }
 
 /// The points of one device as one VGS sweep for each VDS, both rising.
@@ -84,18 +103,27 @@ impl<'a> Device<'a> {
             .dc
             .iter()
             .filter(|point| point.flavour == flavour && point.length_um == mos.length_um && point.vsb == 0.0);
-        Device::checked(table, name, flavour, mos, Cow::Owned(group(points)))
+        let curves = group(points);
+        let irregular = irregular(&curves);
+        Device::checked(table, name, flavour, mos, Cow::Owned(curves), irregular)
     }
 
     pub fn from_sweeps<'s>(sweeps: &'s Sweeps<'a>, name: &'static str, flavour: Flavour, mos: &Mos) -> Result<Device<'s>, String>
     where
         'a: 's,
     {
-        let curves = sweeps.curves(flavour, mos.length_um).unwrap_or(&[]);
-        Device::checked(sweeps.table, name, flavour, mos, Cow::Borrowed(curves))
+        let (curves, irregular) = sweeps.curves(flavour, mos.length_um).unwrap_or((&[], None));
+        Device::checked(sweeps.table, name, flavour, mos, Cow::Borrowed(curves), irregular)
     }
 
-    fn checked(table: &Table, name: &'static str, flavour: Flavour, mos: &Mos, curves: Cow<'a, [Curve<'a>]>) -> Result<Device<'a>, String> {
+    fn checked(
+        table: &Table,
+        name: &'static str,
+        flavour: Flavour,
+        mos: &Mos,
+        curves: Cow<'a, [Curve<'a>]>,
+        irregular: Option<f64>,
+    ) -> Result<Device<'a>, String> {
         if curves.is_empty() {
             return Err(format!(
                 "{name}: the tables of corner {} hold no {} at L = {} um",
@@ -104,14 +132,8 @@ impl<'a> Device<'a> {
                 mos.length_um
             ));
         }
-        for (vds, curve) in curves.iter() {
-            let regular = curve
-                .iter()
-                .enumerate()
-                .all(|(index, point)| (point.vgs - index as f64 * VGS_STEP).abs() < 1e-6);
-            if curve.len() < 2 || !regular {
-                return Err(format!("{name}: the VGS sweep at VDS {vds} V is not the table's grid"));
-            }
+        if let Some(vds) = irregular {
+            return Err(format!("{name}: the VGS sweep at VDS {vds} V is not the table's grid"));
         }
         Ok(Device {
             name,
@@ -130,6 +152,13 @@ impl<'a> Device<'a> {
     }
 
     /// The tabulated point per um of width at this bias. VSB is left at 0.
+    /// Whether `point` finds the bias inside the tables, without building its error.
+    fn inside(&self, vgs: f64, vds: f64) -> bool {
+        let (least, greatest) = (self.curves[0].0, self.curves[self.curves.len() - 1].0);
+        let top = self.curves.iter().map(|(_, curve)| curve[curve.len() - 1].vgs).fold(f64::INFINITY, f64::min);
+        vds >= least - 1e-9 && vds <= greatest + 1e-9 && vgs >= 0.0 && vgs <= top + 1e-9
+    }
+
     pub fn point(&self, vgs: f64, vds: f64) -> Result<DcPoint, String> {
         let (least, greatest) = (self.curves[0].0, self.curves[self.curves.len() - 1].0);
         if !(vds >= least - 1e-9 && vds <= greatest + 1e-9) {
@@ -171,8 +200,9 @@ impl<'a> Device<'a> {
         let top = self.curves[0].1[self.curves[0].1.len() - 1].vgs;
         let steps = (top / VGS_STEP).round() as usize;
         let excess = |vgs: f64| self.current(vgs, vds_of(vgs)).map(|value| value - current);
-        let low = (0..=steps).map(|step| step as f64 * VGS_STEP).find(|vgs| excess(*vgs).is_ok());
-        let high = (0..=steps).rev().map(|step| step as f64 * VGS_STEP).find(|vgs| excess(*vgs).is_ok());
+        let inside = |vgs: &f64| self.inside(*vgs, vds_of(*vgs));
+        let low = (0..=steps).map(|step| step as f64 * VGS_STEP).find(inside);
+        let high = (0..=steps).rev().map(|step| step as f64 * VGS_STEP).find(inside);
         let (Some(mut low), Some(mut high)) = (low, high) else {
             return Err(format!("{} has no VGS at which its VDS lies inside the tables", self.name));
         };

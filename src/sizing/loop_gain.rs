@@ -16,7 +16,7 @@ pub const GAIN_FREQUENCIES: [f64; 3] = [2.6e3, 5e3, 8.2e3];
 // SWEEP
 pub const SWEEP_START_HZ: f64 = 1.0;
 pub const SWEEP_STOP_HZ: f64 = 1e9;
-pub const SWEEP_POINTS_PER_DECADE: usize = 200;
+pub const SWEEP_POINTS_PER_DECADE: usize = 50;
 
 // COMPLEX NUMBERS
 #[derive(Clone, Copy, Debug, PartialEq)]

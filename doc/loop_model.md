@@ -18,7 +18,7 @@ Cgd4 couples the mirror node to the first-stage output, and Cgd6 the first-stage
 - Rz is the rhigh body at the corner's resistor corner and temperature. The kit's sheet is 1020, 1360 and 1700 ohm at bcs, typ and wcs, and both body and heads follow a temperature coefficient of -2300 ppm/K about 27 °C. Rz is thus 34.16 kohm at tt, 37.27 kohm at slow and 29.86 kohm at fast, each within 0.001% of ngspice (tests/capacitance.rs).
 - Cc, Ci and Cf are array units at the corner's capacitor corner.
 - The feedback admittance is Cf with the pseudoresistor pair, 1/Rinc in parallel with the pair's capacitance at zero bias (about 1 fF). The input capacitance is M1's gate with both overlaps and 100 fF of INM routing, as in the noise divider.
-- T = -A beta with beta = Yf/(Yf + s (Ci + Cin)). The crossing is the last fall of |T| through 1 in a sweep from 1 Hz to 1 GHz at 200 points a decade, and the phase margin is 180° plus the phase of T there, unwrapped from 1 Hz. A sweep that never reaches 1, or ends at 1 or more, is an error.
+- T = -A beta with beta = Yf/(Yf + s (Ci + Cin)). The crossing is the last fall of |T| through 1 in a sweep from 1 Hz to 1 GHz at 50 points a decade, and the phase margin is 180° plus the phase of T there, unwrapped from 1 Hz. A sweep that never reaches 1, or ends at 1 or more, is an error.
 - The closed-loop gain is -(s Ci/Yf) T/(1 + T).
 
 At 1 Hz the op-amp's phase is near zero, since its dominant pole lies above 1 kHz, and beta's pole and zero near fL lag by less than 90°. The unwrapping therefore starts within 90° of zero at every corner.
