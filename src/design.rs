@@ -208,12 +208,16 @@ impl Design {
     pub fn parse(text: &str) -> Result<Design, DesignError> {
         let design: Design =
             toml::from_str(text).map_err(|error| DesignError::Parse(String::new(), error.to_string()))?;
-        design.caps.validate()?;
-        design.devices.validate(design.input)?;
-        design.compensation.validate()?;
-        design.pseudoresistor.validate()?;
-        design.reset.validate()?;
+        design.validate()?;
         Ok(design)
+    }
+
+    pub fn validate(&self) -> Result<(), DesignError> {
+        self.caps.validate()?;
+        self.devices.validate(self.input)?;
+        self.compensation.validate()?;
+        self.pseudoresistor.validate()?;
+        self.reset.validate()
     }
 }
 

@@ -20,10 +20,31 @@ const STRAP_WIDTH: i64 = 2_000;
 const EXIT_WIDTH: i64 = 1_000;
 const PIN_LENGTH: i64 = 2_000;
 
+// Each ring dummy's tie ends this far past the plates, inside the frame, so the frame is the cell's edge.
+const TIE_REACH: i64 = FRAME_WIDTH / 2 + rules::TV1_A_SIZE / 2 + rules::TV1_D_TOPMETAL1_ENCLOSURE;
+const _: () = assert!(TIE_REACH <= FRAME_WIDTH);
+
 /// Space between neighbouring MIM units. Bottom plates of different nets face each other
 /// across it, so it holds two Metal5 enclosures of MIM and the wide-metal space.
 pub fn unit_space() -> i64 {
     (2 * rules::MIM_C_METAL5_ENCLOSURE + rules::M5_F_WIDE_SPACE).max(rules::MIM_B_SPACE)
+}
+
+/// Width of a row of `sites` bottom plates at the array's pitch, from the first plate edge to the last.
+pub fn plate_span(sites: usize, side: i64) -> i64 {
+    sites as i64 * (side + unit_space()) - unit_space() + 2 * rules::MIM_C_METAL5_ENCLOSURE
+}
+
+/// Lower edge of the MIM of the unit in a row or column.
+fn site_origin(index: usize, side: i64) -> i64 {
+    index as i64 * (side + unit_space())
+}
+
+/// Bottom plates of a square array whose south-west unit has its MIM corner at the origin.
+fn plate_bounds(sites: usize, side: i64) -> Rect {
+    let enclosure = rules::MIM_C_METAL5_ENCLOSURE;
+    let far = plate_span(sites, side) - enclosure;
+    Rect::new(-enclosure, -enclosure, far, far)
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -183,19 +204,28 @@ impl Floorplan {
     }
 }
 
+/// Width and height in nm of the cell that draw_array draws, refused where draw_array refuses
+/// the floorplan, without drawing it.
+pub fn outline(caps: &CapArray) -> Result<(i64, i64), LayoutError> {
+    let plan = Floorplan::new(caps.cf_units, caps.ci_units)?;
+    dummy_tree(&plan)?;
+    exit_column(&plan, caps.unit_side_nm())?;
+    let outer = plate_bounds(plan.side, caps.unit_side_nm()).grow(FRAME_WIDTH);
+    Ok((outer.width(), outer.height()))
+}
+
 /// Draws the Ci/Cf array with its dummy ring, ties, straps and exits.
 pub fn draw_array(caps: &CapArray) -> Result<Cell, LayoutError> {
     let plan = Floorplan::new(caps.cf_units, caps.ci_units)?;
     let side = caps.unit_side_nm();
-    let pitch = side + unit_space();
     let mut cell = Cell::new(CELL_NAME);
 
     // UNITS
     let mut units: Vec<MimUnit> = Vec::with_capacity(plan.side * plan.side);
     for (row, column) in plan.sites() {
         let role = plan.role(row, column);
-        let x = column as i64 * pitch;
-        let y = row as i64 * pitch;
+        let x = site_origin(column, side);
+        let y = site_origin(row, side);
         units.push(draw_unit(&mut cell, x, y, side, role.top_net(), role.bottom_net()));
     }
     let unit = |row: usize, column: usize| units[row * plan.side + column];
@@ -241,11 +271,7 @@ pub fn draw_array(caps: &CapArray) -> Result<Cell, LayoutError> {
     }
 
     // FRAME AND DUMMY TIES
-    let plates = units
-        .iter()
-        .map(|unit| unit.plate)
-        .reduce(|all, plate| all.union(&plate))
-        .unwrap();
+    let plates = plate_bounds(plan.side, side);
     let overlap = rules::MIM_C_METAL5_ENCLOSURE;
     let outer = plates.grow(FRAME_WIDTH);
     let south_band = Rect::new(outer.x0, outer.y0, outer.x1, plates.y0 + overlap);
@@ -404,7 +430,6 @@ enum Heading {
 /// Ties a ring dummy's top plate to the Metal5 frame with a row of TopVia1 cuts outside the MIM.
 fn draw_tie(cell: &mut Cell, pad: &Rect, plates: &Rect, heading: Heading) {
     let via = rules::TV1_A_SIZE;
-    let reach = FRAME_WIDTH / 2 + via / 2 + rules::TV1_D_TOPMETAL1_ENCLOSURE;
     let across = |low: i64, high: i64| cut_row(low, high, rules::TV1_D_TOPMETAL1_ENCLOSURE);
     match heading {
         Heading::South | Heading::North => {
@@ -413,8 +438,8 @@ fn draw_tie(cell: &mut Cell, pad: &Rect, plates: &Rect, heading: Heading) {
                 _ => (plates.y1, plates.y1 + FRAME_WIDTH / 2),
             };
             let (near, far) = match heading {
-                Heading::South => (pad.y0, edge - reach),
-                _ => (pad.y1, edge + reach),
+                Heading::South => (pad.y0, edge - TIE_REACH),
+                _ => (pad.y1, edge + TIE_REACH),
             };
             cell.add(TOPMETAL1, Rect::new(pad.x0, near, pad.x1, far), GROUND_NET);
             for x in across(pad.x0, pad.x1) {
@@ -431,8 +456,8 @@ fn draw_tie(cell: &mut Cell, pad: &Rect, plates: &Rect, heading: Heading) {
                 _ => (plates.x1, plates.x1 + FRAME_WIDTH / 2),
             };
             let (near, far) = match heading {
-                Heading::West => (pad.x0, edge - reach),
-                _ => (pad.x1, edge + reach),
+                Heading::West => (pad.x0, edge - TIE_REACH),
+                _ => (pad.x1, edge + TIE_REACH),
             };
             cell.add(TOPMETAL1, Rect::new(near, pad.y0, far, pad.y1), GROUND_NET);
             for y in across(pad.y0, pad.y1) {
@@ -466,16 +491,13 @@ fn draw_exits(
         .sites()
         .filter(|&(row, column)| plan.role(row, column) == Role::Cf)
         .collect();
-    let main = cf_sites[0];
+    let ExitColumn {
+        main,
+        ci_site,
+        cf_x,
+        ci_x,
+    } = exit_column(plan, side)?;
     let main_unit = unit(main.0, main.1);
-    let (column_x, _) = main_unit.mim.centre();
-    let cf_x = rules::snap_down(column_x - side / 4);
-    let ci_x = rules::snap_down(column_x + side / 4);
-
-    let ci_site = (1..main.0)
-        .find(|&row| plan.role(row, main.1) == Role::Ci)
-        .map(|row| (row, main.1))
-        .ok_or_else(|| LayoutError::Unroutable("no Ci unit lies south of the Cf units in their column".into()))?;
 
     // OUT
     let (_, main_y) = main_unit.mim.centre();
@@ -485,7 +507,7 @@ fn draw_exits(
         Rect::new(cf_x - EXIT_WIDTH / 2, edge, cf_x + EXIT_WIDTH / 2, main_y + EXIT_WIDTH),
         CF_NET,
     );
-    for &(row, column) in &cf_sites[1..] {
+    for &(row, column) in cf_sites.iter().filter(|&&site| site != main) {
         let (_, other_y) = unit(row, column).mim.centre();
         let other_x = rules::snap_down(unit(row, column).mim.centre().0 - side / 4);
         draw_via4_stack(cell, other_x, other_y, CF_NET);
@@ -524,6 +546,41 @@ fn draw_exits(
         top_pad: main_unit.pad,
         ci_pin: Rect::new(ci_x - EXIT_WIDTH / 2, edge, ci_x + EXIT_WIDTH / 2, edge + PIN_LENGTH),
         cf_pin: Rect::new(cf_x - EXIT_WIDTH / 2, edge, cf_x + EXIT_WIDTH / 2, edge + PIN_LENGTH),
+    })
+}
+
+/// Where OUT and IN leave: the first Cf site, the Ci site south of it in its column, and the centre
+/// lines of both exits.
+struct ExitColumn {
+    main: (usize, usize),
+    ci_site: (usize, usize),
+    cf_x: i64,
+    ci_x: i64,
+}
+
+fn exit_column(plan: &Floorplan, side: i64) -> Result<ExitColumn, LayoutError> {
+    let main = plan
+        .sites()
+        .find(|&(row, column)| plan.role(row, column) == Role::Cf)
+        .ok_or_else(|| LayoutError::Unroutable("the array holds no Cf unit".into()))?;
+    let ci_row = (1..main.0)
+        .find(|&row| plan.role(row, main.1) == Role::Ci)
+        .ok_or_else(|| LayoutError::Unroutable("no Ci unit lies south of the Cf units in their column".into()))?;
+    let column_x = site_origin(main.1, side) + side / 2;
+    let cf_x = rules::snap_down(column_x - side / 4);
+    let ci_x = rules::snap_down(column_x + side / 4);
+    if ci_x - cf_x <= EXIT_WIDTH {
+        return Err(LayoutError::Unroutable(format!(
+            "a unit of {} um is too narrow for the OUT and IN exits of {} um side by side",
+            side as f64 / 1000.0,
+            EXIT_WIDTH as f64 / 1000.0
+        )));
+    }
+    Ok(ExitColumn {
+        main,
+        ci_site: (ci_row, main.1),
+        cf_x,
+        ci_x,
     })
 }
 

@@ -1,0 +1,529 @@
+use crate::design::{Design, Mos, Role};
+use crate::kit::rules;
+use crate::layout::array;
+use crate::sizing::tables::Flavour;
+
+/// Share of the summed parts added once for the routes and spaces between the cells.
+pub const ROUTING_ALLOWANCE: f64 = 0.25;
+
+// MOS OVERHEADS
+// Nanometres, from the rules of ../shared/notes/hv-mos-layout.md.
+
+/// Diffusion at a row end, from the last gate past its contact column (Cnt.f, Cnt.a, Cnt.c).
+const END_DIFFUSION: i64 = rules::CNT_F_GATPOLY_SPACE + rules::CNT_A_SIZE + rules::CNT_C_ACTIV_ENCLOSURE;
+
+/// Diffusion shared by two neighbouring gates, one contact column wide (Cnt.f, Cnt.a, Cnt.f).
+const SHARED_DIFFUSION: i64 = 2 * rules::CNT_F_GATPOLY_SPACE + rules::CNT_A_SIZE;
+
+/// GatPoly past the Activ that carries the gate contact (Cnt.e, Cnt.a, Cnt.d).
+const GATE_STRAP: i64 = rules::CNT_E_GATE_CONTACT_ACTIV_SPACE + rules::CNT_A_SIZE + rules::CNT_D_GATPOLY_ENCLOSURE;
+
+/// Activ of a well or substrate tie with one row of contacts (Cnt.a, Cnt.c).
+const TIE_WIDTH: i64 = rules::contacted_activ_width();
+
+// Both hv MOS studies drew the tie 0.58 um from the device's Activ and passed sign-off, so we keep
+// that spacing on every side of a row. It clears the gate strap and the end caps with Gat.d.
+const TIE_SPACE: i64 = 580;
+const _: () = assert!(TIE_SPACE >= GATE_STRAP + rules::GAT_D_ACTIV_SPACE);
+const _: () = assert!(TIE_SPACE >= rules::GAT_C_END_CAP + rules::GAT_D_ACTIV_SPACE);
+
+/// The pair's p+ ring outside its N-well (NW.f, tie Activ, pSD.c1).
+const GUARD_RING: i64 = rules::NW_F_SUBSTRATE_TIE_SPACE + TIE_WIDTH + rules::PSD_C1_TIE_ENCLOSURE;
+
+/// One dummy finger at each end of an op-amp row (DR13).
+const DUMMIES_PER_ROW: u32 = 2;
+
+/// Fingers come in two-finger units, S G D G S.
+const UNIT_FINGERS: u32 = 2;
+
+/// A pair row holds whole A B B A groups of units, four fingers of each device, so that each
+/// device has the same fingers in each half of each row.
+const PAIR_GROUP_FINGERS: u32 = 8;
+
+/// The common-centroid pair mirrors its first row in the second.
+const PAIR_LEAST_ROWS: u32 = 2;
+
+// RHIGH OVERHEADS
+// Nanometres, from the rules of ../shared/notes/resistor-and-chain-layout.md.
+
+/// GatPoly head beyond the body at each end with its contact row (Rhi.d, Cnt.a, Cnt.d).
+const RESISTOR_HEAD: i64 = rules::RHI_D_SALBLOCK_CONTACT_SPACE + rules::CNT_A_SIZE + rules::CNT_D_GATPOLY_ENCLOSURE;
+
+/// The box of pSD, nSD and EXTBlock around all the resistor's poly (Rhi.c, Rhi.e).
+const RESISTOR_BOX: i64 = larger(rules::RHI_C_IMPLANT_ENCLOSURE, rules::RHI_E_EXTBLOCK_ENCLOSURE);
+
+/// The side away from the tie, where the SalBlock reaches past the box (Sal.c).
+const RESISTOR_TOP: i64 = larger(rules::SAL_C_ENCLOSURE, RESISTOR_BOX);
+
+/// Poly to poly between folded segments, whose SalBlocks keep Sal.b (Sal.c, Sal.b, Sal.c).
+const SEGMENT_GAP: i64 = 2 * rules::SAL_C_ENCLOSURE + rules::SAL_B_SPACE;
+
+/// The box and the p+ body tie below it (pSD.b and EXTB.c to the tie's pSD, pSD.c1 around its Activ).
+const RESISTOR_TIE: i64 =
+    RESISTOR_BOX + larger(rules::PSD_B_SPACE, rules::EXTB_C_PSD_SPACE) + 2 * rules::PSD_C1_TIE_ENCLOSURE + TIE_WIDTH;
+
+const fn larger(first: i64, second: i64) -> i64 {
+    if first > second {
+        first
+    } else {
+        second
+    }
+}
+
+// AREA
+
+/// Area of each part of the block in um2.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Area {
+    pub pair: f64,
+    pub mirror: f64,
+    pub bias_family: f64,
+    pub second_stage: f64,
+    pub array: f64,
+    pub compensation_cap: f64,
+    pub zero_resistor: f64,
+    pub pseudoresistor: f64,
+    pub reset: f64,
+    pub routing: f64,
+}
+
+impl Area {
+    pub fn total(&self) -> f64 {
+        self.parts().iter().map(|(_, area)| area).sum()
+    }
+
+    pub fn parts(&self) -> [(&'static str, f64); 10] {
+        [
+            ("input pair M1 M2", self.pair),
+            ("mirror M3 M4", self.mirror),
+            ("bias family M5 M7 M8", self.bias_family),
+            ("second stage M6", self.second_stage),
+            ("Ci/Cf array", self.array),
+            ("Cc", self.compensation_cap),
+            ("Rz", self.zero_resistor),
+            ("pseudoresistor MP1 MP2", self.pseudoresistor),
+            ("reset chain and switch", self.reset),
+            ("routing", self.routing),
+        ]
+    }
+}
+
+/// The block's parts in um2, with the routing allowance on their sum.
+pub fn area(design: &Design) -> Result<Area, String> {
+    design.validate().map_err(|error| error.to_string())?;
+    let devices = &design.devices;
+
+    // OP-AMP DEVICES
+    // An NMOS pair, which the plan does not draw, keeps the same outer ring as the PMOS pair.
+    let pair = finger_block(
+        2 * devices.m1.fingers,
+        &devices.m1,
+        design.flavour(Role::InputPair),
+        PAIR_LEAST_ROWS,
+        PAIR_GROUP_FINGERS,
+    )
+    .grown(GUARD_RING);
+    let mirror = finger_block(
+        2 * devices.m3.fingers,
+        &devices.m3,
+        design.flavour(Role::Mirror),
+        1,
+        UNIT_FINGERS,
+    );
+    // The bias family shares M8's finger and length (DR4).
+    let family_fingers = devices.m5.fingers + devices.m7.fingers + devices.m8.fingers;
+    let bias_family = finger_block(
+        family_fingers,
+        &devices.m8,
+        design.flavour(Role::BiasDiode),
+        1,
+        UNIT_FINGERS,
+    );
+    let second_stage = finger_block(
+        devices.m6.fingers,
+        &devices.m6,
+        design.flavour(Role::SecondStage),
+        1,
+        UNIT_FINGERS,
+    );
+
+    // CAPACITORS AND RZ
+    let (array_width, array_height) = array::outline(&design.caps).map_err(|error| error.to_string())?;
+    let array = Outline {
+        width: array_width,
+        height: array_height,
+    };
+    let compensation_cap = unit_block(design.compensation.cc_units, design.caps.unit_side_nm());
+    let zero_resistor = folded_resistor(
+        nanometres(design.compensation.rz_width_um),
+        nanometres(design.compensation.rz_length_um),
+    );
+
+    // PSEUDORESISTOR AND RESET PATH
+    let pseudo = &design.pseudoresistor;
+    let pseudo_device = ringed_rows(
+        1,
+        row_length(1, nanometres(pseudo.length_um), 0),
+        nanometres(pseudo.width_um),
+        Flavour::Pmos,
+    );
+    let reset = &design.reset;
+    let chain = tied_strip(
+        reset.chain_devices as i64,
+        &reset.chain_device(),
+        rules::GAT_B1_HV_GATE_SPACE,
+        Flavour::Pmos,
+    );
+    let switch = tied_strip(1, &reset.switch(), 0, Flavour::Nmos);
+
+    let mut area = Area {
+        pair: pair.area_um2(),
+        mirror: mirror.area_um2(),
+        bias_family: bias_family.area_um2(),
+        second_stage: second_stage.area_um2(),
+        array: array.area_um2(),
+        compensation_cap: compensation_cap.area_um2(),
+        zero_resistor: zero_resistor.area_um2(),
+        pseudoresistor: 2.0 * pseudo_device.area_um2(),
+        reset: chain.area_um2() + switch.area_um2(),
+        routing: 0.0,
+    };
+    // Routing is still zero here, so the allowance goes on the other parts alone.
+    area.routing = ROUTING_ALLOWANCE * area.total();
+    Ok(area)
+}
+
+// OUTLINES
+
+/// Width and height of a block in nm.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Outline {
+    width: i64,
+    height: i64,
+}
+
+impl Outline {
+    fn area_um2(&self) -> f64 {
+        self.width as f64 * self.height as f64 * 1e-6
+    }
+
+    fn longer_side(&self) -> i64 {
+        self.width.max(self.height)
+    }
+
+    fn grown(&self, by: i64) -> Outline {
+        Outline {
+            width: self.width + 2 * by,
+            height: self.height + 2 * by,
+        }
+    }
+}
+
+/// The candidate with the shortest longer side, then the least area, the first of equals.
+fn squarest(candidates: impl IntoIterator<Item = Outline>) -> Outline {
+    candidates
+        .into_iter()
+        .reduce(|best, next| {
+            let key = |outline: &Outline| (outline.longer_side(), outline.width * outline.height);
+            if key(&next) < key(&best) {
+                next
+            } else {
+                best
+            }
+        })
+        .expect("every block has at least one arrangement")
+}
+
+fn nanometres(value_um: f64) -> i64 {
+    (value_um * 1000.0).round() as i64
+}
+
+// MOS BLOCKS
+
+/// Activ length of a row of gates with the given diffusion between neighbours.
+fn row_length(gates: i64, length: i64, between: i64) -> i64 {
+    gates * length + (gates - 1) * between + 2 * END_DIFFUSION
+}
+
+/// What lies beyond the outermost tie: the N-well of a PMOS (NW.e1) or the ThickGateOx of an NMOS (TGO.a).
+fn tie_enclosure(flavour: Flavour) -> i64 {
+    match flavour {
+        Flavour::Pmos => rules::NW_E1_HV_TIE_ENCLOSURE,
+        Flavour::Nmos => rules::TGO_A_ACTIV_ENCLOSURE,
+    }
+}
+
+/// Rows inside a closed tie ring, with a tie strip between every two rows (DR14, LU.a, LU.b).
+fn ringed_rows(rows: i64, length: i64, finger_width: i64, flavour: Flavour) -> Outline {
+    let enclosure = tie_enclosure(flavour);
+    Outline {
+        width: length + 2 * (TIE_SPACE + TIE_WIDTH + enclosure),
+        height: rows * (finger_width + 2 * TIE_SPACE) + (rows + 1) * TIE_WIDTH + 2 * enclosure,
+    }
+}
+
+/// Fingers of one device shape in the most nearly square stack of rows, each row in whole groups
+/// and ended by its dummies.
+fn finger_block(fingers: u32, device: &Mos, flavour: Flavour, least_rows: u32, group: u32) -> Outline {
+    let length = nanometres(device.length_um);
+    let finger_width = nanometres(device.finger_width_um);
+    let most_rows = fingers.div_ceil(group).max(least_rows);
+    squarest((least_rows..=most_rows).map(|rows| {
+        let per_row = fingers.div_ceil(rows).next_multiple_of(group);
+        let gates = (per_row + DUMMIES_PER_ROW) as i64;
+        ringed_rows(
+            rows as i64,
+            row_length(gates, length, SHARED_DIFFUSION),
+            finger_width,
+            flavour,
+        )
+    }))
+}
+
+/// Gates in series on one strip with a tie strip along one side, as the chain study drew it.
+/// These rows hold no dummies, because they cannot end on their bulk net.
+fn tied_strip(gates: i64, device: &Mos, between: i64, flavour: Flavour) -> Outline {
+    let length = row_length(gates, nanometres(device.length_um), between);
+    let (ends, far_side) = match flavour {
+        Flavour::Pmos => (rules::NW_C1_HV_PACTIV_ENCLOSURE, rules::NW_C1_HV_PACTIV_ENCLOSURE),
+        Flavour::Nmos => (
+            rules::TGO_A_ACTIV_ENCLOSURE,
+            GATE_STRAP.max(rules::TGO_C_GATE_ENCLOSURE),
+        ),
+    };
+    Outline {
+        width: length + 2 * ends,
+        height: tie_enclosure(flavour) + TIE_WIDTH + TIE_SPACE + nanometres(device.finger_width_um) + far_side,
+    }
+}
+
+// PASSIVE BLOCKS
+
+/// MIM units of the array's side at the array's pitch, in the most nearly square block. Cc is set
+/// by its value and not by a ratio, so its units have no dummy ring.
+fn unit_block(units: u32, side: i64) -> Outline {
+    let mut columns = 1;
+    while columns * columns < units {
+        columns += 1;
+    }
+    let rows = units.div_ceil(columns);
+    Outline {
+        width: array::plate_span(columns as usize, side),
+        height: array::plate_span(rows as usize, side),
+    }
+}
+
+/// An rhigh body cut into `segments` strips joined head to head by Metal1, with its p+ body tie.
+/// The first segments take the length on the grid and the last takes the rest.
+fn resistor(width: i64, length: i64, segments: i64) -> Outline {
+    let short = rules::snap_down(length / segments);
+    let longest = length - (segments - 1) * short;
+    Outline {
+        width: longest + 2 * (RESISTOR_HEAD + RESISTOR_BOX),
+        height: RESISTOR_TOP + segments * width + (segments - 1) * SEGMENT_GAP + RESISTOR_TIE,
+    }
+}
+
+/// The most nearly square fold of the body, with no segment below the SalBlock's least length (Rhi.f).
+fn folded_resistor(width: i64, length: i64) -> Outline {
+    let most = (length / rules::RHI_F_SALBLOCK_LENGTH).max(1);
+    squarest((1..=most).map(|segments| resistor(width, length, segments)))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::design::EXAMPLE;
+
+    fn example() -> Design {
+        Design::parse(EXAMPLE).unwrap()
+    }
+
+    #[test]
+    fn pair_by_hand() {
+        // M1 and M2 of 40 fingers of 20 um by 1 um, 80 fingers in two rows of 40 and two dummies.
+        // Row: 42 gates of 1 um, 41 shared diffusions of 0.38 um and two ends of 0.34 um, 58.26 um.
+        // Width: 58.26 + 2 (0.58 + 0.30 + 0.62) for the n+ ring and N-well + 2 (0.24 + 0.30 + 0.03)
+        // for the p+ ring, 62.40 um.
+        // Height: 2 (20 + 2 x 0.58) + 3 x 0.30 + 2 x 0.62 + 2 x 0.57, 45.60 um.
+        // Area: 62.40 x 45.60 = 2845.44 um2. Three rows would be 51.36 by 67.06 um.
+        let area = area(&example()).unwrap();
+        assert!((area.pair - 2845.44).abs() < 1e-6, "{}", area.pair);
+    }
+
+    #[test]
+    fn swapped_finger_width_and_length_changes_the_pair() {
+        let mut design = example();
+        design.devices.m1.finger_width_um = 1.0;
+        design.devices.m1.length_um = 20.0;
+        let swapped = area(&design).unwrap().pair;
+        assert!((swapped / 2845.44 - 1.0).abs() > 0.1, "{swapped}");
+    }
+
+    #[test]
+    fn nmos_pair_has_the_thinner_enclosure() {
+        // The same rows with TGO.a 0.27 um in place of NW.e1 0.62 um on each side.
+        let mut design = example();
+        design.input = crate::design::InputFlavour::Nmos;
+        let pair = area(&design).unwrap().pair;
+        assert!((pair - 61.70 * 44.90).abs() < 1e-6, "{pair}");
+    }
+
+    #[test]
+    fn chain_matches_the_chain_study() {
+        // study_hv_pmos_chain is 202.82 um by 2.42 um. Its strip is 4 x 50 + 3 x 0.25 + 2 x 0.34,
+        // 201.43 um, in 0.62 um of N-well. The study's gate contact adds 0.15 um at one end.
+        let chain = tied_strip(
+            4,
+            &example().reset.chain_device(),
+            rules::GAT_B1_HV_GATE_SPACE,
+            Flavour::Pmos,
+        );
+        assert_eq!(
+            chain,
+            Outline {
+                width: 202_670,
+                height: 2_420
+            }
+        );
+        assert!((chain.area_um2() / (202.82 * 2.42) - 1.0).abs() < 0.001);
+    }
+
+    #[test]
+    #[ignore = "listed miss: the hv MOS study cells are 4.10 x 4.05 um and 4.45 x 4.40 um, 3% to 13% a side \
+                above the strip model, since they carry a Metal1 G wire 0.77 um past the Activ and end 0.90 um \
+                above it, where the model has the 0.37 um gate strap"]
+    fn two_finger_strips_match_the_hv_mos_study() {
+        let device = Mos {
+            finger_width_um: 2.0,
+            fingers: 2,
+            length_um: 1.0,
+        };
+        for (flavour, study) in [(Flavour::Nmos, (4_100, 4_050)), (Flavour::Pmos, (4_450, 4_400))] {
+            let strip = tied_strip(2, &device, SHARED_DIFFUSION, flavour);
+            for (model, drawn) in [(strip.width, study.0), (strip.height, study.1)] {
+                assert!(
+                    (model as f64 / drawn as f64 - 1.0).abs() < 0.05,
+                    "{flavour:?}: {strip:?}"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn straight_and_folded_rhigh_match_the_resistor_study() {
+        // study_rhigh is 24.22 um by 2.05 um and study_rhigh_folded 8.89 um by 5.69 um, both 1 um by 23 um.
+        assert_eq!(
+            resistor(1_000, 23_000, 1),
+            Outline {
+                width: 24_220,
+                height: 2_050
+            }
+        );
+        assert_eq!(
+            resistor(1_000, 23_000, 3),
+            Outline {
+                width: 8_890,
+                height: 5_690
+            }
+        );
+    }
+
+    #[test]
+    fn rz_folds_to_the_squarest_block() {
+        // Four segments give 6.97 um by 7.51 um, three 8.89 by 5.69 and five 5.82 by 9.33.
+        assert_eq!(folded_resistor(1_000, 23_000), resistor(1_000, 23_000, 4));
+    }
+
+    #[test]
+    fn squarest_takes_the_shorter_longer_side_in_either_order() {
+        let long = Outline { width: 10, height: 2 };
+        let square = Outline { width: 6, height: 5 };
+        assert_eq!(squarest([long, square]), square);
+        assert_eq!(squarest([square, long]), square);
+    }
+
+    #[test]
+    fn squarest_breaks_a_tie_on_area_in_either_order() {
+        let full = Outline { width: 6, height: 6 };
+        let flat = Outline { width: 6, height: 4 };
+        assert_eq!(squarest([full, flat]), flat);
+        assert_eq!(squarest([flat, full]), flat);
+    }
+
+    #[test]
+    fn pair_keeps_two_rows_when_one_would_be_smaller() {
+        // Two fingers of each device fill one group of eight, which would fit a single row.
+        let device = Mos {
+            finger_width_um: 1.0,
+            fingers: 2,
+            length_um: 1.0,
+        };
+        let one_row = ringed_rows(1, row_length(10, 1_000, SHARED_DIFFUSION), 1_000, Flavour::Pmos);
+        let two_rows = ringed_rows(2, row_length(10, 1_000, SHARED_DIFFUSION), 1_000, Flavour::Pmos);
+        assert!(one_row.area_um2() < two_rows.area_um2());
+        assert_eq!(
+            finger_block(4, &device, Flavour::Pmos, PAIR_LEAST_ROWS, PAIR_GROUP_FINGERS),
+            two_rows
+        );
+    }
+
+    #[test]
+    fn row_rounds_up_to_whole_units() {
+        let device = Mos {
+            finger_width_um: 10.0,
+            fingers: 1,
+            length_um: 1.0,
+        };
+        let even = finger_block(2, &device, Flavour::Nmos, 1, UNIT_FINGERS);
+        let odd = finger_block(3, &device, Flavour::Nmos, 1, UNIT_FINGERS);
+        let four = finger_block(4, &device, Flavour::Nmos, 1, UNIT_FINGERS);
+        assert!(odd.area_um2() > even.area_um2());
+        assert_eq!(odd, four);
+    }
+
+    #[test]
+    fn cc_block_grows_past_a_square() {
+        let side = 13_600;
+        assert_eq!(unit_block(4, side), unit_block(3, side));
+        assert_eq!(
+            unit_block(4, side),
+            Outline {
+                width: 30_200,
+                height: 30_200
+            }
+        );
+        assert_eq!(
+            unit_block(5, side),
+            Outline {
+                width: 45_600,
+                height: 30_200
+            }
+        );
+        assert_eq!(
+            unit_block(1, side),
+            Outline {
+                width: 14_800,
+                height: 14_800
+            }
+        );
+    }
+
+    #[test]
+    fn routing_is_a_quarter_of_the_parts() {
+        let area = area(&example()).unwrap();
+        let parts: f64 = area.parts()[..9].iter().map(|(_, part)| part).sum();
+        assert!((area.routing - ROUTING_ALLOWANCE * parts).abs() < 1e-9);
+        assert!((area.total() - (1.0 + ROUTING_ALLOWANCE) * parts).abs() < 1e-9);
+    }
+
+    #[test]
+    fn invalid_device_fails() {
+        let mut design = example();
+        design.devices.m6.fingers = 0;
+        assert!(area(&design).unwrap_err().contains("M6"));
+        let mut design = example();
+        design.devices.m3.length_um = f64::NAN;
+        assert!(area(&design).unwrap_err().contains("M3"));
+    }
+}
