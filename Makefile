@@ -6,8 +6,10 @@ SOURCES := Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 export CARGO_TARGET_DIR := build/target
 
 LIMITS := signoff/preamp.limits.toml
+FIXED_PARTS := designs/fixed_parts.toml
+SIZED := build/design/preamp.toml
 
-.PHONY: all views tables predict checks test test-example signoff crossings clean
+.PHONY: all views tables predict design checks test test-example test-corner signoff crossings bench clean
 
 all: views
 
@@ -35,6 +37,15 @@ build/tables/built: $(SULGM) $(LIMITS)
 	$(SULGM) tables --limits $(LIMITS) --out build/tables
 	touch $@
 
+# SIZING
+# sulgm size writes the sized design under build, where signoff compares it with the committed
+# file. make design puts it in place of the committed one.
+$(SIZED): $(SULGM) build/tables/built $(LIMITS) $(FIXED_PARTS)
+	$(SULGM) size --limits $(LIMITS) --tables build/tables --fixed $(FIXED_PARTS) --out $@ --runs build/size
+
+design: $(SIZED)
+	cp $(SIZED) $(DESIGN)
+
 # PREDICTIONS
 predict: tables
 	$(SULGM) predict --design $(DESIGN) --limits $(LIMITS) --tables build/tables
@@ -50,6 +61,9 @@ test:
 
 test-example:
 	cargo test --release --locked --test worked_example
+
+test-corner:
+	cargo test --release --locked --lib worst_corner
 
 # SIGNOFF
 signoff: views
@@ -70,5 +84,11 @@ crossings: views
 	done
 	cat build/crossings/*.txt
 
+# BENCHMARK
+# Outside CI: the wall time of sulgm size, which prints its points and its ngspice runs.
+bench: $(SULGM) build/tables/built
+	mkdir -p build/bench
+	bash -c 'time $(SULGM) size --limits $(LIMITS) --tables build/tables --fixed $(FIXED_PARTS) --out build/bench/preamp.toml --runs build/bench/runs' 2>&1 | tee build/bench/size.txt
+
 clean:
-	rm -rf build/spice build/gds build/lef build/tables build/tests
+	rm -rf build/spice build/gds build/lef build/tables build/tests build/design build/size build/bench

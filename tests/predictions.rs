@@ -29,6 +29,9 @@ const GAIN_TOLERANCE_DB: f64 = 0.1;
 const LOW_CORNER_TOLERANCE: f64 = 0.30;
 /// The closed reset path against an AC measurement of the same cell.
 const RESET_TOLERANCE: f64 = 0.05;
+/// The switch's step from its charge estimate against the settle bench. A lost half of the
+/// channel charge or a lost overlap is far outside.
+const SWITCH_STEP_TOLERANCE: f64 = 0.40;
 
 // SETUP
 /// Tables of the three corners and the netlists of the default design, built once into one
@@ -321,4 +324,20 @@ fn predict_with_a_broken_design_fails() {
     let stderr = text(&output.stderr);
     assert_eq!(output.status.code(), Some(2), "{stderr}");
     assert!(stderr.contains("bias family"), "{stderr}");
+}
+
+/// The step that the reset switch leaves on OUT when RST falls, which the optimiser's settle
+/// check holds at half the settle band, against the settle bench's fall_step_mv.
+#[test]
+fn switch_step_matches_the_settle_bench_at_tt_and_fast() {
+    for name in ["tt", "fast"] {
+        let (corner, prediction) = built().corner(name);
+        let table = Table::load(&built().folder.join("tables"), corner).unwrap();
+        let design = Design::load(&root().join(common::DESIGN)).unwrap();
+        let sweeps = sulgm::sizing::bias::Sweeps::new(&table);
+        let predicted = sulgm::optimize::evaluate::switch_step(&sweeps, &design, &prediction.bias, prediction.network.cf).unwrap();
+        let printed = figures(&format!("settle_{name}"), &bench_deck("settle.sp", corner, &netlist(), ""));
+        let simulated = figure(&printed, "fall_step_mv").abs() * 1e-3;
+        assert_within(&format!("switch step at {name}"), predicted, simulated, SWITCH_STEP_TOLERANCE);
+    }
 }

@@ -60,7 +60,7 @@ fn ring_sites(units: &[(i32, i32, i32, i32)]) -> Vec<(i32, i32, i32, i32)> {
 }
 
 fn rings(gds: &Path) -> (Option<i32>, String, String) {
-    rings_against(gds, Path::new(common::DESIGN))
+    rings_against(gds, Path::new(common::HAND_DESIGN))
 }
 
 fn rings_against(gds: &Path, design: &Path) -> (Option<i32>, String, String) {
@@ -74,7 +74,7 @@ fn rings_against(gds: &Path, design: &Path) -> (Option<i32>, String, String) {
 
 /// The default design with one line of its capacitor array changed, written into the run folder.
 fn array_variant(folder: &Path, from: &str, to: &str) -> PathBuf {
-    let text = std::fs::read_to_string(common::root().join(common::DESIGN)).unwrap();
+    let text = std::fs::read_to_string(common::root().join(common::HAND_DESIGN)).unwrap();
     assert!(text.contains(from), "the default design has no line {from}");
     let path = folder.join(format!("design_{}.toml", to.replace([' ', '='], "")));
     std::fs::write(&path, text.replacen(from, to, 1)).unwrap();

@@ -2,7 +2,7 @@ use std::path::Path;
 
 use crate::design::{Design, Mos, Role};
 use crate::optimize::area;
-use crate::optimize::rows::{Figure, Row, Specification, SETTLE_BAND, STEP_SHARE};
+use crate::optimize::rows::{worst_corner, Figure, Row, Specification, SETTLE_BAND, STEP_SHARE};
 use crate::sizing::bias::{self, Bias, Device, Sweeps};
 use crate::sizing::ekv;
 use crate::sizing::loop_gain::{self, Network, Stability};
@@ -153,9 +153,10 @@ impl Evaluation {
         self.corners.iter().map(|corner| corner.value(row.figure, self.area_um2)).collect()
     }
 
-    /// Least slack of the row over the corners.
+    /// Slack of the row at its worst corner, which decides whether the row holds.
     pub fn slack(&self, row: &Row) -> f64 {
-        self.values(row).iter().map(|value| row.slack(*value)).fold(f64::INFINITY, f64::min)
+        let values = self.values(row);
+        worst_corner(row, &values).map_or(f64::NEG_INFINITY, |index| row.slack(values[index]))
     }
 
     /// Every row holds at every corner.
@@ -248,7 +249,7 @@ fn evaluate_corner(model: &CornerModel, design: &Design) -> Result<CornerFigures
     let current_noise = model.rinc.current_noise(&table.corner);
     let noise = NOISE_FREQUENCIES
         .iter()
-        .map(|frequency| noise::predict(table, design, &bias, current_noise, *frequency))
+        .map(|frequency| noise::predict_on(&model.sweeps, design, &bias, current_noise, *frequency))
         .collect::<Result<Vec<_>, String>>()?;
     let (_, cf) = noise::feedback_capacitors(table, design)?;
     Ok(CornerFigures {

@@ -54,6 +54,8 @@ pub struct Search<'a> {
     /// Rows that this search holds besides the binding rows and the plan's checks.
     pub extra: Vec<Row>,
     pub limit: usize,
+    /// Stride of the coarse passes, STRIDE unless a test scales it with a coarser list.
+    pub stride: usize,
     pub progress: bool,
     count: AtomicUsize,
     reached: Mutex<Vec<Reached>>,
@@ -80,6 +82,7 @@ impl<'a> Search<'a> {
             evaluator,
             extra,
             limit: POINT_LIMIT,
+            stride: STRIDE,
             progress: false,
             count: AtomicUsize::new(0),
             reached: Mutex::new(reached),
@@ -145,41 +148,23 @@ impl<'a> Search<'a> {
 
     // LINE SEARCH
     /// The largest inversion index at which every row of the depth holds, with its evaluation.
-    /// A coarse pass at STRIDE finds the largest feasible index on its grid, and a bisection
-    /// between it and the next coarse index finds the edge. This is exact wherever the feasible
-    /// indices form one run of at least STRIDE, which the test against the full grid relies on.
     fn line_search(
         &self,
         count: usize,
         depth: Depth,
         at: impl Fn(usize) -> Point + Sync,
     ) -> Result<Option<(usize, Evaluation, Design)>, String> {
-        let coarse = coarse_indices(count);
-        let mut feasible: Option<(usize, Evaluation, Design)> = None;
-        let mut above: Option<usize> = None;
-        for &index in coarse.iter().rev() {
-            match self.slack(&at(index), depth)? {
+        let mut kept: Vec<(usize, Evaluation, Design)> = Vec::new();
+        let index = largest_feasible(count, self.stride, |index| {
+            Ok(match self.slack(&at(index), depth)? {
                 Some((slack, evaluation, design)) if slack >= 0.0 => {
-                    feasible = Some((index, evaluation, design));
-                    break;
+                    kept.push((index, evaluation, design));
+                    true
                 }
-                _ => above = Some(index),
-            }
-        }
-        let Some(mut best) = feasible else {
-            return Ok(None);
-        };
-        let Some(mut high) = above else {
-            return Ok(Some(best));
-        };
-        while high - best.0 > 1 {
-            let middle = (best.0 + high) / 2;
-            match self.slack(&at(middle), depth)? {
-                Some((slack, evaluation, design)) if slack >= 0.0 => best = (middle, evaluation, design),
-                _ => high = middle,
-            }
-        }
-        Ok(Some(best))
+                _ => false,
+            })
+        })?;
+        Ok(index.and_then(|index| kept.into_iter().find(|(kept_index, _, _)| *kept_index == index)))
     }
 
     // STAGES
@@ -190,35 +175,44 @@ impl<'a> Search<'a> {
     pub fn run(&self, reference: &Point) -> Result<Outcome, String> {
         let space = self.builder.space;
         space.validate()?;
-        let mut tuples = Vec::new();
+        if space.unit_sides_um.windows(2).any(|pair| !(pair[1] > pair[0])) {
+            return Err("the unit sides of the search space must rise".to_string());
+        }
+        // A family is a tuple without its unit side. Noise falls as the unit grows, since Ci
+        // grows and Cin stays, so each family holds the noise rows from its least unit upward.
+        let mut families = Vec::new();
         for &pair_length_um in &space.pair_lengths_um {
             for &mirror_length_um in &space.mirror_lengths_um {
-                for &unit_side_um in &space.unit_sides_um {
-                    for &cf_units in &space.cf_units {
-                        for &tail_ratio in &space.tail_ratios {
-                            tuples.push(Point {
-                                pair_length_um,
-                                mirror_length_um,
-                                unit_side_um,
-                                cf_units,
-                                tail_ratio,
-                                ..*reference
-                            });
-                        }
+                for &cf_units in &space.cf_units {
+                    for &tail_ratio in &space.tail_ratios {
+                        families.push(Point {
+                            pair_length_um,
+                            mirror_length_um,
+                            cf_units,
+                            tail_ratio,
+                            ..*reference
+                        });
                     }
                 }
             }
         }
+        let units = space.unit_sides_um.len();
+        let tuple = |family: usize, unit: usize| Point {
+            unit_side_um: space.unit_sides_um[unit],
+            ..families[family]
+        };
+
         // Least-area order of the tuples, with M1 and M3 at the smallest size the space allows.
         let top = space.inversion.len() - 1;
-        let bounds: Vec<Option<f64>> = tuples
+        let indices: Vec<(usize, usize)> = (0..families.len()).flat_map(|family| (0..units).map(move |unit| (family, unit))).collect();
+        let bounds: Vec<Option<f64>> = indices
             .par_iter()
-            .map(|tuple| self.area_bound(&Point { pair_ic: top, mirror_ic: top, ..*tuple }))
+            .map(|&(family, unit)| self.area_bound(&Point { pair_ic: top, mirror_ic: top, ..tuple(family, unit) }))
             .collect();
-        let mut order: Vec<(f64, usize)> = bounds
+        let mut order: Vec<(f64, (usize, usize))> = indices
             .iter()
-            .enumerate()
-            .filter_map(|(index, bound)| bound.map(|bound| (bound, index)))
+            .zip(&bounds)
+            .filter_map(|(index, bound)| bound.map(|bound| (bound, *index)))
             .collect();
         order.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
 
@@ -226,6 +220,8 @@ impl<'a> Search<'a> {
         let mut best: Option<Found> = None;
         let mut stage_points = [0usize; 2];
         let mut stopped = false;
+        let mut least_unit: HashMap<usize, Option<usize>> = HashMap::new();
+        let mut first: HashMap<(usize, usize), Option<(Point, f64)>> = HashMap::new();
         for batch in order.chunks(BATCH) {
             if let Some(found) = &best {
                 if batch[0].0 >= found.evaluation.area_um2 {
@@ -237,12 +233,52 @@ impl<'a> Search<'a> {
                 break;
             }
             let before = self.points();
-            let candidates: Vec<Option<(Point, f64)>> = batch
+            let live: Vec<(usize, usize)> = batch
+                .iter()
+                .map(|(_, index)| *index)
+                .filter(|(family, unit)| least_unit.get(family).map_or(true, |least| least.is_some_and(|least| *unit >= least)))
+                .collect();
+            let results: Vec<((usize, usize), Option<(Point, f64)>)> = live
                 .par_iter()
-                .map(|(_, index)| self.first_stage(&tuples[*index]))
+                .map(|&(family, unit)| match first.get(&(family, unit)) {
+                    Some(known) => Ok(((family, unit), *known)),
+                    None => self.first_stage(&tuple(family, unit)).map(|result| ((family, unit), result)),
+                })
                 .collect::<Result<_, String>>()?;
+
+            // UNIT SIDE OF EACH FAMILY
+            // A family that misses at a unit side learns its least unit side by bisection, so
+            // that its smaller tuples are skipped later.
+            let mut missed: Vec<(usize, usize)> = Vec::new();
+            for ((family, unit), result) in &results {
+                first.insert((*family, *unit), *result);
+                if result.is_none() && !least_unit.contains_key(family) && !missed.iter().any(|(known, _)| known == family) {
+                    missed.push((*family, *unit));
+                }
+            }
+            let learned: Vec<(usize, Option<usize>)> = missed
+                .par_iter()
+                .map(|&(family, unit)| -> Result<_, String> {
+                    let feasible = |index: usize| self.holds_noise(&tuple(family, index));
+                    if !feasible(units - 1)? {
+                        return Ok((family, None));
+                    }
+                    let (mut low, mut high) = (unit, units - 1);
+                    while high - low > 1 {
+                        let middle = (low + high) / 2;
+                        if feasible(middle)? {
+                            high = middle;
+                        } else {
+                            low = middle;
+                        }
+                    }
+                    Ok((family, Some(high)))
+                })
+                .collect::<Result<_, String>>()?;
+            least_unit.extend(learned);
             stage_points[0] += self.points() - before;
-            let mut candidates: Vec<(Point, f64)> = candidates.into_iter().flatten().collect();
+
+            let mut candidates: Vec<(Point, f64)> = results.into_iter().filter_map(|(_, result)| result).collect();
             candidates.sort_by(|a, b| a.1.total_cmp(&b.1));
             for (candidate, bound) in candidates {
                 if best.as_ref().is_some_and(|found| bound >= found.evaluation.area_um2) {
@@ -327,10 +363,10 @@ impl<'a> Search<'a> {
                 .filter_map(|(index, scored)| scored.map(|(point, area)| (*index, point, area)))
                 .min_by(|a, b| a.2.total_cmp(&b.2).then(a.0.cmp(&b.0)))
         };
-        for mirror_ic in coarse_indices(count) {
+        for mirror_ic in coarse_indices(count, self.stride) {
             pair_for(mirror_ic, &mut tried)?;
         }
-        let mut step = STRIDE / 2;
+        let mut step = self.stride / 2;
         while step > 0 {
             let Some((centre, _, _)) = least(&tried) else {
                 return Ok(None);
@@ -341,6 +377,18 @@ impl<'a> Search<'a> {
             step /= 2;
         }
         Ok(least(&tried).map(|(_, point, area)| (point, area)))
+    }
+
+    /// Whether some M1 and M3 of the tuple hold the noise rows, which is whether `first_stage`
+    /// finds a point. It stops at the first mirror index that does.
+    fn holds_noise(&self, tuple: &Point) -> Result<bool, String> {
+        let count = self.builder.space.inversion.len();
+        for mirror_ic in coarse_indices(count, self.stride) {
+            if self.line_search(count, Depth::Noise, |pair_ic| Point { pair_ic, mirror_ic, ..*tuple })?.is_some() {
+                return Ok(true);
+            }
+        }
+        Ok(false)
     }
 
     /// The rest of the design for a stage-one candidate. For each second-stage ratio, the bias
@@ -507,11 +555,91 @@ impl<'a> Search<'a> {
     }
 }
 
-/// Every STRIDE-th index of a list, and its last.
-fn coarse_indices(count: usize) -> Vec<usize> {
-    let mut coarse: Vec<usize> = (0..count).step_by(STRIDE).collect();
+/// The largest index below `count` at which `feasible` holds. A coarse pass from the top at
+/// every stride-th index finds the largest feasible one on that grid, and a bisection between it
+/// and the coarse index above finds the edge. This is exact wherever the feasible indices form
+/// one run of at least the stride, which the test against the full grid relies on.
+pub fn largest_feasible(count: usize, stride: usize, mut feasible: impl FnMut(usize) -> Result<bool, String>) -> Result<Option<usize>, String> {
+    if count == 0 {
+        return Ok(None);
+    }
+    let mut found = None;
+    let mut above = None;
+    for index in coarse_indices(count, stride).into_iter().rev() {
+        if feasible(index)? {
+            found = Some(index);
+            break;
+        }
+        above = Some(index);
+    }
+    let Some(mut low) = found else {
+        return Ok(None);
+    };
+    let Some(mut high) = above else {
+        return Ok(Some(low));
+    };
+    while high - low > 1 {
+        let middle = (low + high) / 2;
+        if feasible(middle)? {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(Some(low))
+}
+
+/// Every stride-th index of a list, and its last.
+fn coarse_indices(count: usize, stride: usize) -> Vec<usize> {
+    let mut coarse: Vec<usize> = (0..count).step_by(stride.max(1)).collect();
     if coarse.last() != Some(&(count - 1)) {
         coarse.push(count - 1);
     }
     coarse
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn run(count: usize, first: usize, last: usize) -> (Option<usize>, usize) {
+        let mut calls = 0;
+        let found = largest_feasible(count, STRIDE, |index| {
+            calls += 1;
+            Ok(index >= first && index <= last)
+        })
+        .unwrap();
+        (found, calls)
+    }
+
+    #[test]
+    fn finds_the_top_of_a_feasible_run() {
+        assert_eq!(run(48, 3, 17).0, Some(17));
+        assert_eq!(run(48, 3, 16).0, Some(16));
+        assert_eq!(run(48, 3, 15).0, Some(15));
+        assert_eq!(run(48, 0, 47), (Some(47), 1));
+        assert_eq!(run(48, 40, 46).0, Some(46));
+        assert_eq!(run(1, 0, 0).0, Some(0));
+    }
+
+    #[test]
+    fn bounded_calls_and_no_run() {
+        let (found, calls) = run(48, 60, 70);
+        assert_eq!(found, None);
+        assert_eq!(calls, coarse_indices(48, STRIDE).len());
+        // A coarse pass of 7 and a bisection of 3 at most.
+        assert!(run(48, 3, 17).1 <= 10);
+        assert_eq!(run(0, 0, 0).0, None);
+    }
+
+    #[test]
+    fn a_run_shorter_than_the_stride_can_be_missed() {
+        // Indices 9 to 14 lie between the coarse points 8 and 16, so the pass sees none of them.
+        assert_eq!(run(48, 9, 14).0, None);
+    }
+
+    #[test]
+    fn a_failing_evaluation_stops_the_search() {
+        assert!(largest_feasible(48, STRIDE, |_| Err("broken".to_string())).is_err());
+    }
 }

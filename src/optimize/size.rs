@@ -9,7 +9,7 @@ use crate::optimize::rows::{worst_corner, Row, Specification};
 use crate::optimize::search::{Found, Outcome, Search, POINT_LIMIT, STRIDE};
 
 /// Points that each search of the trade against noise may evaluate.
-pub const TRADE_POINT_LIMIT: usize = 100_000;
+pub const TRADE_POINT_LIMIT: usize = 600_000;
 use crate::optimize::space::{Builder, FixedParts, Point, Space};
 use crate::sizing::tables::Table;
 
@@ -18,6 +18,8 @@ pub const FIXED_PARTS: &str = "designs/fixed_parts.toml";
 /// row's limit.
 pub const NOISE_TARGETS: [f64; 6] = [1.0, 1.25, 1.5, 2.0, 3.0, 4.0];
 pub const NOISE_TRADE_ROW: &str = "noise_1k";
+/// Benches that a simulation-in-the-loop search would run at each point and corner.
+const LOOP_BENCHES: usize = 4;
 
 pub struct Inputs {
     pub limits: PathBuf,
@@ -175,6 +177,13 @@ pub fn run(inputs: &Inputs) -> Result<String, String> {
     let Some(found) = outcome.found.as_ref() else {
         return Err(infeasible(&outcome));
     };
+    let _ = writeln!(
+        report,
+        "ngspice runs: {} for the tables, one for each corner, and {} for the fixed parts, against {} for the op, ac, noise and loop benches at every corner of every point evaluated",
+        specification.corners.len(),
+        2 * specification.corners.len(),
+        outcome.points * specification.corners.len() * LOOP_BENCHES
+    );
     let rows: Vec<Row> = evaluator
         .rows(Depth::Full, &[])
         .into_iter()
@@ -224,6 +233,15 @@ the design lies on the edge of the search space in {}", edges.join(", "));
             let _ = writeln!(report, "target_nv  area_um2  vn_1k_nv  vn_3k_nv  points  search");
             for (target, outcome) in &outcomes {
                 let _ = writeln!(report, "{target:9.1}  {}  {:6}  {}", low_noise(outcome), outcome.points, status(outcome));
+                if outcome.found.is_none() {
+                    for reached in outcome.reached.iter().filter(|reached| reached.slack < 0.0 && reached.value.is_finite()) {
+                        let _ = writeln!(
+                            report,
+                            "           {} reached {:.2} {} at {} at best",
+                            reached.row.name, reached.value, reached.row.unit, reached.corner
+                        );
+                    }
+                }
             }
         }
         None => {

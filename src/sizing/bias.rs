@@ -151,7 +151,6 @@ impl<'a> Device<'a> {
         Device::from_sweeps(sweeps, role.name(), design.flavour(role), design.devices.device(role))
     }
 
-    /// The tabulated point per um of width at this bias. VSB is left at 0.
     /// Whether `point` finds the bias inside the tables, without building its error.
     fn inside(&self, vgs: f64, vds: f64) -> bool {
         let (least, greatest) = (self.curves[0].0, self.curves[self.curves.len() - 1].0);
@@ -159,6 +158,7 @@ impl<'a> Device<'a> {
         vds >= least - 1e-9 && vds <= greatest + 1e-9 && vgs >= 0.0 && vgs <= top + 1e-9
     }
 
+    /// The tabulated point per um of width at this bias. VSB is left at 0.
     pub fn point(&self, vgs: f64, vds: f64) -> Result<DcPoint, String> {
         let (least, greatest) = (self.curves[0].0, self.curves[self.curves.len() - 1].0);
         if !(vds >= least - 1e-9 && vds <= greatest + 1e-9) {
@@ -188,9 +188,32 @@ impl<'a> Device<'a> {
         Ok(blend(curve[lower], curve[lower + 1], fraction, true, vgs, curve[lower].vds))
     }
 
-    /// Drain current of the whole device.
+    /// Drain current of the whole device. It repeats the arithmetic of `point` for the current
+    /// alone, since the bisections call it most of all.
     pub fn current(&self, vgs: f64, vds: f64) -> Result<f64, String> {
-        Ok(self.point(vgs, vds)?.id * self.width_um)
+        if !self.inside(vgs, vds) {
+            return Ok(self.point(vgs, vds)?.id * self.width_um);
+        }
+        let upper = self.curves.iter().position(|(value, _)| *value >= vds - 1e-9).unwrap_or(self.curves.len() - 1);
+        let lower = upper.saturating_sub(1);
+        let along = |curve: &[&DcPoint]| {
+            let index = ((vgs / VGS_STEP).floor() as usize).min(curve.len() - 2);
+            let fraction = (vgs - curve[index].vgs) / VGS_STEP;
+            let (a, b) = (curve[index].id, curve[index + 1].id);
+            if a > 0.0 && b > 0.0 {
+                (a.ln() + fraction * (b.ln() - a.ln())).exp()
+            } else {
+                a + fraction * (b - a)
+            }
+        };
+        let id = if lower == upper || (self.curves[upper].0 - vds).abs() < 1e-9 {
+            along(&self.curves[upper].1)
+        } else {
+            let (below, above) = (along(&self.curves[lower].1), along(&self.curves[upper].1));
+            let fraction = (vds - self.curves[lower].0) / (self.curves[upper].0 - self.curves[lower].0);
+            below + fraction * (above - below)
+        };
+        Ok(id * self.width_um)
     }
 
     /// The VGS at which the device carries this current, by bisection over the table's VGS,

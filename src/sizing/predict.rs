@@ -75,7 +75,7 @@ pub fn report(predictions: &[Prediction]) -> String {
         "cin_pf is M1's gate with both overlaps, and the divider adds {:.0} fF of INM routing to it",
         noise::INM_ROUTING * 1e15
     );
-    let _ = writeln!(text, "corner    idd_ua  gm1_us  gm3_us  gm6_us  cin_pf  factor  vn_1k_nv  vn_3k_nv  vn_3k_vref_nv");
+    let _ = writeln!(text, "corner    idd_ua  gm1_us  gm3_us  gm6_us  cin_pf  factor  vn_1k_nv  vn_3k_nv  vn_3k_vref_nv  tail_3k_nv");
     for prediction in predictions {
         let bias = &prediction.bias;
         let (Some(low), Some(high)) = (prediction.noise_at(1e3), prediction.noise_at(3e3)) else {
@@ -83,7 +83,7 @@ pub fn report(predictions: &[Prediction]) -> String {
         };
         let _ = writeln!(
             text,
-            "{:8}  {:6.2}  {:6.1}  {:6.1}  {:6.1}  {:6.3}  {:6.4}  {:8.2}  {:8.2}  {:13.2}",
+            "{:8}  {:6.2}  {:6.1}  {:6.1}  {:6.1}  {:6.3}  {:6.4}  {:8.2}  {:8.2}  {:13.2}  {:10.2}",
             prediction.corner,
             bias.supply_current * 1e6,
             bias.gm1 * 1e6,
@@ -93,7 +93,8 @@ pub fn report(predictions: &[Prediction]) -> String {
             high.factor,
             low.density() * 1e9,
             high.density() * 1e9,
-            high.density_with_vref() * 1e9
+            high.density_with_vref() * 1e9,
+            high.tail.sqrt() * high.factor * 1e9
         );
     }
     let _ = writeln!(text, "\ncorner    rinc_ohm           fl_hz");

@@ -4,6 +4,8 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 pub const DESIGN: &str = "designs/preamp.toml";
+/// The hand-sized design, for the tests whose figures are worked out by hand for its array.
+pub const HAND_DESIGN: &str = "tests/cases/hand_design.toml";
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -31,10 +33,10 @@ pub fn text(bytes: &[u8]) -> String {
     String::from_utf8_lossy(bytes).into_owned()
 }
 
-/// Draws the default design into a folder and returns the GDS path.
+/// Draws the hand-sized design's array into a folder and returns the GDS path.
 pub fn build_array(folder: &Path) -> PathBuf {
     let folder_text = folder.to_str().unwrap();
-    let output = sulgm(&["layout", "--design", DESIGN, "--gds", folder_text, "--lef", folder_text]);
+    let output = sulgm(&["layout", "--design", HAND_DESIGN, "--gds", folder_text, "--lef", folder_text]);
     assert!(output.status.success(), "{}", text(&output.stderr));
     folder.join("preamp_caps.gds")
 }

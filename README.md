@@ -2,9 +2,9 @@
 
 sulgm sizes, draws and checks the hydrophone preamplifier on IHP SG13G2 thick-oxide devices. The block is the capacitive-feedback charge amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3, with a gain of Ci/Cf at 3.3 V.
 
-The design file designs/preamp.toml holds the whole block, sized by hand until the optimiser exists. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_caps and preamp_pseudo, which holds the pseudoresistor pair and the reset path that RST closes across Cf. It draws one cell so far, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring, and writes its GDS and LEF. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan, and one measures the enclosure of every cut.
+The design file designs/preamp.toml holds the whole block. `sulgm size` writes it, sized for the least area that holds every binding row at every corner, and the pseudoresistor and the reset path come from the hand-sized designs/fixed_parts.toml. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_caps and preamp_pseudo, which holds the pseudoresistor pair and the reset path that RST closes across Cf. It draws one cell so far, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring, and writes its GDS and LEF. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan, and one measures the enclosure of every cut.
 
-The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification. The optimiser and the layout of the op-amp and the pseudoresistor cell are not built yet. signoff/pending lists everything that is still open.
+The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification. The layout of the op-amp and the pseudoresistor cell is not built yet. signoff/pending lists everything that is still open.
 
 ## Commands
 
@@ -20,7 +20,7 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_caps.spice and preamp_pseudo.spice, and build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs and tests/settle_bench.rs run the loop and settle benches on ideal stand-ins of the cells whose figures are known by hand.
+`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_caps.spice and preamp_pseudo.spice, and build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs and tests/settle_bench.rs run the loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design.
 
 | command | reads | writes |
 |---|---|---|
@@ -31,7 +31,10 @@ make test
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
 | `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, and the bias voltages. Exit 2 when a table, the design, a sweep or the loop model fails |
+| `sulgm size` | the tables, signoff/preamp.limits.toml and designs/fixed_parts.toml | designs/preamp.toml or the file of --out, with the predicted figures and binding corner of each row, and prints them, the area part by part, the points evaluated, the least area against noise at 1 kHz and the NMOS-input optimum. Exit 2 with each missed row, its limit and the best figure reached when no design holds every row, and then no file is written |
 | `make tables` | | runs `sulgm tables` for every corner |
+| `make design` | the tables | runs `sulgm size` into build/design/preamp.toml and copies it over designs/preamp.toml |
+| `make bench` | the tables | times `sulgm size` outside CI, into build/bench/size.txt |
 | `make predict` | | runs `sulgm predict` on the tables |
 | `make checks` | the built views | runs `sulgm rings` on the array and `sulgm cuts` on every built GDS |
 | `make crossings` | the built netlists | runs every bench on the schematic at the four crossings of the operating ranges, outside CI, into build/crossings |
@@ -40,11 +43,11 @@ make test
 
 ## What it needs
 
-- Rust with cargo, and the crates gds21, lef21, clap, serde, serde_json, toml, chrono, rust_decimal and indicatif from crates.io. chrono gives the GDS its fixed dates, rust_decimal the LEF its coordinates, serde_json reads the kit's rule table, and indicatif shows the progress of the table build.
+- Rust with cargo, and the crates gds21, lef21, clap, serde, serde_json, toml, chrono, rust_decimal, indicatif and rayon from crates.io. chrono gives the GDS its fixed dates, rust_decimal the LEF its coordinates, serde_json reads the kit's rule table, indicatif shows the progress of the table build and the search, and rayon runs the search in parallel.
 - ngspice with the ihp-sg13g2 kit under $PDK_ROOT, for the tables and the tests that compare with ngspice.
 - signoff, the project's sign-off command, which runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check and the planted faults. Only a last line of SIGNOFF PASS is signed off. Until every open item is built, `signoff run signoff/preamp.toml` ends SIGNOFF OPEN.
 
-.ci/run installs what is missing, runs `make test`, builds every view and the tables from source, runs `make predict`, `make checks` and `signoff run signoff/preamp.toml`, prints signoff/pending and runs the listed misses. It fails when the tests, the tables, the predictions, our own checks or signoff fail.
+.ci/run installs what is missing, runs `make test`, builds every view and the tables from source, rebuilds the sized design into build/design/preamp.toml, runs `make predict`, `make checks` and `signoff run signoff/preamp.toml`, prints signoff/pending and runs the listed misses. signoff's rebuilt check fails when the rebuilt design differs from the committed one. The run fails when the tests, the tables, the sizing, the predictions, our own checks or signoff fail.
 
 ## Benches
 
@@ -67,13 +70,16 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 | test | what misses |
 |---|---|
 | table_comparisons, nmos_gm_and_id_match_a_single_wide_finger | a single 37 um sg13_hv_nmos finger carries 8.7% less current per um than the 10 um table, so the tables hold only for fingers of about 20 um or less (see the device tables note) |
+| sizing, staged_search_and_full_grid_pick_the_same_design | on a small grid around the sized design the full grid picks 21,825 um2 and the staged search finds nothing, because stage one judges noise with the bias family at the middle of the space (see the sizing note) |
+| the unit test optimize::area two_finger_strips_match_the_hv_mos_study | the area model is 3% to 13% a side smaller than the two hv MOS study cells, which carry a port wire and a taller top edge (see the sizing note) |
 
 ## Documents
 
 - doc/capacitor_array.md, the array's hand calculation, floorplan and results.
 - doc/device_tables.md, the device tables, the EKV fit, the flicker noise, the input-pair comparison and the worked example.
 - doc/design_review.rst, the findings of the plan's review and the tests that cover them.
-- doc/hand_sizing.md, the hand calculation of the design file, the predictions and the bench figures on the schematic.
+- doc/hand_sizing.md, the hand calculation of the first design file, the predictions and the bench figures on the schematic.
+- doc/sizing.md, the optimiser, its margins and search, the sized design predicted and measured, the area model, and the benchmark.
 - doc/loop_model.md, the four-node loop model, the loop bench and their figures.
 - doc/reset_path.md, the reset path, its two rules and the settle bench.
 - doc/studies/crossings, the benches at the crossings of the operating ranges.

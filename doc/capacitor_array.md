@@ -1,6 +1,6 @@
 # Capacitor array
 
-The cell preamp_caps holds the input capacitor Ci and the feedback capacitor Cf of the charge amplifier in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3. The midband gain is Ci/Cf, and we aim for 100 (40 dB). Both capacitors are built from one square cap_cmim unit, so that the ratio rests on unit counts and not on absolute capacitance. The figures in designs/preamp.toml are chosen by hand until the optimiser exists.
+The cell preamp_caps holds the input capacitor Ci and the feedback capacitor Cf of the charge amplifier in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3. The midband gain is Ci/Cf, and we aim for 100 (40 dB). Both capacitors are built from one square cap_cmim unit, so that the ratio rests on unit counts and not on absolute capacitance. The hand calculation, floorplan and results below are those of the first, hand-sized array of 13.6 um units, which tests/cases/hand_design.toml keeps for the tests of the array checks. `sulgm size` now chooses the unit and the counts (sizing note). The sized design has 100 Ci units and one Cf unit of 6.0 um in the same 13 by 13 sites, 104.8 um by 104.8 um, and `make checks` and signoff's drc, lvs and pex pass on it.
 
 | port | layer | net |
 |---|---|---|

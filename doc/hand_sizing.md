@@ -1,6 +1,6 @@
 # Hand-sized preamplifier
 
-The design file designs/preamp.toml holds the whole block, sized by hand until the optimiser exists. The op-amp is the two-stage Miller amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, with the PMOS input pair of the plan (DR11), an NMOS mirror and second stage, and a PMOS bias family. It sits in the capacitive feedback of section 3.3, Ci of 100 units and Cf of one, with a pseudoresistor pair across Cf. The array is described in the capacitor array note.
+This note holds the first design file of the whole block, sized by hand before the optimiser existed. tests/cases/hand_design.toml keeps it, and `sulgm size` now writes designs/preamp.toml (sizing note). The figures below are those of the hand-sized design. The op-amp is the two-stage Miller amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, with the PMOS input pair of the plan (DR11), an NMOS mirror and second stage, and a PMOS bias family. It sits in the capacitive feedback of section 3.3, Ci of 100 units and Cf of one, with a pseudoresistor pair across Cf. The array is described in the capacitor array note.
 
 `sulgm netlist` writes build/spice/preamp.spice with the top cell and its three cells, and each cell on its own as well.
 

@@ -1,3 +1,128 @@
+# Sizing for least area
+
+`sulgm size` sizes the preamplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3, for the least area that holds every binding row of the specification at every corner. It reads the device tables of the corners, the rows and corners of signoff/preamp.limits.toml and the hand-sized parts of designs/fixed_parts.toml, and it writes designs/preamp.toml. `make design` rebuilds that file, and CI rebuilds it into build/design/preamp.toml, where signoff's rebuilt check compares it with the committed one byte for byte.
+
+## Variables
+
+| variable | values |
+|---|---|
+| length of M1, M3, M6 and the bias family | the tables' lengths, 0.4 um or 0.45 um to 8 um |
+| inversion coefficient of each of the four | 48 values from 0.01 to 30, evenly spaced in log, at the typical corner |
+| tail current, and second-stage current | 8 to 32 and 4 to 28 times IBIAS, in steps of 4, which are M5's and M7's widths over M8's |
+| MIM unit side | 4.0 um to 16.0 um in steps of 0.5 um |
+| Cf units | 1 to 4 |
+| Cc units | 1 to 12 |
+
+A device's width follows from its current, length and inversion coefficient through the EKV fit of the typical corner. It is split into fingers of at most 20 um, an even count for M1, M3 and M6. M5 and M7 are whole multiples of M8's fingers at M8's length and width (DR4). Rz is a 1 um rhigh body sized to (CL + Cc)/(gm6 Cc) at the typical corner, equation 3.24. Ci is the count that brings the array's ratio, with each unit's coupling to INM, to 100. The coupling is 1.84 fF for a Ci unit and 1.47 fF for the Cf unit of 13.6 um in the array's extraction (Capacitor array note, Results), and we scale it with the unit's perimeter. With one Cf unit this gives 100 Ci units at every unit side of the space.
+
+## Constraints
+
+Every binding row of the limits file holds at each of its corners. The rows with samples are left to the margins, since the search has no mismatch. The figures come from the bias, noise and loop models of `sulgm predict`, with each branch current at its own VDS (DR3) and the pseudoresistor and reset path measured once per corner by ngspice.
+
+| row or check | held as | margin |
+|---|---|---|
+| gain_5k, gain_2k6, gain_8k2 | closed-loop gain of the loop model | 0.3 dB |
+| noise_3k | input-referred density at 3 kHz | 10% |
+| supply_current | IBIAS plus the tail and second-stage currents | 10% |
+| phase_margin | phase margin of the loop model | 10 deg |
+| area | the area model below | none, the model holds a routing allowance |
+| settle | 0 ms once the reset switch's step lies inside the 50 mV band | the step at most half the band |
+| switch_step | half the switch's channel charge and its source overlap over the RST swing, over Cf | in the limit of 25 mV |
+| reset_separation | the crossover over the zero of the closed reset path with Cf, at least 10 (DR10) | in the limit |
+| headroom | VDS above VDsat of M5 and M7 | at least 100 mV |
+| saturation | VDS above VDsat of M1, M2, M4 and M6 | at least 100 mV |
+
+VDsat is UT (2 sqrt(IC + 1/4) + 3) with IC from the EKV fit of each corner. The worst corner of a row is the one where its figure lies least inside the limit after the margin, and it decides whether the row holds. The cargo test worst_corner_in_both_orders holds that choice, and the fault best_corner plants the opposite choice.
+
+## Search
+
+A full grid of this space has 1.2e14 points. The search goes in stages (DR6).
+
+1. For each pair length, mirror length, Cf count and tail current, and each unit side in order of least possible area, it finds M1 and M3. For each mirror inversion coefficient at every eighth value, and then at four, two and one values to either side of the best, a line search finds the largest pair inversion coefficient that holds the noise rows. The rest of the design sits at the middle of the space. Noise falls as the unit grows, so a tuple that misses learns by bisection the least unit side at which its family can hold noise, and smaller units of it are skipped.
+2. For each stage-one candidate in order of least possible area, it sizes the bias family for each second-stage current with the noise, current and headroom rows, and then M6 for each length and Cc count with every row and check. Cc counts rise until the smallest design of the next count cannot beat the best one.
+3. The headroom of M5 and M7 and the saturation of the other devices are checked at every corner in the same evaluation.
+
+Each line search evaluates every eighth inversion coefficient from the top, and bisects between the largest one that holds and the next above it. This is exact where the coefficients that hold form one run of eight or more. The search stops once no later candidate can have less area than the best design found. It counts the points that it evaluates, each at every corner, and stops at 400,000. The count is compared before each batch of eight candidates, so a run stops at the same place every time. Candidates and options run in parallel on rayon, and their results are put in a fixed order, so the same tables give the same design file. The test same_tables_write_the_same_design_file runs `sulgm size` twice and compares the files.
+
+An infeasible specification stops with exit 2 and names each row that no point met, with its limit, its margin and the best figure that a point reached at a corner where it missed. No design file is written. The test noise_of_five_nanovolts_stops_with_the_row_and_writes_nothing runs a copy of the limits with noise_3k at 5 nV/rtHz.
+
+## Sized design
+
+The committed designs/preamp.toml came from `make design` on this machine's tables. The search evaluated 145,952 points, 1.2e-9 of the full grid.
+
+| part | size |
+|---|---|
+| M1, M2 | 64 fingers of 19.88 um, L = 0.4 um |
+| M3, M4 | 2 fingers of 18.145 um, L = 8 um |
+| M5, M7, M8 | 32, 8 and 1 fingers of 2.65 um, L = 4 um, 64 uA, 16 uA and 2 uA |
+| M6 | 4 fingers of 10.7 um, L = 0.45 um |
+| Cc, Rz | 8 units, 0.43 pF, and 1 um by 46.175 um of rhigh |
+| Ci, Cf | 100 and 1 units of 6.0 um, 5.42 pF and 54 fF |
+
+It lies on the edge of the space in three variables. The tail current is the greatest, the mirror's inversion coefficient is the greatest, and the bias family's is the greatest. The supply current row and its margin limit the tail current, so a wider space would not move it far.
+
+Predicted and measured figures on the schematic are below. Predictions are from `make design`. Measured figures are from `signoff run signoff/preamp.toml` on the committed views, at tt, slow and fast, with the 40 mismatch seeds at tt.
+
+| row | limit | predicted tt, slow, fast | binding corner | measured tt, slow, fast |
+|---|---|---|---|---|
+| gain_5k | 39 dB to 41 dB | 39.65, 39.63, 39.64 dB | slow | 39.69, 39.70, 39.68 dB |
+| gain_2k6 and gain_8k2 | at least 37 dB | 39.65, 39.63, 39.64 dB | slow | 39.68 dB at worst, fast |
+| noise_3k | at most 31 nV/rtHz | 24.46, 28.01, 20.71 | slow | 23.17, 26.50, 19.66 |
+| supply_current | at most 100 uA | 82.03, 81.97, 82.08 | fast | 82.03, 81.98, 82.08 |
+| phase_margin | at least 60 deg | 72.9, 75.4, 70.1 | fast | 74.4, 76.3, 71.6 |
+| settle | at most 1 ms | 0, 0, 0 | tt | 0, 0, 0 |
+| switch step, from fall_step_mv | 25 mV in the search | 12.04, 9.16, 15.74 mV | fast | 12.43, 8.91, 16.72 mV |
+| gain_5k_mismatch | 39 dB to 41 dB | margin only | | 39.655 dB at worst, sample 31 |
+| noise_3k_mismatch | at most 31 nV/rtHz | margin only | | 23.26 nV/rtHz at worst, sample 10 |
+| noise_1k, stretch | at most 12 nV/rtHz | 43.34, 49.97, 37.00 | slow | 41.28, 47.55, 35.26, missed |
+| area | at most 150,000 um2 | 21,720 um2 | | not measured, no layout |
+
+Every binding row holds on the schematic, and the rows stay in signoff/pending until the block is laid out and extracted. With one Cf unit, one added unit halves the gain, so the extra_cf_unit fault is caught by spec:gain_5k/schematic (DR7). The input_pair_quarter fault is caught by spec:noise_3k/schematic.
+
+## Area against noise at 1 kHz
+
+The two stretch rows ask for 12 nV/rtHz at 1 kHz and 0.08 mm2. `sulgm size` runs the search again with the 1 kHz noise held at each of six targets with the 10% noise margin, on a bound of 600,000 points each.
+
+| noise_1k target (nV/rtHz) | least area (um2) | vn_1k_nv at worst | vn_3k_nv at worst |
+|---|---|---|---|
+| 12 | none, 12.07 reached at best | | |
+| 15 | none, 13.70 reached at best | | |
+| 18 | none within 150,000 um2 | | |
+| 24 | 113,450 | 21.78 | 15.21 |
+| 36 | 41,093 | 32.66 | 20.45 |
+| 48 | 25,807 | 43.50 | 26.54 |
+
+So the two stretch rows cannot both hold in this space, and 12 nV/rtHz cannot hold at all. Its largest unit is 16 um and its largest pair has IC 0.01.
+
+## NMOS input (DR11)
+
+The same search with an NMOS pair, tail and bias family and a PMOS mirror and second stage gives 32,331 um2 against 21,719 um2 for the PMOS pair. The NMOS pair takes 2,273 um2 of gate against 1,018 um2 for the PMOS one, in line with DR11. The netlister draws only the PMOS-input op-amp, so the NMOS design stays in memory.
+
+## Tail noise
+
+The first sized design put the bias family at 0.3 um by 0.4 um, IC 30, because the noise model left the tail out. The noise bench then gave 131 nV/rtHz at slow. ngspice's noise contributions put 97% of the output noise on M8's flicker noise, and an AC current into the tail node showed 351 V/A at IN. The tail node moves by i/(2 gm1), and M1's gate-source capacitance, about 1.3 pF against 4.6 pF of Ci, puts that move onto INM, which the loop reads as an input. The noise model now holds this coupling and the first stage's imbalance, with M5's and M8's gate noise from the tables. On that design it gave 44.7 and 49.4 nV/rtHz at tt and slow against the bench's 49.5 and 53.6. A tail density past the tables' noise points, as in that tiny M8, now fails the point.
+
+## Benchmark
+
+`make bench` times `sulgm size` outside CI and keeps its output in build/bench/size.txt. The figures below are from one run on this machine's 8 cores, and the design file it wrote equals the committed one.
+
+| quantity | figure |
+|---|---|
+| wall time of the whole command | 59.0 s, with 4 min 42 s of processor time |
+| searches in that time | the least-area search, six searches of the trade against noise at 1 kHz, and the NMOS-input search |
+| points of the least-area search | 145,952, 89,676 in stage one and 56,276 in stage two |
+| ngspice runs of the sizing | 3 for the tables, one a corner, and 6 for the pseudoresistor and the reset path |
+| ngspice runs for the same points in a simulation-in-the-loop search | 1,751,424, the op, ac, noise and loop benches at 3 corners for each point |
+
+`sulgm size --design-only` runs the least-area search alone. One run of it took 9.9 s of wall time and 32 s of processor time, with its ngspice runs for the fixed parts, and wrote the same file.
+
+## Listed misses and limits
+
+- The test staged_search_and_full_grid_pick_the_same_design is a listed miss. Its grid of 663,552 points lies around the sized design. The full grid picks a design of 21,825 um2, and the staged search, after 470 points, finds none. Stage one judges noise with the bias family at the middle of the space, and the family sets both the tail current at slow and the tail noise that reaches INM. Stage one therefore keeps pairs and mirrors that no family of stage two completes. Before the tail noise was modelled, the same test on a grid around the first sized design gave 19,887 um2 against the grid's 18,745 um2. Moving the bias family into stage one would remove the coupling. We have not built that, and the full search may miss designs of less area for the same reason.
+- The search has no mismatch. The margins stand in for it, and the 40 seeds of signoff hold the two mismatch rows.
+- The coupling of the array is scaled from the extraction of the 13.6 um unit. The 6.0 um array has not been extracted with the block.
+- A feasible run of fewer than eight inversion coefficients can be missed by a line search, as the unit test a_run_shorter_than_the_stride_can_be_missed shows.
+
 ## Area model
 
 The optimiser minimises the area of the preamplifier as src/optimize/area.rs models it. We draw no geometry for this. Each part of the block is a rectangle worked out from the kit's rules and the tiler's constants, and one routing allowance goes on top of their sum. The Ci/Cf array takes its outline from the tiler itself, so the model and the drawn cell share one calculation.
@@ -54,25 +179,26 @@ The committed designs/preamp.toml gives these areas. They are printed by `cargo 
 
 | part | area (um2) |
 |---|---|
-| input pair M1 M2 | 2845 |
-| mirror M3 M4 | 858 |
-| bias family M5 M7 M8 | 2647 |
-| second stage M6 | 181 |
-| Ci/Cf array | 41453 |
-| Cc | 912 |
-| Rz | 52 |
+| input pair M1 M2 | 2537 |
+| mirror M3 M4 | 1447 |
+| bias family M5 M7 M8 | 1162 |
+| second stage M6 | 99 |
+| Ci/Cf array | 10983 |
+| Cc | 520 |
+| Rz | 98 |
 | pseudoresistor MP1 MP2 | 37 |
 | reset chain and switch | 494 |
-| routing | 12370 |
-| total | 61850 |
+| routing | 4344 |
+| total | 21719 |
 
-The array is two thirds of the total. The pair is two rows of 40 fingers and measures 62.40 um by 45.60 um, as the hand calculation in the test pair_by_hand shows. Cc of three units takes a block of two by two sites. Rz folds into four segments of 5.75 um, which gives a block of 6.97 um by 7.51 um.
+The array is half of the total. The hand-sized design of the hand-sizing note came to 61,850 um2, of which the array of 13.6 um units took 41,453 um2, and its pair of two rows of 40 fingers measures 62.40 um by 45.60 um, as the hand calculation in the test pair_by_hand shows.
 
 We compared the model with every drawn cell that we have.
 
 | cell | drawn (um) | model (um) | test |
 |---|---|---|---|
-| preamp_caps of designs/preamp.toml | 203.6 x 203.6 | 203.6 x 203.6 | outline_is_the_drawn_bounding_box |
+| preamp_caps of designs/preamp.toml, 6.0 um units | 104.8 x 104.8 | 104.8 x 104.8 | outline_is_the_drawn_bounding_box |
+| the hand-sized array, 13.6 um units | 203.6 x 203.6 | 203.6 x 203.6 | the same |
 | array of 6.0 um units, 2 Cf, 200 Ci | 143.8 x 143.8 | 143.8 x 143.8 | the same |
 | array of 20.0 um units, 4 Cf, 36 Ci | 221.4 x 221.4 | 221.4 x 221.4 | the same |
 | study_hv_pmos_chain | 202.82 x 2.42 | 202.67 x 2.42 | chain_matches_the_chain_study |
