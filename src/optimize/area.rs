@@ -7,7 +7,7 @@ use crate::sizing::tables::Flavour;
 pub const ROUTING_ALLOWANCE: f64 = 0.25;
 
 // MOS OVERHEADS
-// Nanometres, from the rules of ../shared/notes/hv-mos-layout.md.
+// Nanometres, from the rules of the note Own-drawn hv MOS on SG13G2, section Layers.
 
 /// Diffusion at a row end, from the last gate past its contact column (Cnt.f, Cnt.a, Cnt.c).
 const END_DIFFUSION: i64 = rules::CNT_F_GATPOLY_SPACE + rules::CNT_A_SIZE + rules::CNT_C_ACTIV_ENCLOSURE;
@@ -44,7 +44,7 @@ const PAIR_GROUP_FINGERS: u32 = 8;
 const PAIR_LEAST_ROWS: u32 = 2;
 
 // RHIGH OVERHEADS
-// Nanometres, from the rules of ../shared/notes/resistor-and-chain-layout.md.
+// Nanometres, from the rules of the note Own-drawn poly resistors and an hv PMOS chain on SG13G2.
 
 /// GatPoly head beyond the body at each end with its contact row (Rhi.d, Cnt.a, Cnt.d).
 const RESISTOR_HEAD: i64 = rules::RHI_D_SALBLOCK_CONTACT_SPACE + rules::CNT_A_SIZE + rules::CNT_D_GATPOLY_ENCLOSURE;
