@@ -69,6 +69,7 @@ pub fn load_tables(specification: &Specification, folder: &Path) -> Result<Vec<T
 /// One search of the space for an input flavour, with extra rows.
 pub fn search(
     evaluator: &Evaluator,
+    space: &Space,
     tables: &[Table],
     fixed: &FixedParts,
     input: InputFlavour,
@@ -76,9 +77,8 @@ pub fn search(
     progress: bool,
     limit: usize,
 ) -> Result<Outcome, String> {
-    let space = Space::full(input);
     let builder = Builder {
-        space: &space,
+        space,
         reference: &tables[0],
         fixed,
         input,
@@ -86,7 +86,7 @@ pub fn search(
     let mut search = Search::new(builder, evaluator, extra);
     search.progress = progress;
     search.limit = limit;
-    search.run(&reference_point(&space))
+    search.run(&reference_point(space))
 }
 
 /// The error of a search that found nothing: every row whose best figure missed it.
@@ -165,7 +165,7 @@ pub fn run(inputs: &Inputs) -> Result<String, String> {
     let _ = writeln!(report, "full grid of the space: {:.2e} points", space.grid_points());
 
     // LEAST AREA
-    let outcome = search(&evaluator, &tables, &fixed, InputFlavour::Pmos, Vec::new(), inputs.progress, POINT_LIMIT)?;
+    let outcome = search(&evaluator, &space, &tables, &fixed, InputFlavour::Pmos, Vec::new(), inputs.progress, POINT_LIMIT)?;
     let _ = writeln!(
         report,
         "staged search: {} points evaluated at every corner, {} in stage one and {} in stage two, bound {POINT_LIMIT}, line-search stride {STRIDE}",
@@ -223,7 +223,7 @@ the design lies on the edge of the search space in {}", edges.join(", "));
                 .par_iter()
                 .map(|factor| {
                     let target = limit * factor;
-                    search(&evaluator, &tables, &fixed, InputFlavour::Pmos, vec![noise_row(1e3, target)], false, TRADE_POINT_LIMIT).map(|outcome| (target, outcome))
+                    search(&evaluator, &space, &tables, &fixed, InputFlavour::Pmos, vec![noise_row(1e3, target)], false, TRADE_POINT_LIMIT).map(|outcome| (target, outcome))
                 })
                 .collect::<Result<_, String>>()?;
             let _ = writeln!(
@@ -250,7 +250,8 @@ the design lies on the edge of the search space in {}", edges.join(", "));
     }
 
     // NMOS INPUT (DR11)
-    let nmos = search(&evaluator, &tables, &fixed, InputFlavour::Nmos, Vec::new(), false, POINT_LIMIT)?;
+    let nmos_space = Space::full(InputFlavour::Nmos);
+    let nmos = search(&evaluator, &nmos_space, &tables, &fixed, InputFlavour::Nmos, Vec::new(), false, POINT_LIMIT)?;
     let _ = writeln!(report, "\nleast area of each input flavour, every binding row held at every corner (DR11)");
     let _ = writeln!(report, "input  area_um2  vn_1k_nv  vn_3k_nv  pair_um2  points  search");
     for (name, outcome) in [("pmos", &outcome), ("nmos", &nmos)] {

@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::design::Design;
-use crate::sizing::bias::{self, Bias};
+use crate::sizing::bias::{self, Bias, Sweeps};
 use crate::sizing::loop_gain::{self, Network, Stability, GAIN_FREQUENCIES};
 use crate::sizing::noise::{self, Noise};
 use crate::sizing::pseudo::{self, Rinc};
@@ -46,15 +46,17 @@ pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<P
     let within = |reason: String| format!("corner {name}: {reason}");
     let rinc = pseudo::measure(design, &table.corner, &folder.join("pseudo")).map_err(within)?;
     let reset_ohm = reset::measure(design, &table.corner, &folder.join("reset")).map_err(within)?;
-    let bias = bias::solve(table, design).map_err(within)?;
+    // One gathering of the table's sweeps serves the bias, the noise and the loop.
+    let sweeps = Sweeps::new(table);
+    let bias = bias::solve_on(&sweeps, design).map_err(within)?;
     let current_noise = rinc.current_noise(&table.corner);
     let noise = FREQUENCIES
         .iter()
-        .map(|frequency| noise::predict(table, design, &bias, current_noise, *frequency))
+        .map(|frequency| noise::predict_on(&sweeps, design, &bias, current_noise, *frequency))
         .collect::<Result<Vec<_>, String>>()
         .map_err(|reason| format!("corner {name}: {reason}"))?;
     let (_, cf) = noise::feedback_capacitors(table, design)?;
-    let network = Network::new(table, design, &bias, &rinc).map_err(within)?;
+    let network = Network::on(&sweeps, design, &bias, &rinc).map_err(within)?;
     let stability = loop_gain::analyse(&network).map_err(within)?;
     Ok(Prediction {
         corner: name.clone(),
