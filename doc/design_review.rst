@@ -119,7 +119,7 @@ Cases from the second review
 
 The second review brought two cases against the reset path of DR5 and DR10. Both hold for the plan, case 1 with smaller numbers than it gave. Each rule stands in the reset path note. The reset path is now built in the schematic under both rules, and the settle bench holds it. Its layout stays on the pending list under unbuilt:cell:reset_switch.
 
-The decks lie in doc/studies/issue7 with their results and the arithmetic of case 2. Both decks use single kit devices at tt and 27 °C.
+The decks are in the study Charge and resistance of the reset chain, with their results and the arithmetic of case 2. Both decks use single kit devices at tt and 27 °C.
 
 .. list-table::
    :header-rows: 1

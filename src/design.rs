@@ -3,8 +3,7 @@ use std::path::Path;
 
 use serde::{Deserialize, Serialize};
 
-use crate::kit::{self, rules};
-use crate::sizing::tables::Flavour;
+use crate::kit::{self, rules, Flavour};
 
 /// Widest finger that the device tables hold for. A single 37 um sg13_hv_nmos finger carries 8.7%
 /// less current per um than the 10 um table, and a 20 um finger stays within 1.4%.
@@ -290,7 +289,16 @@ impl Devices {
     /// M7 have whole multiples of M8's fingers.
     pub fn validate(&self, input: InputFlavour) -> Result<(), DesignError> {
         for role in Role::ALL {
-            self.device(role).validate(role.name(), role.flavour_for(input))?;
+            let device = self.device(role);
+            device.validate(role.name(), role.flavour_for(input))?;
+            if device.fingers % 2 == 1 {
+                return Err(DesignError::Invalid(format!(
+                    "{} has {} fingers, but every op-amp device is drawn in two-finger units with the source outward, \
+                     so its finger count must be even (DR13)",
+                    role.name(),
+                    device.fingers
+                )));
+            }
         }
         let diode = &self.m8;
         for role in [Role::Tail, Role::CurrentSource] {
@@ -473,8 +481,8 @@ fingers = 2
 length_um = 8.0
 
 [devices.m5]
-finger_width_um = 10.0
-fingers = 20
+finger_width_um = 5.0
+fingers = 40
 length_um = 4.0
 
 [devices.m6]
@@ -483,13 +491,13 @@ fingers = 2
 length_um = 1.0
 
 [devices.m7]
-finger_width_um = 10.0
-fingers = 15
+finger_width_um = 5.0
+fingers = 30
 length_um = 4.0
 
 [devices.m8]
-finger_width_um = 10.0
-fingers = 1
+finger_width_um = 5.0
+fingers = 2
 length_um = 4.0
 
 [compensation]
@@ -580,19 +588,30 @@ mod tests {
 
     #[test]
     fn bias_family_with_another_finger_fails() {
-        let text = changed("[devices.m5]", "finger_width_um = 10.0", "finger_width_um = 15.0");
+        let text = changed("[devices.m5]", "finger_width_um = 5.0", "finger_width_um = 7.5");
         let error = Design::parse(&text).unwrap_err().to_string();
-        assert!(error.contains("M5 has fingers of 15 um and M8 of 10 um"), "{error}");
+        assert!(error.contains("M5 has fingers of 7.5 um and M8 of 5 um"), "{error}");
     }
 
     #[test]
     fn bias_family_with_a_broken_multiple_fails() {
-        // M8 of two fingers: M5's 20 is a multiple and M7's 15 is not.
-        let text = changed("[devices.m8]", "fingers = 1", "fingers = 2");
+        // M8 of four fingers: M5's 40 is a multiple and M7's 30 is not.
+        let text = changed("[devices.m8]", "fingers = 2", "fingers = 4");
         let error = Design::parse(&text).unwrap_err().to_string();
-        assert!(error.contains("M7 has 15 fingers, not a whole multiple of M8's 2"), "{error}");
-        // M8 of five fingers divides both.
-        assert!(Design::parse(&changed("[devices.m8]", "fingers = 1", "fingers = 5")).is_ok());
+        assert!(error.contains("M7 has 30 fingers, not a whole multiple of M8's 4"), "{error}");
+        // M8 of ten fingers divides both.
+        assert!(Design::parse(&changed("[devices.m8]", "fingers = 2", "fingers = 10")).is_ok());
+    }
+
+    #[test]
+    fn odd_finger_count_fails() {
+        let text = changed("[devices.m3]", "fingers = 2", "fingers = 3");
+        let error = Design::parse(&text).unwrap_err().to_string();
+        assert!(error.contains("M3 has 3 fingers"), "{error}");
+        assert!(error.contains("must be even"), "{error}");
+        assert!(Design::parse(&changed("[devices.m3]", "fingers = 2", "fingers = 4")).is_ok());
+        // One finger of M8 divides every family member, so only the even rule refuses it.
+        assert!(invalid(&changed("[devices.m8]", "fingers = 2", "fingers = 1")));
     }
 
     #[test]

@@ -1,5 +1,6 @@
 pub mod check;
 pub mod design;
+pub mod floorplan;
 pub mod kit;
 pub mod layout;
 pub mod netlist;

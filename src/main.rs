@@ -11,6 +11,7 @@ use sulgm::check::cuts::{self, RuleTable};
 use sulgm::check::{gds_read, rings};
 use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
+use sulgm::floorplan::array as floorplan_array;
 use sulgm::layout::{array, gds, lef};
 use sulgm::netlist;
 use sulgm::optimize::size;
@@ -131,7 +132,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             for (cell, text) in [
                 (netlist::TOP_CELL, whole),
                 (netlist::OPAMP_CELL, netlist::opamp_subcircuit(&design)),
-                (array::CELL_NAME, caps),
+                (floorplan_array::CELL_NAME, caps),
                 (netlist::PSEUDO_CELL, netlist::pseudo_subcircuit(&design)),
             ] {
                 let path = out.join(format!("{cell}.spice"));
@@ -177,7 +178,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
             let planned = rings::PlannedArray {
                 unit_side: design.caps.unit_side_nm(),
-                plan: array::Floorplan::new(design.caps.cf_units, design.caps.ci_units)
+                plan: floorplan_array::Floorplan::new(design.caps.cf_units, design.caps.ci_units)
                     .map_err(|error| error.to_string())?,
             };
             let layout = gds_read::read(&gds, cell.as_deref()).map_err(|error| error.to_string())?;

@@ -3,7 +3,8 @@ mod common;
 use std::path::Path;
 
 use sulgm::design::{CapArray, Design};
-use sulgm::layout::array::{draw_array, outline, LayoutError};
+use sulgm::floorplan::array::LayoutError;
+use sulgm::layout::array::{draw_array, outline};
 use sulgm::optimize::area::{area, ROUTING_ALLOWANCE};
 
 fn committed() -> Design {

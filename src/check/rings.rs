@@ -4,7 +4,7 @@ use std::fmt::Write;
 use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
 use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
-use crate::layout::array::{Floorplan, Role};
+use crate::floorplan::array::{Floorplan, Role};
 use crate::layout::geometry::Rect;
 
 // CONNECTIVITY

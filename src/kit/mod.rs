@@ -9,6 +9,35 @@ pub const HV_NMOS: &str = "sg13_hv_nmos";
 pub const HV_PMOS: &str = "sg13_hv_pmos";
 pub const HIGH_RESISTOR: &str = "rhigh";
 
+// DEVICE FLAVOURS
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Flavour {
+    Nmos,
+    Pmos,
+}
+
+impl Flavour {
+    pub const ALL: [Flavour; 2] = [Flavour::Nmos, Flavour::Pmos];
+
+    pub fn device(self) -> &'static str {
+        match self {
+            Flavour::Nmos => HV_NMOS,
+            Flavour::Pmos => HV_PMOS,
+        }
+    }
+
+    pub fn label(self) -> &'static str {
+        match self {
+            Flavour::Nmos => "nmos",
+            Flavour::Pmos => "pmos",
+        }
+    }
+
+    pub fn from_label(label: &str) -> Option<Flavour> {
+        Flavour::ALL.into_iter().find(|flavour| flavour.label() == label)
+    }
+}
+
 // RHIGH MODEL
 // Sheet resistance, width loss and head resistance of rhigh at the typical corner (res_typ in cornerRES.lib).
 // The width loss is taken twice, once by the subcircuit's weff and once by the model's xw.

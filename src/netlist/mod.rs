@@ -2,7 +2,7 @@ use std::fmt::Write;
 
 use crate::design::{CapArray, Design, Mos};
 use crate::kit::{HIGH_RESISTOR, HV_NMOS, HV_PMOS, MIM_DEVICE};
-use crate::layout::array::{Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET};
+use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET};
 
 pub const CAPS_PORTS: [&str; 4] = [TOP_NET, CI_NET, CF_NET, GROUND_NET];
 
@@ -177,9 +177,9 @@ mod tests {
         assert!(text.contains("XM1 MIRROR INM TAIL TAIL sg13_hv_pmos w=800u l=1u ng=40\n"));
         assert!(text.contains("XM2 STAGE1 VREF TAIL TAIL sg13_hv_pmos w=800u l=1u ng=40\n"));
         assert!(text.contains("XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=20u l=8u ng=2\n"));
-        assert!(text.contains("XM5 TAIL IBIAS VDD VDD sg13_hv_pmos w=200u l=4u ng=20\n"));
-        assert!(text.contains("XM7 OUT IBIAS VDD VDD sg13_hv_pmos w=150u l=4u ng=15\n"));
-        assert!(text.contains("XM8 IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=4u ng=1\n"));
+        assert!(text.contains("XM5 TAIL IBIAS VDD VDD sg13_hv_pmos w=200u l=4u ng=40\n"));
+        assert!(text.contains("XM7 OUT IBIAS VDD VDD sg13_hv_pmos w=150u l=4u ng=30\n"));
+        assert!(text.contains("XM8 IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=4u ng=2\n"));
         assert!(text.contains("XM6 OUT STAGE1 VSS VSS sg13_hv_nmos w=40u l=1u ng=2\n"));
         assert!(text.contains("XRZ STAGE1 ZERO VSS rhigh w=1u l=14u\n"));
         assert_eq!(instances(&text, "XCC").len(), 3);

@@ -1,7 +1,8 @@
 use crate::design::{Design, Mos, Role};
-use crate::kit::rules;
+use crate::kit::{rules, Flavour};
+use crate::floorplan::array as floorplan_array;
+use crate::floorplan::{PAIR_LEAST_ROWS, UNIT_FINGERS};
 use crate::layout::array;
-use crate::sizing::tables::Flavour;
 
 /// Share of the summed parts added once for the routes and spaces between the cells.
 pub const ROUTING_ALLOWANCE: f64 = 0.25;
@@ -33,15 +34,9 @@ const GUARD_RING: i64 = rules::NW_F_SUBSTRATE_TIE_SPACE + TIE_WIDTH + rules::PSD
 /// One dummy finger at each end of an op-amp row (DR13).
 const DUMMIES_PER_ROW: u32 = 2;
 
-/// Fingers come in two-finger units, S G D G S.
-const UNIT_FINGERS: u32 = 2;
-
 /// A pair row holds whole A B B A groups of units, four fingers of each device, so that each
 /// device has the same fingers in each half of each row.
 const PAIR_GROUP_FINGERS: u32 = 8;
-
-/// The common-centroid pair mirrors its first row in the second.
-const PAIR_LEAST_ROWS: u32 = 2;
 
 // RHIGH OVERHEADS
 // Nanometres, from the rules of the note Own-drawn poly resistors and an hv PMOS chain on SG13G2.
@@ -308,8 +303,8 @@ fn unit_block(units: u32, side: i64) -> Outline {
     }
     let rows = units.div_ceil(columns);
     Outline {
-        width: array::plate_span(columns as usize, side),
-        height: array::plate_span(rows as usize, side),
+        width: floorplan_array::plate_span(columns as usize, side),
+        height: floorplan_array::plate_span(rows as usize, side),
     }
 }
 

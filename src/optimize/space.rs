@@ -1,6 +1,7 @@
 use serde::Deserialize;
 
 use crate::design::{CapArray, Compensation, Design, InputFlavour, Mos, Pseudoresistor, Reset, Role, FINGER_WIDTH_MAX_UM};
+use crate::floorplan::{PAIR_FINGER_MULTIPLE, UNIT_FINGERS};
 use crate::kit::{self, rules};
 use crate::sizing::bias::IBIAS;
 use crate::sizing::loop_gain::LOAD_CAPACITANCE;
@@ -159,13 +160,14 @@ impl<'a> Builder<'a> {
         let second = IBIAS * point.second_ratio as f64;
         let paired = |role: Role, length: f64, ic: f64, current: f64| -> Result<Mos, String> {
             let width = self.width_um(role.flavour_for(input), length, ic, current)?;
-            Ok(fingers(width, length, 2))
+            let multiple = if role == Role::InputPair { PAIR_FINGER_MULTIPLE } else { UNIT_FINGERS };
+            Ok(fingers(width, length, multiple))
         };
         let m1 = paired(Role::InputPair, point.pair_length_um, inversion(point.pair_ic)?, tail / 2.0)?;
         let m3 = paired(Role::Mirror, point.mirror_length_um, inversion(point.mirror_ic)?, tail / 2.0)?;
         let m6 = paired(Role::SecondStage, point.second_length_um, inversion(point.second_ic)?, second)?;
         let diode_width = self.width_um(Role::BiasDiode.flavour_for(input), point.family_length_um, inversion(point.family_ic)?, IBIAS)?;
-        let m8 = fingers(diode_width, point.family_length_um, 1);
+        let m8 = fingers(diode_width, point.family_length_um, UNIT_FINGERS);
         let family = |ratio: u32| Mos {
             fingers: m8.fingers * ratio,
             ..m8
@@ -264,6 +266,15 @@ mod tests {
         assert_eq!(fingers(40.0, 1.0, 2).fingers, 2);
         assert_eq!(fingers(40.01, 1.0, 2).fingers, 4);
         assert_eq!(fingers(0.1, 1.0, 1).finger_width_um, 0.3);
+    }
+
+    #[test]
+    fn every_device_gets_an_even_count() {
+        let diode = fingers(3.0, 4.0, UNIT_FINGERS);
+        assert_eq!((diode.fingers, diode.finger_width_um), (2, 1.5));
+        assert_eq!(fingers(801.0, 1.0, PAIR_FINGER_MULTIPLE).fingers, 48);
+        assert_eq!(fingers(160.0, 1.0, PAIR_FINGER_MULTIPLE).fingers, 8);
+        assert_eq!(fingers(160.01, 1.0, PAIR_FINGER_MULTIPLE).fingers, 16);
     }
 
     #[test]

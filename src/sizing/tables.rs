@@ -29,35 +29,12 @@ const NOISE_VDS_TOLERANCE: f64 = 0.01;
 /// Greatest relative error of the flicker fit against the simulated spectrum.
 pub const FLICKER_FIT_TOLERANCE: f64 = 0.1;
 
+pub use crate::kit::Flavour;
+
 const DC_VECTORS: [&str; 11] = ["ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "vth"];
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub enum Flavour {
-    Nmos,
-    Pmos,
-}
-
+/// The tabulated lengths of each flavour.
 impl Flavour {
-    pub const ALL: [Flavour; 2] = [Flavour::Nmos, Flavour::Pmos];
-
-    pub fn device(self) -> &'static str {
-        match self {
-            Flavour::Nmos => "sg13_hv_nmos",
-            Flavour::Pmos => "sg13_hv_pmos",
-        }
-    }
-
-    pub fn label(self) -> &'static str {
-        match self {
-            Flavour::Nmos => "nmos",
-            Flavour::Pmos => "pmos",
-        }
-    }
-
-    pub fn from_label(label: &str) -> Option<Flavour> {
-        Flavour::ALL.into_iter().find(|flavour| flavour.label() == label)
-    }
-
     pub fn lengths_um(self) -> &'static [f64] {
         match self {
             Flavour::Nmos => &NMOS_LENGTHS_UM,

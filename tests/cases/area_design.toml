@@ -14,8 +14,8 @@ fingers = 2
 length_um = 8.0
 
 [devices.m5]
-finger_width_um = 10.0
-fingers = 20
+finger_width_um = 5.0
+fingers = 40
 length_um = 4.0
 
 [devices.m6]
@@ -24,13 +24,13 @@ fingers = 2
 length_um = 1.0
 
 [devices.m7]
-finger_width_um = 10.0
-fingers = 15
+finger_width_um = 5.0
+fingers = 30
 length_um = 4.0
 
 [devices.m8]
-finger_width_um = 10.0
-fingers = 1
+finger_width_um = 5.0
+fingers = 2
 length_um = 4.0
 
 [compensation]

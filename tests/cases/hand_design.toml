@@ -19,8 +19,8 @@ length_um = 8.0
 
 # Tail, 20 times M8
 [devices.m5]
-finger_width_um = 10.0
-fingers = 20
+finger_width_um = 5.0
+fingers = 40
 length_um = 4.0
 
 # Second stage
@@ -31,14 +31,14 @@ length_um = 1.0
 
 # Second-stage current source, 15 times M8
 [devices.m7]
-finger_width_um = 10.0
-fingers = 15
+finger_width_um = 5.0
+fingers = 30
 length_um = 4.0
 
 # Diode that carries IBIAS
 [devices.m8]
-finger_width_um = 10.0
-fingers = 1
+finger_width_um = 5.0
+fingers = 2
 length_um = 4.0
 
 [compensation]

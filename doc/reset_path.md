@@ -26,7 +26,7 @@ The path sits in preamp_pseudo beside the pseudoresistor pair. It is a chain of 
 | tt_cold | 40.3 | 14.1 | 64.5 |
 | tt_hot | 51.7 | 11.0 | 53.4 |
 
-The 667 squares at the 71 kohm per square of the reset path study for issue 7 give 47.6 Mohm, within 2% of the tt figure. The spread over the corners comes from the chain's small overdrive. Its gates on VSS and its well on VDD leave it about 0.36 V of overdrive at tt, and less at the slow process and low supply.
+The 667 squares at the 71 kohm per square of the study Charge and resistance of the reset chain give 47.6 Mohm, within 2% of the tt figure. The spread over the corners comes from the chain's small overdrive. Its gates on VSS and its well on VDD leave it about 0.36 V of overdrive at tt, and less at the slow process and low supply.
 
 ## Normal operation
 
@@ -53,7 +53,7 @@ We clock only the switch because of the chain's channel charge. When a device tu
 | chain, W 0.3 um, L 210 um | 50.1 Mohm | 95.6 fC | 171 mV for half of it |
 | switch, W 0.3 um, L 0.4 um | 57 kohm | 0.60 fC | 2.2 mV for all of it |
 
-Both rows come from reset_chain_charge.sp at tt and 27 °C, with the gate stepped from 0 V to 3.3 V, the bulk at 3.3 V and source and drain at 1.65 V. In that bias the chain has 0.36 V of overdrive and 71 kohm per square (reset_chain_resistance.sp, tt, 27 °C). If the chain were clocked, half of its charge would use the settle window more than three times over. The switch uses 4% of the budget even if all of its charge reaches INM. The decks and their figures lie in doc/studies/issue7.
+Both rows come from reset_chain_charge.sp at tt and 27 °C, with the gate stepped from 0 V to 3.3 V, the bulk at 3.3 V and source and drain at 1.65 V. In that bias the chain has 0.36 V of overdrive and 71 kohm per square (reset_chain_resistance.sp, tt, 27 °C). If the chain were clocked, half of its charge would use the settle window more than three times over. The switch uses 4% of the budget even if all of its charge reaches INM. The decks and their figures are in the study Charge and resistance of the reset chain.
 
 The built switch is an hv NMOS of 0.3 um by 0.45 um, the shortest hv NMOS gate (Gat.a3), with its gate on RST. An NMOS closes while RST is high, so RST drives it directly and the cell needs no inverter. With its source near half the supply it has less drive than the PMOS of the table and adds 0.86 Mohm at tt and 2.2 Mohm at slow to the chain. The settle bench measures its charge as the step of OUT at the fall of RST, 2.2 mV to 3.9 mV over the three corners, which is 0.6 fC to 1.1 fC on Cf and under 8% of the 50 mV window.
 
@@ -88,4 +88,4 @@ tests/settle_bench.rs runs the bench on ideal stand-ins of preamp whose OUT deca
 - The pulse is the shortest of rule 2, with a ramp of 100 us and IN on an ideal source. We ran no other ramp, pulse or source of IN, and no overload.
 - The settle bench samples at 1 us at most, so a ring near the crossover of about 0.75 MHz would show only through ngspice's shorter steps. The loop bench with RST high covers the loop's stability there.
 - The settle bench runs on the schematic only, and preamp_pseudo has no layout yet.
-- The reset path study for issue 7 measured the channel charge of a PMOS switch. The NMOS switch's charge is known only from the step at the fall.
+- The study Charge and resistance of the reset chain measured the channel charge of a PMOS switch. The NMOS switch's charge is known only from the step at the fall.

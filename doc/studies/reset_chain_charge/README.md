@@ -1,6 +1,6 @@
-# Reset path studies for issue 7
+# Charge and resistance of the reset chain
 
-We checked the two cases of issue 7 against the reset path of DR5 and DR10 with two single-device decks and one hand calculation. The decks use the kit's hv PMOS at tt and 27 °C and ran on ngspice-45. Each deck echoes its figures as "name = number".
+We checked the two cases of the second review against the reset path of DR5 and DR10 with two single-device decks and one hand calculation. The decks use the kit's hv PMOS at tt and 27 °C and ran on ngspice-45. Each deck echoes its figures as "name = number".
 
 ## Running a deck
 
