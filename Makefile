@@ -14,7 +14,8 @@ SIZED := build/design/preamp.toml
 all: views
 
 # VIEWS
-NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_caps.spice build/spice/preamp_pseudo.spice
+NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_pair.spice build/spice/preamp_caps.spice \
+    build/spice/preamp_pseudo.spice
 
 views: $(NETLISTS) build/gds/preamp_caps.gds build/lef/preamp_caps.lef
 

@@ -132,6 +132,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             for (cell, text) in [
                 (netlist::TOP_CELL, whole),
                 (netlist::OPAMP_CELL, netlist::opamp_subcircuit(&design)),
+                (netlist::PAIR_CELL, netlist::pair_subcircuit(&design)),
                 (floorplan_array::CELL_NAME, caps),
                 (netlist::PSEUDO_CELL, netlist::pseudo_subcircuit(&design)),
             ] {

@@ -28,6 +28,9 @@ pub const LABEL_DATATYPE: i16 = 25;
 pub const ACTIV: Layer = Layer::new("Activ", 1, 0);
 pub const GATPOLY: Layer = Layer::new("GatPoly", 5, 0);
 pub const CONT: Layer = Layer::new("Cont", 6, 0);
+pub const PSD: Layer = Layer::new("pSD", 14, 0);
+pub const NWELL: Layer = Layer::new("NWell", 31, 0);
+pub const THICKGATEOX: Layer = Layer::new("ThickGateOx", 44, 0);
 pub const METAL1: Layer = Layer::new("Metal1", 8, 0);
 pub const VIA1: Layer = Layer::new("Via1", 19, 0);
 pub const METAL2: Layer = Layer::new("Metal2", 10, 0);
@@ -43,8 +46,8 @@ pub const TOPVIA1: Layer = Layer::new("TopVia1", 125, 0);
 pub const TOPMETAL1: Layer = Layer::new("TopMetal1", 126, 0);
 
 /// Every layer that the GDS reader keeps, lowest first.
-pub const ALL: [Layer; 16] = [
-    ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, MIM, VMIM, TOPVIA1, TOPMETAL1,
+pub const ALL: [Layer; 19] = [
+    ACTIV, GATPOLY, CONT, PSD, NWELL, THICKGATEOX, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, MIM, VMIM, TOPVIA1, TOPMETAL1,
 ];
 
 /// The cut layers that the array tiler draws.

@@ -9,9 +9,11 @@ pub const CAPS_PORTS: [&str; 4] = [TOP_NET, CI_NET, CF_NET, GROUND_NET];
 pub const TOP_CELL: &str = "preamp";
 pub const OPAMP_CELL: &str = "preamp_opamp";
 pub const PSEUDO_CELL: &str = "preamp_pseudo";
+pub const PAIR_CELL: &str = "preamp_pair";
 pub const TOP_PORTS: [&str; 7] = ["VDD", "VSS", "IN", "OUT", "VREF", "IBIAS", "RST"];
 pub const OPAMP_PORTS: [&str; 6] = ["VDD", "VSS", "VREF", "INM", "OUT", "IBIAS"];
 pub const PSEUDO_PORTS: [&str; 5] = ["INM", "OUT", "RST", "VDD", "VSS"];
+pub const PAIR_PORTS: [&str; 6] = ["INM", "VREF", "MIRROR", "STAGE1", "TAIL", "VSS"];
 
 const WRITTEN_BY: &str = "* written by sulgm netlist from the design file";
 
@@ -41,9 +43,8 @@ pub fn opamp_subcircuit(design: &Design) -> String {
     writeln!(text, "{WRITTEN_BY}").unwrap();
     writeln!(text).unwrap();
     writeln!(text, ".subckt {OPAMP_CELL} {}", OPAMP_PORTS.join(" ")).unwrap();
-    writeln!(text, "* INPUT PAIR, WELL ON THE COMMON SOURCE").unwrap();
-    writeln!(text, "{}", mos_line("XM1", ["MIRROR", "INM", "TAIL", "TAIL"], HV_PMOS, &devices.m1)).unwrap();
-    writeln!(text, "{}", mos_line("XM2", ["STAGE1", "VREF", "TAIL", "TAIL"], HV_PMOS, &devices.m1)).unwrap();
+    writeln!(text, "* INPUT PAIR").unwrap();
+    writeln!(text, "XPAIR {} {PAIR_CELL}", PAIR_PORTS.join(" ")).unwrap();
     writeln!(text, "* MIRROR LOAD").unwrap();
     writeln!(text, "{}", mos_line("XM3", ["MIRROR", "MIRROR", "VSS", "VSS"], HV_NMOS, &devices.m3)).unwrap();
     writeln!(text, "{}", mos_line("XM4", ["STAGE1", "MIRROR", "VSS", "VSS"], HV_NMOS, &devices.m3)).unwrap();
@@ -64,6 +65,21 @@ pub fn opamp_subcircuit(design: &Design) -> String {
         writeln!(text, "XCC{index} ZERO OUT {MIM_DEVICE} w={side} l={side}").unwrap();
     }
     writeln!(text, ".ends {OPAMP_CELL}").unwrap();
+    text
+}
+
+/// M1 and M2 in their N-well on the common source. VSS is the p+ ring around the well, which
+/// no device of the schematic touches.
+pub fn pair_subcircuit(design: &Design) -> String {
+    let m1 = &design.devices.m1;
+    let mut text = String::new();
+    writeln!(text, "* common-centroid input pair in its guard rings").unwrap();
+    writeln!(text, "{WRITTEN_BY}").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, ".subckt {PAIR_CELL} {}", PAIR_PORTS.join(" ")).unwrap();
+    writeln!(text, "{}", mos_line("XM1", ["MIRROR", "INM", "TAIL", "TAIL"], HV_PMOS, m1)).unwrap();
+    writeln!(text, "{}", mos_line("XM2", ["STAGE1", "VREF", "TAIL", "TAIL"], HV_PMOS, m1)).unwrap();
+    writeln!(text, ".ends {PAIR_CELL}").unwrap();
     text
 }
 
@@ -121,6 +137,7 @@ pub fn preamp_netlist(design: &Design) -> Result<String, LayoutError> {
     Ok([
         top_subcircuit(),
         opamp_subcircuit(design),
+        pair_subcircuit(design),
         caps_subcircuit(&design.caps)?,
         pseudo_subcircuit(design),
     ]
@@ -174,8 +191,7 @@ mod tests {
     fn opamp_has_every_device_once() {
         let text = opamp_subcircuit(&example());
         assert!(text.contains(".subckt preamp_opamp VDD VSS VREF INM OUT IBIAS\n"));
-        assert!(text.contains("XM1 MIRROR INM TAIL TAIL sg13_hv_pmos w=800u l=1u ng=40\n"));
-        assert!(text.contains("XM2 STAGE1 VREF TAIL TAIL sg13_hv_pmos w=800u l=1u ng=40\n"));
+        assert!(text.contains("XPAIR INM VREF MIRROR STAGE1 TAIL VSS preamp_pair\n"));
         assert!(text.contains("XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=20u l=8u ng=2\n"));
         assert!(text.contains("XM5 TAIL IBIAS VDD VDD sg13_hv_pmos w=200u l=4u ng=40\n"));
         assert!(text.contains("XM7 OUT IBIAS VDD VDD sg13_hv_pmos w=150u l=4u ng=30\n"));
@@ -184,7 +200,17 @@ mod tests {
         assert!(text.contains("XRZ STAGE1 ZERO VSS rhigh w=1u l=14u\n"));
         assert_eq!(instances(&text, "XCC").len(), 3);
         assert!(text.contains("XCC3 ZERO OUT cap_cmim w=13.6u l=13.6u\n"));
-        assert_eq!(instances(&text, "XM").len(), 8);
+        assert_eq!(instances(&text, "XM").len(), 6);
+        assert!(!text.contains(" m="));
+    }
+
+    #[test]
+    fn pair_has_both_input_devices() {
+        let text = pair_subcircuit(&example());
+        assert!(text.contains(".subckt preamp_pair INM VREF MIRROR STAGE1 TAIL VSS\n"));
+        assert!(text.contains("XM1 MIRROR INM TAIL TAIL sg13_hv_pmos w=800u l=1u ng=40\n"));
+        assert!(text.contains("XM2 STAGE1 VREF TAIL TAIL sg13_hv_pmos w=800u l=1u ng=40\n"));
+        assert_eq!(instances(&text, "XM").len(), 2);
         assert!(!text.contains(" m="));
     }
 
@@ -219,7 +245,7 @@ mod tests {
         assert!(text.contains("XOPAMP VDD VSS VREF INM OUT IBIAS preamp_opamp\n"));
         assert!(text.contains("XCAPS INM IN OUT VSS preamp_caps\n"));
         assert!(text.contains("XPSEUDO INM OUT RST VDD VSS preamp_pseudo\n"));
-        for cell in ["preamp", "preamp_opamp", "preamp_caps", "preamp_pseudo"] {
+        for cell in ["preamp", "preamp_opamp", "preamp_pair", "preamp_caps", "preamp_pseudo"] {
             assert_eq!(text.matches(&format!(".subckt {cell} ")).count(), 1, "{cell}");
             assert_eq!(text.matches(&format!(".ends {cell}\n")).count(), 1, "{cell}");
         }
