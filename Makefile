@@ -17,7 +17,9 @@ all: views
 NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_pair.spice build/spice/preamp_caps.spice \
     build/spice/preamp_pseudo.spice
 
-views: $(NETLISTS) build/gds/preamp_caps.gds build/lef/preamp_caps.lef
+LAYOUTS := build/gds/preamp_caps.gds build/lef/preamp_caps.lef build/gds/preamp_pair.gds build/lef/preamp_pair.lef
+
+views: $(NETLISTS) $(LAYOUTS)
 
 $(SULGM): $(SOURCES)
 	cargo build --release --locked
@@ -26,7 +28,7 @@ $(SULGM): $(SOURCES)
 $(NETLISTS) &: $(SULGM) $(DESIGN)
 	$(SULGM) netlist --design $(DESIGN) --out build/spice
 
-build/gds/preamp_caps.gds build/lef/preamp_caps.lef &: $(SULGM) $(DESIGN)
+$(LAYOUTS) &: $(SULGM) $(DESIGN)
 	$(SULGM) layout --design $(DESIGN) --gds build/gds --lef build/lef
 
 # DEVICE TABLES

@@ -12,7 +12,7 @@ use sulgm::check::{gds_read, rings};
 use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::floorplan::array as floorplan_array;
-use sulgm::layout::{array, gds, lef};
+use sulgm::layout::{array, gds, lef, pair};
 use sulgm::netlist;
 use sulgm::optimize::size;
 use sulgm::sizing::{corners, example, input_pair, predict, tables};
@@ -36,7 +36,7 @@ enum Command {
         #[arg(long, default_value = "build/spice")]
         out: PathBuf,
     },
-    /// Draw the capacitor array and write its GDS and LEF
+    /// Draw the capacitor array and the input pair and write their GDS and LEF
     Layout {
         #[arg(long, default_value = "designs/preamp.toml")]
         design: PathBuf,
@@ -156,18 +156,23 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             lef: lef_folder,
         } => {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
-            let cell = array::draw_array(&design.caps).map_err(|error| error.to_string())?;
+            let cells = [
+                array::draw_array(&design.caps).map_err(|error| error.to_string())?,
+                pair::draw_pair(&design).map_err(|error| error.to_string())?,
+            ];
             create_folder(&gds_folder)?;
             create_folder(&lef_folder)?;
-            let gds_path = gds_folder.join(format!("{}.gds", cell.name));
-            let lef_path = lef_folder.join(format!("{}.lef", cell.name));
-            gds::write(&cell, &gds_path)?;
-            lef::write(&cell, &lef_path)?;
-            let bounds = cell.bounding_box().ok_or("the array came out empty")?;
-            println!("wrote {} and {}", gds_path.display(), lef_path.display());
-            println!("width_um = {:.3}", bounds.width() as f64 / 1000.0);
-            println!("height_um = {:.3}", bounds.height() as f64 / 1000.0);
-            println!("area_um2 = {:.1}", bounds.area() as f64 / 1e6);
+            for cell in &cells {
+                let gds_path = gds_folder.join(format!("{}.gds", cell.name));
+                let lef_path = lef_folder.join(format!("{}.lef", cell.name));
+                gds::write(cell, &gds_path)?;
+                lef::write(cell, &lef_path)?;
+                let bounds = cell.bounding_box().ok_or(format!("{} came out empty", cell.name))?;
+                println!("wrote {} and {}", gds_path.display(), lef_path.display());
+                println!("{}.width_um = {:.3}", cell.name, bounds.width() as f64 / 1000.0);
+                println!("{}.height_um = {:.3}", cell.name, bounds.height() as f64 / 1000.0);
+                println!("{}.area_um2 = {:.1}", cell.name, bounds.area() as f64 / 1e6);
+            }
             Ok(ExitCode::SUCCESS)
         }
         Command::Rings {

@@ -50,6 +50,29 @@ fn tiler_rules_match_the_kit_table() {
         ("Cnt_d", rules::CNT_D_GATPOLY_ENCLOSURE),
         ("Cnt_e", rules::CNT_E_GATE_CONTACT_ACTIV_SPACE),
         ("Cnt_f", rules::CNT_F_GATPOLY_SPACE),
+        ("Cnt_b", rules::CNT_B_SPACE),
+        ("Act_b", rules::ACT_B_SPACE),
+        ("Act_c", rules::ACT_C_DIFFUSION_EXTENSION),
+        ("TGO_b", rules::TGO_B_ACTIV_SPACE),
+        ("pSD_c", rules::PSD_C_WELL_PACTIV_ENCLOSURE),
+        ("pSD_d", rules::PSD_D_NACTIV_SPACE),
+        ("pSD_i1", rules::PSD_I1_HV_GATE_ENCLOSURE),
+        ("LU_a", rules::LU_A_WELL_TIE_REACH),
+        ("M1_a", rules::M1_A_WIDTH),
+        ("M1_b", rules::M1_B_SPACE),
+        ("M1_c1", rules::M1_C1_CONTACT_ENDCAP),
+        ("V1_a", rules::V1_A_SIZE),
+        ("V1_b", rules::V1_B_SPACE),
+        ("V1_c", rules::V1_C_METAL1_ENCLOSURE),
+        ("V1_c1", rules::V1_C1_METAL1_ENDCAP),
+        ("Mn_a", rules::MN_A_WIDTH),
+        ("Mn_b", rules::MN_B_SPACE),
+        ("Mn_e", rules::MN_E_WIDE_SPACE),
+        ("Mn_e_w", rules::MN_E_WIDE_WIDTH),
+        ("Vn_a", rules::VN_A_SIZE),
+        ("Vn_b", rules::VN_B_SPACE),
+        ("Vn_c", rules::VN_C_ENCLOSURE),
+        ("Vn_c1", rules::VN_C1_ENDCAP),
     ];
     let mismatches: Vec<String> = pairs
         .iter()
@@ -59,4 +82,14 @@ fn tiler_rules_match_the_kit_table() {
         })
         .collect();
     assert!(mismatches.is_empty(), "{mismatches:?}");
+}
+
+// Areas are in um2 in the table, so the reader's nanometres are thousandths of um2 here.
+#[test]
+fn tiler_areas_match_the_kit_table() {
+    let table = RuleTable::load(&RuleTable::default_path().unwrap()).unwrap();
+    for (key, value) in [("M1_d", rules::M1_D_AREA_UM2), ("Mn_d", rules::MN_D_AREA_UM2)] {
+        let kit = table.nanometres(key).unwrap() as f64 / 1000.0;
+        assert!((kit - value).abs() < 1e-9, "{key}: tiler {value} um2, kit {kit} um2");
+    }
 }

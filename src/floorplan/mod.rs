@@ -1,4 +1,7 @@
 pub mod array;
+pub mod pair;
+pub mod row;
+pub mod ties;
 
 /// Fingers of one unit of a MOS row, drawn S G D G S with the source outward (DR13).
 pub const UNIT_FINGERS: u32 = 2;

@@ -54,7 +54,7 @@ pub const ALL: [Layer; 19] = [
 pub const DRAWN_CUTS: [Layer; 3] = [VMIM, VIA4, TOPVIA1];
 
 /// The metals that carry nets and appear in LEF, lowest first.
-pub const METALS: [Layer; 3] = [METAL4, METAL5, TOPMETAL1];
+pub const METALS: [Layer; 6] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1];
 
 pub fn by_number(layer: i16, datatype: i16) -> Option<Layer> {
     ALL.iter().copied().find(|known| known.is(layer, datatype))

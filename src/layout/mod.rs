@@ -3,3 +3,5 @@ pub mod gds;
 pub mod geometry;
 pub mod lef;
 pub mod mim;
+pub mod mos;
+pub mod pair;

@@ -1,0 +1,330 @@
+use crate::floorplan::row::{GateOwner, Row};
+use crate::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, PSD};
+use crate::kit::{rules, Flavour};
+use crate::layout::geometry::{Cell, Rect};
+
+// GATE STRAPS
+// Nanometres from the Activ's edge. A strap joins a unit's two fingers beyond each end of the
+// Activ, with its contact Cnt.e from the Activ and Cnt.d inside the strap.
+
+pub const STRAP_GAP: i64 = rules::GAT_D_ACTIV_SPACE;
+pub const GATE_CONTACT_GAP: i64 = rules::CNT_E_GATE_CONTACT_ACTIV_SPACE;
+pub const GATE_EXTENSION: i64 = GATE_CONTACT_GAP + rules::CNT_A_SIZE + rules::CNT_D_GATPOLY_ENCLOSURE;
+pub const GATE_CONTACT_CENTRE: i64 = GATE_CONTACT_GAP + rules::CNT_A_SIZE / 2;
+
+const _: () = assert!(GATE_EXTENSION >= rules::GAT_C_END_CAP);
+const _: () = assert!(GATE_CONTACT_GAP - rules::CNT_D_GATPOLY_ENCLOSURE >= STRAP_GAP);
+
+/// Narrowest GatPoly that holds a gate contact, for a dummy finger shorter than that.
+const CONTACTED_POLY: i64 = rules::CNT_A_SIZE + 2 * rules::CNT_D_GATPOLY_ENCLOSURE;
+
+// METAL1
+// Each gate pad holds a Via1 over its contact. Each diffusion column is wide enough for a Via1
+// and stops short of the Activ's ends, so that it keeps M1.b from the pads beyond them.
+
+pub const PAD_HEIGHT: i64 = rules::V1_A_SIZE + 2 * rules::V1_C_METAL1_ENCLOSURE;
+pub const PAD_WIDTH: i64 = larger(
+    larger(
+        rules::V1_A_SIZE + 2 * rules::V1_C1_METAL1_ENDCAP,
+        rules::CNT_A_SIZE + 2 * rules::M1_C1_CONTACT_ENDCAP,
+    ),
+    rules::length_for_area(rules::M1_D_AREA_UM2, PAD_HEIGHT),
+);
+pub const COLUMN_WIDTH: i64 = rules::V1_A_SIZE + 2 * rules::V1_C_METAL1_ENCLOSURE;
+pub const COLUMN_INSET: i64 = rules::M1_B_SPACE - (GATE_CONTACT_CENTRE - PAD_HEIGHT / 2);
+const COLUMN_CONTACT_INSET: i64 = larger(rules::CNT_C_ACTIV_ENCLOSURE, COLUMN_INSET + rules::M1_C1_CONTACT_ENDCAP);
+
+const _: () = assert!(COLUMN_WIDTH >= rules::CNT_A_SIZE);
+const _: () = assert!(PAD_HEIGHT >= rules::CNT_A_SIZE);
+
+const fn larger(first: i64, second: i64) -> i64 {
+    if first > second {
+        first
+    } else {
+        second
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    South,
+    North,
+}
+
+/// The Metal1 column over one diffusion, with the net it carries.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Column {
+    pub diffusion: usize,
+    pub net: String,
+    pub x: i64,
+    pub metal: Rect,
+}
+
+/// A contacted gate pad of a unit at one end of its fingers. The contact is centred on (x, y).
+#[derive(Clone, Debug, PartialEq)]
+pub struct GatePad {
+    pub unit: usize,
+    pub side: Side,
+    pub net: String,
+    pub x: i64,
+    pub y: i64,
+    pub metal: Rect,
+}
+
+/// What a drawn row offers for routing.
+#[derive(Clone, Debug, PartialEq, Default)]
+pub struct DrawnRow {
+    pub columns: Vec<Column>,
+    pub pads: Vec<GatePad>,
+}
+
+/// Lower edges of a centred row of square cuts between low and high, on the grid.
+pub fn cut_positions(low: i64, high: i64, size: i64, space: i64) -> Vec<i64> {
+    if high - low < size {
+        return Vec::new();
+    }
+    let count = (high - low + space) / (size + space);
+    let used = count * (size + space) - space;
+    let first = rules::snap_down(low + (high - low - used) / 2);
+    (0..count).map(|index| first + index * (size + space)).collect()
+}
+
+/// Draws a MOS row from its floorplan: Activ, the gate fingers with a contacted strap over each
+/// unit at both ends, a contacted Metal1 column on every diffusion, and for PMOS the pSD.
+/// Each dummy's gate pads are tied by Metal1 to the column at the row's end, which is on the
+/// same net. Wells, ThickGateOx and every metal above Metal1 belong to the cell.
+pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
+    let activ = row.activ;
+    cell.add_unnamed(ACTIV, activ);
+    if row.flavour == Flavour::Pmos {
+        let across = rules::PSD_C_WELL_PACTIV_ENCLOSURE
+            .max(rules::PSD_I1_HV_GATE_ENCLOSURE - crate::floorplan::row::END_DIFFUSION);
+        let along = rules::PSD_C_WELL_PACTIV_ENCLOSURE.max(rules::PSD_I1_HV_GATE_ENCLOSURE);
+        cell.add_unnamed(
+            PSD,
+            Rect::new(activ.x0 - across, activ.y0 - along, activ.x1 + across, activ.y1 + along),
+        );
+    }
+    let mut drawn = DrawnRow::default();
+
+    // DIFFUSION COLUMNS
+    let contact_rows = cut_positions(
+        activ.y0 + COLUMN_CONTACT_INSET,
+        activ.y1 - COLUMN_CONTACT_INSET,
+        rules::CNT_A_SIZE,
+        rules::CNT_B_SPACE,
+    );
+    for (index, diffusion) in row.diffusions.iter().enumerate() {
+        // A row-end column sits Cnt.c from the Activ's edge, an inner one in the middle.
+        let contact_x = if index == 0 {
+            activ.x0 + rules::CNT_C_ACTIV_ENCLOSURE
+        } else if index == row.diffusions.len() - 1 {
+            activ.x1 - rules::CNT_C_ACTIV_ENCLOSURE - rules::CNT_A_SIZE
+        } else {
+            (diffusion.x0 + diffusion.x1) / 2 - rules::CNT_A_SIZE / 2
+        };
+        for y in &contact_rows {
+            cell.add(CONT, Rect::square(contact_x, *y, rules::CNT_A_SIZE), &diffusion.net);
+        }
+        let x = contact_x + rules::CNT_A_SIZE / 2;
+        let metal = Rect::new(
+            x - COLUMN_WIDTH / 2,
+            activ.y0 + COLUMN_INSET,
+            x + COLUMN_WIDTH / 2,
+            activ.y1 - COLUMN_INSET,
+        );
+        cell.add(METAL1, metal, &diffusion.net);
+        drawn.columns.push(Column {
+            diffusion: index,
+            net: diffusion.net.clone(),
+            x,
+            metal,
+        });
+    }
+
+    // GATES
+    let poly_low = activ.y0 - GATE_EXTENSION;
+    let poly_high = activ.y1 + GATE_EXTENSION;
+    for gate in &row.gates {
+        let net = match gate.owner {
+            GateOwner::Unit(unit) => &row.units[unit].nets.gate,
+            GateOwner::Dummy(_) => &row.bulk,
+        };
+        cell.add(GATPOLY, Rect::new(gate.x0, poly_low, gate.x1, poly_high), net);
+    }
+    let sides = [
+        (
+            Side::South,
+            activ.y0 - GATE_CONTACT_CENTRE,
+            activ.y0 - GATE_EXTENSION,
+            activ.y0 - STRAP_GAP,
+        ),
+        (
+            Side::North,
+            activ.y1 + GATE_CONTACT_CENTRE,
+            activ.y1 + STRAP_GAP,
+            activ.y1 + GATE_EXTENSION,
+        ),
+    ];
+    let pad = |cell: &mut Cell, x: i64, y: i64, net: &str| -> Rect {
+        cell.add(CONT, Rect::centred(x, y, rules::CNT_A_SIZE, rules::CNT_A_SIZE), net);
+        let metal = Rect::centred(x, y, PAD_WIDTH, PAD_HEIGHT);
+        cell.add(METAL1, metal, net);
+        metal
+    };
+    for (index, unit) in row.units.iter().enumerate() {
+        let (first, second) = (&row.gates[unit.gates[0]], &row.gates[unit.gates[1]]);
+        let x = row.diffusions[unit.drain].x0 + SHARED_CENTRE;
+        for (side, y, strap_low, strap_high) in sides {
+            cell.add(
+                GATPOLY,
+                Rect::new(first.x0, strap_low, second.x1, strap_high),
+                &unit.nets.gate,
+            );
+            let metal = pad(cell, x, y, &unit.nets.gate);
+            drawn.pads.push(GatePad {
+                unit: index,
+                side,
+                net: unit.nets.gate.clone(),
+                x,
+                y,
+                metal,
+            });
+        }
+    }
+
+    // DUMMY TIES
+    for dummy in &row.dummies {
+        let gate = &row.gates[dummy.gate];
+        let x = gate.centre();
+        let column = drawn.columns[dummy.outer].metal;
+        let mut reach = column;
+        for (_, y, strap_low, strap_high) in sides {
+            if gate.x1 - gate.x0 < CONTACTED_POLY {
+                cell.add(
+                    GATPOLY,
+                    Rect::centred(
+                        x,
+                        (strap_low + strap_high) / 2,
+                        CONTACTED_POLY,
+                        GATE_EXTENSION - STRAP_GAP,
+                    ),
+                    &row.bulk,
+                );
+            }
+            let metal = pad(cell, x, y, &row.bulk);
+            let bar = Rect::new(column.x0.min(metal.x0), metal.y0, column.x1.max(metal.x1), metal.y1);
+            cell.add(METAL1, bar, &row.bulk);
+            reach = reach.union(&bar);
+        }
+        cell.add(METAL1, Rect::new(column.x0, reach.y0, column.x1, reach.y1), &row.bulk);
+    }
+    drawn
+}
+
+/// From a shared diffusion's west edge to its centre.
+const SHARED_CENTRE: i64 = crate::floorplan::row::SHARED_DIFFUSION / 2;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::floorplan::row::{RowSpec, UnitNets};
+
+    fn row(units: usize, finger_width: i64) -> Row {
+        let unit = |index: usize| UnitNets {
+            device: if index % 2 == 0 { "M1" } else { "M2" }.into(),
+            drain: if index % 2 == 0 { "MIRROR" } else { "STAGE1" }.into(),
+            gate: if index % 2 == 0 { "INM" } else { "VREF" }.into(),
+            source: "TAIL".into(),
+        };
+        let spec = RowSpec {
+            flavour: Flavour::Pmos,
+            length: 400,
+            finger_width,
+            bulk: "TAIL".into(),
+            units: (0..units).map(unit).collect(),
+        };
+        Row::new(&spec, 2_000, 2_000).unwrap()
+    }
+
+    #[test]
+    fn pad_and_column_sizes_by_hand() {
+        // The pad is 0.43 um by 0.21 um from 0.115 um past the Activ, and the column stops 0.065 um
+        // short of it, 0.18 um below the pad.
+        assert_eq!((PAD_WIDTH, PAD_HEIGHT), (430, 210));
+        assert_eq!(GATE_CONTACT_CENTRE - PAD_HEIGHT / 2, 115);
+        assert_eq!(COLUMN_INSET, 65);
+        assert_eq!(GATE_EXTENSION, 370);
+    }
+
+    #[test]
+    fn every_diffusion_has_a_column_and_every_unit_two_pads() {
+        let row = row(4, 5_000);
+        let mut cell = Cell::new("row");
+        let drawn = draw_row(&mut cell, &row);
+        assert_eq!(drawn.columns.len(), row.diffusions.len());
+        assert_eq!(drawn.pads.len(), 2 * row.units.len());
+        for column in &drawn.columns {
+            assert!(
+                row.activ.contains(&column.metal)
+                    || column.diffusion == 0
+                    || column.diffusion == row.diffusions.len() - 1
+            );
+        }
+        for shape in &cell.shapes {
+            for value in [shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1] {
+                assert!(rules::on_grid(value), "{:?} on {}", shape.rect, shape.layer.name);
+            }
+        }
+    }
+
+    #[test]
+    fn metal1_of_different_nets_keeps_its_space() {
+        let row = row(4, 5_000);
+        let mut cell = Cell::new("row");
+        draw_row(&mut cell, &row);
+        let metal: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == METAL1).collect();
+        for (index, first) in metal.iter().enumerate() {
+            for second in &metal[index + 1..] {
+                if first.net != second.net {
+                    let grown = first.rect.grow(rules::M1_B_SPACE);
+                    assert!(!grown.overlaps(&second.rect), "{first:?} and {second:?}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn contacts_keep_their_space_and_enclosures() {
+        let row = row(2, 2_000);
+        let mut cell = Cell::new("row");
+        draw_row(&mut cell, &row);
+        let contacts: Vec<Rect> = cell
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == CONT)
+            .map(|shape| shape.rect)
+            .collect();
+        assert!(!contacts.is_empty());
+        for (index, first) in contacts.iter().enumerate() {
+            for second in &contacts[index + 1..] {
+                assert!(!first.grow(rules::CNT_B_SPACE).overlaps(second), "{first:?} {second:?}");
+            }
+        }
+        for contact in &contacts {
+            let covered = cell
+                .shapes
+                .iter()
+                .any(|shape| shape.layer == METAL1 && shape.rect.contains(contact));
+            assert!(covered, "{contact:?} has no Metal1");
+        }
+    }
+
+    #[test]
+    fn cut_positions_are_centred_and_refuse_a_short_span() {
+        assert_eq!(cut_positions(0, 160, 160, 180), [0]);
+        assert_eq!(cut_positions(0, 500, 160, 180), [0, 340]);
+        assert_eq!(cut_positions(0, 600, 160, 180), [50, 390]);
+        assert!(cut_positions(0, 155, 160, 180).is_empty());
+    }
+}
