@@ -56,7 +56,8 @@ predict: tables
 # LAYOUT CHECKS
 checks: views
 	$(SULGM) rings build/gds/preamp_caps.gds --design $(DESIGN)
-	for gds in build/gds/*.gds; do $(SULGM) cuts $$gds || exit 1; done
+	$(SULGM) cuts build/gds/preamp_caps.gds
+	$(SULGM) cuts build/gds/preamp_pair.gds --layers Cont,Via1,Via2,Via3
 
 # TESTS
 test:

@@ -208,8 +208,10 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
         let reach = &mut trunk_reach[on_metal2 as usize];
         *reach = (*reach).max(bus.y1);
 
-        // METAL3 BUS
-        let landings: Vec<Rect> = pads
+        // METAL3 BUSES
+        // Each row's side of the gap has a bus of its own, so that none lies over the Metal2 bus
+        // of the other gate.
+        let landings: Vec<(Side, Rect)> = pads
             .iter()
             .filter(|(device, _)| *device == on_metal3)
             .map(|(_, pad)| {
@@ -218,22 +220,33 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
                 cell.add(METAL2, landing, on_metal3.gate());
                 let cut = Rect::centred(pad.x, pad.y, rules::VN_A_SIZE, rules::VN_A_SIZE);
                 cell.add(VIA2, cut, on_metal3.gate());
-                cut.grow(rules::VN_C1_ENDCAP)
+                (pad.side, cut.grow(rules::VN_C1_ENDCAP))
             })
             .collect();
-        let low = landings.iter().map(|cover| cover.y0).min();
-        let high = landings.iter().map(|cover| cover.y1).max();
-        let (Some(low), Some(high)) = (low, high) else {
+        if landings.is_empty() {
             return Err(PairError::Unroutable(format!(
                 "gap {gap} holds no pad of {}",
                 on_metal3.name()
             )));
-        };
-        let trunk = trunk_of(on_metal3);
-        let bus = reach_trunk(&landings, &trunk, &trunk_of(on_metal2), on_metal3, low, high)?;
-        cell.add(METAL3, bus, on_metal3.gate());
-        let reach = &mut trunk_reach[on_metal3 as usize];
-        *reach = (*reach).max(bus.y1);
+        }
+        for side in [Side::North, Side::South] {
+            let covers: Vec<Rect> = landings
+                .iter()
+                .filter(|(of, _)| *of == side)
+                .map(|(_, cover)| *cover)
+                .collect();
+            let (Some(low), Some(high)) = (
+                covers.iter().map(|cover| cover.y0).min(),
+                covers.iter().map(|cover| cover.y1).max(),
+            ) else {
+                continue;
+            };
+            let trunk = trunk_of(on_metal3);
+            let bus = reach_trunk(&covers, &trunk, &trunk_of(on_metal2), on_metal3, low, high)?;
+            cell.add(METAL3, bus, on_metal3.gate());
+            let reach = &mut trunk_reach[on_metal3 as usize];
+            *reach = (*reach).max(bus.y1);
+        }
     }
 
     // GATE TRUNKS

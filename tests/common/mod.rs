@@ -36,7 +36,15 @@ pub fn text(bytes: &[u8]) -> String {
 /// Draws the hand-sized design's array into a folder and returns the GDS path.
 pub fn build_array(folder: &Path) -> PathBuf {
     let folder_text = folder.to_str().unwrap();
-    let output = sulgm(&["layout", "--design", HAND_DESIGN, "--gds", folder_text, "--lef", folder_text]);
+    let output = sulgm(&[
+        "layout",
+        "--design",
+        HAND_DESIGN,
+        "--gds",
+        folder_text,
+        "--lef",
+        folder_text,
+    ]);
     assert!(output.status.success(), "{}", text(&output.stderr));
     folder.join("preamp_caps.gds")
 }
