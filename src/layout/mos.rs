@@ -1,4 +1,4 @@
-use crate::floorplan::row::{GateOwner, Row};
+use crate::floorplan::row::{GateOwner, Row, END_DIFFUSION, SHARED_DIFFUSION};
 use crate::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, PSD};
 use crate::kit::{rules, Flavour};
 use crate::layout::geometry::{Cell, Rect};
@@ -96,9 +96,10 @@ pub fn cut_positions(low: i64, high: i64, size: i64, space: i64) -> Vec<i64> {
 pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
     let activ = row.activ;
     cell.add_unnamed(ACTIV, activ);
+    // IMPLANT
     if row.flavour == Flavour::Pmos {
         let across = rules::PSD_C_WELL_PACTIV_ENCLOSURE
-            .max(rules::PSD_I1_HV_GATE_ENCLOSURE - crate::floorplan::row::END_DIFFUSION);
+            .max(rules::PSD_I1_HV_GATE_ENCLOSURE - END_DIFFUSION);
         let along = rules::PSD_C_WELL_PACTIV_ENCLOSURE.max(rules::PSD_I1_HV_GATE_ENCLOSURE);
         cell.add_unnamed(
             PSD,
@@ -174,7 +175,7 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
     };
     for (index, unit) in row.units.iter().enumerate() {
         let (first, second) = (&row.gates[unit.gates[0]], &row.gates[unit.gates[1]]);
-        let x = row.diffusions[unit.drain].x0 + SHARED_CENTRE;
+        let x = row.diffusions[unit.drain].x0 + SHARED_DIFFUSION / 2;
         for (side, y, strap_low, strap_high) in sides {
             cell.add(
                 GATPOLY,
@@ -221,9 +222,6 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
     }
     drawn
 }
-
-/// From a shared diffusion's west edge to its centre.
-const SHARED_CENTRE: i64 = crate::floorplan::row::SHARED_DIFFUSION / 2;
 
 #[cfg(test)]
 mod tests {
@@ -317,6 +315,52 @@ mod tests {
                 .iter()
                 .any(|shape| shape.layer == METAL1 && shape.rect.contains(contact));
             assert!(covered, "{contact:?} has no Metal1");
+        }
+    }
+
+    #[test]
+    fn nmos_row_has_no_implant_and_pmos_row_covers_its_gates() {
+        let mut nmos = row(2, 2_000);
+        nmos.flavour = Flavour::Nmos;
+        let mut cell = Cell::new("nmos");
+        draw_row(&mut cell, &nmos);
+        assert!(cell.shapes.iter().all(|shape| shape.layer != PSD));
+        let pmos = row(2, 2_000);
+        let mut cell = Cell::new("pmos");
+        draw_row(&mut cell, &pmos);
+        let implant = cell.shapes.iter().find(|shape| shape.layer == PSD).unwrap().rect;
+        let first = pmos.gates[0];
+        assert!(implant.y1 - pmos.activ.y1 >= rules::PSD_I1_HV_GATE_ENCLOSURE);
+        assert!(first.x0 - implant.x0 >= rules::PSD_I1_HV_GATE_ENCLOSURE);
+        assert!(pmos.activ.x0 - implant.x0 >= rules::PSD_C_WELL_PACTIV_ENCLOSURE);
+    }
+
+    #[test]
+    fn dummy_pads_join_the_row_end_column() {
+        let row = row(2, 2_000);
+        let mut cell = Cell::new("row");
+        let drawn = draw_row(&mut cell, &row);
+        let tail_metal: Vec<Rect> = cell
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == METAL1 && shape.net.as_deref() == Some("TAIL"))
+            .map(|shape| shape.rect)
+            .collect();
+        for dummy in &row.dummies {
+            let column = drawn.columns[dummy.outer].metal;
+            let rise = tail_metal
+                .iter()
+                .find(|rect| rect.contains(&column) && rect.height() > column.height())
+                .unwrap();
+            let x = row.gates[dummy.gate].centre();
+            for y in [row.activ.y0 - GATE_CONTACT_CENTRE, row.activ.y1 + GATE_CONTACT_CENTRE] {
+                let pad = Rect::centred(x, y, PAD_WIDTH, PAD_HEIGHT);
+                let bar = tail_metal
+                    .iter()
+                    .find(|rect| rect.contains(&pad) && rect.width() > PAD_WIDTH)
+                    .unwrap();
+                assert!(rise.touches(bar), "{rise:?} {bar:?}");
+            }
         }
     }
 

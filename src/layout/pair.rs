@@ -466,7 +466,21 @@ mod tests {
 
     #[test]
     fn metals_of_different_nets_keep_their_space() {
-        let cell = draw_plan(&plan(16)).unwrap();
+        let three_rows = PairPlan::with_rows(
+            &Mos {
+                finger_width_um: 12.0,
+                fingers: 24,
+                length_um: 0.4,
+            },
+            3,
+        )
+        .unwrap();
+        for cell in [draw_plan(&plan(16)).unwrap(), draw_plan(&three_rows).unwrap()] {
+            spaced(&cell);
+        }
+    }
+
+    fn spaced(cell: &Cell) {
         for (layer, space) in [
             (METAL1, rules::M1_B_SPACE),
             (METAL2, rules::MN_B_SPACE),
