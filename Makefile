@@ -9,7 +9,7 @@ LIMITS := signoff/preamp.limits.toml
 FIXED_PARTS := designs/fixed_parts.toml
 SIZED := build/design/preamp.toml
 
-.PHONY: all views tables predict design checks test test-example test-corner signoff crossings bench clean
+.PHONY: all views tables predict design checks klayout-lvs test test-example test-corner signoff crossings bench clean
 
 all: views
 
@@ -17,14 +17,17 @@ all: views
 NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_pair.spice build/spice/preamp_caps.spice \
     build/spice/preamp_pseudo.spice
 
-views: $(NETLISTS) build/gds/preamp_caps.gds build/lef/preamp_caps.lef
+LVS_CELLS := preamp_caps
+LVS_NETLISTS := $(patsubst %,build/lvs/%.cir,$(LVS_CELLS))
+
+views: $(NETLISTS) $(LVS_NETLISTS) build/gds/preamp_caps.gds build/lef/preamp_caps.lef
 
 $(SULGM): $(SOURCES)
 	cargo build --release --locked
 	touch $@
 
-$(NETLISTS) &: $(SULGM) $(DESIGN)
-	$(SULGM) netlist --design $(DESIGN) --out build/spice
+$(NETLISTS) $(LVS_NETLISTS) &: $(SULGM) $(DESIGN)
+	$(SULGM) netlist --design $(DESIGN) --out build/spice --lvs build/lvs
 
 build/gds/preamp_caps.gds build/lef/preamp_caps.lef &: $(SULGM) $(DESIGN)
 	$(SULGM) layout --design $(DESIGN) --gds build/gds --lef build/lef
@@ -55,6 +58,24 @@ predict: tables
 checks: views
 	$(SULGM) rings build/gds/preamp_caps.gds --design $(DESIGN)
 	for gds in build/gds/*.gds; do $(SULGM) cuts $$gds || exit 1; done
+
+# KIT KLAYOUT LVS
+# The kit's deck compares each cell that has a layout with its LVS netlist, each in a run folder of its own.
+PDK_ROOT ?= /opt/pdk
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+klayout-lvs: views
+	@test -n "$(PYTHON_EXE)" || { echo "klayout-lvs: PYTHON_EXE names no Python with the klayout module" >&2; exit 2; }
+	status=0; \
+	for netlist in build/lvs/*.cir; do \
+	    case " $(LVS_CELLS) " in *" $$(basename $$netlist .cir) "*) ;; \
+	        *) echo "klayout-lvs: $$netlist belongs to no cell of LVS_CELLS" >&2; status=2 ;; esac; \
+	done; \
+	for cell in $(LVS_CELLS); do \
+	    $(PYTHON_EXE) scripts/klayout_lvs.py --deck $(KIT_LVS) --cell $$cell --layout build/gds/$$cell.gds \
+	        --netlist build/lvs/$$cell.cir --run build/klayout_lvs/$$cell || status=1; \
+	done; \
+	exit $$status
 
 # TESTS
 test:
@@ -92,4 +113,4 @@ bench: $(SULGM) build/tables/built
 	bash -c 'time $(SULGM) size --limits $(LIMITS) --tables build/tables --fixed $(FIXED_PARTS) --out build/bench/preamp.toml --runs build/bench/runs' 2>&1 | tee build/bench/size.txt
 
 clean:
-	rm -rf build/spice build/gds build/lef build/tables build/tests build/design build/size build/bench
+	rm -rf build/spice build/lvs build/klayout_lvs build/gds build/lef build/tables build/tests build/design build/size build/bench

@@ -29,12 +29,15 @@ struct Arguments {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write the SPICE netlists of the preamplifier and its three cells
+    /// Write the SPICE netlists of the preamplifier and its cells, and the LVS netlist of each cell with a layout
     Netlist {
         #[arg(long, default_value = "designs/preamp.toml")]
         design: PathBuf,
         #[arg(long, default_value = "build/spice")]
         out: PathBuf,
+        /// Folder of the netlists for the kit's KLayout LVS
+        #[arg(long, default_value = "build/lvs")]
+        lvs: PathBuf,
     },
     /// Draw the capacitor array and write its GDS and LEF
     Layout {
@@ -124,11 +127,13 @@ fn create_folder(folder: &Path) -> Result<(), String> {
 
 fn run(arguments: Arguments) -> Result<ExitCode, String> {
     match arguments.command {
-        Command::Netlist { design, out } => {
+        Command::Netlist { design, out, lvs } => {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
             let caps = netlist::caps_subcircuit(&design.caps).map_err(|error| error.to_string())?;
             let whole = netlist::preamp_netlist(&design).map_err(|error| error.to_string())?;
+            let lvs_netlists = netlist::lvs::netlists(&design).map_err(|error| error.to_string())?;
             create_folder(&out)?;
+            create_folder(&lvs)?;
             for (cell, text) in [
                 (netlist::TOP_CELL, whole),
                 (netlist::OPAMP_CELL, netlist::opamp_subcircuit(&design)),
@@ -137,6 +142,11 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                 (netlist::PSEUDO_CELL, netlist::pseudo_subcircuit(&design)),
             ] {
                 let path = out.join(format!("{cell}.spice"));
+                fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+                println!("wrote {}", path.display());
+            }
+            for (cell, text) in lvs_netlists {
+                let path = lvs.join(format!("{cell}.cir"));
                 fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
                 println!("wrote {}", path.display());
             }

@@ -1,3 +1,5 @@
+pub mod lvs;
+
 use std::fmt::Write;
 
 use crate::design::{CapArray, Design, Mos};

@@ -1,0 +1,369 @@
+use std::fmt::{self, Write};
+
+use super::{round_um, CAPS_PORTS, PAIR_CELL, PAIR_PORTS, WRITTEN_BY};
+use crate::design::{CapArray, Design};
+use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME};
+use crate::kit::{HV_PMOS, MIM_DEVICE};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Mos,
+    Mim,
+    Resistor,
+}
+
+impl Kind {
+    /// The kit's SPICE reader builds a device only from these element letters.
+    pub fn letter(self) -> char {
+        match self {
+            Kind::Mos => 'M',
+            Kind::Mim => 'C',
+            Kind::Resistor => 'R',
+        }
+    }
+
+    pub fn terminals(self) -> usize {
+        match self {
+            Kind::Mos => 4,
+            Kind::Mim => 2,
+            Kind::Resistor => 3,
+        }
+    }
+}
+
+/// One element line of an LVS netlist. A MOS has its total width, and its nets run D G S B.
+/// A MIM's nets run top plate, bottom plate. A poly resistor's run A, B, body.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub kind: Kind,
+    pub model: &'static str,
+    pub nets: Vec<String>,
+    pub width_um: f64,
+    pub length_um: f64,
+}
+
+impl Device {
+    pub fn mos(name: &str, nets: [&str; 4], model: &'static str, width_um: f64, length_um: f64) -> Device {
+        Device::new(name, Kind::Mos, model, &nets, width_um, length_um)
+    }
+
+    pub fn mim(name: &str, top: &str, bottom: &str, side_um: f64) -> Device {
+        Device::new(name, Kind::Mim, MIM_DEVICE, &[top, bottom], side_um, side_um)
+    }
+
+    pub fn resistor(name: &str, nets: [&str; 3], model: &'static str, width_um: f64, length_um: f64) -> Device {
+        Device::new(name, Kind::Resistor, model, &nets, width_um, length_um)
+    }
+
+    fn new(name: &str, kind: Kind, model: &'static str, nets: &[&str], width_um: f64, length_um: f64) -> Device {
+        Device {
+            name: name.to_string(),
+            kind,
+            model,
+            nets: nets.iter().map(|net| net.to_string()).collect(),
+            width_um,
+            length_um,
+        }
+    }
+
+    /// The kit's deck purges a layout device whose terminals are all on one net, so such a
+    /// device has no counterpart to match and stays out of the netlist.
+    pub fn dropped_by_deck(&self) -> bool {
+        self.nets.windows(2).all(|pair| pair[0] == pair[1])
+    }
+
+    fn line(&self) -> String {
+        format!(
+            "{} {} {} w={}u l={}u",
+            self.name,
+            self.nets.join(" "),
+            self.model,
+            round_um(self.width_um),
+            round_um(self.length_um)
+        )
+    }
+
+    fn check(&self) -> Result<(), LvsError> {
+        if !self.name.starts_with(self.kind.letter()) {
+            return Err(LvsError::Name {
+                name: self.name.clone(),
+                letter: self.kind.letter(),
+            });
+        }
+        if self.nets.len() != self.kind.terminals() {
+            return Err(LvsError::Terminals {
+                name: self.name.clone(),
+                expected: self.kind.terminals(),
+                found: self.nets.len(),
+            });
+        }
+        if self.dropped_by_deck() {
+            return Err(LvsError::OneNet {
+                name: self.name.clone(),
+                net: self.nets[0].clone(),
+            });
+        }
+        Ok(())
+    }
+}
+
+#[derive(Debug, PartialEq)]
+pub enum LvsError {
+    Layout(LayoutError),
+    Name {
+        name: String,
+        letter: char,
+    },
+    Terminals {
+        name: String,
+        expected: usize,
+        found: usize,
+    },
+    OneNet {
+        name: String,
+        net: String,
+    },
+}
+
+impl fmt::Display for LvsError {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            LvsError::Layout(error) => write!(formatter, "{error}"),
+            LvsError::Name { name, letter } => write!(
+                formatter,
+                "LVS device {name} must begin with {letter}, the element letter from which the kit's deck builds it"
+            ),
+            LvsError::Terminals { name, expected, found } => {
+                write!(
+                    formatter,
+                    "LVS device {name} has {found} nets, but its kind has {expected} terminals"
+                )
+            }
+            LvsError::OneNet { name, net } => write!(
+                formatter,
+                "LVS device {name} has every terminal on {net}, so the kit's deck drops it from the layout \
+                 and the netlist cannot keep it"
+            ),
+        }
+    }
+}
+
+impl std::error::Error for LvsError {}
+
+impl From<LayoutError> for LvsError {
+    fn from(error: LayoutError) -> LvsError {
+        LvsError::Layout(error)
+    }
+}
+
+/// One cell for the kit's KLayout LVS, from the cell's devices and the dummies that its
+/// floorplan keeps. Every line is an element line, because the deck reads an X line as a call
+/// of an empty subcircuit.
+pub fn subcircuit(
+    cell: &str,
+    ports: &[&str],
+    title: &str,
+    devices: &[Device],
+    dummies: &[Device],
+) -> Result<String, LvsError> {
+    let mut text = String::new();
+    writeln!(text, "* {title}, for the kit's KLayout LVS").unwrap();
+    writeln!(text, "{WRITTEN_BY}").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, ".subckt {cell} {}", ports.join(" ")).unwrap();
+    for (heading, group) in [("DEVICES", devices), ("DUMMIES", dummies)] {
+        if group.is_empty() {
+            continue;
+        }
+        writeln!(text, "* {heading}").unwrap();
+        for device in group {
+            device.check()?;
+            writeln!(text, "{}", device.line()).unwrap();
+        }
+    }
+    writeln!(text, ".ends {cell}").unwrap();
+    Ok(text)
+}
+
+/// Every Cf and Ci unit of the array. Each dummy unit has both plates on VSS, so none is kept.
+pub fn caps_subcircuit(caps: &CapArray) -> Result<String, LvsError> {
+    let plan = Floorplan::new(caps.cf_units, caps.ci_units)?;
+    let units = |role: Role, prefix: &str| -> Vec<Device> {
+        (1..=plan.count(role))
+            .map(|index| {
+                Device::mim(
+                    &format!("{prefix}{index}"),
+                    role.top_net(),
+                    role.bottom_net(),
+                    caps.unit_side_um,
+                )
+            })
+            .collect()
+    };
+    let mut devices = units(Role::Cf, "CF");
+    devices.extend(units(Role::Ci, "CI"));
+    let dummies: Vec<Device> = units(Role::Dummy, "CD")
+        .into_iter()
+        .filter(|dummy| !dummy.dropped_by_deck())
+        .collect();
+    let title = format!(
+        "Ci/Cf array of {} um square units, {} for Cf and {} for Ci",
+        caps.unit_side_um, caps.cf_units, caps.ci_units
+    );
+    subcircuit(CELL_NAME, &CAPS_PORTS, &title, &devices, &dummies)
+}
+
+/// M1 and M2 of the input pair, each with the total width of its fingers.
+pub fn pair_devices(design: &Design) -> [Device; 2] {
+    let m1 = &design.devices.m1;
+    [
+        Device::mos(
+            "M1",
+            ["MIRROR", "INM", "TAIL", "TAIL"],
+            HV_PMOS,
+            m1.width_um(),
+            m1.length_um,
+        ),
+        Device::mos(
+            "M2",
+            ["STAGE1", "VREF", "TAIL", "TAIL"],
+            HV_PMOS,
+            m1.width_um(),
+            m1.length_um,
+        ),
+    ]
+}
+
+/// The input pair with the dummy fingers that its floorplan keeps, each as an M line of one
+/// finger's width.
+pub fn pair_subcircuit(design: &Design, kept_dummies: &[Device]) -> Result<String, LvsError> {
+    subcircuit(
+        PAIR_CELL,
+        &PAIR_PORTS,
+        "common-centroid input pair in its guard rings",
+        &pair_devices(design),
+        kept_dummies,
+    )
+}
+
+/// The LVS netlist of every cell that has a layout.
+pub fn netlists(design: &Design) -> Result<Vec<(&'static str, String)>, LvsError> {
+    Ok(vec![(CELL_NAME, caps_subcircuit(&design.caps)?)])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::design::EXAMPLE;
+    use crate::kit::{HIGH_RESISTOR, HV_NMOS};
+
+    fn example() -> Design {
+        Design::parse(EXAMPLE).unwrap()
+    }
+
+    fn lines_starting<'a>(text: &'a str, prefix: &str) -> Vec<&'a str> {
+        text.lines().filter(|line| line.starts_with(prefix)).collect()
+    }
+
+    #[test]
+    fn caps_has_every_active_unit_as_a_c_line() {
+        let caps = CapArray {
+            unit_side_um: 13.6,
+            cf_units: 1,
+            ci_units: 100,
+        };
+        let text = caps_subcircuit(&caps).unwrap();
+        assert!(text.contains(".subckt preamp_caps INM IN OUT VSS\n"), "{text}");
+        assert!(text.contains("\nCF1 INM OUT cap_cmim w=13.6u l=13.6u\n"), "{text}");
+        assert!(text.contains("\nCI100 INM IN cap_cmim w=13.6u l=13.6u\n"), "{text}");
+        assert_eq!(lines_starting(&text, "CF").len(), 1);
+        assert_eq!(lines_starting(&text, "CI").len(), 100);
+        assert!(lines_starting(&text, "CD").is_empty(), "{text}");
+        assert!(lines_starting(&text, "X").is_empty(), "{text}");
+        assert!(!text.contains("* DUMMIES"), "{text}");
+        assert!(text.ends_with(".ends preamp_caps\n"));
+    }
+
+    #[test]
+    fn pair_lines_carry_the_total_width() {
+        let text = pair_subcircuit(&example(), &[]).unwrap();
+        assert!(
+            text.contains(".subckt preamp_pair INM VREF MIRROR STAGE1 TAIL VSS\n"),
+            "{text}"
+        );
+        assert!(
+            text.contains("\nM1 MIRROR INM TAIL TAIL sg13_hv_pmos w=800u l=1u\n"),
+            "{text}"
+        );
+        assert!(
+            text.contains("\nM2 STAGE1 VREF TAIL TAIL sg13_hv_pmos w=800u l=1u\n"),
+            "{text}"
+        );
+        assert!(!text.contains(" ng="), "{text}");
+    }
+
+    #[test]
+    fn kept_dummy_is_written_after_the_devices() {
+        let dummy = Device::mos("MD1", ["MIRROR", "MIRROR", "MIRROR", "TAIL"], HV_PMOS, 20.0, 1.0);
+        let text = pair_subcircuit(&example(), &[dummy]).unwrap();
+        let devices = text.find("* DEVICES\n").unwrap();
+        let dummies = text
+            .find("* DUMMIES\nMD1 MIRROR MIRROR MIRROR TAIL sg13_hv_pmos w=20u l=1u\n")
+            .unwrap();
+        assert!(devices < dummies, "{text}");
+    }
+
+    #[test]
+    fn device_on_one_net_is_refused() {
+        let dummy = Device::mos("MD1", ["TAIL", "TAIL", "TAIL", "TAIL"], HV_PMOS, 20.0, 1.0);
+        assert_eq!(
+            pair_subcircuit(&example(), &[dummy]),
+            Err(LvsError::OneNet {
+                name: "MD1".to_string(),
+                net: "TAIL".to_string()
+            })
+        );
+        let unit = Device::mim("CD1", "VSS", "VSS", 6.0);
+        assert!(subcircuit("cell", &["VSS"], "one dummy", &[unit], &[]).is_err());
+    }
+
+    #[test]
+    fn dropped_only_when_every_terminal_is_one_net() {
+        let mos = |nets| Device::mos("M1", nets, HV_NMOS, 1.0, 1.0);
+        assert!(mos(["VSS", "VSS", "VSS", "VSS"]).dropped_by_deck());
+        assert!(!mos(["VSS", "VSS", "VSS", "TAIL"]).dropped_by_deck());
+        assert!(!mos(["TAIL", "VSS", "VSS", "VSS"]).dropped_by_deck());
+        assert!(Device::mim("C1", "VSS", "VSS", 6.0).dropped_by_deck());
+        assert!(!Device::mim("C1", "INM", "VSS", 6.0).dropped_by_deck());
+        assert!(!Device::mim("C1", "VSS", "INM", 6.0).dropped_by_deck());
+    }
+
+    #[test]
+    fn resistor_is_an_r_line_with_its_body() {
+        let resistor = Device::resistor("RZ", ["STAGE1", "ZERO", "VSS"], HIGH_RESISTOR, 1.0, 46.175);
+        let text = subcircuit("cell", &["STAGE1", "ZERO", "VSS"], "one resistor", &[resistor], &[]).unwrap();
+        assert!(text.contains("\nRZ STAGE1 ZERO VSS rhigh w=1u l=46.175u\n"), "{text}");
+    }
+
+    #[test]
+    fn wrong_letter_or_terminal_count_is_refused() {
+        let misnamed = Device::mos("XM1", ["D", "G", "S", "B"], HV_PMOS, 1.0, 1.0);
+        assert!(matches!(
+            subcircuit("cell", &[], "", &[misnamed], &[]),
+            Err(LvsError::Name { .. })
+        ));
+        let mut short = Device::mos("M1", ["D", "G", "S", "B"], HV_PMOS, 1.0, 1.0);
+        short.nets.pop();
+        assert!(matches!(
+            subcircuit("cell", &[], "", &[short], &[]),
+            Err(LvsError::Terminals { .. })
+        ));
+    }
+
+    #[test]
+    fn width_has_no_binary_noise() {
+        let device = Device::mos("M1", ["D", "G", "S", "B"], HV_PMOS, 0.1 + 0.2, 0.45);
+        assert_eq!(device.line(), "M1 D G S B sg13_hv_pmos w=0.3u l=0.45u");
+    }
+}
