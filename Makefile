@@ -9,7 +9,10 @@ LIMITS := signoff/preamp.limits.toml
 FIXED_PARTS := designs/fixed_parts.toml
 SIZED := build/design/preamp.toml
 
-.PHONY: all views tables predict design checks test test-example test-corner signoff crossings bench clean
+# A Python with the klayout module.
+PYTHON_EXE ?= python3
+
+.PHONY: all views tables predict design checks test test-example test-corner signoff crossings pictures bench clean
 
 all: views
 
@@ -84,6 +87,13 @@ crossings: views
 	    done; \
 	done
 	cat build/crossings/*.txt
+
+# PICTURES
+# Outside CI: the committed picture of the input pair in doc/input_pair.md, drawn from its GDS by KLayout.
+pictures: doc/pictures/preamp_pair.png
+
+doc/pictures/preamp_pair.png: build/gds/preamp_pair.gds doc/pictures/draw_cell.py
+	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pair.gds $@ --width 600
 
 # BENCHMARK
 # Outside CI: the wall time of sulgm size, which prints its points and its ngspice runs.

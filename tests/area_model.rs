@@ -102,12 +102,12 @@ fn exits_just_too_close_fail() {
 
 #[test]
 fn total_grows_with_the_input_pair() {
-    // A pair row holds whole groups of four fingers of each device, so a finger that fits the
-    // last group adds nothing and one past it adds a group.
+    // A pair row holds whole groups of four fingers of each device, so two fingers that fit the
+    // last group add nothing and two past it add a group. Every count is even.
     let mut design = stand_in();
-    design.devices.m1.fingers = 1;
+    design.devices.m1.fingers = 2;
     let mut last = total(&design);
-    for fingers in 2..=200 {
+    for fingers in (4..=200).step_by(2) {
         design.devices.m1.fingers = fingers;
         let next = total(&design);
         assert!(next >= last, "{fingers} fingers: {next} after {last}");
@@ -118,7 +118,7 @@ fn total_grows_with_the_input_pair() {
         design.devices.m1.fingers = fingers;
         total(&design)
     };
-    assert!(at(41) > at(40));
+    assert!(at(42) > at(40));
     assert_eq!(at(44), at(48));
     assert!(at(80) > at(40));
 }

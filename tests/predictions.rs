@@ -142,12 +142,13 @@ fn supply_current_matches_the_op_bench_at_every_corner() {
 /// VSD is a difference of two nets, so it holds with the bench's ground on INM.
 #[test]
 fn small_signal_figures_match_the_schematic_op_point_at_tt_and_slow() {
+    // M1 sits in the pair cell below the op-amp.
     let device = |name: &str, flavour: &str, quantity: &str| format!("@n.xdut.xopamp.x{name}.nsg13_hv_{flavour}[{quantity}]");
-    let cin = ["cgg", "cgsol", "cgdol"].map(|quantity| device("m1", "pmos", quantity)).join(" + ");
+    let cin = ["cgg", "cgsol", "cgdol"].map(|quantity| device("pair.xm1", "pmos", quantity)).join(" + ");
     let probe = format!(
         "let gm1_us = {}*1e6\nlet gm3_us = {}*1e6\nlet gm6_us = {}*1e6\nlet cin_pf = ({cin})*1e12\nlet vsd5_v = v(vdd) - v(xdut.xopamp.tail)\n\
          echo \"gm1_us = $&gm1_us\"\necho \"gm3_us = $&gm3_us\"\necho \"gm6_us = $&gm6_us\"\necho \"cin_pf = $&cin_pf\"\necho \"vsd5_v = $&vsd5_v\"\n",
-        device("m1", "pmos", "gm"),
+        device("pair.xm1", "pmos", "gm"),
         device("m3", "nmos", "gm"),
         device("m6", "nmos", "gm")
     );
