@@ -41,8 +41,9 @@ fn klayout_lvs(
     run: &Path,
     environment: &[(&str, &str)],
 ) -> Run {
-    let python = std::env::var("PYTHON_EXE").expect("PYTHON_EXE names a Python with the klayout module");
-    let output = Command::new(python)
+    // The same Python as the Makefile's, which falls back to python3.
+    let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".to_string());
+    let output = Command::new(&python)
         .arg(common::root().join(SCRIPT))
         .args(["--deck", deck.to_str().unwrap(), "--cell", cell])
         .args([
@@ -55,7 +56,7 @@ fn klayout_lvs(
         .envs(environment.iter().copied())
         .current_dir(common::root())
         .output()
-        .expect("the Python of PYTHON_EXE runs");
+        .unwrap_or_else(|error| panic!("{python}: {error}"));
     Run {
         code: output.status.code(),
         stdout: common::text(&output.stdout),
