@@ -32,7 +32,7 @@ impl Kind {
 }
 
 /// One element line of an LVS netlist. A MOS has its total width, and its nets run D G S B.
-/// A MIM's nets run top plate, bottom plate. A poly resistor's run A, B, body.
+/// A MIM's nets run top plate and bottom plate, and a poly resistor's run A, B and body.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -157,6 +157,7 @@ impl From<LayoutError> for LvsError {
     }
 }
 
+// CELLS
 /// One cell for the kit's KLayout LVS, from the cell's devices and the dummies that its
 /// floorplan keeps. Every line is an element line, because the deck reads an X line as a call
 /// of an empty subcircuit.
@@ -186,6 +187,7 @@ pub fn subcircuit(
     Ok(text)
 }
 
+// CAPACITOR ARRAY
 /// Every Cf and Ci unit of the array. Each dummy unit has both plates on VSS, so none is kept.
 pub fn caps_subcircuit(caps: &CapArray) -> Result<String, LvsError> {
     let plan = Floorplan::new(caps.cf_units, caps.ci_units)?;
@@ -214,6 +216,7 @@ pub fn caps_subcircuit(caps: &CapArray) -> Result<String, LvsError> {
     subcircuit(CELL_NAME, &CAPS_PORTS, &title, &devices, &dummies)
 }
 
+// INPUT PAIR
 /// M1 and M2 of the input pair, each with the total width of its fingers.
 pub fn pair_devices(design: &Design) -> [Device; 2] {
     let m1 = &design.devices.m1;
@@ -247,6 +250,7 @@ pub fn pair_subcircuit(design: &Design, kept_dummies: &[Device]) -> Result<Strin
     )
 }
 
+// CELLS WITH A LAYOUT
 /// The LVS netlist of every cell that has a layout.
 pub fn netlists(design: &Design) -> Result<Vec<(&'static str, String)>, LvsError> {
     Ok(vec![(CELL_NAME, caps_subcircuit(&design.caps)?)])
