@@ -157,7 +157,7 @@ impl From<LayoutError> for LvsError {
     }
 }
 
-// CELLS
+// WRITER
 /// One cell for the kit's KLayout LVS, from the cell's devices and the dummies that its
 /// floorplan keeps. Every line is an element line, because the deck reads an X line as a call
 /// of an empty subcircuit.
