@@ -35,13 +35,13 @@ Findings
      - Nothing rewards long mirrors, so the optimiser picks 0.5 um. At ff, -40 °C and 3.6 V a 0.5 um mirror into 1.8 V copies 1.49 times its reference, and the planned 2 + 2 + 40 + 30 uA becomes 96 uA to 115 uA against the 100 uA row.
      - Each branch current is read from the tables at the device's own VDS at each corner.
      - sulgm predict against the op bench at all three corners, within 5%.
-     - Covered. The bias model of ``sulgm predict`` reads M5's and M7's currents from the tables at their own VDS at every corner, with the tail node found from M1's and M3's bias. tests/predictions.rs compares the predicted supply current with the op bench on the schematic at tt, slow and fast, and it agrees within 0.01% against the 5% allowed. The hand-sized design uses L = 4 um for the bias family, and its supply current stays between 72.06 uA and 72.12 uA over the five table corners. The sized design's optimiser holds the supply current row with its 10% margin at every corner from the same model, and the op bench gives 81.98 uA to 82.08 uA against predictions of 81.97 uA to 82.08 uA.
+     - Covered. The bias model of ``sulgm predict`` reads M5's and M7's currents from the tables at their own VDS at every corner, with the tail node found from M1's and M3's bias. tests/predictions.rs compares the predicted supply current with the op bench on the schematic at tt, slow and fast, and it agrees within 0.01% against the 5% allowed. The hand-sized design uses L = 4 um for the bias family, and its supply current stays between 72.06 uA and 72.12 uA over the five table corners. The sized design's optimiser holds the supply current row with its 10% margin at every corner from the same model, and the op bench gives 73.97 uA to 74.06 uA against predictions of 73.96 uA to 74.06 uA.
    * - DR4
      - medium
      - M8 biases both M5 and M7. With M5 at IC 18 and M7 at IC 9 at the same length, M7 draws 60 uA instead of 30 uA, and the supply current is 102 uA against a prediction of 72 uA.
      - M5, M7 and M8 form one bias family with one length, one IC, and widths in whole multiples of M8.
      - A unit test that rejects a design that breaks the family, and the op bench comparison of DR3.
-     - Covered. The design file gives M5, M7 and M8 each as fingers of one width, and it is refused when their lengths or finger widths differ or when M5's or M7's finger count is no whole multiple of M8's. Unit tests in the design module refuse each of these, and tests/predictions.rs refuses a design with M7 at another length in ``sulgm predict``. One length and one finger width at one gate voltage give the three one IC. The op bench comparison is that of DR3. ``sulgm size`` searches one length and one inversion coefficient for the family and gives M5 and M7 as whole multiples of M8's fingers, 32 and 8 in the sized design.
+     - Covered. The design file gives M5, M7 and M8 each as fingers of one width, and it is refused when their lengths or finger widths differ or when M5's or M7's finger count is no whole multiple of M8's. Unit tests in the design module refuse each of these, and tests/predictions.rs refuses a design with M7 at another length in ``sulgm predict``. One length and one finger width at one gate voltage give the three one IC. The op bench comparison is that of DR3. ``sulgm size`` searches one length and one inversion coefficient for the family and gives M5 and M7 as whole multiples of M8's fingers, 32 and 4 times M8's two fingers in the sized design.
    * - DR5
      - medium
      - After power-up or an overload Cf holds about 1.7 V. At ff and -40 °C the pseudoresistor pair carries 1.8 fA at 0.3 V, and OUT needs 23 s to come within 0.3 V of VREF and 232 s within 0.1 V (1,120 s at ss). A larger pseudoresistor conductance would raise fL to 2.7 kHz at ff and 85 °C.
@@ -53,7 +53,7 @@ Findings
      - Thirteen gridded variables with five to eight values each give 1e9 to 1e11 evaluations, hours on eight cores against the 60 minutes of CI.
      - A staged search (noise and area, then the loop, then headroom), line searches on IC, and a count bound that is printed. CI rebuilds the committed design file and compares.
      - A unit test that the staged search and the full grid pick the same design on a small grid, and the rebuild comparison in CI.
-     - Covered in part. ``sulgm size`` searches in two stages with line searches on every inversion coefficient and a bound of 400,000 points, and it evaluated 145,952 points of the 1.2e14 of the full grid for the committed design. CI rebuilds the design into build/design/preamp.toml, and signoff's rebuilt check compares it with the committed file. tests/sizing.rs runs the search twice and compares the files byte for byte. The test against the full grid, staged_search_and_full_grid_pick_the_same_design, is a listed miss. On a grid of 663,552 points around the sized design the full grid picks 21,825 um2 and the staged search finds nothing, because stage one judges noise with the bias family at the middle of the space. The sizing note gives the case.
+     - Covered in part. ``sulgm size`` searches in two stages with line searches on every inversion coefficient and a bound of 400,000 points, and it evaluated 154,248 points of the 1.95e14 of the full grid for the committed design. CI rebuilds the design into build/design/preamp.toml, and signoff's rebuilt check compares it with the committed file. tests/sizing.rs runs the search twice and compares the files byte for byte. The test against the full grid, staged_search_and_full_grid_pick_the_same_design, is a listed miss. On a grid of 663,552 points around the sized design the full grid picks 22,315 um2 and the staged search finds nothing, because stage one judges noise with the bias family at the middle of the space. The sizing note gives the case.
    * - DR7
      - medium
      - Area is nearly flat in the Cf unit count N. At N = 10 one added unit lowers the gain by 0.83 dB to 39.2 dB, inside the 39 dB to 41 dB window at every corner, so the fault survives.
@@ -84,7 +84,7 @@ Findings
      - The NMOS input pair was chosen from one point that misleads. At 10 um by 10 um and 10 uA the NMOS is quieter (75 against 109 nV/rtHz at 1 kHz), but that PMOS is in strong inversion. At 1,000 um2, L = 1 um and 20 uA the PMOS gives 14.3 nV/rtHz against 20.6 nV/rtHz for the NMOS, and in weak inversion its flicker coefficient is about 400 nV·um against 650 nV·um. For 12 nV/rtHz at 1 kHz the pair and the Ci/Cf array come to about 0.07 mm2 with PMOS at 40 uA a device and 0.13 mm2 with NMOS.
      - A PMOS input pair, as in the thesis, with an NMOS mirror and second stage and a PMOS bias family. The pair's well is tied to its common source. The optimiser prints the NMOS-input optimum beside the chosen one.
      - The table build prints both flavours' gate-referred noise at 1,000 and 10,000 um2 of gate at 10 uA and 40 uA, and the choice is checked against those figures.
-     - Covered for the tables. ``sulgm tables`` prints the figures at every corner and checks which flavour needs less gate area for the pair's noise budget at 3 kHz. An NMOS pair needs 1.85 to 2.28 times the PMOS pair's area, so the choice holds. At 10,000 um2, 10 uA and 3 kHz the NMOS is slightly quieter, because the white floor dominates there. The device tables note gives the figures. The NMOS-input optimum belongs to *Optimiser: least area at the worst corner*. ``sulgm size`` also runs the whole search with an NMOS input and prints its optimum beside the PMOS one, 32,331 um2 against 21,719 um2, with 2,273 um2 of NMOS pair gate against 1,018 um2 of PMOS.
+     - Covered for the tables. ``sulgm tables`` prints the figures at every corner and checks which flavour needs less gate area for the pair's noise budget at 3 kHz. An NMOS pair needs 1.85 to 2.28 times the PMOS pair's area, so the choice holds. At 10,000 um2, 10 uA and 3 kHz the NMOS is slightly quieter, because the white floor dominates there. The device tables note gives the figures. The NMOS-input optimum belongs to *Optimiser: least area at the worst corner*. ``sulgm size`` also runs the whole search with an NMOS input and prints its optimum beside the PMOS one, 32,639 um2 against 22,139 um2, with 1,917 um2 of NMOS pair gate against 1,018 um2 of PMOS.
    * - DR12
      - medium
      - The PSP operating point's cgg is the intrinsic gate capacitance only. At the least-area pair sizes the overlap adds 33% to 54% for NMOS and 11% to 22% for PMOS, so a Cin from cgg alone understates the noise factor (Ci + Cf + Cin)/Ci and can cost one or two Cf units when it is corrected.

@@ -130,7 +130,7 @@ fn small_space() -> Space {
 // The staged search judges the noise of stage one with the bias family at the middle of the
 // space. The family sets the tail current and the tail noise that reach INM, so stage one keeps
 // pairs and mirrors that no family of stage two completes, and here the staged search finds no
-// design where the full grid finds one of 21,825 um2.
+// design where the full grid finds one of 22,315 um2.
 #[test]
 #[ignore = "listed miss: the bias family of stage two moves the noise that stage one judged"]
 fn staged_search_and_full_grid_pick_the_same_design() {

@@ -70,7 +70,7 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 | test | what misses |
 |---|---|
 | table_comparisons, nmos_gm_and_id_match_a_single_wide_finger | a single 37 um sg13_hv_nmos finger carries 8.7% less current per um than the 10 um table, so the tables hold only for fingers of about 20 um or less (see the device tables note) |
-| sizing, staged_search_and_full_grid_pick_the_same_design | on a small grid around the sized design the full grid picks 21,825 um2 and the staged search finds nothing, because stage one judges noise with the bias family at the middle of the space (see the sizing note) |
+| sizing, staged_search_and_full_grid_pick_the_same_design | on a small grid around the sized design the full grid picks 22,315 um2 and the staged search finds nothing, because stage one judges noise with the bias family at the middle of the space (see the sizing note) |
 | the unit test optimize::area two_finger_strips_match_the_hv_mos_study | the area model is 3% to 13% a side smaller than the two hv MOS study cells, which carry a port wire and a taller top edge (see the sizing note) |
 
 ## Documents

@@ -36,7 +36,7 @@ VDsat is UT (2 sqrt(IC + 1/4) + 3) with IC from the EKV fit of each corner. The 
 
 ## Search
 
-A full grid of this space has 1.2e14 points. The search goes in stages (DR6).
+A full grid of this space has 1.95e14 points. The search goes in stages (DR6).
 
 1. For each pair length, mirror length, Cf count and tail current, and each unit side in order of least possible area, it finds M1 and M3. For each mirror inversion coefficient at every eighth value, and then at four, two and one values to either side of the best, a line search finds the largest pair inversion coefficient that holds the noise rows. The rest of the design sits at the middle of the space. Noise falls as the unit grows, so a tuple that misses learns by bisection the least unit side at which its family can hold noise, and smaller units of it are skipped.
 2. For each stage-one candidate in order of least possible area, it sizes the bias family for each second-stage current with the noise, current and headroom rows, and then M6 for each length and Cc count with every row and check. Cc counts rise until the smallest design of the next count cannot beat the best one.
@@ -48,34 +48,36 @@ An infeasible specification stops with exit 2 and names each row that no point m
 
 ## Sized design
 
-The committed designs/preamp.toml came from `make design` on this machine's tables. The search evaluated 145,952 points, 1.2e-9 of the full grid.
+The committed designs/preamp.toml came from `make design` on this machine's tables. The search evaluated 154,248 points, 7.9e-10 of the full grid.
 
 | part | size |
 |---|---|
 | M1, M2 | 64 fingers of 19.88 um, L = 0.4 um |
 | M3, M4 | 2 fingers of 18.145 um, L = 8 um |
-| M5, M7, M8 | 32, 8 and 1 fingers of 2.65 um, L = 4 um, 64 uA, 16 uA and 2 uA |
-| M6 | 4 fingers of 10.7 um, L = 0.45 um |
-| Cc, Rz | 8 units, 0.43 pF, and 1 um by 46.175 um of rhigh |
+| M5, M7, M8 | 64, 8 and 2 fingers of 1.325 um, L = 4 um, 64 uA, 8 uA and 2 uA |
+| M6 | 2 fingers of 4.565 um, L = 0.45 um |
+| Cc, Rz | 9 units, 0.49 pF, and 1 um by 101.745 um of rhigh |
 | Ci, Cf | 100 and 1 units of 6.0 um, 5.42 pF and 54 fF |
 
-It lies on the edge of the space in three variables. The tail current is the greatest, the mirror's inversion coefficient is the greatest, and the bias family's is the greatest. The supply current row and its margin limit the tail current, so a wider space would not move it far.
+Every device has an even finger count, since the op-amp's rows are built of two-finger units (DR13), and M1 comes in multiples of eight fingers, so that the pair's floorplan can give each device the same fingers in each half of each of two rows. M8 therefore has two fingers of half the width that one finger had before, and M5 and M7 follow it.
+
+The design lies on the edge of the space in five variables. The tail current is the greatest, the second-stage current and the Cf count are the least, and the inversion coefficients of the mirror and of the bias family are the greatest. The supply current row and its margin limit the tail current, so a wider space would not move it far.
 
 Predicted and measured figures on the schematic are below. Predictions are from `make design`. Measured figures are from `signoff run signoff/preamp.toml` on the committed views, at tt, slow and fast, with the 40 mismatch seeds at tt.
 
 | row | limit | predicted tt, slow, fast | binding corner | measured tt, slow, fast |
 |---|---|---|---|---|
-| gain_5k | 39 dB to 41 dB | 39.65, 39.63, 39.64 dB | slow | 39.69, 39.70, 39.68 dB |
-| gain_2k6 and gain_8k2 | at least 37 dB | 39.65, 39.63, 39.64 dB | slow | 39.68 dB at worst, fast |
-| noise_3k | at most 31 nV/rtHz | 24.46, 28.01, 20.71 | slow | 23.17, 26.50, 19.66 |
-| supply_current | at most 100 uA | 82.03, 81.97, 82.08 | fast | 82.03, 81.98, 82.08 |
-| phase_margin | at least 60 deg | 72.9, 75.4, 70.1 | fast | 74.4, 76.3, 71.6 |
+| gain_5k | 39 dB to 41 dB | 39.65, 39.65, 39.64 dB | fast | 39.69, 39.70, 39.68 dB |
+| gain_2k6 and gain_8k2 | at least 37 dB | 39.65, 39.65, 39.64 dB | fast | 39.68 dB at worst, fast |
+| noise_3k | at most 31 nV/rtHz | 24.41, 27.92, 20.67 | slow | 23.20, 26.53, 19.70 |
+| supply_current | at most 100 uA | 74.02, 73.96, 74.06 | fast | 74.02, 73.97, 74.06 |
+| phase_margin | at least 60 deg | 73.0, 75.2, 70.9 | fast | 74.8, 76.4, 72.7 |
 | settle | at most 1 ms | 0, 0, 0 | tt | 0, 0, 0 |
-| switch step, from fall_step_mv | 25 mV in the search | 12.04, 9.16, 15.74 mV | fast | 12.43, 8.91, 16.72 mV |
-| gain_5k_mismatch | 39 dB to 41 dB | margin only | | 39.655 dB at worst, sample 31 |
-| noise_3k_mismatch | at most 31 nV/rtHz | margin only | | 23.26 nV/rtHz at worst, sample 10 |
-| noise_1k, stretch | at most 12 nV/rtHz | 43.34, 49.97, 37.00 | slow | 41.28, 47.55, 35.26, missed |
-| area | at most 150,000 um2 | 21,720 um2 | | not measured, no layout |
+| switch step, from fall_step_mv | 25 mV in the search | 12.04, 9.16, 15.74 mV | fast | 12.42, 8.90, 16.72 mV |
+| gain_5k_mismatch | 39 dB to 41 dB | margin only | | 39.66 dB at worst, sample 3 |
+| noise_3k_mismatch | at most 31 nV/rtHz | margin only | | 23.29 nV/rtHz at worst, sample 10 |
+| noise_1k, stretch | at most 12 nV/rtHz | 43.24, 49.82, 36.92 | slow | 41.34, 47.60, 35.33, missed |
+| area | at most 150,000 um2 | 22,140 um2 | | not measured, no layout |
 
 Every binding row holds on the schematic, and the rows stay in signoff/pending until the block is laid out and extracted. With one Cf unit, one added unit halves the gain, so the extra_cf_unit fault is caught by spec:gain_5k/schematic (DR7). The input_pair_quarter fault is caught by spec:noise_3k/schematic.
 
@@ -88,15 +90,15 @@ The two stretch rows ask for 12 nV/rtHz at 1 kHz and 0.08 mm2. `sulgm size` runs
 | 12 | none, 12.07 reached at best | | |
 | 15 | none, 13.70 reached at best | | |
 | 18 | none within 150,000 um2 | | |
-| 24 | 113,450 | 21.78 | 15.21 |
-| 36 | 41,093 | 32.66 | 20.45 |
-| 48 | 25,807 | 43.50 | 26.54 |
+| 24 | 114,056 | 21.70 | 14.86 |
+| 36 | 41,216 | 32.67 | 20.40 |
+| 48 | 25,321 | 43.51 | 26.38 |
 
 So the two stretch rows cannot both hold in this space, and 12 nV/rtHz cannot hold at all. Its largest unit is 16 um and its largest pair has IC 0.01.
 
 ## NMOS input (DR11)
 
-The same search with an NMOS pair, tail and bias family and a PMOS mirror and second stage gives 32,331 um2 against 21,719 um2 for the PMOS pair. The NMOS pair takes 2,273 um2 of gate against 1,018 um2 for the PMOS one, in line with DR11. The netlister draws only the PMOS-input op-amp, so the NMOS design stays in memory.
+The same search with an NMOS pair, tail and bias family and a PMOS mirror and second stage gives 32,639 um2 against 22,139 um2 for the PMOS pair. The NMOS pair takes 1,917 um2 of gate against 1,018 um2 for the PMOS one, in line with DR11. The netlister draws only the PMOS-input op-amp, so the NMOS design stays in memory.
 
 ## Tail noise
 
@@ -104,21 +106,21 @@ The first sized design put the bias family at 0.3 um by 0.4 um, IC 30, because t
 
 ## Benchmark
 
-`make bench` times `sulgm size` outside CI and keeps its output in build/bench/size.txt. The figures below are from one run on this machine's 8 cores, and the design file it wrote equals the committed one.
+`make bench` times `sulgm size` outside CI and keeps its output in build/bench/size.txt. The figures below are from one run on this machine's 8 cores while other jobs shared them, and the design file it wrote equals the committed one.
 
 | quantity | figure |
 |---|---|
-| wall time of the whole command | 59.0 s, with 4 min 42 s of processor time |
+| wall time of the whole command | 78.4 s, with 6 min 18 s of processor time |
 | searches in that time | the least-area search, six searches of the trade against noise at 1 kHz, and the NMOS-input search |
-| points of the least-area search | 145,952, 89,676 in stage one and 56,276 in stage two |
+| points of the least-area search | 154,248, 97,751 in stage one and 56,497 in stage two |
 | ngspice runs of the sizing | 3 for the tables, one a corner, and 6 for the pseudoresistor and the reset path |
-| ngspice runs for the same points in a simulation-in-the-loop search | 1,751,424, the op, ac, noise and loop benches at 3 corners for each point |
+| ngspice runs for the same points in a simulation-in-the-loop search | 1,850,976, the op, ac, noise and loop benches at 3 corners for each point |
 
-`sulgm size --design-only` runs the least-area search alone. One run of it took 9.9 s of wall time and 32 s of processor time, with its ngspice runs for the fixed parts, and wrote the same file.
+`sulgm size --design-only` runs the least-area search alone. One run of it, with the same jobs beside it, took 14.0 s of wall time and 38 s of processor time, with its ngspice runs for the fixed parts, and wrote the same file.
 
 ## Listed misses and limits
 
-- The test staged_search_and_full_grid_pick_the_same_design is a listed miss. Its grid of 663,552 points lies around the sized design. The full grid picks a design of 21,825 um2, and the staged search, after 470 points, finds none. Stage one judges noise with the bias family at the middle of the space, and the family sets both the tail current at slow and the tail noise that reaches INM. Stage one therefore keeps pairs and mirrors that no family of stage two completes. Before the tail noise was modelled, the same test on a grid around the first sized design gave 19,887 um2 against the grid's 18,745 um2. Moving the bias family into stage one would remove the coupling. We have not built that, and the full search may miss designs of less area for the same reason.
+- The test staged_search_and_full_grid_pick_the_same_design is a listed miss. Its grid of 663,552 points lies around the sized design. The full grid picks a design of 22,315 um2, and the staged search, after 470 points, finds none. Stage one judges noise with the bias family at the middle of the space, and the family sets both the tail current at slow and the tail noise that reaches INM. Stage one therefore keeps pairs and mirrors that no family of stage two completes. Before the tail noise was modelled, the same test on a grid around the first sized design gave 19,887 um2 against the grid's 18,745 um2. Moving the bias family into stage one would remove the coupling. We have not built that, and the full search may miss designs of less area for the same reason.
 - The search has no mismatch. The margins stand in for it, and the 40 seeds of signoff hold the two mismatch rows.
 - The coupling of the array is scaled from the extraction of the 13.6 um unit. The 6.0 um array has not been extracted with the block.
 - A feasible run of fewer than eight inversion coefficients can be missed by a line search, as the unit test a_run_shorter_than_the_stride_can_be_missed shows.
@@ -181,15 +183,15 @@ The committed designs/preamp.toml gives these areas. They are printed by `cargo 
 |---|---|
 | input pair M1 M2 | 2537 |
 | mirror M3 M4 | 1447 |
-| bias family M5 M7 M8 | 1162 |
-| second stage M6 | 99 |
+| bias family M5 M7 M8 | 1447 |
+| second stage M6 | 41 |
 | Ci/Cf array | 10983 |
 | Cc | 520 |
-| Rz | 98 |
+| Rz | 207 |
 | pseudoresistor MP1 MP2 | 37 |
 | reset chain and switch | 494 |
-| routing | 4344 |
-| total | 21719 |
+| routing | 4428 |
+| total | 22139 |
 
 The array is half of the total. The hand-sized design of the hand-sizing note came to 61,850 um2, of which the array of 13.6 um units took 41,453 um2, and its pair of two rows of 40 fingers measures 62.40 um by 45.60 um, as the hand calculation in the test pair_by_hand shows.
 
