@@ -20,7 +20,7 @@ all: views
 NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_pair.spice build/spice/preamp_caps.spice \
     build/spice/preamp_pseudo.spice
 
-LVS_CELLS := preamp_caps
+LVS_CELLS := preamp_caps preamp_pair
 LVS_NETLISTS := $(patsubst %,build/lvs/%.cir,$(LVS_CELLS))
 LAYOUTS := build/gds/preamp_caps.gds build/lef/preamp_caps.lef build/gds/preamp_pair.gds build/lef/preamp_pair.lef
 

@@ -53,7 +53,7 @@ Findings
      - Thirteen gridded variables with five to eight values each give 1e9 to 1e11 evaluations, hours on eight cores against the 60 minutes of CI.
      - A staged search (noise and area, then the loop, then headroom), line searches on IC, and a count bound that is printed. CI rebuilds the committed design file and compares.
      - A unit test that the staged search and the full grid pick the same design on a small grid, and the rebuild comparison in CI.
-     - Covered in part. ``sulgm size`` searches in two stages with line searches on every inversion coefficient and a bound of 400,000 points, and it evaluated 154,248 points of the 1.95e14 of the full grid for the committed design. CI rebuilds the design into build/design/preamp.toml, and signoff's rebuilt check compares it with the committed file. tests/sizing.rs runs the search twice and compares the files byte for byte. The test against the full grid, staged_search_and_full_grid_pick_the_same_design, is a listed miss. On a grid of 663,552 points around the sized design the full grid picks 22,315 um2 and the staged search finds nothing, because stage one judges noise with the bias family at the middle of the space. The sizing note gives the case.
+     - Covered in part. ``sulgm size`` searches in two stages with line searches on every inversion coefficient and a bound of 400,000 points, and it evaluated 153,845 points of the 1.95e14 of the full grid for the committed design. CI rebuilds the design into build/design/preamp.toml, and signoff's rebuilt check compares it with the committed file. tests/sizing.rs runs the search twice and compares the files byte for byte. The test against the full grid, staged_search_and_full_grid_pick_the_same_design, is a listed miss. On a grid of 663,552 points around the sized design the full grid picks 22,315 um2 and the staged search finds nothing, because stage one judges noise with the bias family at the middle of the space. The sizing note gives the case.
    * - DR7
      - medium
      - Area is nearly flat in the Cf unit count N. At N = 10 one added unit lowers the gain by 0.83 dB to 39.2 dB, inside the 39 dB to 41 dB window at every corner, so the fault survives.

@@ -102,12 +102,12 @@ fn exits_just_too_close_fail() {
 
 #[test]
 fn total_grows_with_the_input_pair() {
-    // A pair row holds whole groups of four fingers of each device, so two fingers that fit the
-    // last group add nothing and two past it add a group. Every count is even.
+    // The pair's floorplan takes each device in multiples of eight fingers, and its squarest
+    // arrangement never shrinks as fingers are added.
     let mut design = stand_in();
-    design.devices.m1.fingers = 2;
+    design.devices.m1.fingers = 8;
     let mut last = total(&design);
-    for fingers in (4..=200).step_by(2) {
+    for fingers in (16..=200).step_by(8) {
         design.devices.m1.fingers = fingers;
         let next = total(&design);
         assert!(next >= last, "{fingers} fingers: {next} after {last}");
@@ -118,8 +118,7 @@ fn total_grows_with_the_input_pair() {
         design.devices.m1.fingers = fingers;
         total(&design)
     };
-    assert!(at(42) > at(40));
-    assert_eq!(at(44), at(48));
+    assert!(at(48) > at(40));
     assert!(at(80) > at(40));
 }
 

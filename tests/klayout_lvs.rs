@@ -396,8 +396,6 @@ fn report_that_disagrees_or_breaks() {
 
 // INPUT PAIR
 #[test]
-#[ignore = "waits for preamp_pair's layout: remove this line once sulgm layout writes preamp_pair.gds and \
-            netlist::lvs::netlists writes preamp_pair.cir"]
 fn pair_with_wider_m1_mismatches() {
     let folder = built("klayout_lvs_pair");
     let (layout, netlist) = (gds(&folder, PAIR), lvs_netlist(&folder, PAIR));

@@ -8,6 +8,7 @@ use sulgm::floorplan::pair::{Device, Half, PairError, PairPlan, MIRROR};
 use sulgm::floorplan::row::{Row, RowSpec};
 use sulgm::floorplan::ties::farthest_from_ties;
 use sulgm::layout::geometry::Rect;
+use sulgm::netlist::lvs;
 use sulgm::optimize::area::area;
 
 fn committed() -> Design {
@@ -130,6 +131,16 @@ fn lvs_netlist_keeps_every_dummy_with_two_nets() {
         for (row, dummy) in &kept {
             assert_eq!(*row, kind);
             assert_eq!(dummy.nets.source, MIRROR);
+        }
+        let netlist = lvs::pair_subcircuit(&committed(), &lvs::plan_dummies(&changed)).unwrap();
+        let lines: Vec<&str> = netlist.lines().filter(|line| line.starts_with("MD")).collect();
+        assert_eq!(lines.len(), 2, "{netlist}");
+        for line in lines {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            let mut nets = fields[1..5].to_vec();
+            nets.sort();
+            assert_eq!(nets, ["MIRROR", "TAIL", "TAIL", "TAIL"], "{line}");
+            assert_eq!(fields[5], "sg13_hv_pmos", "{line}");
         }
         for (row, dummy) in changed.dummies() {
             let listed = kept
@@ -305,10 +316,6 @@ fn missing_or_garbled_gds_fails_the_comparison() {
 }
 
 #[test]
-#[ignore = "listed miss: over 8 to 256 fingers of 1 to 20 um at lengths of 0.4, 1 and 4 um, the area model's \
-            pair misses the floorplan by 5% or more in 149 of 672 cases, from 15% below at 232 fingers of 2 um by \
-            0.4 um to 20% above at 40 fingers of 10 um by 0.4 um, because the model pads its rows to whole A B B A \
-            groups in row counts that the floorplan cannot split evenly"]
 fn area_model_matches_the_floorplan_over_finger_counts() {
     let mut misses = Vec::new();
     for fingers in (8..=256).step_by(8) {

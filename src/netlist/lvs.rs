@@ -3,6 +3,7 @@ use std::fmt::{self, Write};
 use super::{round_um, CAPS_PORTS, PAIR_CELL, PAIR_PORTS, WRITTEN_BY};
 use crate::design::{CapArray, Design};
 use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME};
+use crate::floorplan::pair::{PairError, PairPlan};
 use crate::kit::{HV_PMOS, MIM_DEVICE};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -111,6 +112,7 @@ impl Device {
 #[derive(Debug, PartialEq)]
 pub enum LvsError {
     Layout(LayoutError),
+    Pair(PairError),
     Name {
         name: String,
         letter: char,
@@ -130,6 +132,7 @@ impl fmt::Display for LvsError {
     fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
         match self {
             LvsError::Layout(error) => write!(formatter, "{error}"),
+            LvsError::Pair(error) => write!(formatter, "{error}"),
             LvsError::Name { name, letter } => write!(
                 formatter,
                 "LVS device {name} must begin with {letter}, the element letter from which the kit's deck builds it"
@@ -253,7 +256,35 @@ pub fn pair_subcircuit(design: &Design, kept_dummies: &[Device]) -> Result<Strin
 // CELLS WITH A LAYOUT
 /// The LVS netlist of every cell that has a layout.
 pub fn netlists(design: &Design) -> Result<Vec<(&'static str, String)>, LvsError> {
-    Ok(vec![(CELL_NAME, caps_subcircuit(&design.caps)?)])
+    Ok(vec![
+        (CELL_NAME, caps_subcircuit(&design.caps)?),
+        (PAIR_CELL, pair_subcircuit(design, &pair_dummies(design)?)?),
+    ])
+}
+
+/// The pair's dummies whose four nets are not all one, which the kit's deck keeps.
+pub fn pair_dummies(design: &Design) -> Result<Vec<Device>, LvsError> {
+    let plan = PairPlan::new(design).map_err(LvsError::Pair)?;
+    Ok(plan_dummies(&plan))
+}
+
+/// The kept dummies of a plan as element lines, each one finger of the plan's device.
+pub fn plan_dummies(plan: &PairPlan) -> Vec<Device> {
+    let device = &plan.device;
+    plan.lvs_dummies()
+        .into_iter()
+        .enumerate()
+        .map(|(index, (_, dummy))| {
+            let nets = &dummy.nets;
+            Device::mos(
+                &format!("MD{}", index + 1),
+                [&nets.drain, &nets.gate, &nets.source, &nets.bulk],
+                HV_PMOS,
+                device.finger_width_um,
+                device.length_um,
+            )
+        })
+        .collect()
 }
 
 #[cfg(test)]

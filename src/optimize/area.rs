@@ -1,6 +1,7 @@
 use crate::design::{Design, Mos, Role};
 use crate::kit::{rules, Flavour};
 use crate::floorplan::array as floorplan_array;
+use crate::floorplan::pair::PairPlan;
 use crate::floorplan::{PAIR_LEAST_ROWS, UNIT_FINGERS};
 use crate::layout::array;
 
@@ -109,15 +110,25 @@ pub fn area(design: &Design) -> Result<Area, String> {
     let devices = &design.devices;
 
     // OP-AMP DEVICES
-    // An NMOS pair, which the plan does not draw, keeps the same outer ring as the PMOS pair.
-    let pair = finger_block(
-        2 * devices.m1.fingers,
-        &devices.m1,
-        design.flavour(Role::InputPair),
-        PAIR_LEAST_ROWS,
-        PAIR_GROUP_FINGERS,
-    )
-    .grown(GUARD_RING);
+    // The PMOS pair is the floorplan that the tiler draws. An NMOS pair, which the plan does not
+    // draw, keeps the rows of whole groups with the same outer ring.
+    let pair = match design.flavour(Role::InputPair) {
+        Flavour::Pmos => {
+            let bounds = PairPlan::squarest(&devices.m1).map_err(|error| error.to_string())?.bounds;
+            Outline {
+                width: bounds.width(),
+                height: bounds.height(),
+            }
+        }
+        Flavour::Nmos => finger_block(
+            2 * devices.m1.fingers,
+            &devices.m1,
+            Flavour::Nmos,
+            PAIR_LEAST_ROWS,
+            PAIR_GROUP_FINGERS,
+        )
+        .grown(GUARD_RING),
+    };
     let mirror = finger_block(
         2 * devices.m3.fingers,
         &devices.m3,

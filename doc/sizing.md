@@ -48,7 +48,7 @@ An infeasible specification stops with exit 2 and names each row that no point m
 
 ## Sized design
 
-The committed designs/preamp.toml came from `make design` on this machine's tables. The search evaluated 154,248 points, 7.9e-10 of the full grid.
+The committed designs/preamp.toml came from `make design` on this machine's tables. The search evaluated 153,845 points, 7.9e-10 of the full grid.
 
 | part | size |
 |---|---|
@@ -90,8 +90,8 @@ The two stretch rows ask for 12 nV/rtHz at 1 kHz and 0.08 mm2. `sulgm size` runs
 | 12 | none, 12.07 reached at best | | |
 | 15 | none, 13.70 reached at best | | |
 | 18 | none within 150,000 um2 | | |
-| 24 | 114,056 | 21.70 | 14.86 |
-| 36 | 41,216 | 32.67 | 20.40 |
+| 24 | 113,387 | 21.70 | 14.86 |
+| 36 | 41,044 | 32.66 | 20.45 |
 | 48 | 25,321 | 43.51 | 26.38 |
 
 So the two stretch rows cannot both hold in this space, and 12 nV/rtHz cannot hold at all. Its largest unit is 16 um and its largest pair has IC 0.01.
@@ -112,7 +112,7 @@ The first sized design put the bias family at 0.3 um by 0.4 um, IC 30, because t
 |---|---|
 | wall time of the whole command | 78.4 s, with 6 min 18 s of processor time |
 | searches in that time | the least-area search, six searches of the trade against noise at 1 kHz, and the NMOS-input search |
-| points of the least-area search | 154,248, 97,751 in stage one and 56,497 in stage two |
+| points of the least-area search | 154,248, 97,751 in stage one and 56,497 in stage two, before the pair's area came from its floorplan |
 | ngspice runs of the sizing | 3 for the tables, one a corner, and 6 for the pseudoresistor and the reset path |
 | ngspice runs for the same points in a simulation-in-the-loop search | 1,850,976, the op, ac, noise and loop benches at 3 corners for each point |
 
@@ -131,7 +131,7 @@ The optimiser minimises the area of the preamplifier as src/optimize/area.rs mod
 
 | part | how we count it |
 |---|---|
-| input pair M1 M2 | both devices' fingers in two or more rows of whole A B B A groups, a dummy at each row end, an n+ ring with a tie strip between rows in one N-well, and a p+ ring outside the well |
+| input pair M1 M2 | the bounding box of the pair's floorplan, which the tiler draws (see the input pair note). An NMOS pair, which the plan does not draw, keeps rows of whole A B B A groups with a dummy at each row end, an n+ ring with a tie strip between rows and a p+ ring outside |
 | mirror M3 M4 | both devices' fingers in rows with dummies, inside a p+ ring with tie strips between rows |
 | bias family M5 M7 M8 | all three devices' fingers at M8's width and length, in rows with dummies, in one N-well with its n+ ring |
 | second stage M6 | its fingers in rows with dummies, inside a p+ ring |
@@ -142,7 +142,7 @@ The optimiser minimises the area of the preamplifier as src/optimize/area.rs mod
 | reset chain and switch | the chain on one strip with its gates Gat.b1 apart and a tie strip along it, and the switch the same way |
 | routing | 0.25 times the sum of the nine parts above |
 
-A row of fingers shares its source and drain diffusions. For each MOS block we try every number of rows and keep the one with the shortest longer side, and of equals the smaller. A row is filled to whole two-finger units, and to whole groups of four fingers of each device in the pair, so that each device has the same fingers in each half of each row. The empty places of a short last row count as area. The flavour of each block comes from `design.flavour(role)`, so the NMOS-input variant gets NMOS rows for the pair and the bias family and PMOS rows for the mirror and the second stage.
+A row of fingers shares its source and drain diffusions. For each MOS block we try every number of rows and keep the one with the shortest longer side, and of equals the smaller. A row is filled to whole two-finger units. The empty places of a short last row count as area. The flavour of each block comes from `design.flavour(role)`, so the NMOS-input variant gets NMOS rows for the pair and the bias family and PMOS rows for the mirror and the second stage.
 
 Cc is set by its value and not by a ratio, so we give its units no dummy ring.
 
@@ -203,6 +203,7 @@ We compared the model with every drawn cell that we have.
 | the hand-sized array, 13.6 um units | 203.6 x 203.6 | 203.6 x 203.6 | the same |
 | array of 6.0 um units, 2 Cf, 200 Ci | 143.8 x 143.8 | 143.8 x 143.8 | the same |
 | array of 20.0 um units, 4 Cf, 36 Ci | 221.4 x 221.4 | 221.4 x 221.4 | the same |
+| preamp_pair of designs/preamp.toml | 55.92 x 45.36 | 55.92 x 45.36 | area_model_matches_the_built_pair |
 | study_hv_pmos_chain | 202.82 x 2.42 | 202.67 x 2.42 | chain_matches_the_chain_study |
 | study_rhigh | 24.22 x 2.05 | 24.22 x 2.05 | straight_and_folded_rhigh_match_the_resistor_study |
 | study_rhigh_folded | 8.89 x 5.69 | 8.89 x 5.69 | the same |
@@ -213,7 +214,7 @@ The array outline equals the drawn bounding box to the nanometre, and it refuses
 
 ### Limits
 
-- No op-amp cell is drawn yet, so the MOS blocks and the routing allowance have not been compared with a layout.
+- Of the op-amp's cells only the input pair is drawn, and its area comes from its floorplan. The other MOS blocks and the routing allowance have not been compared with a layout.
 - Each MOS block has a closed tie ring and a tie strip between rows. The plan gives M6 and the bias family no ring, so we may count them a little large.
 - An NMOS pair, which the plan does not draw, keeps the p+ ring of the PMOS pair outside its own ring.
 - The total grows in steps. A finger of M1 that fits the last group of a row, or a Cc unit that fits the block, adds no area.
