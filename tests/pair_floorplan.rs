@@ -162,6 +162,7 @@ fn farthest_p_activ_from_a_tie_stays_under_19_um() {
         (device(64, 19.0, 0.4), 2),
         (device(64, 20.0, 0.4), 2),
         (device(48, 12.0, 0.4), 3),
+        (committed().devices.m1, 2),
     ] {
         let plan = PairPlan::with_rows(&device, rows).unwrap();
         let farthest = plan.farthest_from_tie().unwrap();
