@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The review of the plan found ten cases, DR1 to DR10, in which the plan failed, and a later study of single devices found DR11 and DR12. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
+The review of the plan found ten cases, DR1 to DR10, in which the plan failed, a later study of single devices found DR11 and DR12, and the review of the layout plan found DR13 to DR15. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, the op, ac, noise, loop and settle benches on the schematic, and the optimiser that writes the design file. DR1 to DR5 and DR7 to DR12 are covered on the schematic, and DR6 in part, since its test against the full grid is a listed miss. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
+So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, the op, ac, noise, loop and settle benches on the schematic, the optimiser that writes the design file, and the input pair cell preamp_pair with the kit's KLayout LVS. DR1 to DR5 and DR7 to DR12 are covered on the schematic, DR6 in part, since its test against the full grid is a listed miss, and DR13 and DR14 for the input pair. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -91,6 +91,24 @@ Findings
      - Cin is cgg plus the gate overlap capacitances, from the tables at each corner.
      - Cin of one device from the tables compared with an ngspice .ac measurement of the gate's input current at the same bias, within 10%.
      - Covered for the tables. The tables hold cgsol and cgdol beside cgg at every point, and the tool's gate capacitance is their sum. tests/table_comparisons.rs compares it with -Im(Ig)/(2 pi f) of one 37 um device in an ngspice .ac run at 10 kHz, and it agrees within 0.5% for both flavours, while cgg alone misses by 15% for the PMOS and 31% for the NMOS. The noise model of ``sulgm predict`` uses this Cin of M1 plus 100 fF for the routing of INM in the divider (Ci + Cf + Cin)/Ci. On the schematic at tt the op point gives 1.787 pF against 1.789 pF from the tables, and the predicted noise agrees with the noise bench within 4.1%.
+   * - DR13
+     - high
+     - In an A B B A row whose neighbours share the common source, the diffusions run MIRROR, TAIL, STAGE1, TAIL, MIRROR, so each end dummy shares a drain and sits in the well on TAIL. The kit's KLayout deck drops a dummy only when all four terminals are one net, so it keeps D = G = S = MIRROR with B = TAIL, and a schematic without it does not match. The same holds for the mirror row, a single-finger M8, the reset chain and MP1 and MP2.
+     - Every matched row is built of two-finger units with the source outward, so that it ends on its source net, which is its bulk net. Each dummy has gate and both diffusions on that net, and every device has an even finger count, M8 included. Rows that cannot end on their bulk net have no dummies. The floorplan records each dummy's four nets, and the LVS netlist leaves a dummy out only when all four are one net.
+     - The kit's KLayout LVS on each drawn cell in CI, and a floorplan test that fails when a dummy with two nets would be left out.
+     - Covered for the input pair. The design file refuses an odd finger count, and ``sulgm size`` proposes even counts, so the sized M8 now has two fingers. ``make klayout-lvs`` runs the kit's deck in CI on preamp_caps and preamp_pair against the LVS netlists that ``sulgm netlist --lvs`` writes, and both match. The deck drops the pair's four row-end dummies, which sit on TAIL. tests/klayout_lvs.rs gives the deck the pair's netlist with M1 5 nm wider and sees a mismatch. lvs_netlist_keeps_every_dummy_with_two_nets plants a dummy with two nets in each row kind of the pair and finds it in the LVS netlist. The mirror, M6, the bias family and the reset path wait for *Op-amp layout: mirror, bias family, second stage, Cc and Rz around the input pair*.
+   * - DR14
+     - medium
+     - LU.a in the maximal deck grows the n+ ties 20 um inside the N-well and flags any p+ Activ left outside. Two rows of 20 um fingers with the ring 0.58 um away leave two slivers of 19.5 um by 0.58 um in the middle of the array that no tie reaches.
+     - Every point of p+ Activ lies within 20 um of an n+ well tie, measured inside the well. The floorplan puts an n+ tie strip on the well's net between every two rows of a PMOS array, and the ring check accepts it as part of the ring.
+     - signoff drc on preamp_pair with two rows of 20 um fingers, and a floorplan test of the farthest p+ point from a tie, which fails above 19 um.
+     - Covered. The pair has a tie strip on TAIL between its rows. farthest_p_activ_from_a_tie_stays_under_19_um gives 10.08 um for two rows of 19 um fingers, 10.58 um for two rows of 20 um, 6.58 um for three rows of 12 um and 10.52 um for the committed pair, and without the strips two rows of 20 um give 20.58 um. signoff drc passed a pair of two rows of 20 um fingers in a run outside CI, and with the tie strip deleted from a copy of the committed pair it failed LU.a. In CI, signoff drc passes the committed pair and ``sulgm rings`` fails a copy with one tie strip deleted.
+   * - DR15
+     - low
+     - The array's INM is the TopMetal1 pads of the active units inside a ring of VSS dummies, and Metal5 below them is the IN plane and the OUT island. An escape on TopMetal1 between two dummies has 0.6 um after MIM.e on each side, against TM1.a of 1.64 um.
+     - INM leaves the array on TopMetal2 over a side of the dummy ring that the OUT and IN exits do not use, and drops to Metal3 through a via stack outside the array.
+     - signoff drc and lvs on preamp, and the extracted INM-to-ground and INM-to-OUT capacitance printed beside the values that the sizing used.
+     - Open until the block is assembled. The pair takes INM on a Metal3 trunk, ready for the route from the array. The pair alone puts 142.5 fF of wiring on INM, against the 100 fF that the noise model allows for all of INM's routing, as the input pair note gives. The assembly of the block, with the array's TopMetal2 exit, will cover the finding.
 
 Weaknesses found by random layout faults
 ----------------------------------------
@@ -111,7 +129,7 @@ The built preamp_caps was altered one shape at a time, twelve times, and each co
      - Covered, and the row is dropped from signoff/pending.
    * - check:cut_enclosure
      - The TopVia1 cut at (202.39, 85.56) um was moved 1 um east, so that it hangs 0.21 um past Metal5 and 0.58 um past TopMetal1. The kit's DRC deck passes it. TV1.c and TV1.d are written with ``enclosed``, which measures only cut edges that lie inside the metal. Cont, Via1 to Via4 and TopVia2 use the same form.
-     - ``sulgm cuts`` stands in for the deck's enclosure rules. Every Vmim, Via4 and TopVia1 cut must lie wholly inside its lower and its upper metal with the enclosure of the kit's rule table, read from the kit's files. The tests move that cut on a copy and fail it, and CI runs the check on every built GDS.
+     - ``sulgm cuts`` stands in for the deck's enclosure rules. Every Vmim, Via4 and TopVia1 cut of the array, and every Cont, Via1, Via2 and Via3 cut of the input pair, must lie wholly inside its lower and its upper metal with the enclosure of the kit's rule table, read from the kit's files. The tests move that cut on a copy and fail it, and CI runs the check on every built GDS.
      - Our check stands in. The row stays in signoff/pending with its 'tool:' reason, since the kit's deck still passes the case.
 
 Cases from the second review
