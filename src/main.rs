@@ -45,7 +45,7 @@ enum Command {
         #[arg(long, default_value = "build/lef")]
         lef: PathBuf,
     },
-    /// Check the dummy units of every capacitor array in a GDS file against the design's floorplan
+    /// Check the dummy units of every capacitor array against the design's floorplan, and the guard rings of every N-well with hv PMOS fingers
     Rings {
         gds: PathBuf,
         #[arg(long, default_value = "designs/preamp.toml")]
@@ -183,7 +183,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                     .map_err(|error| error.to_string())?,
             };
             let layout = gds_read::read(&gds, cell.as_deref()).map_err(|error| error.to_string())?;
-            let report = rings::check_dummy_rings(&layout, &ground, Some(&planned))?;
+            let report = rings::check_cell(&layout, &ground, Some(&planned))?;
             print!("{}", report.text());
             Ok(if report.passed() {
                 ExitCode::SUCCESS

@@ -98,7 +98,12 @@ fn built_array_passes() {
     );
     assert!(stdout.contains("101 active units, 68 dummies"), "{stdout}");
     assert!(stdout.contains("dummy sites: all 68 of the floorplan"), "{stdout}");
-    assert!(stdout.ends_with("dummy units: PASS\n"), "{stdout}");
+    assert!(
+        stdout.ends_with(
+            "dummy units: PASS\nguard rings: not checked, since the cell holds no hv PMOS finger\nrings: PASS\n"
+        ),
+        "{stdout}"
+    );
 }
 
 #[test]
@@ -116,7 +121,8 @@ fn one_dummy_removed_is_reported() {
     assert_eq!(code, Some(1), "{stdout}{stderr}");
     assert!(stdout.contains("ring site at row 0, column 3"), "{stdout}");
     assert!(stdout.contains("has no dummy unit"), "{stdout}");
-    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: FAIL\n"), "{stdout}");
 }
 
 /// The MIM rectangle at a site, counted from the south-west unit on the array's pitch.
@@ -152,7 +158,8 @@ fn one_corner_dummy_removed_is_reported() {
         "{stdout}"
     );
     assert_eq!(stdout.matches(" site at ").count(), 1, "{stdout}");
-    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: FAIL\n"), "{stdout}");
 }
 
 #[test]
@@ -163,7 +170,8 @@ fn floorplan_of_another_design_is_reported() {
     let (code, stdout, stderr) = rings_against(&gds, &other);
     assert_eq!(code, Some(1), "{stdout}{stderr}");
     assert!(stdout.contains("holds a unit with its top plate on INM"), "{stdout}");
-    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: FAIL\n"), "{stdout}");
 
     // Two Ci units more, so that two dummy sites of the drawn array are Ci sites of the design.
     let more = array_variant(&folder, "ci_units = 100\n", "ci_units = 102\n");
@@ -174,7 +182,8 @@ fn floorplan_of_another_design_is_reported() {
         2,
         "{stdout}"
     );
-    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: FAIL\n"), "{stdout}");
 }
 
 #[test]
@@ -206,7 +215,8 @@ fn removed_ring_is_reported() {
         "{stdout}"
     );
     assert!(stdout.contains("top plate on INM"), "{stdout}");
-    assert!(stdout.ends_with("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: FAIL\n"), "{stdout}");
 }
 
 #[test]

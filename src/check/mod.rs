@@ -2,4 +2,5 @@ pub mod bins;
 pub mod cuts;
 pub mod figures;
 pub mod gds_read;
+pub mod guard;
 pub mod rings;

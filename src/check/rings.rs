@@ -3,9 +3,11 @@ use std::fmt::Write;
 
 use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
+use crate::check::guard::{self, GuardReport};
+use crate::floorplan::array::{Floorplan, Role, CELL_NAME};
 use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
-use crate::floorplan::array::{Floorplan, Role};
 use crate::layout::geometry::Rect;
+use crate::netlist::PAIR_CELL;
 
 // CONNECTIVITY
 // MIM stands for the top plate. Each cut joins the two conductors that it overlaps.
@@ -17,18 +19,18 @@ const CUTS: [(Layer, Layer, Layer); 3] = [
 ];
 const BIN: i64 = 5_000;
 
-struct UnionFind {
+pub(crate) struct UnionFind {
     parent: Vec<usize>,
 }
 
 impl UnionFind {
-    fn new(size: usize) -> Self {
+    pub(crate) fn new(size: usize) -> Self {
         UnionFind {
             parent: (0..size).collect(),
         }
     }
 
-    fn find(&mut self, item: usize) -> usize {
+    pub(crate) fn find(&mut self, item: usize) -> usize {
         let mut root = item;
         while self.parent[root] != root {
             root = self.parent[root];
@@ -42,7 +44,7 @@ impl UnionFind {
         root
     }
 
-    fn join(&mut self, first: usize, second: usize) {
+    pub(crate) fn join(&mut self, first: usize, second: usize) {
         let (first_root, second_root) = (self.find(first), self.find(second));
         if first_root != second_root {
             self.parent[first_root.max(second_root)] = first_root.min(second_root);
@@ -197,7 +199,6 @@ impl RingReport {
 
     pub fn text(&self) -> String {
         let mut text = String::new();
-        writeln!(text, "cell {}", self.cell).unwrap();
         for finding in &self.findings {
             writeln!(text, "  {finding}").unwrap();
         }
@@ -233,10 +234,58 @@ impl RingReport {
                 writeln!(text, "  {finding}").unwrap();
             }
         }
-        writeln!(text, "guard ring: not checked, since no input pair is drawn yet").unwrap();
         writeln!(text, "dummy units: {}", if self.passed() { "PASS" } else { "FAIL" }).unwrap();
         text
     }
+}
+
+/// What `sulgm rings` found in one cell.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellReport {
+    pub cell: String,
+    pub arrays: Option<RingReport>,
+    pub guard: Option<GuardReport>,
+}
+
+impl CellReport {
+    pub fn passed(&self) -> bool {
+        (self.arrays.is_some() || self.guard.is_some())
+            && self.arrays.as_ref().is_none_or(RingReport::passed)
+            && self.guard.as_ref().is_none_or(GuardReport::passed)
+    }
+
+    pub fn text(&self) -> String {
+        let mut text = format!("cell {}\n", self.cell);
+        match &self.arrays {
+            Some(arrays) => text.push_str(&arrays.text()),
+            None => text.push_str("dummy units: not checked, since the cell holds no MIM unit\n"),
+        }
+        match &self.guard {
+            Some(guard) => text.push_str(&guard.text()),
+            None => text.push_str("guard rings: not checked, since the cell holds no hv PMOS finger\n"),
+        }
+        writeln!(text, "rings: {}", if self.passed() { "PASS" } else { "FAIL" }).unwrap();
+        text
+    }
+}
+
+/// Checks the dummy rings of a cell that holds MIM units or is the capacitor array, and the
+/// guard rings of a cell that holds hv PMOS fingers or is the input pair. A cell with neither
+/// gets both checks, so that both say what is missing.
+pub fn check_cell(layout: &FlatLayout, ground: &str, planned: Option<&PlannedArray>) -> Result<CellReport, String> {
+    let has_arrays = layout.cell == CELL_NAME || !layout.on(MIM).is_empty();
+    let has_fingers = layout.cell == PAIR_CELL || guard::holds_fingers(layout);
+    let arrays = if has_arrays || !has_fingers {
+        Some(check_dummy_rings(layout, ground, planned)?)
+    } else {
+        None
+    };
+    let guard = (has_fingers || !has_arrays).then(|| guard::check_guard_rings(layout));
+    Ok(CellReport {
+        cell: layout.cell.clone(),
+        arrays,
+        guard,
+    })
 }
 
 /// Checks that every array of MIM units has a complete ring of dummy units with both plates on `ground`.
