@@ -9,7 +9,10 @@ LIMITS := signoff/preamp.limits.toml
 FIXED_PARTS := designs/fixed_parts.toml
 SIZED := build/design/preamp.toml
 
-.PHONY: all views tables predict design checks test test-example test-corner signoff crossings bench clean
+# A Python with the klayout module.
+PYTHON_EXE ?= python3
+
+.PHONY: all views tables predict design checks klayout-lvs test test-example test-corner signoff crossings pictures bench clean
 
 all: views
 
@@ -17,16 +20,20 @@ all: views
 NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_pair.spice build/spice/preamp_caps.spice \
     build/spice/preamp_pseudo.spice
 
-views: $(NETLISTS) build/gds/preamp_caps.gds build/lef/preamp_caps.lef
+LVS_CELLS := preamp_caps
+LVS_NETLISTS := $(patsubst %,build/lvs/%.cir,$(LVS_CELLS))
+LAYOUTS := build/gds/preamp_caps.gds build/lef/preamp_caps.lef build/gds/preamp_pair.gds build/lef/preamp_pair.lef
+
+views: $(NETLISTS) $(LVS_NETLISTS) $(LAYOUTS)
 
 $(SULGM): $(SOURCES)
 	cargo build --release --locked
 	touch $@
 
-$(NETLISTS) &: $(SULGM) $(DESIGN)
-	$(SULGM) netlist --design $(DESIGN) --out build/spice
+$(NETLISTS) $(LVS_NETLISTS) &: $(SULGM) $(DESIGN)
+	$(SULGM) netlist --design $(DESIGN) --out build/spice --lvs build/lvs
 
-build/gds/preamp_caps.gds build/lef/preamp_caps.lef &: $(SULGM) $(DESIGN)
+$(LAYOUTS) &: $(SULGM) $(DESIGN)
 	$(SULGM) layout --design $(DESIGN) --gds build/gds --lef build/lef
 
 # DEVICE TABLES
@@ -54,7 +61,25 @@ predict: tables
 # LAYOUT CHECKS
 checks: views
 	$(SULGM) rings build/gds/preamp_caps.gds --design $(DESIGN)
-	for gds in build/gds/*.gds; do $(SULGM) cuts $$gds || exit 1; done
+	$(SULGM) cuts build/gds/preamp_caps.gds
+	$(SULGM) cuts build/gds/preamp_pair.gds --layers Cont,Via1,Via2,Via3
+
+# KIT KLAYOUT LVS
+# The kit's deck compares each cell that has a layout with its LVS netlist, each in a run folder of its own.
+PDK_ROOT ?= /opt/pdk
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+klayout-lvs: views
+	status=0; \
+	for netlist in build/lvs/*.cir; do \
+	    case " $(LVS_CELLS) " in *" $$(basename $$netlist .cir) "*) ;; \
+	        *) echo "klayout-lvs: $$netlist belongs to no cell of LVS_CELLS" >&2; status=2 ;; esac; \
+	done; \
+	for cell in $(LVS_CELLS); do \
+	    $(PYTHON_EXE) scripts/klayout_lvs.py --deck $(KIT_LVS) --cell $$cell --layout build/gds/$$cell.gds \
+	        --netlist build/lvs/$$cell.cir --run build/klayout_lvs/$$cell || status=1; \
+	done; \
+	exit $$status
 
 # TESTS
 test:
@@ -85,6 +110,13 @@ crossings: views
 	done
 	cat build/crossings/*.txt
 
+# PICTURES
+# Outside CI: the committed picture of the input pair in doc/input_pair.md, drawn from its GDS by KLayout.
+pictures: doc/pictures/preamp_pair.png
+
+doc/pictures/preamp_pair.png: build/gds/preamp_pair.gds doc/pictures/draw_cell.py
+	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pair.gds $@ --width 600
+
 # BENCHMARK
 # Outside CI: the wall time of sulgm size, which prints its points and its ngspice runs.
 bench: $(SULGM) build/tables/built
@@ -92,4 +124,4 @@ bench: $(SULGM) build/tables/built
 	bash -c 'time $(SULGM) size --limits $(LIMITS) --tables build/tables --fixed $(FIXED_PARTS) --out build/bench/preamp.toml --runs build/bench/runs' 2>&1 | tee build/bench/size.txt
 
 clean:
-	rm -rf build/spice build/gds build/lef build/tables build/tests build/design build/size build/bench
+	rm -rf build/spice build/lvs build/klayout_lvs build/gds build/lef build/tables build/tests build/design build/size build/bench

@@ -12,7 +12,7 @@ use sulgm::check::{gds_read, rings};
 use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::floorplan::array as floorplan_array;
-use sulgm::layout::{array, gds, lef};
+use sulgm::layout::{array, gds, lef, pair};
 use sulgm::netlist;
 use sulgm::optimize::size;
 use sulgm::sizing::{corners, example, input_pair, predict, tables};
@@ -29,14 +29,17 @@ struct Arguments {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write the SPICE netlists of the preamplifier and its three cells
+    /// Write the SPICE netlists of the preamplifier and its cells, and the LVS netlist of each cell with a layout
     Netlist {
         #[arg(long, default_value = "designs/preamp.toml")]
         design: PathBuf,
         #[arg(long, default_value = "build/spice")]
         out: PathBuf,
+        /// Folder of the netlists for the kit's KLayout LVS
+        #[arg(long, default_value = "build/lvs")]
+        lvs: PathBuf,
     },
-    /// Draw the capacitor array and write its GDS and LEF
+    /// Draw the capacitor array and the input pair and write their GDS and LEF
     Layout {
         #[arg(long, default_value = "designs/preamp.toml")]
         design: PathBuf,
@@ -124,11 +127,13 @@ fn create_folder(folder: &Path) -> Result<(), String> {
 
 fn run(arguments: Arguments) -> Result<ExitCode, String> {
     match arguments.command {
-        Command::Netlist { design, out } => {
+        Command::Netlist { design, out, lvs } => {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
             let caps = netlist::caps_subcircuit(&design.caps).map_err(|error| error.to_string())?;
             let whole = netlist::preamp_netlist(&design).map_err(|error| error.to_string())?;
+            let lvs_netlists = netlist::lvs::netlists(&design).map_err(|error| error.to_string())?;
             create_folder(&out)?;
+            create_folder(&lvs)?;
             for (cell, text) in [
                 (netlist::TOP_CELL, whole),
                 (netlist::OPAMP_CELL, netlist::opamp_subcircuit(&design)),
@@ -137,6 +142,11 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                 (netlist::PSEUDO_CELL, netlist::pseudo_subcircuit(&design)),
             ] {
                 let path = out.join(format!("{cell}.spice"));
+                fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+                println!("wrote {}", path.display());
+            }
+            for (cell, text) in lvs_netlists {
+                let path = lvs.join(format!("{cell}.cir"));
                 fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
                 println!("wrote {}", path.display());
             }
@@ -156,18 +166,23 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             lef: lef_folder,
         } => {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
-            let cell = array::draw_array(&design.caps).map_err(|error| error.to_string())?;
+            let cells = [
+                array::draw_array(&design.caps).map_err(|error| error.to_string())?,
+                pair::draw_pair(&design).map_err(|error| error.to_string())?,
+            ];
             create_folder(&gds_folder)?;
             create_folder(&lef_folder)?;
-            let gds_path = gds_folder.join(format!("{}.gds", cell.name));
-            let lef_path = lef_folder.join(format!("{}.lef", cell.name));
-            gds::write(&cell, &gds_path)?;
-            lef::write(&cell, &lef_path)?;
-            let bounds = cell.bounding_box().ok_or("the array came out empty")?;
-            println!("wrote {} and {}", gds_path.display(), lef_path.display());
-            println!("width_um = {:.3}", bounds.width() as f64 / 1000.0);
-            println!("height_um = {:.3}", bounds.height() as f64 / 1000.0);
-            println!("area_um2 = {:.1}", bounds.area() as f64 / 1e6);
+            for cell in &cells {
+                let gds_path = gds_folder.join(format!("{}.gds", cell.name));
+                let lef_path = lef_folder.join(format!("{}.lef", cell.name));
+                gds::write(cell, &gds_path)?;
+                lef::write(cell, &lef_path)?;
+                let bounds = cell.bounding_box().ok_or(format!("{} came out empty", cell.name))?;
+                println!("wrote {} and {}", gds_path.display(), lef_path.display());
+                println!("{}.width_um = {:.3}", cell.name, bounds.width() as f64 / 1000.0);
+                println!("{}.height_um = {:.3}", cell.name, bounds.height() as f64 / 1000.0);
+                println!("{}.area_um2 = {:.1}", cell.name, bounds.area() as f64 / 1e6);
+            }
             Ok(ExitCode::SUCCESS)
         }
         Command::Rings {
