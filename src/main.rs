@@ -12,6 +12,7 @@ use sulgm::check::{gds_read, rings};
 use sulgm::design::Design;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::floorplan::array as floorplan_array;
+use sulgm::floorplan::pair::PairPlan;
 use sulgm::layout::{array, gds, lef, pair};
 use sulgm::netlist;
 use sulgm::optimize::size;
@@ -198,7 +199,8 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                     .map_err(|error| error.to_string())?,
             };
             let layout = gds_read::read(&gds, cell.as_deref()).map_err(|error| error.to_string())?;
-            let report = rings::check_cell(&layout, &ground, Some(&planned))?;
+            let planned_pair = PairPlan::new(&design).map_err(|error| error.to_string());
+            let report = rings::check_cell(&layout, &ground, Some(&planned), Some(&planned_pair))?;
             print!("{}", report.text());
             Ok(if report.passed() {
                 ExitCode::SUCCESS

@@ -10,8 +10,8 @@ use sulgm::layout::gds;
 use sulgm::layout::geometry::{Cell, Rect};
 
 // SYNTHETIC PAIR
-// A small cell drawn the way the pair's floorplan places its rings, for the cases that need a
-// layout of exact spacings.
+// A small cell drawn the way the pair's floorplan places its rings, for the cases that need
+// three rows or no fingers. It is not named preamp_pair, so no floorplan is compared with it.
 
 const LENGTH: i64 = 400;
 const FINGER_WIDTH: i64 = 4_000;
@@ -19,8 +19,6 @@ const TIE_SPACE: i64 = 580;
 const TIE_WIDTH: i64 = 300;
 const SHARED_DIFFUSION: i64 = 380;
 const END_DIFFUSION: i64 = 340;
-/// Cnt.b of the kit.
-const CONTACT_SPACE: i64 = 180;
 
 /// Contact positions along a line from `low` to `high`, `space` apart.
 fn cut_positions(low: i64, high: i64, space: i64) -> Vec<i64> {
@@ -51,15 +49,15 @@ fn draw_ring(cell: &mut Cell, outer: &Rect, strips: &[Rect], net: &str) {
     for side in [west, east] {
         cell.add(ACTIV, side, net);
         cell.add(METAL1, side, net);
-        for y in cut_positions(side.y0 + inset, side.y1 - inset, CONTACT_SPACE) {
+        for y in cut_positions(side.y0 + inset, side.y1 - inset, rules::CNT_B_SPACE) {
             cell.add(CONT, Rect::square(side.x0 + inset, y, rules::CNT_A_SIZE), net);
         }
     }
-    let reach = inset + rules::CNT_A_SIZE + CONTACT_SPACE;
+    let reach = inset + rules::CNT_A_SIZE + rules::CNT_B_SPACE;
     for strip in strips {
         cell.add(ACTIV, *strip, net);
         cell.add(METAL1, *strip, net);
-        for x in cut_positions(strip.x0 + reach, strip.x1 - reach, CONTACT_SPACE) {
+        for x in cut_positions(strip.x0 + reach, strip.x1 - reach, rules::CNT_B_SPACE) {
             cell.add(CONT, Rect::square(x, strip.y0 + inset, rules::CNT_A_SIZE), net);
         }
     }
@@ -67,7 +65,7 @@ fn draw_ring(cell: &mut Cell, outer: &Rect, strips: &[Rect], net: &str) {
 
 /// Rows of hv PMOS fingers in an N-well with an n+ ring and tie strips, inside a p+ ring.
 fn synthetic_pair(rows: usize, gates: usize) -> Cell {
-    let mut cell = Cell::new("preamp_pair");
+    let mut cell = Cell::new("guard_study");
     let edge = 30 + TIE_WIDTH + 240 + 620 + TIE_WIDTH + TIE_SPACE;
     let row_pitch = FINGER_WIDTH + 2 * TIE_SPACE + TIE_WIDTH;
     let activ_length = gates as i64 * LENGTH + (gates as i64 - 1) * SHARED_DIFFUSION + 2 * END_DIFFUSION;
@@ -95,7 +93,7 @@ fn synthetic_pair(rows: usize, gates: usize) -> Cell {
                 Rect::new(column - 50, activ.y0 + 70, column + 210, activ.y1 - 70),
                 "TAIL",
             );
-            for y in cut_positions(activ.y0 + 120, activ.y1 - 120, CONTACT_SPACE) {
+            for y in cut_positions(activ.y0 + 120, activ.y1 - 120, rules::CNT_B_SPACE) {
                 cell.add(CONT, Rect::square(column, y, rules::CNT_A_SIZE), "TAIL");
             }
         }
@@ -125,7 +123,7 @@ fn synthetic_pair(rows: usize, gates: usize) -> Cell {
 
 fn synthetic(name: &str, rows: usize) -> (PathBuf, PathBuf) {
     let folder = common::run_folder(name);
-    let gds = folder.join("preamp_pair.gds");
+    let gds = folder.join("guard_study.gds");
     gds::write(&synthetic_pair(rows, 8), &gds).unwrap();
     (folder, gds)
 }
@@ -318,13 +316,26 @@ const RING_LAYERS: [Layer; 3] = [ACTIV, CONT, METAL1];
 
 // RUNS
 
-fn rings(gds: &Path) -> (Option<i32>, String, String) {
-    let output = common::sulgm(&["rings", gds.to_str().unwrap(), "--design", common::HAND_DESIGN]);
+/// The hand-sized design's pair, drawn by the tiler into a run folder.
+fn built(name: &str) -> (PathBuf, PathBuf) {
+    let folder = common::run_folder(name);
+    common::build_array(&folder);
+    let gds = folder.join("preamp_pair.gds");
+    assert!(gds.is_file(), "sulgm layout wrote no {}", gds.display());
+    (folder, gds)
+}
+
+fn rings_against(gds: &Path, design: &Path) -> (Option<i32>, String, String) {
+    let output = common::sulgm(&["rings", gds.to_str().unwrap(), "--design", design.to_str().unwrap()]);
     (
         output.status.code(),
         common::text(&output.stdout),
         common::text(&output.stderr),
     )
+}
+
+fn rings(gds: &Path) -> (Option<i32>, String, String) {
+    rings_against(gds, Path::new(common::HAND_DESIGN))
 }
 
 fn fails_with(gds: &Path, messages: &[&str]) -> String {
@@ -338,55 +349,47 @@ fn fails_with(gds: &Path, messages: &[&str]) -> String {
     stdout
 }
 
-// CASES
+// BUILT PAIR
 
 #[test]
-fn synthetic_pair_passes() {
-    for rows in [1, 2, 3] {
-        let (_, gds) = synthetic(&format!("guard_pass_{rows}"), rows);
-        let (code, stdout, stderr) = rings(&gds);
-        assert_eq!(code, Some(0), "{stdout}{stderr}");
-        let plural = if rows == 1 { "row" } else { "rows" };
-        assert!(
-            stdout.contains(&format!(": {} hv PMOS fingers in {rows} {plural}\n", 8 * rows)),
-            "{stdout}"
-        );
-        assert!(
-            stdout.contains(&format!("with each of the {rows} rows in its own space")),
-            "{stdout}"
-        );
-        assert!(stdout.contains("p+ ring outside the well: closed"), "{stdout}");
-        assert!(
-            stdout.contains("dummy units: not checked, since the cell holds no MIM unit"),
-            "{stdout}"
-        );
-        assert!(stdout.ends_with("guard rings: PASS\nrings: PASS\n"), "{stdout}");
-    }
+fn built_pair_passes() {
+    let (_, gds) = built("guard_pass");
+    let (code, stdout, stderr) = rings(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert!(stdout.starts_with("cell preamp_pair\n"), "{stdout}");
+    assert!(stdout.contains("dummy units: not checked, since the cell holds no MIM unit\n"), "{stdout}");
+    // 40 fingers of each device in two rows, with a dummy at each end of each row.
+    assert!(stdout.contains(": 84 hv PMOS fingers in 2 rows\n"), "{stdout}");
+    assert!(
+        stdout.contains("fingers: 40 of M1, 40 of M2 and 4 dummies, each where the design's floorplan places it"),
+        "{stdout}"
+    );
+    assert!(
+        stdout.contains("n+ ring inside the well: closed in Activ, Metal1 and contacts around all 84 fingers"),
+        "{stdout}"
+    );
+    assert!(stdout.contains("p+ ring outside the well: closed"), "{stdout}");
+    assert!(stdout.ends_with("guard rings: PASS\nrings: PASS\n"), "{stdout}");
 }
 
 #[test]
 fn deleted_p_ring_fails() {
-    let (folder, gds) = synthetic("guard_no_p_ring", 2);
+    let (folder, gds) = built("guard_no_p_ring");
     let mut edit = Edit::load(&gds);
     let well = Rings::find(&edit).well;
     let copy = edit
         .remove(&[ACTIV, CONT, METAL1, PSD], |rect| !rect.overlaps(&well))
         .save(&folder.join("no_p_ring.gds"));
-    fails_with(
-        &copy,
-        &["no p+ Activ lies outside the N-wells, so the well has no p+ ring"],
-    );
+    fails_with(&copy, &["no p+ Activ lies outside the N-wells, so the well has no p+ ring"]);
 }
 
 #[test]
 fn gap_in_the_p_ring_fails() {
-    let (folder, gds) = synthetic("guard_p_gap", 2);
+    let (folder, gds) = built("guard_p_gap");
     let mut edit = Edit::load(&gds);
     let north = *Rings::strips(&Rings::find(&edit).p_ring).last().unwrap();
-    let copy = edit
-        .cut(&gap_across(&north), &RING_LAYERS)
-        .save(&folder.join("p_gap.gds"));
-    fails_with(
+    let copy = edit.cut(&gap_across(&north), &RING_LAYERS).save(&folder.join("p_gap.gds"));
+    let stdout = fails_with(
         &copy,
         &[
             "the p+ ring's Activ is open on its north side near",
@@ -395,16 +398,15 @@ fn gap_in_the_p_ring_fails() {
             "where the well reaches the outside",
         ],
     );
+    assert!(!stdout.contains("the n+ ring's"), "{stdout}");
 }
 
 #[test]
 fn gap_in_the_n_ring_fails() {
-    let (folder, gds) = synthetic("guard_n_gap", 2);
+    let (folder, gds) = built("guard_n_gap");
     let mut edit = Edit::load(&gds);
     let south = Rings::strips(&Rings::find(&edit).n_ring)[0];
-    let copy = edit
-        .cut(&gap_across(&south), &RING_LAYERS)
-        .save(&folder.join("n_gap.gds"));
+    let copy = edit.cut(&gap_across(&south), &RING_LAYERS).save(&folder.join("n_gap.gds"));
     let stdout = fails_with(
         &copy,
         &[
@@ -417,57 +419,48 @@ fn gap_in_the_n_ring_fails() {
 
 #[test]
 fn gap_in_the_n_ring_metal_alone_fails() {
-    let (folder, gds) = synthetic("guard_n_metal_gap", 2);
+    let (folder, gds) = built("guard_n_metal_gap");
     let mut edit = Edit::load(&gds);
     let east = Rings::east_side(&Rings::find(&edit).n_ring);
     // A quarter of the way up, clear of the tie strip in the middle.
     let y = east.y0 + east.height() / 4;
     let window = Rect::new(east.x0 - 200, y - 500, east.x1 + 200, y + 500);
     let copy = edit.cut(&window, &[METAL1]).save(&folder.join("n_metal_gap.gds"));
-    let stdout = fails_with(
-        &copy,
-        &["the n+ ring's Metal1 over its Activ is open on its east side near"],
-    );
+    let stdout = fails_with(&copy, &["the n+ ring's Metal1 over its Activ is open on its east side near"]);
     assert!(!stdout.contains("the n+ ring's Activ is open"), "{stdout}");
 }
 
+/// A copy without one tie strip of the n+ ring, its Activ, Metal1 and the contacts between the sides.
+fn tie_deleted(folder: &Path, gds: &Path, tie: usize) -> PathBuf {
+    let mut edit = Edit::load(gds);
+    let rings = Rings::find(&edit);
+    let deleted = rings.n_ties()[tie];
+    // The sides' contact columns stay, so only the tie's own contacts between them go.
+    let between = Rect::new(
+        Rings::west_side(&rings.n_ring).x1,
+        deleted.y0,
+        Rings::east_side(&rings.n_ring).x0,
+        deleted.y1,
+    );
+    edit.remove(&[ACTIV, METAL1], |rect| deleted.grow(200).contains(rect))
+        .remove(&[CONT], |rect| between.contains(rect))
+        .save(&folder.join(format!("no_tie_{tie}.gds")))
+}
+
 #[test]
-fn deleted_tie_strip_fails_for_the_rows_beside_it() {
-    // Three rows, so that deleting the south and the north tie names different rows.
-    for (tie, rows) in [(0, "rows 1 and 2"), (1, "rows 2 and 3")] {
-        let (folder, gds) = synthetic(&format!("guard_no_tie_{tie}"), 3);
-        let mut edit = Edit::load(&gds);
-        let rings = Rings::find(&edit);
-        let deleted = rings.n_ties()[tie];
-        // The sides' contact columns stay, so only the tie's own contacts between them go.
-        let between = Rect::new(
-            Rings::west_side(&rings.n_ring).x1,
-            deleted.y0,
-            Rings::east_side(&rings.n_ring).x0,
-            deleted.y1,
-        );
-        let copy = edit
-            .remove(&[ACTIV, METAL1], |rect| deleted.grow(200).contains(rect))
-            .remove(&[CONT], |rect| between.contains(rect))
-            .save(&folder.join("no_tie.gds"));
-        let stdout = fails_with(
-            &copy,
-            &[
-                &format!("{rows} (y "),
-                "share one space inside the n+ ring's Activ, so no tie strip",
-            ],
-        );
-        assert_eq!(
-            stdout.matches("share one space inside the n+ ring's Activ").count(),
-            1,
-            "{stdout}"
-        );
-    }
+fn deleted_tie_strip_fails() {
+    let (folder, gds) = built("guard_no_tie");
+    let copy = tie_deleted(&folder, &gds, 0);
+    let stdout = fails_with(
+        &copy,
+        &["rows 1 and 2 (y ", "share one space inside the n+ ring's Activ, so no tie strip"],
+    );
+    assert!(!stdout.contains("is open"), "{stdout}");
 }
 
 #[test]
 fn tie_strip_short_of_one_side_fails() {
-    let (folder, gds) = synthetic("guard_short_tie", 2);
+    let (folder, gds) = built("guard_short_tie");
     let mut edit = Edit::load(&gds);
     let rings = Rings::find(&edit);
     let tie = rings.n_ties()[0];
@@ -475,24 +468,18 @@ fn tie_strip_short_of_one_side_fails() {
     // Five nanometres of the tie cut away where it meets the ring's east side.
     let window = Rect::new(east.x0 - 5, tie.y0, east.x0, tie.y1);
     let copy = edit.cut(&window, &RING_LAYERS).save(&folder.join("short_tie.gds"));
-    let stdout = fails_with(
-        &copy,
-        &["rows 1 and 2 (y ", "share one space inside the n+ ring's Activ"],
-    );
+    let stdout = fails_with(&copy, &["rows 1 and 2 (y ", "share one space inside the n+ ring's Activ"]);
     assert!(!stdout.contains("the n+ ring's Activ is open"), "{stdout}");
 }
 
 #[test]
 fn n_ring_outside_the_well_fails() {
-    let (folder, gds) = synthetic("guard_n_outside", 2);
+    let (folder, gds) = built("guard_n_outside");
     let mut edit = Edit::load(&gds);
     let rings = Rings::find(&edit);
     // The well shrinks to just past the rows' Activ, short of the n+ ring's inner edge.
     let well = bounds(&rings.device_activ).grow(TIE_SPACE - 80);
-    let copy = edit
-        .remove(&[NWELL], |_| true)
-        .add(NWELL, &well)
-        .save(&folder.join("n_outside.gds"));
+    let copy = edit.remove(&[NWELL], |_| true).add(NWELL, &well).save(&folder.join("n_outside.gds"));
     fails_with(
         &copy,
         &[
@@ -502,7 +489,7 @@ fn n_ring_outside_the_well_fails() {
     );
 }
 
-/// Contact centres on the middle stretch of a lying strip, away from the sides' columns.
+/// Contacts on the middle stretch of a lying strip, away from the sides' columns, from the west.
 fn strip_contacts(edit: &Edit, strip: &Rect) -> Vec<Rect> {
     let mut contacts: Vec<Rect> = edit
         .rects(CONT)
@@ -513,40 +500,59 @@ fn strip_contacts(edit: &Edit, strip: &Rect) -> Vec<Rect> {
     contacts
 }
 
-/// A copy whose p+ north strip has three contacts after the `first` replaced by one at `offset`.
-fn contact_moved(folder: &Path, gds: &Path, offset: i64) -> PathBuf {
+/// A copy whose p+ north strip has the three contacts after its middle one replaced by one
+/// contact `offset` east of the middle one, and the span from the middle one to the next kept.
+fn contact_moved(folder: &Path, gds: &Path, offset: impl Fn(i64) -> i64) -> (PathBuf, i64) {
     let mut edit = Edit::load(gds);
     let north = *Rings::strips(&Rings::find(&edit).p_ring).last().unwrap();
     let contacts = strip_contacts(&edit, &north);
-    assert!(contacts.len() > 8, "{contacts:?}");
-    let first = contacts[contacts.len() / 2];
-    let removed: Vec<Rect> = contacts[contacts.len() / 2 + 1..contacts.len() / 2 + 4].to_vec();
-    let next = contacts[contacts.len() / 2 + 4];
-    assert!(next.x0 - first.x0 > CONTACT_PITCH, "the stretch is too short");
-    let moved = Rect::new(first.x0 + offset, first.y0, first.x1 + offset, first.y1);
-    edit.remove(&[CONT], |rect| removed.contains(rect))
+    let middle = contacts.len() / 2;
+    assert!(contacts.len() > middle + 4, "{contacts:?}");
+    let first = contacts[middle];
+    let removed: Vec<Rect> = contacts[middle + 1..middle + 4].to_vec();
+    let span = contacts[middle + 4].x0 - first.x0;
+    assert!(span > CONTACT_PITCH && span < 2 * CONTACT_PITCH, "a span of {span} nm");
+    let shift = offset(span);
+    let moved = Rect::new(first.x0 + shift, first.y0, first.x1 + shift, first.y1);
+    let copy = edit
+        .remove(&[CONT], |rect| removed.contains(rect))
         .add(CONT, &moved)
-        .save(&folder.join(format!("contact_{offset}.gds")))
+        .save(&folder.join(format!("contact_{shift}.gds")));
+    (copy, shift)
 }
 
 #[test]
 fn contacts_at_the_pitch_pass_and_just_past_it_fail_in_both_orders() {
-    let (folder, gds) = synthetic("guard_contact_pitch", 2);
-    let pitch = rules::CNT_A_SIZE + CONTACT_SPACE;
-    // The three removed contacts leave 4 pitches between the neighbours around the moved one.
-    let span = 4 * pitch;
-    for offset in [CONTACT_PITCH, span - CONTACT_PITCH] {
-        let copy = contact_moved(&folder, &gds, offset);
+    let (folder, gds) = built("guard_contact_pitch");
+    // The moved contact sits the pitch from one neighbour, and the rest of the span from the other.
+    let at_pitch: [&dyn Fn(i64) -> i64; 2] = [&|_| CONTACT_PITCH, &|span| span - CONTACT_PITCH];
+    for offset in at_pitch {
+        let (copy, shift) = contact_moved(&folder, &gds, offset);
         let (code, stdout, stderr) = rings(&copy);
-        assert_eq!(code, Some(0), "offset {offset}: {stdout}{stderr}");
+        assert_eq!(code, Some(0), "shift {shift}: {stdout}{stderr}");
     }
-    for offset in [CONTACT_PITCH + 5, span - CONTACT_PITCH - 5] {
-        let copy = contact_moved(&folder, &gds, offset);
+    let past_pitch: [&dyn Fn(i64) -> i64; 2] = [&|_| CONTACT_PITCH + 5, &|span| span - CONTACT_PITCH - 5];
+    for offset in past_pitch {
+        let (copy, _) = contact_moved(&folder, &gds, offset);
         fails_with(
             &copy,
             &["the p+ ring's contacts leave a gap of more than 1.000 um on its north side"],
         );
     }
+}
+
+#[test]
+fn floorplan_of_another_design_fails() {
+    let (folder, gds) = built("guard_other_design");
+    let text = std::fs::read_to_string(common::root().join(common::HAND_DESIGN)).unwrap();
+    let (from, to) = ("fingers = 40\nlength_um = 1.0\n", "fingers = 48\nlength_um = 1.0\n");
+    assert!(text.contains(from), "the hand design has no M1 of 40 fingers");
+    let other = folder.join("design_48.toml");
+    std::fs::write(&other, text.replacen(from, to, 1)).unwrap();
+    let (code, stdout, stderr) = rings_against(&gds, &other);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(stdout.contains("is not an hv PMOS gate of the well"), "{stdout}");
+    assert!(stdout.ends_with("guard rings: FAIL\nrings: FAIL\n"), "{stdout}");
 }
 
 #[test]
@@ -559,29 +565,13 @@ fn missing_gds_fails() {
 
 #[test]
 fn garbled_gds_fails() {
-    let (folder, gds) = synthetic("guard_garbled", 2);
+    let (folder, gds) = built("guard_garbled");
     for broken in common::garbled_copies(&folder, &gds) {
         let (code, stdout, stderr) = rings(&broken);
         assert_eq!(code, Some(2), "{}: {stdout}{stderr}", broken.display());
         assert!(stderr.contains("is not a readable GDS file"), "{stderr}");
+        assert!(stdout.is_empty(), "{stdout}");
     }
-}
-
-#[test]
-fn cell_without_arrays_or_fingers_fails() {
-    let (folder, gds) = synthetic("guard_nothing", 2);
-    let mut edit = Edit::load(&gds);
-    edit.library.structs[0].name = "preamp_other".into();
-    let copy = edit.remove(&[GATPOLY], |_| true).save(&folder.join("no_gates.gds"));
-    let stdout = fails_with(
-        &copy,
-        &["the cell holds no hv PMOS finger, so there is no guard ring to check"],
-    );
-    assert!(
-        stdout.contains("no MIM units, so there is no capacitor array to check"),
-        "{stdout}"
-    );
-    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
 }
 
 #[test]
@@ -596,4 +586,48 @@ fn array_cell_still_passes_without_a_guard_ring() {
         "{stdout}"
     );
     assert!(stdout.ends_with("rings: PASS\n"), "{stdout}");
+}
+
+// SYNTHETIC CELLS
+
+#[test]
+fn synthetic_rows_pass() {
+    for rows in [1, 2, 3] {
+        let (_, gds) = synthetic(&format!("guard_synthetic_{rows}"), rows);
+        let (code, stdout, stderr) = rings(&gds);
+        assert_eq!(code, Some(0), "{stdout}{stderr}");
+        let plural = if rows == 1 { "row" } else { "rows" };
+        assert!(stdout.contains(&format!(": {} hv PMOS fingers in {rows} {plural}\n", 8 * rows)), "{stdout}");
+        assert!(
+            stdout.contains(&format!("with each of the {rows} rows in its own space")),
+            "{stdout}"
+        );
+        assert!(!stdout.contains("fingers: "), "{stdout}");
+        assert!(stdout.ends_with("guard rings: PASS\nrings: PASS\n"), "{stdout}");
+    }
+}
+
+#[test]
+fn deleted_tie_strip_names_the_rows_beside_it() {
+    // Three rows, so that deleting the south and the north tie names different rows.
+    for (tie, rows) in [(0, "rows 1 and 2"), (1, "rows 2 and 3")] {
+        let (folder, gds) = synthetic(&format!("guard_synthetic_no_tie_{tie}"), 3);
+        let copy = tie_deleted(&folder, &gds, tie);
+        let stdout = fails_with(
+            &copy,
+            &[&format!("{rows} (y "), "share one space inside the n+ ring's Activ, so no tie strip"],
+        );
+        assert_eq!(stdout.matches("share one space inside the n+ ring's Activ").count(), 1, "{stdout}");
+    }
+}
+
+#[test]
+fn cell_without_arrays_or_fingers_fails() {
+    let (folder, gds) = synthetic("guard_synthetic_nothing", 2);
+    let copy = Edit::load(&gds)
+        .remove(&[GATPOLY], |_| true)
+        .save(&folder.join("no_gates.gds"));
+    let stdout = fails_with(&copy, &["the cell holds no hv PMOS finger, so there is no guard ring to check"]);
+    assert!(stdout.contains("no MIM units, so there is no capacitor array to check"), "{stdout}");
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
 }

@@ -4,6 +4,8 @@ use std::fmt::Write;
 use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
 use crate::check::rings::UnionFind;
+use crate::floorplan::pair::PairPlan;
+use crate::floorplan::row::GateOwner;
 use crate::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, THICKGATEOX};
 use crate::layout::geometry::Rect;
 
@@ -432,6 +434,86 @@ fn rows_of(fingers: &[Rect], axis: Axis) -> Vec<Vec<Rect>> {
     rows.into_iter().map(|(_, row)| row).collect()
 }
 
+// FLOORPLAN
+
+/// The design's floorplan of the pair, or why it could not be made.
+pub type PlannedPair = Result<PairPlan, String>;
+
+const DUMMY: &str = "dummy";
+
+/// Every gate of the floorplan, named by its device or as a dummy, with its row counted from one.
+fn planned_fingers(plan: &PairPlan) -> Vec<(String, usize, Rect)> {
+    let mut fingers = Vec::new();
+    for (number, row) in plan.rows.iter().enumerate() {
+        for gate in &row.gates {
+            let owner = match gate.owner {
+                GateOwner::Unit(unit) => row.units[unit].nets.device.clone(),
+                GateOwner::Dummy(_) => DUMMY.to_string(),
+            };
+            fingers.push((
+                owner,
+                number + 1,
+                Rect::new(gate.x0, row.activ.y0, gate.x1, row.activ.y1),
+            ));
+        }
+    }
+    fingers
+}
+
+/// Findings where the fingers of a well differ from the floorplan's, at most a few of each kind.
+fn compare_with_plan(found: &[Rect], plan: &PairPlan, counts: &mut Option<String>) -> Vec<String> {
+    const SHOWN: usize = 4;
+    let planned = planned_fingers(plan);
+    let missing: Vec<&(String, usize, Rect)> = planned.iter().filter(|(_, _, rect)| !found.contains(rect)).collect();
+    let extra: Vec<&Rect> = found
+        .iter()
+        .filter(|rect| !planned.iter().any(|(_, _, planned)| planned == *rect))
+        .collect();
+    let mut findings: Vec<String> = missing
+        .iter()
+        .take(SHOWN)
+        .map(|(owner, row, rect)| {
+            let finger = if owner == DUMMY {
+                "dummy finger".to_string()
+            } else {
+                format!("finger of {owner}")
+            };
+            format!(
+                "the floorplan's {finger} in row {row} at {} is not an hv PMOS gate of the well",
+                place(rect)
+            )
+        })
+        .collect();
+    if missing.len() > SHOWN {
+        findings.push(format!(
+            "{} more fingers of the floorplan are missing",
+            missing.len() - SHOWN
+        ));
+    }
+    findings.extend(
+        extra
+            .iter()
+            .take(SHOWN)
+            .map(|rect| format!("the hv PMOS gate at {} is not a finger of the floorplan", place(rect))),
+    );
+    if extra.len() > SHOWN {
+        findings.push(format!(
+            "{} more gates are not fingers of the floorplan",
+            extra.len() - SHOWN
+        ));
+    }
+    if findings.is_empty() {
+        let of = |owner: &str| planned.iter().filter(|(name, _, _)| name == owner).count();
+        *counts = Some(format!(
+            "{} of M1, {} of M2 and {} dummies, each where the design's floorplan places it",
+            of("M1"),
+            of("M2"),
+            of(DUMMY)
+        ));
+    }
+    findings
+}
+
 // REPORT
 
 #[derive(Clone, Debug, PartialEq)]
@@ -439,6 +521,8 @@ pub struct WellReport {
     pub bounds: Rect,
     pub fingers: usize,
     pub rows: usize,
+    /// The fingers by device, where they agree with the design's floorplan.
+    pub planned: Option<String>,
     pub findings: Vec<String>,
 }
 
@@ -491,6 +575,9 @@ impl GuardReport {
                 if well.rows == 1 { "row" } else { "rows" }
             )
             .unwrap();
+            if let Some(planned) = &well.planned {
+                writeln!(text, "  fingers: {planned}").unwrap();
+            }
             if well.findings.is_empty() {
                 writeln!(
                     text,
@@ -520,13 +607,24 @@ pub fn holds_fingers(layout: &FlatLayout) -> bool {
 }
 
 /// Checks that every N-well with hv PMOS fingers lies inside a closed p+ ring and holds a closed
-/// n+ ring, whose tie strips give each row of fingers a space of its own.
-pub fn check_guard_rings(layout: &FlatLayout) -> GuardReport {
+/// n+ ring, whose tie strips give each row of fingers a space of its own. With the pair's
+/// floorplan, the one well must also hold every finger of M1 and M2 and every dummy in its place.
+pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> GuardReport {
     let parts = Parts::new(layout);
     let mut report = GuardReport {
         cell: layout.cell.clone(),
         wells: Vec::new(),
         findings: Vec::new(),
+    };
+    let plan = match plan {
+        Some(Err(reason)) => {
+            report.findings.push(format!(
+                "the design's floorplan of the pair cannot be made, so the fingers were not compared with it ({reason})"
+            ));
+            None
+        }
+        Some(Ok(plan)) => Some(plan),
+        None => None,
     };
     if parts.fingers.is_empty() {
         report
@@ -578,6 +676,10 @@ pub fn check_guard_rings(layout: &FlatLayout) -> GuardReport {
             continue;
         }
         let mut findings = std::mem::take(&mut findings[number]);
+        let mut planned = None;
+        if let Some(plan) = plan {
+            findings.extend(compare_with_plan(&fingers[number], plan, &mut planned));
+        }
         let axis = axis_of(&fingers[number]);
         let rows = match axis {
             Some(axis) => rows_of(&fingers[number], axis),
@@ -629,8 +731,15 @@ pub fn check_guard_rings(layout: &FlatLayout) -> GuardReport {
             bounds: bounds(&well.rects).expect("a well holds at least one rectangle"),
             fingers: fingers[number].len(),
             rows: rows.len(),
+            planned,
             findings,
         });
+    }
+    if plan.is_some() && report.wells.len() > 1 {
+        report.findings.push(format!(
+            "{} N-wells hold hv PMOS fingers, where the design's floorplan has one",
+            report.wells.len()
+        ));
     }
     report
 }

@@ -3,11 +3,11 @@ use std::fmt::Write;
 
 use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
-use crate::check::guard::{self, GuardReport};
+use crate::check::guard::{self, GuardReport, PlannedPair};
 use crate::floorplan::array::{Floorplan, Role, CELL_NAME};
+use crate::floorplan::pair::CELL_NAME as PAIR_CELL;
 use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
 use crate::layout::geometry::Rect;
-use crate::netlist::PAIR_CELL;
 
 // CONNECTIVITY
 // MIM stands for the top plate. Each cut joins the two conductors that it overlaps.
@@ -271,8 +271,14 @@ impl CellReport {
 
 /// Checks the dummy rings of a cell that holds MIM units or is the capacitor array, and the
 /// guard rings of a cell that holds hv PMOS fingers or is the input pair. A cell with neither
-/// gets both checks, so that both say what is missing.
-pub fn check_cell(layout: &FlatLayout, ground: &str, planned: Option<&PlannedArray>) -> Result<CellReport, String> {
+/// gets both checks, so that both say what is missing. The pair's floorplan is compared only
+/// with the pair's own cell, since elsewhere the pair sits at another place.
+pub fn check_cell(
+    layout: &FlatLayout,
+    ground: &str,
+    planned: Option<&PlannedArray>,
+    planned_pair: Option<&PlannedPair>,
+) -> Result<CellReport, String> {
     let has_arrays = layout.cell == CELL_NAME || !layout.on(MIM).is_empty();
     let has_fingers = layout.cell == PAIR_CELL || guard::holds_fingers(layout);
     let arrays = if has_arrays || !has_fingers {
@@ -280,7 +286,8 @@ pub fn check_cell(layout: &FlatLayout, ground: &str, planned: Option<&PlannedArr
     } else {
         None
     };
-    let guard = (has_fingers || !has_arrays).then(|| guard::check_guard_rings(layout));
+    let pair_plan = planned_pair.filter(|_| layout.cell == PAIR_CELL);
+    let guard = (has_fingers || !has_arrays).then(|| guard::check_guard_rings(layout, pair_plan));
     Ok(CellReport {
         cell: layout.cell.clone(),
         arrays,
