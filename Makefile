@@ -61,6 +61,7 @@ predict: tables
 # LAYOUT CHECKS
 checks: views
 	$(SULGM) rings build/gds/preamp_caps.gds --design $(DESIGN)
+	$(SULGM) rings build/gds/preamp_pair.gds --design $(DESIGN)
 	$(SULGM) cuts build/gds/preamp_caps.gds
 	$(SULGM) cuts build/gds/preamp_pair.gds --layers Cont,Via1,Via2,Via3
 
