@@ -9,7 +9,9 @@ use crate::floorplan::row::GateOwner;
 use crate::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, THICKGATEOX};
 use crate::layout::geometry::Rect;
 
-/// Most space between neighbouring contacts of a ring, centre to centre, in x and in y.
+/// Most space between neighbouring contacts of a ring, centre to centre, in x and in y. The
+/// pair's rings hold contacts at the least pitch of 0.34 um, so one missing contact passes and
+/// two missing neighbours fail.
 pub const CONTACT_PITCH: i64 = 1_000;
 
 const BIN: i64 = 10_000;
