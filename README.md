@@ -2,9 +2,9 @@
 
 sulgm sizes, draws and checks the hydrophone preamplifier on IHP SG13G2 thick-oxide devices. The block is the capacitive-feedback charge amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3, with a gain of Ci/Cf at 3.3 V.
 
-The design file designs/preamp.toml holds the whole block. `sulgm size` writes it, sized for the least area that holds every binding row at every corner, and the pseudoresistor and the reset path come from the hand-sized designs/fixed_parts.toml. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_caps and preamp_pseudo, which holds the pseudoresistor pair and the reset path that RST closes across Cf. It draws one cell so far, preamp_caps, the Ci/Cf array of cap_cmim units with its dummy ring, and writes its GDS and LEF. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan, and one measures the enclosure of every cut.
+The design file designs/preamp.toml holds the whole block. `sulgm size` writes it, sized for the least area that holds every binding row at every corner, and the pseudoresistor and the reset path come from the hand-sized designs/fixed_parts.toml. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_pair, preamp_caps and preamp_pseudo, which holds the pseudoresistor pair and the reset path that RST closes across Cf. It draws two cells so far and writes their GDS and LEF. preamp_caps is the Ci/Cf array of cap_cmim units with its dummy ring, and preamp_pair is the input pair M1 and M2 as a common-centroid array of hv PMOS fingers inside its guard rings. src/floorplan computes where every unit, finger, dummy and ring of each cell sits, and the tiler, the netlister and the checks read it. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan and checks the pair's guard rings, and one measures the enclosure of every cut. The kit's KLayout LVS deck compares each drawn cell with a second netlist of element lines.
 
-The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification. The layout of the op-amp and the pseudoresistor cell is not built yet. signoff/pending lists everything that is still open.
+The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification. The rest of the op-amp's layout and the pseudoresistor cell are not built yet. signoff/pending lists everything that is still open.
 
 ## Commands
 
@@ -20,14 +20,14 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_caps.spice and preamp_pseudo.spice, and build/gds/preamp_caps.gds and build/lef/preamp_caps.lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs and tests/settle_bench.rs run the loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design.
+`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir and preamp_pair.cir, and the GDS and LEF of preamp_caps and preamp_pair under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs and tests/settle_bench.rs run the loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and each copy must fail the ring check, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
 
 | command | reads | writes |
 |---|---|---|
-| `sulgm netlist` | design file | build/spice/preamp.spice with the top cell and its three cells, and each cell on its own, and prints Ci, Cf and Cc in fF and Rz in ohm |
-| `sulgm layout` | design file | build/gds/preamp_caps.gds and build/lef/preamp_caps.lef, and prints the cell's size |
-| `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, exit 1 when one is missing or not on VSS and 2 when a file cannot be read |
-| `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the Vmim, Via4 and TopVia1 cuts by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
+| `sulgm netlist` | design file | build/spice/preamp.spice with the top cell and its cells, and each cell on its own, and prints Ci, Cf and Cc in fF and Rz in ohm. With --lvs FOLDER it also writes the LVS netlist CELL.cir of each drawn cell, with M, C and R element lines and without the dummies whose four nets are one |
+| `sulgm layout` | design file | the GDS and LEF of preamp_caps and preamp_pair, and prints each cell's size |
+| `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, and of the guard rings around every N-well with hv PMOS fingers. The n+ ring with its tie strips inside the well and the p+ ring outside it must each be a closed loop of Activ and Metal1 with contacts at most 1 um apart, and in preamp_pair every finger must sit where the floorplan puts it. Exit 1 on any failure and 2 when a file cannot be read |
+| `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the cuts of each layer given, by default Vmim, Via4 and TopVia1, by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
 | `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, and the bias voltages. Exit 2 when a table, the design, a sweep or the loop model fails |
@@ -36,7 +36,9 @@ make test
 | `make design` | the tables | runs `sulgm size` into build/design/preamp.toml and copies it over designs/preamp.toml |
 | `make bench` | the tables | times `sulgm size` outside CI, into build/bench/size.txt |
 | `make predict` | | runs `sulgm predict` on the tables |
-| `make checks` | the built views | runs `sulgm rings` on the array and `sulgm cuts` on every built GDS |
+| `make checks` | the built views | runs `sulgm rings` on both drawn cells and `sulgm cuts` on every built GDS, Cont to Via3 on the pair |
+| `make klayout-lvs` | the built views | runs the kit's run_lvs.py in deep mode on each drawn cell against its LVS netlist through scripts/klayout_lvs.py, exit 1 on a mismatch and 2 when the result cannot be decided |
+| `make pictures` | the pair's GDS | draws doc/pictures/preamp_pair.png with KLayout, outside CI |
 | `make crossings` | the built netlists | runs every bench on the schematic at the four crossings of the operating ranges, outside CI, into build/crossings |
 
 `sulgm cuts` reads each enclosure from the kit's rule table for the KLayout deck. The upper-metal endcaps M2.c1 to M5.c1 have no key there, so our check leaves them to the kit's maximal deck.
@@ -45,9 +47,10 @@ make test
 
 - Rust with cargo, and the crates gds21, lef21, clap, serde, serde_json, toml, chrono, rust_decimal, indicatif and rayon from crates.io. chrono gives the GDS its fixed dates, rust_decimal the LEF its coordinates, serde_json reads the kit's rule table, indicatif shows the progress of the table build and the search, and rayon runs the search in parallel.
 - ngspice with the ihp-sg13g2 kit under $PDK_ROOT, for the tables and the tests that compare with ngspice.
+- KLayout with its Python module, for the kit's LVS deck and the picture, and the kit's run_lvs.py. PYTHON_EXE names the Python, python3 when unset.
 - signoff, the project's sign-off command, which runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check and the planted faults. Only a last line of SIGNOFF PASS is signed off. Until every open item is built, `signoff run signoff/preamp.toml` ends SIGNOFF OPEN.
 
-.ci/run installs what is missing, runs `make test`, builds every view and the tables from source, rebuilds the sized design into build/design/preamp.toml, runs `make predict`, `make checks` and `signoff run signoff/preamp.toml`, prints signoff/pending and runs the listed misses. signoff's rebuilt check fails when the rebuilt design differs from the committed one. The run fails when the tests, the tables, the sizing, the predictions, our own checks or signoff fail.
+.ci/run installs what is missing, runs `make test`, builds every view and the tables from source, rebuilds the sized design into build/design/preamp.toml, runs `make predict`, `make checks`, `make klayout-lvs` and `signoff run signoff/preamp.toml`, prints signoff/pending and runs the listed misses. signoff's rebuilt check fails when the rebuilt design differs from the committed one. The run fails when the tests, the tables, the sizing, the predictions, our own checks, the kit's KLayout LVS or signoff fail.
 
 ## Benches
 
@@ -78,9 +81,11 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 - doc/capacitor_array.md, the array's hand calculation, floorplan and results.
 - doc/device_tables.md, the device tables, the EKV fit, the flicker noise, the input-pair comparison and the worked example.
 - doc/design_review.rst, the findings of the plan's review and the tests that cover them.
+- doc/input_pair.md, the input pair cell, its floorplan, picture, check results, area and extracted capacitance.
 - doc/hand_sizing.md, the hand calculation of the first design file, the predictions and the bench figures on the schematic.
 - doc/sizing.md, the optimiser, its margins and search, the sized design predicted and measured, the area model, and the benchmark.
 - doc/loop_model.md, the four-node loop model, the loop bench and their figures.
 - doc/reset_path.md, the reset path, its two rules and the settle bench.
 - doc/studies/crossings, the benches at the crossings of the operating ranges.
 - doc/studies/reset_chain, the reset chain at the corners and at the rails.
+- doc/studies/reset_chain_charge, the charge and resistance of the reset chain.
