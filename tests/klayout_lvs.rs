@@ -154,39 +154,26 @@ fn built_array_matches() {
 }
 
 // CHANGED DEVICE
+/// Runs the deck on a copy of the array's netlist with unit CI50 changed, which must mismatch.
+fn changed_unit_mismatches(run_name: &str, case_name: &str) -> String {
+    let folder = built(run_name);
+    let changed = case(case_name);
+    assert_one_line_changed(&lvs_netlist(&folder, CAPS), &changed, "CI50");
+    let run = klayout_lvs(&kit_deck(), CAPS, &gds(&folder, CAPS), &changed, &folder.join("run"), &[]);
+    assert_eq!(run.code, MISMATCHED, "{}", run.text());
+    assert!(run.stdout.contains("device - / I50 Mismatch\n"), "{}", run.text());
+    run.stdout
+}
+
 #[test]
 fn unit_one_grid_step_wider_mismatches() {
-    let folder = built("klayout_lvs_wider");
-    let changed = case("caps_lvs_wide_unit.cir");
-    assert_one_line_changed(&lvs_netlist(&folder, CAPS), &changed, "CI50");
-    let run = klayout_lvs(
-        &kit_deck(),
-        CAPS,
-        &gds(&folder, CAPS),
-        &changed,
-        &folder.join("run"),
-        &[],
-    );
-    assert_eq!(run.code, MISMATCHED, "{}", run.text());
-    assert!(run.stdout.ends_with("result mismatch\n"), "{}", run.text());
-    assert!(run.stdout.contains("device - / I50 Mismatch\n"), "{}", run.text());
+    let stdout = changed_unit_mismatches("klayout_lvs_wider", "caps_lvs_wide_unit.cir");
+    assert!(stdout.ends_with("result mismatch\n"), "{stdout}");
 }
 
 #[test]
 fn unit_one_grid_step_narrower_mismatches() {
-    let folder = built("klayout_lvs_narrower");
-    let changed = case("caps_lvs_narrow_unit.cir");
-    assert_one_line_changed(&lvs_netlist(&folder, CAPS), &changed, "CI50");
-    let run = klayout_lvs(
-        &kit_deck(),
-        CAPS,
-        &gds(&folder, CAPS),
-        &changed,
-        &folder.join("run"),
-        &[],
-    );
-    assert_eq!(run.code, MISMATCHED, "{}", run.text());
-    assert!(run.stdout.contains("device - / I50 Mismatch\n"), "{}", run.text());
+    changed_unit_mismatches("klayout_lvs_narrower", "caps_lvs_narrow_unit.cir");
 }
 
 /// The deck purges the layout's dummy units, whose plates are both on VSS, so a netlist that

@@ -11,11 +11,11 @@ pub const CAPS_PORTS: [&str; 4] = [TOP_NET, CI_NET, CF_NET, GROUND_NET];
 pub const TOP_CELL: &str = "preamp";
 pub const OPAMP_CELL: &str = "preamp_opamp";
 pub const PSEUDO_CELL: &str = "preamp_pseudo";
-pub const PAIR_CELL: &str = "preamp_pair";
+pub const PAIR_CELL: &str = crate::floorplan::pair::CELL_NAME;
 pub const TOP_PORTS: [&str; 7] = ["VDD", "VSS", "IN", "OUT", "VREF", "IBIAS", "RST"];
 pub const OPAMP_PORTS: [&str; 6] = ["VDD", "VSS", "VREF", "INM", "OUT", "IBIAS"];
 pub const PSEUDO_PORTS: [&str; 5] = ["INM", "OUT", "RST", "VDD", "VSS"];
-pub const PAIR_PORTS: [&str; 6] = ["INM", "VREF", "MIRROR", "STAGE1", "TAIL", "VSS"];
+pub const PAIR_PORTS: [&str; 6] = crate::floorplan::pair::PORTS;
 
 const WRITTEN_BY: &str = "* written by sulgm netlist from the design file";
 
