@@ -336,3 +336,18 @@ fn area_model_matches_the_floorplan_over_finger_counts() {
     }
     assert!(misses.is_empty(), "{}", misses.join("\n"));
 }
+
+#[test]
+fn outline_is_the_planned_bounding_box() {
+    for fingers in (8..=256).step_by(8) {
+        for finger_width_um in [1.0, 5.0, 19.88, 20.0] {
+            for length_um in [0.4, 4.0] {
+                let device = device(fingers, finger_width_um, length_um);
+                let bounds = PairPlan::squarest(&device).unwrap().bounds;
+                let outline = sulgm::floorplan::pair::outline(&device).unwrap();
+                assert_eq!(outline, (bounds.width(), bounds.height()), "{device:?}");
+            }
+        }
+    }
+    assert!(sulgm::floorplan::pair::outline(&device(12, 10.0, 1.0)).is_err());
+}

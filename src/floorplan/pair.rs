@@ -185,6 +185,36 @@ pub fn row_counts(fingers: u32) -> Vec<u32> {
         .collect()
 }
 
+/// Width and height in nm of the cell that PairPlan::squarest plans, from the spacings alone.
+/// The optimiser calls this for every point, where building the rows would cost too much.
+pub fn outline(device: &Mos) -> Result<(i64, i64), PairError> {
+    let refused = || PairError::Split {
+        fingers: device.fingers,
+        rows: None,
+    };
+    if device.fingers % PAIR_FINGER_MULTIPLE != 0 {
+        return Err(refused());
+    }
+    let length = nanometres(device.length_um);
+    let finger_width = nanometres(device.finger_width_um);
+    row_counts(device.fingers)
+        .into_iter()
+        .map(|rows| {
+            let width = row::activ_length((device.fingers / rows) as usize, length) + 2 * EDGE;
+            let height = (rows as i64 - 1) * row_pitch(finger_width) + finger_width + 2 * EDGE;
+            (width, height)
+        })
+        .reduce(|best, next| {
+            let key = |(width, height): (i64, i64)| (width.max(height), width * height);
+            if key(next) < key(best) {
+                next
+            } else {
+                best
+            }
+        })
+        .ok_or_else(refused)
+}
+
 impl PairPlan {
     /// The plan of the design's M1 and M2, in the count of rows that gives the most nearly
     /// square cell, then the least area.

@@ -1,7 +1,7 @@
 use crate::design::{Design, Mos, Role};
 use crate::kit::{rules, Flavour};
 use crate::floorplan::array as floorplan_array;
-use crate::floorplan::pair::PairPlan;
+use crate::floorplan::pair;
 use crate::floorplan::{PAIR_LEAST_ROWS, UNIT_FINGERS};
 use crate::layout::array;
 
@@ -114,11 +114,8 @@ pub fn area(design: &Design) -> Result<Area, String> {
     // draw, keeps the rows of whole groups with the same outer ring.
     let pair = match design.flavour(Role::InputPair) {
         Flavour::Pmos => {
-            let bounds = PairPlan::squarest(&devices.m1).map_err(|error| error.to_string())?.bounds;
-            Outline {
-                width: bounds.width(),
-                height: bounds.height(),
-            }
+            let (width, height) = pair::outline(&devices.m1).map_err(|error| error.to_string())?;
+            Outline { width, height }
         }
         Flavour::Nmos => finger_block(
             2 * devices.m1.fingers,
