@@ -53,7 +53,7 @@ We also checked that the checks bite. With the middle tie strip deleted from a c
 
 ## Area
 
-The cell measures 55.92 um by 45.36 um, 2,536.5 um2. The optimiser's area model takes the pair from the same floorplan, so the two agree exactly, and the floorplan's bounding box equals the drawn GDS to the nanometre. The tests floorplan_bounds_match_the_drawn_gds and area_model_matches_the_built_pair hold both within the 1% and 5% that we allow. Before the model read the floorplan, it padded rows to whole A B B A groups in row counts that the floorplan cannot split, and over 672 pairs of 8 to 256 fingers it missed by 5% or more in 149 of them.
+The cell measures 55.92 um by 45.36 um, 2,536.5 um2. The optimiser's area model takes the pair's outline from the floorplan's spacings without building its rows, and outline_is_the_planned_bounding_box holds the two equal over 256 pairs. The model and the cell therefore agree exactly, and the floorplan's bounding box equals the drawn GDS to the nanometre. The tests floorplan_bounds_match_the_drawn_gds and area_model_matches_the_built_pair hold both within the 1% and 5% that we allow. Before the model read the floorplan, it padded rows to whole A B B A groups in row counts that the floorplan cannot split, and over 672 pairs of 8 to 256 fingers it missed by 5% or more in 149 of them.
 
 ## Extracted capacitance
 
