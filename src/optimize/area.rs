@@ -1,36 +1,27 @@
 use crate::design::{Design, Mos, Role};
-use crate::kit::{rules, Flavour};
 use crate::floorplan::array as floorplan_array;
-use crate::floorplan::pair;
+use crate::floorplan::pair::{self, GUARD_IMPLANT, GUARD_SPACE, GUARD_WIDTH, TIE_SPACE, TIE_WIDTH};
+use crate::floorplan::row::{END_DIFFUSION, SHARED_DIFFUSION};
 use crate::floorplan::{PAIR_LEAST_ROWS, UNIT_FINGERS};
+use crate::kit::{rules, Flavour};
 use crate::layout::array;
 
 /// Share of the summed parts added once for the routes and spaces between the cells.
 pub const ROUTING_ALLOWANCE: f64 = 0.25;
 
 // MOS OVERHEADS
-// Nanometres, from the rules of the note Own-drawn hv MOS on SG13G2, section Layers.
-
-/// Diffusion at a row end, from the last gate past its contact column (Cnt.f, Cnt.a, Cnt.c).
-const END_DIFFUSION: i64 = rules::CNT_F_GATPOLY_SPACE + rules::CNT_A_SIZE + rules::CNT_C_ACTIV_ENCLOSURE;
-
-/// Diffusion shared by two neighbouring gates, one contact column wide (Cnt.f, Cnt.a, Cnt.f).
-const SHARED_DIFFUSION: i64 = 2 * rules::CNT_F_GATPOLY_SPACE + rules::CNT_A_SIZE;
+// Nanometres. The diffusions, the tie and its 0.58 um space from the device's Activ are the
+// floorplan's, which the note Own-drawn hv MOS on SG13G2 drew and signed off, and every MOS block
+// keeps them on every side of a row.
 
 /// GatPoly past the Activ that carries the gate contact (Cnt.e, Cnt.a, Cnt.d).
 const GATE_STRAP: i64 = rules::CNT_E_GATE_CONTACT_ACTIV_SPACE + rules::CNT_A_SIZE + rules::CNT_D_GATPOLY_ENCLOSURE;
-
-/// Activ of a well or substrate tie with one row of contacts (Cnt.a, Cnt.c).
-const TIE_WIDTH: i64 = rules::contacted_activ_width();
-
-// Both hv MOS studies drew the tie 0.58 um from the device's Activ and passed sign-off, so we keep
-// that spacing on every side of a row. It clears the gate strap and the end caps with Gat.d.
-const TIE_SPACE: i64 = 580;
+const _: () = assert!(TIE_SPACE == 580);
 const _: () = assert!(TIE_SPACE >= GATE_STRAP + rules::GAT_D_ACTIV_SPACE);
 const _: () = assert!(TIE_SPACE >= rules::GAT_C_END_CAP + rules::GAT_D_ACTIV_SPACE);
 
-/// The pair's p+ ring outside its N-well (NW.f, tie Activ, pSD.c1).
-const GUARD_RING: i64 = rules::NW_F_SUBSTRATE_TIE_SPACE + TIE_WIDTH + rules::PSD_C1_TIE_ENCLOSURE;
+/// The p+ ring of an NMOS pair outside its rows, as the PMOS pair's outside its N-well.
+const GUARD_RING: i64 = GUARD_SPACE + GUARD_WIDTH + GUARD_IMPLANT;
 
 /// One dummy finger at each end of an op-amp row (DR13).
 const DUMMIES_PER_ROW: u32 = 2;

@@ -148,7 +148,7 @@ Cc is set by its value and not by a ratio, so we give its units no dummy ring.
 
 ### Overheads
 
-Each overhead is one named constant in src/optimize/area.rs or src/layout/array.rs, built from the rule constants in src/kit/rules.rs. tests/rules.rs compares every rule constant with the kit's rule table.
+Each overhead is one named constant in src/optimize/area.rs, src/floorplan or src/layout/array.rs, built from the rule constants in src/kit/rules.rs. tests/rules.rs compares every rule constant with the kit's rule table.
 
 | overhead | value (um) | from |
 |---|---|---|
