@@ -3,7 +3,7 @@ use std::fmt::{self, Write};
 use super::{round_um, CAPS_PORTS, PAIR_CELL, PAIR_PORTS, WRITTEN_BY};
 use crate::design::{CapArray, Design};
 use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME};
-use crate::floorplan::pair::{PairError, PairPlan};
+use crate::floorplan::pair::{Device as PairDevice, PairError, PairPlan, TAIL};
 use crate::kit::{HV_PMOS, MIM_DEVICE};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -223,22 +223,9 @@ pub fn caps_subcircuit(caps: &CapArray) -> Result<String, LvsError> {
 /// M1 and M2 of the input pair, each with the total width of its fingers.
 pub fn pair_devices(design: &Design) -> [Device; 2] {
     let m1 = &design.devices.m1;
-    [
-        Device::mos(
-            "M1",
-            ["MIRROR", "INM", "TAIL", "TAIL"],
-            HV_PMOS,
-            m1.width_um(),
-            m1.length_um,
-        ),
-        Device::mos(
-            "M2",
-            ["STAGE1", "VREF", "TAIL", "TAIL"],
-            HV_PMOS,
-            m1.width_um(),
-            m1.length_um,
-        ),
-    ]
+    PairDevice::BOTH.map(|device| {
+        Device::mos(device.name(), [device.drain(), device.gate(), TAIL, TAIL], HV_PMOS, m1.width_um(), m1.length_um)
+    })
 }
 
 /// The input pair with the dummy fingers that its floorplan keeps, each as an M line of one

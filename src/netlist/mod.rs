@@ -3,8 +3,9 @@ pub mod lvs;
 use std::fmt::Write;
 
 use crate::design::{CapArray, Design, Mos};
-use crate::kit::{HIGH_RESISTOR, HV_NMOS, HV_PMOS, MIM_DEVICE};
 use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET};
+use crate::floorplan::pair::{Device as PairDevice, TAIL};
+use crate::kit::{HIGH_RESISTOR, HV_NMOS, HV_PMOS, MIM_DEVICE};
 
 pub const CAPS_PORTS: [&str; 4] = [TOP_NET, CI_NET, CF_NET, GROUND_NET];
 
@@ -79,8 +80,10 @@ pub fn pair_subcircuit(design: &Design) -> String {
     writeln!(text, "{WRITTEN_BY}").unwrap();
     writeln!(text).unwrap();
     writeln!(text, ".subckt {PAIR_CELL} {}", PAIR_PORTS.join(" ")).unwrap();
-    writeln!(text, "{}", mos_line("XM1", ["MIRROR", "INM", "TAIL", "TAIL"], HV_PMOS, m1)).unwrap();
-    writeln!(text, "{}", mos_line("XM2", ["STAGE1", "VREF", "TAIL", "TAIL"], HV_PMOS, m1)).unwrap();
+    for device in PairDevice::BOTH {
+        let name = format!("X{}", device.name());
+        writeln!(text, "{}", mos_line(&name, [device.drain(), device.gate(), TAIL, TAIL], HV_PMOS, m1)).unwrap();
+    }
     writeln!(text, ".ends {PAIR_CELL}").unwrap();
     text
 }
