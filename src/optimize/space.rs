@@ -1,7 +1,7 @@
 use serde::Deserialize;
 
 use crate::design::{CapArray, Compensation, Design, InputFlavour, Mos, Pseudoresistor, Reset, Role, FINGER_WIDTH_MAX_UM};
-use crate::floorplan::{PAIR_FINGER_MULTIPLE, UNIT_FINGERS};
+use crate::floorplan::{MIRROR_FINGER_MULTIPLE, PAIR_FINGER_MULTIPLE, UNIT_FINGERS};
 use crate::kit::{self, rules};
 use crate::sizing::bias::IBIAS;
 use crate::sizing::loop_gain::LOAD_CAPACITANCE;
@@ -160,7 +160,11 @@ impl<'a> Builder<'a> {
         let second = IBIAS * point.second_ratio as f64;
         let paired = |role: Role, length: f64, ic: f64, current: f64| -> Result<Mos, String> {
             let width = self.width_um(role.flavour_for(input), length, ic, current)?;
-            let multiple = if role == Role::InputPair { PAIR_FINGER_MULTIPLE } else { UNIT_FINGERS };
+            let multiple = match role {
+                Role::InputPair => PAIR_FINGER_MULTIPLE,
+                Role::Mirror => MIRROR_FINGER_MULTIPLE,
+                _ => UNIT_FINGERS,
+            };
             Ok(fingers(width, length, multiple))
         };
         let m1 = paired(Role::InputPair, point.pair_length_um, inversion(point.pair_ic)?, tail / 2.0)?;
