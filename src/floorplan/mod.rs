@@ -1,4 +1,5 @@
 pub mod array;
+pub mod block;
 pub mod pair;
 pub mod row;
 pub mod ties;

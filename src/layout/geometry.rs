@@ -32,6 +32,10 @@ impl Rect {
         )
     }
 
+    pub fn moved(&self, dx: i64, dy: i64) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+
     pub fn width(&self) -> i64 {
         self.x1 - self.x0
     }
@@ -170,6 +174,24 @@ impl Cell {
         });
     }
 
+    /// Copies the shapes and labels of a block drawn at its own origin, moved by (dx, dy). The
+    /// block's ports are not copied, since the cell makes its own.
+    pub fn absorb(&mut self, block: &Cell, dx: i64, dy: i64) {
+        for shape in &block.shapes {
+            self.shapes.push(Shape {
+                rect: shape.rect.moved(dx, dy),
+                ..shape.clone()
+            });
+        }
+        for label in &block.labels {
+            self.labels.push(Label {
+                x: label.x + dx,
+                y: label.y + dy,
+                ..label.clone()
+            });
+        }
+    }
+
     /// Bounding box of every shape, or None for an empty cell.
     pub fn bounding_box(&self) -> Option<Rect> {
         self.shapes
@@ -201,6 +223,7 @@ impl Cell {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::kit::layers::METAL1;
 
     #[test]
     fn touching_and_overlapping_differ_at_an_edge() {
@@ -222,6 +245,18 @@ mod tests {
         assert!(pieces.iter().all(|piece| !piece.overlaps(&hole)));
         assert_eq!(outer.subtract(&Rect::new(200, 200, 300, 300)), vec![outer]);
         assert!(hole.subtract(&outer).is_empty());
+    }
+
+    #[test]
+    fn absorbed_block_moves_and_keeps_its_nets() {
+        let mut block = Cell::new("block");
+        block.add(METAL1, Rect::new(0, 0, 100, 50), "VSS");
+        block.label(METAL1, "VSS", 10, 10);
+        let mut cell = Cell::new("cell");
+        cell.absorb(&block, 1_000, -200);
+        assert_eq!(cell.shapes[0].rect, Rect::new(1_000, -200, 1_100, -150));
+        assert_eq!(cell.shapes[0].net.as_deref(), Some("VSS"));
+        assert_eq!((cell.labels[0].x, cell.labels[0].y), (1_010, -190));
     }
 
     #[test]
