@@ -5,3 +5,4 @@ pub mod lef;
 pub mod mim;
 pub mod mos;
 pub mod pair;
+pub mod wires;

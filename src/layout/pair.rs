@@ -1,11 +1,12 @@
 use crate::design::Design;
 use crate::floorplan::pair::{Device, PairError, PairPlan, Ring, CELL_NAME, GROUND_NET, MIRROR, STAGE1, TAIL};
 use crate::kit::layers::{
-    Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, VIA1, VIA2, VIA3,
+    ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, VIA2, VIA3,
 };
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Direction, Port, Rect};
 use crate::layout::mos::{self, cut_positions, DrawnRow, GatePad, Side};
+use crate::layout::wires;
 
 // WIRES
 // Nanometres. Currents are tens of microamperes, so the widths are set by the vias they hold.
@@ -88,11 +89,11 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
             let bus = Rect::new(x0, centre - BUS_WIDTH / 2, x1, centre + BUS_WIDTH / 2);
             cell.add(METAL2, bus, net);
             for column in drawn_row.columns.iter().filter(|column| column.net == *net) {
-                via1_column(&mut cell, column.x, &bus, net);
+                wires::via1_column(&mut cell, column.x, &bus, net);
             }
             if *net == TAIL {
                 for side in [west_side, east_side] {
-                    via1_column(&mut cell, side.centre().0, &bus, net);
+                    wires::via1_column(&mut cell, side.centre().0, &bus, net);
                 }
                 tail_buses.push(bus);
             } else {
@@ -120,8 +121,8 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
         for (_, bus) in drain_buses.iter().filter(|(owner, _)| *owner == device) {
             let landing = Rect::new(x - BUS_WIDTH / 2, bus.y0, x + BUS_WIDTH / 2, bus.y1);
             cell.add(METAL3, landing, device.drain());
-            via_array(&mut cell, VIA2, &landing, rules::VN_C1_ENDCAP, device.drain());
-            via_array(&mut cell, VIA3, &landing, rules::VN_C1_ENDCAP, device.drain());
+            wires::via_array(&mut cell, VIA2, &landing, rules::VN_C1_ENDCAP, device.drain());
+            wires::via_array(&mut cell, VIA3, &landing, rules::VN_C1_ENDCAP, device.drain());
         }
         drain_pins.push((
             device,
@@ -190,7 +191,7 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
             .iter()
             .filter(|(device, _)| *device == on_metal2)
             .map(|(_, pad)| {
-                via1_at(&mut cell, pad.x, pad.y, &pad.net);
+                wires::via1_at(&mut cell, pad.x, pad.y, &pad.net);
                 let (low, high) = match pad.side {
                     Side::North => (pad.y - LANDING_HEIGHT / 2, tie.y1),
                     Side::South => (tie.y0, pad.y + LANDING_HEIGHT / 2),
@@ -204,7 +205,7 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
         let bus = reach_trunk(&stubs, &trunk, &trunk_of(on_metal3), on_metal2, tie.y0, tie.y1)?;
         cell.add(METAL2, bus, on_metal2.gate());
         let joint = Rect::new(trunk.x0, bus.y0, trunk.x1, bus.y1);
-        via_array(&mut cell, VIA2, &joint, rules::VN_C_ENCLOSURE, on_metal2.gate());
+        wires::via_array(&mut cell, VIA2, &joint, rules::VN_C_ENCLOSURE, on_metal2.gate());
         let reach = &mut trunk_reach[on_metal2 as usize];
         *reach = (*reach).max(bus.y1);
 
@@ -215,7 +216,7 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
             .iter()
             .filter(|(device, _)| *device == on_metal3)
             .map(|(_, pad)| {
-                via1_at(&mut cell, pad.x, pad.y, &pad.net);
+                wires::via1_at(&mut cell, pad.x, pad.y, &pad.net);
                 let landing = Rect::centred(pad.x, pad.y, LANDING_WIDTH, LANDING_HEIGHT);
                 cell.add(METAL2, landing, on_metal3.gate());
                 let cut = Rect::centred(pad.x, pad.y, rules::VN_A_SIZE, rules::VN_A_SIZE);
@@ -294,7 +295,7 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
     cell.ports
         .sort_by_key(|port| crate::floorplan::pair::PORTS.iter().position(|name| *name == port.name));
 
-    check_no_shorts(&cell)?;
+    wires::check_no_shorts(&cell).map_err(PairError::Short)?;
     Ok(cell)
 }
 
@@ -366,63 +367,6 @@ fn draw_ring(cell: &mut Cell, ring: &Ring, strips: &[Rect], net: &str, narrow: b
             cell.add(CONT, Rect::square(x, strip.y0 + inset, rules::CNT_A_SIZE), net);
         }
     }
-}
-
-/// One Via1 centred on (x, y).
-fn via1_at(cell: &mut Cell, x: i64, y: i64, net: &str) {
-    cell.add(VIA1, Rect::centred(x, y, rules::V1_A_SIZE, rules::V1_A_SIZE), net);
-}
-
-/// A column of Via1 centred on x across a bus, each cut inside the bus by the via enclosure.
-fn via1_column(cell: &mut Cell, x: i64, bus: &Rect, net: &str) {
-    let low = bus.y0 + rules::V1_C1_METAL1_ENDCAP;
-    let high = bus.y1 - rules::V1_C1_METAL1_ENDCAP;
-    for y in cut_positions(low, high, rules::V1_A_SIZE, rules::V1_B_SPACE) {
-        cell.add(VIA1, Rect::square(x - rules::V1_A_SIZE / 2, y, rules::V1_A_SIZE), net);
-    }
-}
-
-/// An array of Via2 or Via3 cuts inside an area, each at least `enclosure` from its edges.
-fn via_array(cell: &mut Cell, layer: Layer, area: &Rect, enclosure: i64, net: &str) {
-    let columns = cut_positions(
-        area.x0 + enclosure,
-        area.x1 - enclosure,
-        rules::VN_A_SIZE,
-        rules::VN_B_SPACE,
-    );
-    let rows = cut_positions(
-        area.y0 + enclosure,
-        area.y1 - enclosure,
-        rules::VN_A_SIZE,
-        rules::VN_B_SPACE,
-    );
-    for y in &rows {
-        for x in &columns {
-            cell.add(layer, Rect::square(*x, *y, rules::VN_A_SIZE), net);
-        }
-    }
-}
-
-/// The tiler's own guard: no two shapes of different nets touch on one conductor layer.
-fn check_no_shorts(cell: &Cell) -> Result<(), PairError> {
-    for layer in [GATPOLY, METAL1, METAL2, METAL3, METAL4] {
-        let mut shapes: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == layer).collect();
-        shapes.sort_by_key(|shape| shape.rect.x0);
-        for (index, first) in shapes.iter().enumerate() {
-            for second in &shapes[index + 1..] {
-                if second.rect.x0 > first.rect.x1 {
-                    break;
-                }
-                if first.net != second.net && first.rect.touches(&second.rect) {
-                    return Err(PairError::Short(format!(
-                        "{} of {:?} at {:?} touches {:?} at {:?}",
-                        layer.name, first.net, first.rect, second.net, second.rect
-                    )));
-                }
-            }
-        }
-    }
-    Ok(())
 }
 
 #[cfg(test)]
