@@ -1,5 +1,6 @@
 pub mod array;
 pub mod block;
+pub mod opamp;
 pub mod pair;
 pub mod row;
 pub mod ties;

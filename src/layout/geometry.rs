@@ -36,6 +36,18 @@ impl Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
 
+    /// The area that two rectangles share, or None where they only touch or lie apart.
+    pub fn intersection(&self, other: &Rect) -> Option<Rect> {
+        self.overlaps(other).then(|| {
+            Rect::new(
+                self.x0.max(other.x0),
+                self.y0.max(other.y0),
+                self.x1.min(other.x1),
+                self.y1.min(other.y1),
+            )
+        })
+    }
+
     pub fn width(&self) -> i64 {
         self.x1 - self.x0
     }
@@ -257,6 +269,14 @@ mod tests {
         assert_eq!(cell.shapes[0].rect, Rect::new(1_000, -200, 1_100, -150));
         assert_eq!(cell.shapes[0].net.as_deref(), Some("VSS"));
         assert_eq!((cell.labels[0].x, cell.labels[0].y), (1_010, -190));
+    }
+
+    #[test]
+    fn intersection_needs_an_overlap() {
+        let first = Rect::new(0, 0, 100, 100);
+        assert_eq!(first.intersection(&Rect::new(50, -20, 300, 40)), Some(Rect::new(50, 0, 100, 40)));
+        assert_eq!(first.intersection(&Rect::new(100, 0, 200, 100)), None);
+        assert_eq!(first.intersection(&Rect::new(300, 300, 400, 400)), None);
     }
 
     #[test]

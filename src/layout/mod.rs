@@ -4,5 +4,6 @@ pub mod geometry;
 pub mod lef;
 pub mod mim;
 pub mod mos;
+pub mod opamp;
 pub mod pair;
 pub mod wires;

@@ -60,3 +60,27 @@ pub fn check_no_shorts(cell: &Cell) -> Result<(), String> {
     Ok(())
 }
 
+
+/// The first shape of `drawn` that comes closer than `space` to a shape of another net of
+/// `cell` on one layer, if any. The cell may hold the drawn shapes too.
+pub fn too_close(drawn: &Cell, cell: &Cell, layer: Layer, space: i64) -> Option<String> {
+    let mut others: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == layer).collect();
+    others.sort_by_key(|shape| shape.rect.x0);
+    let widest = others.iter().map(|shape| shape.rect.width()).max().unwrap_or(0);
+    for first in drawn.shapes.iter().filter(|shape| shape.layer == layer) {
+        let reach = first.rect.grow(space);
+        let start = others.partition_point(|shape| shape.rect.x0 < reach.x0 - widest);
+        for second in &others[start..] {
+            if second.rect.x0 >= reach.x1 {
+                break;
+            }
+            if first.net != second.net && reach.overlaps(&second.rect) {
+                return Some(format!(
+                    "{} of {:?} at {:?} lies within {} nm of {:?} at {:?}",
+                    layer.name, first.net, first.rect, space, second.net, second.rect
+                ));
+            }
+        }
+    }
+    None
+}
