@@ -118,6 +118,15 @@ enum Command {
         #[arg(long)]
         design_only: bool,
     },
+    /// Sum the parasitic capacitance on each named net of an extracted netlist, with its share to every other net
+    Parasitics {
+        /// Extracted SPICE netlist, such as build/extracted/preamp_opamp.spice
+        #[arg(long)]
+        netlist: PathBuf,
+        /// Nets by their exact names in the netlist, separated by commas
+        #[arg(long, value_delimiter = ',', required = true)]
+        nets: Vec<String>,
+    },
     /// Recompute the thesis's worked example of the Miller op-amp and compare it with the thesis
     Example,
 }
@@ -281,6 +290,13 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                 design_only,
             };
             print!("{}", size::run(&inputs)?);
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Parasitics { netlist: path, nets } => {
+            let capacitors = netlist::parasitics::read(&path)?;
+            let nets: Vec<String> = nets.iter().map(|net| net.trim().to_string()).collect();
+            let totals = netlist::parasitics::net_capacitances(&capacitors, &nets)?;
+            print!("{}", netlist::parasitics::report(&path, &capacitors, &totals));
             Ok(ExitCode::SUCCESS)
         }
         Command::Example => {

@@ -1,4 +1,5 @@
 pub mod lvs;
+pub mod parasitics;
 
 use std::fmt::Write;
 
