@@ -7,6 +7,7 @@ use std::sync::OnceLock;
 use sulgm::check::figures;
 use sulgm::design::Design;
 use sulgm::sizing::corners::{self, Corner};
+use sulgm::sizing::loop_gain::{self, Complex};
 use sulgm::sizing::predict::{self, Prediction};
 use sulgm::sizing::tables::Table;
 use sulgm::spice;
@@ -23,6 +24,13 @@ const VOLTAGE_TOLERANCE: f64 = 0.01;
 const PHASE_MARGIN_TOLERANCE_DEG: f64 = 10.0;
 /// The crossover against the loop bench. A lost factor of 2 in gm1 or Cc is far outside.
 const CROSSOVER_TOLERANCE: f64 = 0.20;
+/// A node capacitance against the sum of the printed device capacitances, which carry two decimals in fF.
+const NODE_SUM_TOLERANCE: f64 = 0.001;
+/// The feedback load on OUT against Cf in series with Ci and Cin by hand, which leaves out the
+/// pseudoresistor pair's 1 fF beside Cf.
+const FEEDBACK_LOAD_TOLERANCE: f64 = 0.05;
+/// The open-loop gain at 10 Hz against the loop model, in dB. A lost factor of 2 is 6 dB.
+const OPEN_LOOP_GAIN_TOLERANCE_DB: f64 = 2.0;
 /// The closed-loop gain against the ac bench, in dB. A lost factor of 2 in Ci or Cf is 6 dB.
 const GAIN_TOLERANCE_DB: f64 = 0.1;
 /// fL against the ac bench's -3 dB point. A lost factor of 2 or of pi is far outside.
@@ -291,8 +299,11 @@ fn predict_prints_every_corner() {
     assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
     assert!(stdout.contains("\ncorner    idd_ua  gm1_us"), "{stdout}");
     assert!(stdout.contains("\ncorner    pm_deg  crossover_hz"), "{stdout}");
+    assert!(stdout.contains("\ncorner    device   cgs_ff"), "{stdout}");
+    assert!(stdout.contains("\ncorner    mirror_ff      c1_ff"), "{stdout}");
+    // Five tables of a row each, the six devices of the loop and the node capacitances.
     for name in SPECIFICATION_CORNERS {
-        assert_eq!(stdout.lines().filter(|line| line.starts_with(&format!("{name} "))).count(), 5, "{stdout}");
+        assert_eq!(stdout.lines().filter(|line| line.starts_with(&format!("{name} "))).count(), 12, "{stdout}");
     }
     let (_, prediction) = built().corner("tt");
     let row = stdout.lines().find(|line| line.starts_with("tt ")).unwrap();
@@ -340,5 +351,187 @@ fn switch_step_matches_the_settle_bench_at_tt_and_fast() {
         let printed = figures(&format!("settle_{name}"), &bench_deck("settle.sp", corner, &netlist(), ""));
         let simulated = figure(&printed, "fall_step_mv").abs() * 1e-3;
         assert_within(&format!("switch step at {name}"), predicted, simulated, SWITCH_STEP_TOLERANCE);
+    }
+}
+
+// NODE CAPACITANCES
+/// The rows of one corner in a table of `sulgm predict` whose header starts with `header`, each
+/// as its words after the corner.
+fn printed_rows<'a>(stdout: &'a str, header: &str, corner: &str) -> Vec<Vec<&'a str>> {
+    let start = stdout.find(header).unwrap_or_else(|| panic!("no table {header} in {stdout}"));
+    stdout[start..]
+        .lines()
+        .skip(1)
+        .take_while(|line| !line.trim().is_empty())
+        .filter(|line| line.split_whitespace().next() == Some(corner))
+        .map(|line| line.split_whitespace().skip(1).collect())
+        .collect()
+}
+
+fn number(word: &str) -> f64 {
+    word.parse().unwrap_or_else(|_| panic!("{word} is not a number"))
+}
+
+/// By hand from the printed device table at tt: the mirror node carries Cgs3, Cgs4, the drain
+/// junctions of M1 and M3 and Cgd1, C1 carries Cgs6, the drain junctions of M2 and M4 and Cgd2,
+/// and OUT the drain junctions of M6 and M7 and Cgd7. With CL it adds 10 pF, and Cf in series
+/// with Ci and Cin as `sulgm netlist` and the input table print them.
+#[test]
+fn node_capacitances_add_up_from_the_printed_devices() {
+    let tables = built().folder.join("tables");
+    let output = sulgm(&["predict", "--tables", tables.to_str().unwrap(), "--corner", "tt"]);
+    let stdout = text(&output.stdout);
+    assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
+
+    let devices = printed_rows(&stdout, "corner    device   cgs_ff", "tt");
+    let device = |name: &str, column: usize| {
+        let row = devices.iter().find(|row| row[0] == name).unwrap_or_else(|| panic!("no {name} in {stdout}"));
+        number(row[column])
+    };
+    let (cgs, cgd, cdb) = (1, 2, 3);
+    let nodes = printed_rows(&stdout, "corner    mirror_ff", "tt");
+    assert_eq!(nodes.len(), 1, "{stdout}");
+    let node: Vec<f64> = nodes[0].iter().map(|word| number(word)).collect();
+    let [mirror, c1, cgd4, cgd6, _cc, out, out_loaded] = node[..] else {
+        panic!("{stdout}");
+    };
+
+    for (name, printed, hand) in [
+        ("mirror", mirror, device("M3", cgs) + device("M4", cgs) + device("M1", cdb) + device("M3", cdb) + device("M1", cgd)),
+        ("C1", c1, device("M6", cgs) + device("M2", cdb) + device("M4", cdb) + device("M2", cgd)),
+        ("Cgd4", cgd4, device("M4", cgd)),
+        ("Cgd6", cgd6, device("M6", cgd)),
+        ("OUT", out, device("M6", cdb) + device("M7", cdb) + device("M7", cgd)),
+    ] {
+        assert_adds_up(&format!("{name} at tt"), printed, hand, NODE_SUM_TOLERANCE);
+    }
+
+    let folder = built().folder.join("node_netlist");
+    let netlist = sulgm(&["netlist", "--out", folder.join("spice").to_str().unwrap(), "--lvs", folder.join("lvs").to_str().unwrap()]);
+    let netlist_stdout = text(&netlist.stdout);
+    assert!(netlist.status.success(), "{netlist_stdout}{}", text(&netlist.stderr));
+    let printed = figures::parse(&netlist_stdout).unwrap();
+    let (ci, cf) = (figure(&printed, "ci_ff"), figure(&printed, "cf_ff"));
+    let input = printed_rows(&stdout, "corner    idd_ua", "tt");
+    let cin = number(input[0][4]) * 1e3 + sulgm::sizing::noise::INM_ROUTING * 1e15;
+    let series = cf * (ci + cin) / (cf + ci + cin);
+    let load = loop_gain::LOAD_CAPACITANCE * 1e15;
+    assert_adds_up("feedback load on OUT at tt", out_loaded - out - load, series, FEEDBACK_LOAD_TOLERANCE);
+}
+
+fn assert_adds_up(name: &str, printed: f64, hand: f64, tolerance: f64) {
+    let error = printed / hand - 1.0;
+    println!("{name}: printed {printed:.2} fF, by hand {hand:.2} fF, {:+.2}%", error * 100.0);
+    assert!(error.abs() <= tolerance, "{name}: printed {printed} fF against {hand} fF by hand");
+}
+
+// OPEN-LOOP BENCH
+/// The four-node model's A = V(OUT)/V(VREF) under the bench's load: its unity crossing, 180 deg
+/// plus its phase there, and its gain at 10 Hz in dB.
+fn model_open_loop(prediction: &Prediction) -> (loop_gain::Crossing, f64) {
+    let network = &prediction.network;
+    let frequencies = loop_gain::sweep_frequencies();
+    let gain: Vec<Complex> = frequencies.iter().map(|frequency| -network.opamp_gain(*frequency).unwrap()).collect();
+    let crossing = loop_gain::crossing(&frequencies, &gain).unwrap();
+    (crossing, 20.0 * network.opamp_gain(10.0).unwrap().magnitude().log10())
+}
+
+fn open_loop_figures(name: &str) -> BTreeMap<String, f64> {
+    let (corner, _) = built().corner(name);
+    figures(&format!("open_loop_{name}"), &bench_deck("open_loop.sp", corner, &netlist(), ""))
+}
+
+/// The hand estimate of the unity-gain frequency, which holds when A falls at 20 dB a decade
+/// through 1. In our op-amp it crosses past the output pole, and C1 is near Cc.
+#[test]
+#[ignore = "listed miss: the op-amp's unity-gain frequency lies past its second pole, near a tenth of gm1/(2 pi Cc)"]
+fn open_loop_unity_gain_frequency_matches_gm1_over_cc_at_tt() {
+    let (_, prediction) = built().corner("tt");
+    let printed = open_loop_figures("tt");
+    let estimate = prediction.bias.gm1 / (2.0 * std::f64::consts::PI * prediction.network.cc);
+    assert_within("unity-gain frequency at tt against gm1/(2 pi Cc)", estimate, figure(&printed, "ugf_hz"), SMALL_SIGNAL_TOLERANCE);
+}
+
+/// The loop model's A under the same load as a second calculation of the bench.
+#[test]
+fn open_loop_bench_matches_the_loop_model_at_tt_and_slow() {
+    for name in ["tt", "slow"] {
+        let (_, prediction) = built().corner(name);
+        let printed = open_loop_figures(name);
+        let (crossing, gain_db) = model_open_loop(prediction);
+        let simulated_gain = figure(&printed, "gain_10_db");
+        let simulated_margin = figure(&printed, "pm_open_deg");
+        println!(
+            "open loop at {name}: model {gain_db:.2} dB at 10 Hz, {:.2} deg at {:.4e} Hz, bench {simulated_gain:.2} dB, \
+             {simulated_margin:.2} deg at {:.4e} Hz",
+            crossing.phase_margin_deg,
+            crossing.frequency,
+            figure(&printed, "ugf_hz")
+        );
+        assert!(
+            (gain_db - simulated_gain).abs() <= OPEN_LOOP_GAIN_TOLERANCE_DB,
+            "gain at 10 Hz at {name}: {gain_db:.2} dB against {simulated_gain:.2} dB"
+        );
+        assert_within(&format!("unity-gain frequency at {name}"), crossing.frequency, figure(&printed, "ugf_hz"), SMALL_SIGNAL_TOLERANCE);
+        assert!(
+            (crossing.phase_margin_deg - simulated_margin).abs() <= PHASE_MARGIN_TOLERANCE_DEG,
+            "open-loop margin at {name}: {:.2} deg against {simulated_margin:.2} deg",
+            crossing.phase_margin_deg
+        );
+    }
+}
+
+// EXTRACTED OP-AMP
+/// The figures that `signoff sim` prints on its line "BENCH CORNER: name=value, ...", and the
+/// line that names the cells it simulated as schematics.
+fn signoff_sim(bench: &str, corner: &str) -> (BTreeMap<String, f64>, String) {
+    let output = std::process::Command::new("signoff")
+        .args(["sim", "signoff/preamp.toml", bench, "--corner", corner])
+        .current_dir(root())
+        .output()
+        .expect("signoff runs");
+    let stdout = text(&output.stdout);
+    assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
+    let prefix = format!("{bench} {corner}: ");
+    let line = stdout.lines().find_map(|line| line.strip_prefix(&prefix)).unwrap_or_else(|| panic!("no line {prefix} in {stdout}"));
+    let mut printed = BTreeMap::new();
+    for pair in line.split(", ") {
+        let (name, value) = pair.split_once('=').unwrap_or_else(|| panic!("{pair} in {line}"));
+        printed.insert(name.to_string(), number(value));
+    }
+    let cells = stdout.lines().find(|line| line.starts_with("Not a sign-off.")).unwrap_or_else(|| panic!("{stdout}"));
+    (printed, cells.to_string())
+}
+
+/// Views as `make views` builds them, where signoff/preamp.toml looks for them.
+fn build_views() {
+    for arguments in [
+        ["netlist", "--out", "build/spice", "--lvs", "build/lvs"],
+        ["layout", "--gds", "build/gds", "--lef", "build/lef"],
+    ] {
+        let output = sulgm(&arguments);
+        assert!(output.status.success(), "{}", text(&output.stderr));
+    }
+}
+
+#[test]
+#[ignore = "listed miss: preamp_opamp has no layout yet"]
+fn phase_margin_matches_the_loop_bench_on_the_extracted_opamp_at_tt_and_slow() {
+    build_views();
+    for name in ["tt", "slow"] {
+        let (_, prediction) = built().corner(name);
+        let (printed, cells) = signoff_sim("loop", name);
+        println!("{cells}");
+        let schematic = cells
+            .split(|character: char| !(character.is_ascii_alphanumeric() || character == '_'))
+            .any(|word| word == "preamp_opamp");
+        assert!(!schematic, "signoff simulated preamp_opamp as a schematic at {name}: {cells}");
+        let simulated = figure(&printed, "pm_deg");
+        let predicted = prediction.stability.crossing.phase_margin_deg;
+        println!("phase margin at {name}: predicted {predicted:.2} deg, loop bench on the extracted op-amp {simulated:.2} deg");
+        assert!(
+            (predicted - simulated).abs() <= PHASE_MARGIN_TOLERANCE_DEG,
+            "phase margin at {name} on the extracted op-amp: {predicted:.2} deg against {simulated:.2} deg"
+        );
     }
 }

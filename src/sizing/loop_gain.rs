@@ -158,10 +158,11 @@ pub struct Network {
 }
 
 /// Gate to source and bulk, gate to drain and drain junction of a whole device.
-struct Capacitances {
-    gate_source: f64,
-    gate_drain: f64,
-    drain: f64,
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Capacitances {
+    pub gate_source: f64,
+    pub gate_drain: f64,
+    pub drain: f64,
 }
 
 impl Capacitances {
@@ -180,6 +181,27 @@ fn device_point(sweeps: &Sweeps, design: &Design, role: Role, vgs: f64, vds: f64
     Ok((device.point(vgs, vds)?, device.width_um))
 }
 
+/// The points and widths of M1, M2, M3, M4, M6 and M7 at the bias of the bias solve.
+fn loop_points(sweeps: &Sweeps, design: &Design, bias: &Bias) -> Result<[(DcPoint, f64); 6], String> {
+    let vsd2 = bias.vref + bias.vsg1 - bias.vgs6;
+    Ok([
+        device_point(sweeps, design, Role::InputPair, bias.vsg1, bias.vsd1)?,
+        device_point(sweeps, design, Role::InputPair, bias.vsg1, vsd2)?,
+        device_point(sweeps, design, Role::Mirror, bias.vgs3, bias.vgs3)?,
+        device_point(sweeps, design, Role::Mirror, bias.vgs3, bias.vgs6)?,
+        device_point(sweeps, design, Role::SecondStage, bias.vgs6, bias.vref)?,
+        device_point(sweeps, design, Role::CurrentSource, bias.vsg8, bias.vsd7)?,
+    ])
+}
+
+/// Names of the devices of DeviceCapacitances, in its order.
+pub const LOOP_DEVICES: [&str; 6] = ["M1", "M2", "M3", "M4", "M6", "M7"];
+
+/// The capacitances of M1, M2, M3, M4, M6 and M7 from which the model builds its nodes.
+pub fn device_capacitances(sweeps: &Sweeps, design: &Design, bias: &Bias) -> Result<[Capacitances; 6], String> {
+    Ok(loop_points(sweeps, design, bias)?.map(|(point, width)| Capacitances::of(&point, width)))
+}
+
 impl Network {
     pub fn new(table: &Table, design: &Design, bias: &Bias, rinc: &Rinc) -> Result<Network, String> {
         Network::on(&Sweeps::new(table), design, bias, rinc)
@@ -188,13 +210,7 @@ impl Network {
     pub fn on(sweeps: &Sweeps, design: &Design, bias: &Bias, rinc: &Rinc) -> Result<Network, String> {
         let table = sweeps.table;
         let corner = &table.corner;
-        let vsd2 = bias.vref + bias.vsg1 - bias.vgs6;
-        let (m1, w1) = device_point(sweeps, design, Role::InputPair, bias.vsg1, bias.vsd1)?;
-        let (m2, w2) = device_point(sweeps, design, Role::InputPair, bias.vsg1, vsd2)?;
-        let (m3, w3) = device_point(sweeps, design, Role::Mirror, bias.vgs3, bias.vgs3)?;
-        let (m4, w4) = device_point(sweeps, design, Role::Mirror, bias.vgs3, bias.vgs6)?;
-        let (m6, w6) = device_point(sweeps, design, Role::SecondStage, bias.vgs6, bias.vref)?;
-        let (m7, w7) = device_point(sweeps, design, Role::CurrentSource, bias.vsg8, bias.vsd7)?;
+        let [(m1, w1), (m2, w2), (m3, w3), (m4, w4), (m6, w6), (m7, w7)] = loop_points(sweeps, design, bias)?;
         let [c1, c2, c3, c4, c6, c7] =
             [(&m1, w1), (&m2, w2), (&m3, w3), (&m4, w4), (&m6, w6), (&m7, w7)].map(|(point, width)| Capacitances::of(point, width));
 
@@ -266,6 +282,19 @@ impl Network {
             return Err("the loop model has a conductance or capacitance that is not a number".to_string());
         }
         Ok(())
+    }
+
+    /// What the feedback network puts on OUT above fL, Cf with the pair's capacitance in series
+    /// with Ci and Cin.
+    pub fn feedback_load(&self) -> f64 {
+        let feedback = self.cf + self.pseudo_capacitance;
+        let shunt = self.ci + self.cin;
+        feedback * shunt / (feedback + shunt)
+    }
+
+    /// The capacitance on OUT with CL and the feedback load.
+    pub fn loaded_out_capacitance(&self) -> f64 {
+        self.out_capacitance + self.load + self.feedback_load()
     }
 
     /// Admittance from OUT to INM, Cf with the pseudoresistor pair.
@@ -557,6 +586,15 @@ mod tests {
         assert!(close(net.beta(1e-6).magnitude(), 1.0, 1e-3));
         let divider = (net.cf + net.pseudo_capacitance) / (net.ci + net.cf + net.cin + net.pseudo_capacitance);
         assert!(close(net.beta(1e5).magnitude(), divider, 1e-6));
+    }
+
+    #[test]
+    fn out_carries_the_load_and_cf_in_series_with_ci_and_cin() {
+        let net = network();
+        // 0.281 pF in series with 29.9 pF.
+        let series = 0.281e-12 * 29.9e-12 / (0.281e-12 + 29.9e-12);
+        assert!(close(net.feedback_load(), series, 1e-9), "{}", net.feedback_load());
+        assert!(close(net.loaded_out_capacitance(), 0.1e-12 + 10e-12 + series, 1e-9));
     }
 
     #[test]

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use crate::design::Design;
 use crate::sizing::bias::{self, Bias, Sweeps};
-use crate::sizing::loop_gain::{self, Network, Stability, GAIN_FREQUENCIES};
+use crate::sizing::loop_gain::{self, Capacitances, Network, Stability, GAIN_FREQUENCIES, LOOP_DEVICES};
 use crate::sizing::noise::{self, Noise};
 use crate::sizing::pseudo::{self, Rinc};
 use crate::sizing::reset;
@@ -23,6 +23,8 @@ pub struct Prediction {
     /// At 1 kHz and 3 kHz.
     pub noise: Vec<Noise>,
     pub network: Network,
+    /// M1, M2, M3, M4, M6 and M7, in the order of LOOP_DEVICES.
+    pub devices: [Capacitances; 6],
     pub stability: Stability,
     /// The closed reset path around V(OUT) = V(INM) at half the supply.
     pub reset_ohm: f64,
@@ -57,6 +59,7 @@ pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<P
         .map_err(|reason| format!("corner {name}: {reason}"))?;
     let (_, cf) = noise::feedback_capacitors(table, design)?;
     let network = Network::on(&sweeps, design, &bias, &rinc).map_err(within)?;
+    let devices = loop_gain::device_capacitances(&sweeps, design, &bias).map_err(within)?;
     let stability = loop_gain::analyse(&network).map_err(within)?;
     Ok(Prediction {
         corner: name.clone(),
@@ -65,6 +68,7 @@ pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<P
         fl_hz: rinc.fl_hz(cf),
         noise,
         network,
+        devices,
         stability,
         reset_ohm,
     })
@@ -157,6 +161,44 @@ pub fn report(predictions: &[Prediction]) -> String {
             bias.vgs6,
             bias.tail_current * 1e6,
             bias.second_stage_current * 1e6
+        );
+    }
+    let _ = writeln!(
+        text,
+        "\ndevice capacitances of the loop model in fF, gate to source and bulk, gate to drain with the overlap, and drain junction"
+    );
+    let _ = writeln!(text, "corner    device   cgs_ff   cgd_ff   cdb_ff");
+    for prediction in predictions {
+        for (name, device) in LOOP_DEVICES.iter().zip(&prediction.devices) {
+            let _ = writeln!(
+                text,
+                "{:8}  {:6}  {:7.2}  {:7.2}  {:7.2}",
+                prediction.corner,
+                name,
+                device.gate_source * 1e15,
+                device.gate_drain * 1e15,
+                device.drain * 1e15
+            );
+        }
+    }
+    let _ = writeln!(
+        text,
+        "\nnode capacitances of the loop model in fF, OUT without and with CL and the feedback load"
+    );
+    let _ = writeln!(text, "corner    mirror_ff      c1_ff  cgd4_ff  cgd6_ff    cc_ff   out_ff  out_loaded_ff");
+    for prediction in predictions {
+        let network = &prediction.network;
+        let _ = writeln!(
+            text,
+            "{:8}  {:9.2}  {:9.2}  {:7.2}  {:7.2}  {:7.2}  {:7.2}  {:13.2}",
+            prediction.corner,
+            network.mirror_capacitance * 1e15,
+            network.stage1_capacitance * 1e15,
+            network.mirror_to_stage1 * 1e15,
+            network.stage1_to_out * 1e15,
+            network.cc * 1e15,
+            network.out_capacitance * 1e15,
+            network.loaded_out_capacitance() * 1e15
         );
     }
     text
