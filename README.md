@@ -4,7 +4,7 @@ sulgm sizes, draws and checks the hydrophone preamplifier on IHP SG13G2 thick-ox
 
 The design file designs/preamp.toml holds the whole block. `sulgm size` writes it, sized for the least area that holds every binding row at every corner, and the pseudoresistor and the reset path come from the hand-sized designs/fixed_parts.toml. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_pair, preamp_caps and preamp_pseudo, which holds the pseudoresistor pair and the reset path that RST closes across Cf. It draws two cells so far and writes their GDS and LEF. preamp_caps is the Ci/Cf array of cap_cmim units with its dummy ring, and preamp_pair is the input pair M1 and M2 as a common-centroid array of hv PMOS fingers inside its guard rings. src/floorplan computes where every unit, finger, dummy and ring of each cell sits, and the tiler, the netlister and the checks read it. Two checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan and checks the pair's guard rings, and one measures the enclosure of every cut. The kit's KLayout LVS deck compares each drawn cell with a second netlist of element lines.
 
-The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification. The rest of the op-amp's layout and the pseudoresistor cell are not built yet. signoff/pending lists everything that is still open.
+The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification, and the open_loop bench measures the op-amp's own gain under the closed loop's load. The rest of the op-amp's layout and the pseudoresistor cell are not built yet. signoff/pending lists everything that is still open.
 
 ## Commands
 
@@ -20,7 +20,7 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir and preamp_pair.cir, and the GDS and LEF of preamp_caps and preamp_pair under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs and tests/settle_bench.rs run the loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and each copy must fail the ring check, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
+`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir and preamp_pair.cir, and the GDS and LEF of preamp_caps and preamp_pair under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs, tests/open_loop_bench.rs and tests/settle_bench.rs run the loop, open-loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/parasitics.rs runs `sulgm parasitics` on small hand-written extracted netlists. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and each copy must fail the ring check, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
 
 | command | reads | writes |
 |---|---|---|
@@ -30,7 +30,8 @@ make test
 | `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the cuts of each layer given, by default Vmim, Via4 and TopVia1, by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
-| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, and the bias voltages. Exit 2 when a table, the design, a sweep or the loop model fails |
+| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, the bias voltages, and the capacitances of the loop's devices and nodes. Exit 2 when a table, the design, a sweep or the loop model fails |
+| `sulgm parasitics --netlist FILE --nets A,B` | an extracted SPICE netlist, such as build/extracted/preamp_opamp.spice from `signoff extract` | prints for each net, by its exact name, the sum in fF of the capacitors that touch it and the share to every other net, largest first, with the pieces NET__N of "rc" extraction counted with NET. Exit 2 when a net has no capacitor, a capacitor line cannot be read, or the file is empty or missing |
 | `sulgm size` | the tables, signoff/preamp.limits.toml and designs/fixed_parts.toml | designs/preamp.toml or the file of --out, with the predicted figures and binding corner of each row, and prints them, the area part by part, the points evaluated, the least area against noise at 1 kHz and the NMOS-input optimum. Exit 2 with each missed row, its limit and the best figure reached when no design holds every row, and then no file is written |
 | `make tables` | | runs `sulgm tables` for every corner |
 | `make design` | the tables | runs `sulgm size` into build/design/preamp.toml and copies it over designs/preamp.toml |
@@ -62,9 +63,10 @@ The benches are plain ngspice decks that signoff runs with the corner's models a
 | benches/ac.sp | gain_2k6_db, gain_5k_db and gain_8k2_db with 10 pF on OUT, and f_low_hz and f_high_hz |
 | benches/noise.sp | vn_1k_nv and vn_3k_nv at IN, and vn_3k_vref_nv with VREF through 500 kohm and 1.2 nF |
 | benches/loop.sp | pm_deg and crossover_hz of the loop by Tian probe at the op-amp's output with 10 pF on OUT, and pm_reset_deg and crossover_reset_hz with RST high |
+| benches/open_loop.sp | gain_10_db, ugf_hz, phase_ugf_deg and pm_open_deg of the op-amp alone, with 10 pF, Cf and the pseudoresistor on OUT and INM held by a DC servo |
 | benches/settle.sp | settle_ms from the fall of RST after power-up until OUT stays within 50 mV of VREF, and the ripple before and after the fall |
 
-The op, ac, noise and loop benches move their ground onto INM before they measure, because ngspice's rounding in the cap_cmim units would otherwise move the DC level of OUT by hundreds of mV. The hand-sizing note explains this and gives the figures. The settle bench cannot move its ground during the run, so its ground ends at mid-supply, near INM. The loop bench joins preamp_opamp, preamp_caps and preamp_pseudo itself, so that it can break the loop at the op-amp's output.
+The op, ac, noise, loop and open_loop benches move their ground onto INM before they measure, because ngspice's rounding in the cap_cmim units would otherwise move the DC level of OUT by hundreds of mV. The hand-sizing note explains this and gives the figures. The settle bench cannot move its ground during the run, so its ground ends at mid-supply, near INM. The loop and open_loop benches join preamp_opamp, preamp_caps and preamp_pseudo themselves, the first so that it can break the loop at the op-amp's output and the second so that it can hold INM with its servo.
 
 ## Listed misses
 

@@ -37,31 +37,66 @@ The model's figures come from `make predict` on the tables of `make tables`. The
 
 | corner | pm, model (deg) | pm, bench (deg) | crossover, model (kHz) | crossover, bench (kHz) | pm with RST high, bench (deg) |
 |---|---|---|---|---|---|
-| tt | 84.3 | 84.4 | 717 | 749 | 84.3 |
-| slow | 85.5 | 85.6 | 540 | 570 | 85.6 |
-| fast | 82.0 | 81.9 | 1,000 | 1,039 | 81.9 |
+| tt | 72.0 | 73.9 | 1,085 | 1,245 | 73.9 |
+| slow | 73.9 | 75.6 | 858 | 996 | 75.9 |
+| fast | 70.0 | 71.4 | 1,405 | 1,611 | 71.1 |
 
-The phase_margin row asks for 60° at least, and the schematic meets it at all three corners with 81.9° at fast. With three Cc units, Rz's zero falls near the second pole, so the margin is high and changes little over the corners.
+The phase_margin row asks for 60° at least, and the schematic meets it at all three corners with 71.4° at fast.
 
-tests/predictions.rs runs the model and the bench at tt and slow, for the design and for the same design with two Cc units, and allows 10° on the margin and 20% on the crossover.
+tests/predictions.rs runs the model and the bench at tt and slow, for the design and for the same design with one Cc unit fewer, and allows 10° on the margin and 20% on the crossover.
 
 | design | corner | pm, model (deg) | pm, bench (deg) | crossover, model (kHz) | crossover, bench (kHz) |
 |---|---|---|---|---|---|
-| three Cc units | tt | 84.32 | 84.36 | 717 | 749 |
-| three Cc units | slow | 85.55 | 85.64 | 540 | 570 |
-| two Cc units | tt | 76.50 | 76.67 | 1,028 | 1,083 |
-| two Cc units | slow | 78.92 | 79.04 | 777 | 830 |
+| nine Cc units | tt | 72.02 | 73.87 | 1,085 | 1,245 |
+| nine Cc units | slow | 73.86 | 75.64 | 858 | 996 |
+| eight Cc units | tt | 69.10 | 70.73 | 1,135 | 1,307 |
+| eight Cc units | slow | 71.00 | 72.53 | 901 | 1,050 |
 
-The margins agree within 0.2° and the crossovers within 6%, with the model low in every case. We have not split that 6% between the half circuit, the junction capacitances scaled from the 10 um table devices and the feedthrough of Cgd1, which the model leaves out.
+The margins agree within 1.9° and the crossovers within 15%, with the model low in every case. We have not split those 15% between the half circuit, the junction capacitances scaled from the 10 um table devices and the feedthrough of Cgd1, which the model leaves out.
 
-The same test compares the model's closed-loop gain with the ac bench at tt, within 0.1 dB. The model gives 39.952 dB at 2.6, 5 and 8.2 kHz and the bench 39.955 dB. It also compares fL = 1/(2 pi Rinc Cf) with the ac bench's -3 dB point at tt, within 30%. The model gives 0.174 Hz and the bench 0.154 Hz. The model takes Rinc as the secant over ±100 mV, while the bench sees the slope at 0 V.
+The same test compares the model's closed-loop gain with the ac bench at tt, within 0.1 dB. The model gives 39.659 dB at 2.6, 5 and 8.2 kHz and the bench 39.692 dB. It also compares fL = 1/(2 pi Rinc Cf) with the ac bench's -3 dB point at tt, within 30%. The model gives 0.888 Hz and the bench 0.763 Hz. The model takes Rinc as the secant over ±100 mV, while the bench sees the slope at 0 V.
 
 ## Reset path in the loop
 
-While RST is high the closed reset path lies across Cf. As a plain resistor of 47 Mohm it would put beta's pole near 100 Hz and its zero near 12 kHz, and at a crossover of 749 kHz the pair would lag by atan(749/0.1) - atan(749/12), about 0.9°. The bench shows 0.08° at tt. The chain's own gate capacitance, about 0.3 pF along its 47 Mohm, cuts the path off well below the crossover, so that the loop there sees Cf alone. The zero stays 41 to 92 times below the crossover over the three corners (reset path note).
+While RST is high the closed reset path lies across Cf. As a plain resistor of 47 Mohm it would put beta's pole near 500 Hz and its zero near 62 kHz, and at a crossover of 1,245 kHz the pair would lag by atan(1245/0.5) - atan(1245/62), about 2.8°. The bench shows the margin 0.03° higher at tt and 0.34° lower at fast. The chain's own gate capacitance, about 0.3 pF along its 47 Mohm, cuts the path off well below the crossover, so that the loop there sees Cf alone. The zero stays 11 to 29 times below the model's crossover over the three corners (reset path note).
+
+## Open-loop bench
+
+benches/open_loop.sp measures the op-amp's own gain A = V(OUT)/(V(VREF) - V(INM)), which the loop model computes as well. It joins the three cells as the loop bench does and drives VREF. OUT carries the 10 pF of the pin table, Cf and the pseudoresistor pair. In the closed loop Cf sees Ci and Cin in series, which is 1% less than Cf and 0.03% of the load on OUT.
+
+A DC servo sets the closed loop's operating point. A controlled source copies OUT without loading it, and 1 Gohm with 1 F returns it to INM. The servo's loop gain falls below 1 above about 1 uHz, and the bench divides by the differential input that INM actually sees, so the servo's values do not reach the figures. The bench moves ground onto INM as the other benches do, and sweeps from 1 Hz to 1 GHz at 100 points a decade. It prints gain_10_db, ugf_hz where |A| falls through 1, phase_ugf_deg unwrapped from 1 Hz, and pm_open_deg = 180 + phase_ugf_deg. When |A| does not start above 1 and fall through 1 exactly once, the run stops with an error.
+
+tests/open_loop_bench.rs runs the bench on a two-stage transconductor whose A(s) we write out by hand, with either pole lowest and with a Miller capacitor. The bench reads the hand gain within 0.0001 dB, the unity-gain frequency within 0.002% and the phase within 0.001°, against allowances of 0.01 dB, 0.5% and 0.2°. A gain below 1 everywhere, a gain still above 1 at 1 GHz, a trap that makes |A| cross 1 three times, and a missing cell all fail the run.
+
+`signoff sim signoff/preamp.toml open_loop --schematic --corner C` gives these figures. The model's columns are its A under the same load.
+
+| corner | gain at 10 Hz, bench (dB) | model (dB) | ugf, bench (MHz) | model (MHz) | phase at ugf, bench (deg) | pm_open, bench (deg) | pm_open, model (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 77.02 | 75.91 | 22.9 | 18.4 | -191.3 | -11.3 | -6.3 |
+| slow | 76.77 | 75.17 | 19.3 | 15.2 | -189.7 | -9.7 | -6.1 |
+| fast | 77.22 | 76.27 | 28.1 | 23.1 | -192.8 | -12.8 | -5.9 |
+
+A alone has no phase margin. We expect that, since Cc is sized for a feedback factor of Cf/(Ci + Cf + Cin), about 1/125, and not for a follower. tests/predictions.rs holds the bench against the model at tt and slow within 30% on the unity-gain frequency, 10° on the margin and 2 dB on the gain.
+
+The unity-gain frequency is not gm1/(2 pi Cc), which is 251 MHz at tt, eleven times the bench's figure. That comparison stays in tests/predictions.rs as a listed miss. Two effects take A below the one-pole line.
+
+- Above the output pole the Miller branch acts as a conductance gm6 Cc/(CL + Cc), 8.1 uS at tt, which the first stage's own 5.9 uS shares. |A| f in the middle band is therefore 0.58 gm1/(2 pi Cc), 145 MHz at tt, and the bench reads 143 MHz to 145 MHz between 100 kHz and 1 MHz.
+- C1, 563 fF at tt, is as large as Cc, so the second pole falls near 1.2 MHz, and A crosses 1 well past it.
+
+## Node capacitances
+
+`sulgm predict` prints the capacitances of M1, M2, M3, M4, M6 and M7 from the tables, and the node capacitances that the model builds from them, so that the extracted wiring of preamp_opamp can stand beside them.
+
+| corner | mirror node (fF) | C1 (fF) | Cgd4 (fF) | Cgd6 (fF) | Cc (fF) | OUT (fF) | OUT with CL and feedback load (fF) |
+|---|---|---|---|---|---|---|---|
+| tt | 3,007 | 563 | 23.8 | 7.5 | 495 | 9.7 | 10,065 |
+| slow | 2,948 | 596 | 26.0 | 7.4 | 543 | 10.6 | 10,072 |
+| fast | 3,098 | 535 | 22.9 | 7.5 | 446 | 9.0 | 10,059 |
+
+`sulgm parasitics --netlist build/extracted/CELL.spice --nets STAGE1,MIRROR,OUT` sums the capacitors of an extracted netlist that touch each named net, and lists the share to every other net, largest first. Pieces NET__N of "rc" extraction count with NET. A net that no capacitor touches, a capacitor line that it cannot read, and an empty or missing file fail. The pair's own wiring, from `signoff extract signoff/preamp.toml preamp_pair`, puts 121.4 fF on STAGE1 and on MIRROR, 83.4 fF of each to TAIL. That is 22% of C1 and 4% of the mirror node. The wiring of the mirror, M6, Rz and Cc comes with preamp_opamp's layout.
 
 ## Not covered
 
-- The loop bench runs on the schematic only. It needs layouts of preamp_opamp and preamp_pseudo before it can join extracted cells, and the routes of the top cell will then be missing from it.
+- The loop bench runs on the schematic of preamp_opamp. tests/predictions.rs compares the model with the loop bench on the extracted op-amp at tt and slow, and refuses to pass while signoff reports preamp_opamp as a schematic. Until the op-amp's layout lands it is a listed miss. The routes of the top cell will still be missing from the bench.
 - The model has no tail node, no Cgd1 feedthrough and no parasitic capacitance of Rz or of Cc's plates.
 - The test compares the margins at tt and slow, as the plan asks. At fast only the first results table compares them, and no test holds that.
