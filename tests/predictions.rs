@@ -287,16 +287,26 @@ fn reset_zero_lies_ten_times_below_the_crossover_at_every_corner() {
 }
 
 // COMMAND
+/// What `sulgm predict` prints at the three corners. It is run once, since every run writes its
+/// ngspice runs into the same folders below the tables.
+fn predict_output() -> &'static str {
+    static OUTPUT: OnceLock<String> = OnceLock::new();
+    OUTPUT.get_or_init(|| {
+        let tables = built().folder.join("tables");
+        let mut arguments = vec!["predict", "--tables", tables.to_str().unwrap()];
+        for name in SPECIFICATION_CORNERS {
+            arguments.extend(["--corner", name]);
+        }
+        let output = sulgm(&arguments);
+        let stdout = text(&output.stdout);
+        assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
+        stdout
+    })
+}
+
 #[test]
 fn predict_prints_every_corner() {
-    let tables = built().folder.join("tables");
-    let mut arguments = vec!["predict", "--tables", tables.to_str().unwrap()];
-    for name in SPECIFICATION_CORNERS {
-        arguments.extend(["--corner", name]);
-    }
-    let output = sulgm(&arguments);
-    let stdout = text(&output.stdout);
-    assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
+    let stdout = predict_output();
     assert!(stdout.contains("\ncorner    idd_ua  gm1_us"), "{stdout}");
     assert!(stdout.contains("\ncorner    pm_deg  crossover_hz"), "{stdout}");
     assert!(stdout.contains("\ncorner    device   cgs_ff"), "{stdout}");
@@ -378,11 +388,7 @@ fn number(word: &str) -> f64 {
 /// with Ci and Cin as `sulgm netlist` and the input table print them.
 #[test]
 fn node_capacitances_add_up_from_the_printed_devices() {
-    let tables = built().folder.join("tables");
-    let output = sulgm(&["predict", "--tables", tables.to_str().unwrap(), "--corner", "tt"]);
-    let stdout = text(&output.stdout);
-    assert!(output.status.success(), "{stdout}{}", text(&output.stderr));
-
+    let stdout = predict_output();
     let devices = printed_rows(&stdout, "corner    device   cgs_ff", "tt");
     let device = |name: &str, column: usize| {
         let row = devices.iter().find(|row| row[0] == name).unwrap_or_else(|| panic!("no {name} in {stdout}"));
