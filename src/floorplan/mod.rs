@@ -3,6 +3,7 @@ pub mod block;
 pub mod opamp;
 pub mod pair;
 pub mod row;
+pub mod row_block;
 pub mod ties;
 
 /// Fingers of one unit of a MOS row, drawn S G D G S with the source outward (DR13).

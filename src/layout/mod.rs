@@ -6,4 +6,5 @@ pub mod mim;
 pub mod mos;
 pub mod opamp;
 pub mod pair;
+pub mod row_block;
 pub mod wires;

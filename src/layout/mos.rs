@@ -37,6 +37,72 @@ const COLUMN_CONTACT_INSET: i64 = larger(rules::CNT_C_ACTIV_ENCLOSURE, COLUMN_IN
 const _: () = assert!(COLUMN_WIDTH >= rules::CNT_A_SIZE);
 const _: () = assert!(PAD_HEIGHT >= rules::CNT_A_SIZE);
 
+// NARROW FINGERS
+// A finger narrower than NARROW_FINGER leaves too short a column for a Via1 and the Metal1
+// area. Such a row holds one contact in the middle of each diffusion, under a column as tall
+// as the contact's endcaps and wide enough for the area, and its gate pads move out to keep
+// M1.b from that column. Each gate contact then sits at the pad's inner edge, so that the
+// GatPoly ends within the pSD that a PMOS row draws 0.4 um past its Activ.
+
+/// Narrowest finger that takes the pair's columns and pads.
+pub const NARROW_FINGER: i64 = 2 * COLUMN_INSET + rules::length_for_area(rules::M1_D_AREA_UM2, COLUMN_WIDTH);
+const NARROW_COLUMN_HEIGHT: i64 = rules::CNT_A_SIZE + 2 * rules::M1_C1_CONTACT_ENDCAP;
+const NARROW_COLUMN_WIDTH: i64 = larger(
+    rules::V1_A_SIZE + 2 * rules::V1_C1_METAL1_ENDCAP,
+    rules::length_for_area(rules::M1_D_AREA_UM2, NARROW_COLUMN_HEIGHT),
+);
+/// The column's Metal1 reaches 20 nm short of the Activ's edge in the narrowest finger, where
+/// its contact lies Cnt.c inside.
+const NARROW_COLUMN_REACH: i64 = rules::CNT_C_ACTIV_ENCLOSURE - rules::M1_C1_CONTACT_ENDCAP;
+const NARROW_PAD_INNER: i64 = rules::M1_B_SPACE - NARROW_COLUMN_REACH;
+const NARROW_GATE_CONTACT_CENTRE: i64 = NARROW_PAD_INNER + rules::CNT_A_SIZE / 2;
+const NARROW_GATE_EXTENSION: i64 = NARROW_PAD_INNER + rules::CNT_A_SIZE + rules::CNT_D_GATPOLY_ENCLOSURE;
+
+const _: () = assert!(NARROW_FINGER - 2 * COLUMN_INSET >= rules::V1_A_SIZE + 2 * rules::V1_C1_METAL1_ENDCAP);
+const _: () = assert!(NARROW_FINGER >= 2 * COLUMN_CONTACT_INSET + rules::CNT_A_SIZE);
+const _: () = assert!(NARROW_PAD_INNER >= rules::CNT_E_GATE_CONTACT_ACTIV_SPACE);
+const _: () = assert!(NARROW_PAD_INNER - rules::CNT_D_GATPOLY_ENCLOSURE >= STRAP_GAP);
+const _: () = assert!(NARROW_GATE_EXTENSION <= rules::PSD_I1_HV_GATE_ENCLOSURE);
+const _: () = assert!(NARROW_COLUMN_HEIGHT - rules::V1_A_SIZE >= 2 * rules::V1_C_METAL1_ENCLOSURE);
+
+/// Where a row's gate pads and diffusion columns sit, in nm from the Activ's edges.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct RowGeometry {
+    pub gate_contact_centre: i64,
+    /// Centre of the gate pad's Metal1, where a Via1 lands.
+    pub pad_centre: i64,
+    pub gate_extension: i64,
+    pub column_width: i64,
+    pub narrow: bool,
+}
+
+impl RowGeometry {
+    pub const fn of(finger_width: i64) -> RowGeometry {
+        if finger_width >= NARROW_FINGER {
+            RowGeometry {
+                gate_contact_centre: GATE_CONTACT_CENTRE,
+                pad_centre: GATE_CONTACT_CENTRE,
+                gate_extension: GATE_EXTENSION,
+                column_width: COLUMN_WIDTH,
+                narrow: false,
+            }
+        } else {
+            RowGeometry {
+                gate_contact_centre: NARROW_GATE_CONTACT_CENTRE,
+                pad_centre: NARROW_PAD_INNER + PAD_HEIGHT / 2,
+                gate_extension: NARROW_GATE_EXTENSION,
+                column_width: NARROW_COLUMN_WIDTH,
+                narrow: true,
+            }
+        }
+    }
+
+    /// Distance from the Activ's edge to the far side of the gate pads' Metal1.
+    pub const fn pad_reach(&self) -> i64 {
+        self.pad_centre + PAD_HEIGHT / 2
+    }
+}
+
 const fn larger(first: i64, second: i64) -> i64 {
     if first > second {
         first
@@ -60,7 +126,8 @@ pub struct Column {
     pub metal: Rect,
 }
 
-/// A contacted gate pad of a unit at one end of its fingers. The contact is centred on (x, y).
+/// A contacted gate pad of a unit at one end of its fingers. Its Metal1 is centred on (x, y),
+/// and so is its contact unless the row is narrow.
 #[derive(Clone, Debug, PartialEq)]
 pub struct GatePad {
     pub unit: usize,
@@ -107,14 +174,27 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
         );
     }
     let mut drawn = DrawnRow::default();
+    let geometry = RowGeometry::of(row.finger_width);
 
     // DIFFUSION COLUMNS
+    let contact_inset = if geometry.narrow {
+        rules::CNT_C_ACTIV_ENCLOSURE
+    } else {
+        COLUMN_CONTACT_INSET
+    };
     let contact_rows = cut_positions(
-        activ.y0 + COLUMN_CONTACT_INSET,
-        activ.y1 - COLUMN_CONTACT_INSET,
+        activ.y0 + contact_inset,
+        activ.y1 - contact_inset,
         rules::CNT_A_SIZE,
         rules::CNT_B_SPACE,
     );
+    let (column_low, column_high) = match (geometry.narrow, contact_rows.first(), contact_rows.last()) {
+        (true, Some(first), Some(last)) => (
+            first - rules::M1_C1_CONTACT_ENDCAP,
+            last + rules::CNT_A_SIZE + rules::M1_C1_CONTACT_ENDCAP,
+        ),
+        _ => (activ.y0 + COLUMN_INSET, activ.y1 - COLUMN_INSET),
+    };
     for (index, diffusion) in row.diffusions.iter().enumerate() {
         // A row-end column sits Cnt.c from the Activ's edge, an inner one in the middle.
         let contact_x = if index == 0 {
@@ -128,12 +208,8 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
             cell.add(CONT, Rect::square(contact_x, *y, rules::CNT_A_SIZE), &diffusion.net);
         }
         let x = contact_x + rules::CNT_A_SIZE / 2;
-        let metal = Rect::new(
-            x - COLUMN_WIDTH / 2,
-            activ.y0 + COLUMN_INSET,
-            x + COLUMN_WIDTH / 2,
-            activ.y1 - COLUMN_INSET,
-        );
+        let half = geometry.column_width / 2;
+        let metal = Rect::new(x - half, column_low, x - half + geometry.column_width, column_high);
         cell.add(METAL1, metal, &diffusion.net);
         drawn.columns.push(Column {
             diffusion: index,
@@ -144,8 +220,8 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
     }
 
     // GATES
-    let poly_low = activ.y0 - GATE_EXTENSION;
-    let poly_high = activ.y1 + GATE_EXTENSION;
+    let poly_low = activ.y0 - geometry.gate_extension;
+    let poly_high = activ.y1 + geometry.gate_extension;
     for gate in &row.gates {
         let net = match gate.owner {
             GateOwner::Unit(unit) => &row.units[unit].nets.gate,
@@ -153,22 +229,25 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
         };
         cell.add(GATPOLY, Rect::new(gate.x0, poly_low, gate.x1, poly_high), net);
     }
+    // Each side gives the pad's centre, the contact's centre and the strap's extent.
     let sides = [
         (
             Side::South,
-            activ.y0 - GATE_CONTACT_CENTRE,
-            activ.y0 - GATE_EXTENSION,
+            activ.y0 - geometry.pad_centre,
+            activ.y0 - geometry.gate_contact_centre,
+            activ.y0 - geometry.gate_extension,
             activ.y0 - STRAP_GAP,
         ),
         (
             Side::North,
-            activ.y1 + GATE_CONTACT_CENTRE,
+            activ.y1 + geometry.pad_centre,
+            activ.y1 + geometry.gate_contact_centre,
             activ.y1 + STRAP_GAP,
-            activ.y1 + GATE_EXTENSION,
+            activ.y1 + geometry.gate_extension,
         ),
     ];
-    let pad = |cell: &mut Cell, x: i64, y: i64, net: &str| -> Rect {
-        cell.add(CONT, Rect::centred(x, y, rules::CNT_A_SIZE, rules::CNT_A_SIZE), net);
+    let pad = |cell: &mut Cell, x: i64, y: i64, contact_y: i64, net: &str| -> Rect {
+        cell.add(CONT, Rect::centred(x, contact_y, rules::CNT_A_SIZE, rules::CNT_A_SIZE), net);
         let metal = Rect::centred(x, y, PAD_WIDTH, PAD_HEIGHT);
         cell.add(METAL1, metal, net);
         metal
@@ -176,13 +255,13 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
     for (index, unit) in row.units.iter().enumerate() {
         let (first, second) = (&row.gates[unit.gates[0]], &row.gates[unit.gates[1]]);
         let x = row.diffusions[unit.drain].x0 + SHARED_DIFFUSION / 2;
-        for (side, y, strap_low, strap_high) in sides {
+        for (side, y, contact_y, strap_low, strap_high) in sides {
             cell.add(
                 GATPOLY,
                 Rect::new(first.x0, strap_low, second.x1, strap_high),
                 &unit.nets.gate,
             );
-            let metal = pad(cell, x, y, &unit.nets.gate);
+            let metal = pad(cell, x, y, contact_y, &unit.nets.gate);
             drawn.pads.push(GatePad {
                 unit: index,
                 side,
@@ -200,7 +279,7 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
         let x = gate.centre();
         let column = drawn.columns[dummy.outer].metal;
         let mut reach = column;
-        for (_, y, strap_low, strap_high) in sides {
+        for (_, y, contact_y, strap_low, strap_high) in sides {
             if gate.x1 - gate.x0 < CONTACTED_POLY {
                 cell.add(
                     GATPOLY,
@@ -208,12 +287,12 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
                         x,
                         (strap_low + strap_high) / 2,
                         CONTACTED_POLY,
-                        GATE_EXTENSION - STRAP_GAP,
+                        geometry.gate_extension - STRAP_GAP,
                     ),
                     &row.bulk,
                 );
             }
-            let metal = pad(cell, x, y, &row.bulk);
+            let metal = pad(cell, x, y, contact_y, &row.bulk);
             let bar = Rect::new(column.x0.min(metal.x0), metal.y0, column.x1.max(metal.x1), metal.y1);
             cell.add(METAL1, bar, &row.bulk);
             reach = reach.union(&bar);
