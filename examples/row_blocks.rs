@@ -1,9 +1,3 @@
-//! Writes the mirror, second-stage and bias-family blocks of a design as GDS with Metal3 port
-//! labels, and a schematic of each, for a sign-off run on a scratch configuration. The op-amp
-//! labels its own ports, so the blocks carry no labels elsewhere.
-//!
-//! cargo run --release --example row_blocks -- DESIGN FOLDER
-
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -23,6 +17,8 @@ fn device<'a>(design: &'a Design, name: &str) -> &'a Mos {
     }
 }
 
+/// Writes each block's GDS with Metal3 labels on its terminals, which only a scratch sign-off
+/// run needs since the op-amp labels its own ports, and a schematic of its devices.
 fn run() -> Result<(), String> {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     let [design, folder] = arguments.as_slice() else {

@@ -260,7 +260,8 @@ fn check_device(name: &str, device: &Mos, flavour: Flavour) -> Result<(i64, i64)
     if !device.length_um.is_finite() || !device.finger_width_um.is_finite() {
         return size("the finger width and length must be numbers".into());
     }
-    if !rules::on_grid(length) || !rules::on_grid(finger_width) {
+    let exact = |value_um: f64, nm: i64| (value_um * 1000.0 - nm as f64).abs() < 1e-6 && rules::on_grid(nm);
+    if !exact(device.length_um, length) || !exact(device.finger_width_um, finger_width) {
         return size(format!("finger width and length must lie on the {} nm grid", rules::GRID));
     }
     if length < least_length || length > LENGTH_MAX {
@@ -421,9 +422,15 @@ fn drain_band(block: Block) -> i64 {
     block.edge().max(stack + TERMINAL_CLEARANCE + TERMINAL_SIZE)
 }
 
+/// The gate side's band, widened where a narrow row would bring the innermost bus within the
+/// clearance of that side's terminals.
+fn gate_band(block: Block, finger_width: i64) -> i64 {
+    block.edge().max(TERMINAL_SIZE + TERMINAL_CLEARANCE - finger_width)
+}
+
 fn frame(block: Block, shape: &Shape) -> (i64, i64) {
     let width = row::activ_length(shape.units, shape.length) + 2 * block.edge();
-    let height = block.edge() + shape.finger_width + drain_band(block);
+    let height = gate_band(block, shape.finger_width) + shape.finger_width + drain_band(block);
     (width, height)
 }
 
@@ -431,9 +438,7 @@ fn frame(block: Block, shape: &Shape) -> (i64, i64) {
 /// The optimiser calls this for every point, where building the row would cost too much.
 pub fn outline(block: Block, design: &Design) -> Result<(i64, i64), BlockError> {
     let shape = shape(block, design)?;
-    let (width, height) = frame(block, &shape);
-    check_slots(block, width)?;
-    Ok((width, height))
+    Ok(frame(block, &shape))
 }
 
 fn slot_x(slot: Slot, width: i64, activ_length: i64, edge: i64) -> i64 {
@@ -443,37 +448,6 @@ fn slot_x(slot: Slot, width: i64, activ_length: i64, edge: i64) -> i64 {
         Slot::Centre => rules::snap_down(width / 2),
         Slot::Corner => TERMINAL_SIZE / 2,
     }
-}
-
-/// Terminals on one edge must keep the clearance between them. The end slots lie a fixed
-/// distance in from the block's sides, so a block too narrow for them is refused.
-fn check_slots(block: Block, width: i64) -> Result<(), BlockError> {
-    let edge = block.edge();
-    let activ_length = width - 2 * edge;
-    let drain_slots: Vec<Slot> = block
-        .buses()
-        .iter()
-        .map(|(_, slot)| *slot)
-        .chain(block.drain_edge_terminals().iter().map(|(_, _, slot)| *slot))
-        .collect();
-    let gate_slots: Vec<Slot> = block.gate_edge_terminals().iter().map(|(_, _, slot)| *slot).collect();
-    for slots in [drain_slots, gate_slots] {
-        let mut centres: Vec<i64> = slots
-            .iter()
-            .map(|slot| slot_x(*slot, width, activ_length, edge))
-            .collect();
-        centres.sort_unstable();
-        for pair in centres.windows(2) {
-            if pair[1] - pair[0] < TERMINAL_SIZE + TERMINAL_CLEARANCE {
-                return Err(BlockError::Unroutable(format!(
-                    "{} of {width} nm is too narrow for its terminals {} um apart",
-                    block.cell_name(),
-                    TERMINAL_CLEARANCE as f64 / 1000.0
-                )));
-            }
-        }
-    }
-    Ok(())
 }
 
 // PLAN
@@ -502,9 +476,8 @@ impl RowBlockPlan {
     pub fn new(block: Block, design: &Design) -> Result<RowBlockPlan, BlockError> {
         let shape = shape(block, design)?;
         let (width, _) = frame(block, &shape);
-        check_slots(block, width)?;
         let edge = block.edge();
-        let gate_band = edge;
+        let gate_band = gate_band(block, shape.finger_width);
         let drain_edge = block.drain_edge();
         let activ_y0 = match drain_edge {
             Edge::North => gate_band,

@@ -357,17 +357,65 @@ mod tests {
 
     #[test]
     fn metal1_of_different_nets_keeps_its_space() {
-        let row = row(4, 5_000);
-        let mut cell = Cell::new("row");
-        draw_row(&mut cell, &row);
-        let metal: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == METAL1).collect();
-        for (index, first) in metal.iter().enumerate() {
-            for second in &metal[index + 1..] {
-                if first.net != second.net {
-                    let grown = first.rect.grow(rules::M1_B_SPACE);
-                    assert!(!grown.overlaps(&second.rect), "{first:?} and {second:?}");
+        for finger_width in [5_000, NARROW_FINGER - GRID_STEP, rules::contacted_activ_width()] {
+            let row = row(4, finger_width);
+            let mut cell = Cell::new("row");
+            draw_row(&mut cell, &row);
+            let metal: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == METAL1).collect();
+            for (index, first) in metal.iter().enumerate() {
+                for second in &metal[index + 1..] {
+                    if first.net != second.net {
+                        let grown = first.rect.grow(rules::M1_B_SPACE);
+                        assert!(!grown.overlaps(&second.rect), "{finger_width}: {first:?} and {second:?}");
+                    }
                 }
             }
+        }
+    }
+
+    const GRID_STEP: i64 = rules::GRID;
+
+    #[test]
+    fn narrow_geometry_starts_just_below_the_pair_geometry() {
+        assert_eq!(NARROW_FINGER, 560);
+        assert!(!RowGeometry::of(NARROW_FINGER).narrow);
+        assert!(RowGeometry::of(NARROW_FINGER - GRID_STEP).narrow);
+        let narrow = RowGeometry::of(rules::contacted_activ_width());
+        // Pad from 0.16 um to 0.37 um past the Activ, its contact at the inner edge, poly to 0.39 um.
+        assert_eq!((narrow.pad_reach(), narrow.gate_contact_centre, narrow.gate_extension), (370, 240, 390));
+        assert_eq!(narrow.column_width, 350);
+    }
+
+    #[test]
+    fn narrow_columns_hold_a_contact_a_via_and_the_metal_area() {
+        for finger_width in [rules::contacted_activ_width(), 305, 415, NARROW_FINGER - GRID_STEP] {
+            let row = row(2, finger_width);
+            let mut cell = Cell::new("row");
+            let drawn = draw_row(&mut cell, &row);
+            for column in &drawn.columns {
+                let contacts: Vec<Rect> = cell
+                    .shapes
+                    .iter()
+                    .filter(|shape| shape.layer == CONT && column.metal.contains(&shape.rect))
+                    .map(|shape| shape.rect)
+                    .collect();
+                assert_eq!(contacts.len(), 1, "{finger_width}: {column:?}");
+                assert!(row.activ.grow(-rules::CNT_C_ACTIV_ENCLOSURE).contains(&contacts[0]));
+                let via = Rect::centred(column.x, column.metal.centre().1, rules::V1_A_SIZE, rules::V1_A_SIZE);
+                assert!(column.metal.grow(-rules::V1_C_METAL1_ENCLOSURE).contains(&via));
+                assert!(column.metal.width() >= rules::V1_A_SIZE + 2 * rules::V1_C1_METAL1_ENDCAP);
+                assert!(column.metal.area() as f64 >= rules::M1_D_AREA_UM2 * 1e6, "{:?}", column.metal);
+            }
+            let geometry = RowGeometry::of(finger_width);
+            let poly_high = cell
+                .shapes
+                .iter()
+                .filter(|shape| shape.layer == GATPOLY)
+                .map(|shape| shape.rect.y1)
+                .max()
+                .unwrap();
+            assert_eq!(poly_high, row.activ.y1 + geometry.gate_extension);
+            assert!(geometry.gate_extension <= rules::PSD_I1_HV_GATE_ENCLOSURE);
         }
     }
 
