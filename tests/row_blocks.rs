@@ -52,6 +52,11 @@ fn sweep() -> Vec<Design> {
     long.devices.m6 = mos(10.7, 6, 0.45);
     designs.push(long);
     designs.push(with_family(20.0, 10.0, 2, 1, 1));
+    // The fewest units at the least lengths, which must still hold their terminals apart.
+    let mut least = with_family(0.3, 0.4, 2, 1, 1);
+    least.devices.m3 = mos(0.3, 4, 0.45);
+    least.devices.m6 = mos(0.3, 2, 0.45);
+    designs.push(least);
     designs
 }
 
@@ -141,7 +146,7 @@ fn outline_is_the_planned_and_drawn_bounding_box() {
             count += 1;
         }
     }
-    assert_eq!(count, 24);
+    assert_eq!(count, 27);
 }
 
 #[test]

@@ -188,7 +188,6 @@ pub struct PlannedTerminal {
     pub net: String,
     pub edge: Edge,
     pub feed: Feed,
-    pub slot: Slot,
     pub rect: Rect,
 }
 
@@ -240,7 +239,7 @@ fn nanometres(value_um: f64) -> i64 {
 
 // SIZES AND UNITS
 
-/// The row's shape: gate length, finger width and the devices' unit counts in the block's order.
+/// The row's gate length, finger width and count of units.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 struct Shape {
     length: i64,
@@ -555,7 +554,6 @@ impl RowBlockPlan {
                 net: net.to_string(),
                 edge,
                 feed,
-                slot,
                 rect: Rect::new(x - TERMINAL_SIZE / 2, low, x - TERMINAL_SIZE / 2 + TERMINAL_SIZE, high),
             }
         };

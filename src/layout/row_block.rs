@@ -214,15 +214,7 @@ pub fn draw_plan(plan: &RowBlockPlan) -> Result<(Cell, Vec<Terminal>), BlockErro
     cell.add(METAL2, bar, &plan.gate);
 
     // BUSES
-    if plan.link {
-        let riser_x = plan
-            .terminals
-            .iter()
-            .find(|terminal| terminal.feed == Feed::Bus(0))
-            .map(terminal_x)
-            .expect("checked with the link");
-        widen(&mut bus_spans, 0, riser_x - STUB_WIDTH / 2, riser_x + STUB_WIDTH / 2);
-    }
+    // Each spans its stubs and its terminal's riser, which a link shares.
     for (bus, span) in plan.buses.iter().zip(&bus_spans) {
         let Some((low, high)) = span else {
             return Err(BlockError::Unroutable(format!("the bus of {} joins nothing", bus.net)));
