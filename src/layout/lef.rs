@@ -27,8 +27,9 @@ fn layer_geometries(layer: &Layer, rects: &[Rect]) -> LefLayerGeometries {
     geometries
 }
 
-/// The cell's abstract: ports as pins, and every other piece of metal as an obstruction.
-/// Pin areas are cut out of the obstructions so that each point of metal is described once.
+/// The cell's abstract: its own ports as pins, and every other piece of metal, its instances'
+/// included, as an obstruction. Pin areas are cut out of the obstructions so that each point of
+/// metal is described once.
 pub fn library(cell: &Cell) -> Result<LefLibrary, String> {
     let bounds = cell
         .bounding_box()
@@ -65,6 +66,7 @@ pub fn library(cell: &Cell) -> Result<LefLibrary, String> {
         pins.push(pin);
     }
 
+    let metal = cell.flat_shapes();
     let mut obstructions = Vec::new();
     for layer in METALS {
         let cuts: Vec<Rect> = cell
@@ -74,8 +76,7 @@ pub fn library(cell: &Cell) -> Result<LefLibrary, String> {
             .filter(|(port_layer, _)| *port_layer == layer)
             .map(|(_, rect)| *rect)
             .collect();
-        let mut pieces: Vec<Rect> = cell
-            .shapes
+        let mut pieces: Vec<Rect> = metal
             .iter()
             .filter(|drawn| drawn.layer == layer)
             .map(|drawn| drawn.rect)
@@ -120,6 +121,8 @@ pub fn write(cell: &Cell, path: &Path) -> Result<(), String> {
 
 #[cfg(test)]
 mod tests {
+    use std::sync::Arc;
+
     use super::*;
     use crate::kit::layers::{METAL4, METAL5};
     use crate::layout::geometry::Port;
@@ -142,6 +145,37 @@ mod tests {
         let text = library.to_string().unwrap();
         assert!(text.contains("MACRO probe"), "{text}");
         assert!(text.contains("SIZE 10.000 BY 10.000"), "{text}");
+    }
+
+    #[test]
+    fn instance_metal_is_an_obstruction_and_sets_the_size() {
+        let mut child = Cell::new("child");
+        child.add(METAL4, Rect::new(0, 0, 2_000, 1_000), "A");
+        child.ports.push(Port {
+            name: "A".into(),
+            direction: Direction::Inout,
+            shapes: vec![(METAL4, Rect::new(0, 0, 2_000, 1_000))],
+        });
+        let child = Arc::new(child);
+        let mut cell = Cell::new("parent");
+        cell.add(METAL5, Rect::new(0, 0, 1_000, 1_000), "B");
+        cell.ports.push(Port {
+            name: "B".into(),
+            direction: Direction::Input,
+            shapes: vec![(METAL5, Rect::new(0, 0, 1_000, 1_000))],
+        });
+        cell.place(&child, 3_000, 4_000);
+        cell.place(&child, 6_000, 4_000);
+        let library = library(&cell).unwrap();
+        let block = &library.macros[0];
+        let pins: Vec<&str> = block.pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(pins, ["B"]);
+        assert!(block.obs.iter().all(|layer| layer.layer_name != "Metal5"));
+        let metal4 = block.obs.iter().find(|layer| layer.layer_name == "Metal4").unwrap();
+        assert_eq!(metal4.geometries.len(), 2);
+        let text = library.to_string().unwrap();
+        assert!(text.contains("SIZE 8.000 BY 5.000"), "{text}");
+        assert!(text.contains("RECT 6.000 4.000 8.000 5.000"), "{text}");
     }
 
     #[test]
