@@ -34,38 +34,69 @@ pub struct FlatLabel {
     pub y: i64,
 }
 
-/// The known layers of one cell, flattened into rectangles in nanometres.
+/// The known layers of one cell and of every cell that it places, flattened into rectangles in
+/// nanometres in the top cell's frame.
 #[derive(Clone, Debug, Default)]
 pub struct FlatLayout {
     pub cell: String,
     pub rects: HashMap<Layer, Vec<Rect>>,
+    /// Labels of the top cell, which name its ports.
     pub labels: Vec<FlatLabel>,
+    /// Labels of the placed cells, moved into the top cell's frame. They name the ports of those
+    /// cells and not of the top cell, so they are kept apart.
+    pub inner_labels: Vec<FlatLabel>,
+    /// Every placed cell at every level, by name, with its placement in the top cell's frame.
+    pub instances: Vec<(String, Placement)>,
 }
 
 impl FlatLayout {
     pub fn on(&self, layer: Layer) -> &[Rect] {
         self.rects.get(&layer).map(Vec::as_slice).unwrap_or(&[])
     }
+
+    /// Where the layout places the named cell, once for each instance.
+    pub fn placements_of(&self, name: &str) -> Vec<Placement> {
+        self.instances
+            .iter()
+            .filter(|(placed, _)| placed == name)
+            .map(|(_, placement)| *placement)
+            .collect()
+    }
 }
 
-/// A placement: reflection about the x axis, then rotation, then translation.
-#[derive(Clone, Copy, Debug)]
-struct Placement {
-    reflected: bool,
-    quarter_turns: u8,
-    dx: i64,
-    dy: i64,
+/// A placement: reflection about the x axis, then rotation by quarter turns counter-clockwise,
+/// then translation.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Placement {
+    pub reflected: bool,
+    pub quarter_turns: u8,
+    pub dx: i64,
+    pub dy: i64,
 }
 
 impl Placement {
-    const IDENTITY: Placement = Placement {
+    pub const IDENTITY: Placement = Placement {
         reflected: false,
         quarter_turns: 0,
         dx: 0,
         dy: 0,
     };
 
-    fn apply(&self, x: i64, y: i64) -> (i64, i64) {
+    pub fn shift(dx: i64, dy: i64) -> Placement {
+        Placement {
+            dx,
+            dy,
+            ..Placement::IDENTITY
+        }
+    }
+
+    pub fn rect(&self, rect: &Rect) -> Rect {
+        let (x0, y0) = self.apply(rect.x0, rect.y0);
+        let (x1, y1) = self.apply(rect.x1, rect.y1);
+        Rect::new(x0, y0, x1, y1)
+    }
+
+    pub fn apply(&self, x: i64, y: i64) -> (i64, i64) {
         let y = if self.reflected { -y } else { y };
         let (x, y) = match self.quarter_turns {
             0 => (x, y),
@@ -95,11 +126,7 @@ impl Placement {
 
 fn placement(strans: &Option<GdsStrans>, dx: i64, dy: i64, name: &str) -> Result<Placement, ReadError> {
     let Some(strans) = strans else {
-        return Ok(Placement {
-            dx,
-            dy,
-            ..Placement::IDENTITY
-        });
+        return Ok(Placement::shift(dx, dy));
     };
     if strans.mag.is_some_and(|mag| (mag - 1.0).abs() > 1e-9) {
         return Err(ReadError::Unsupported(format!("instance of {name} is magnified")));
@@ -144,12 +171,15 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
     }
     let scale = scale.round() as i64;
 
-    let structures: HashMap<&str, usize> = library
-        .structs
-        .iter()
-        .enumerate()
-        .map(|(index, structure)| (structure.name.as_str(), index))
-        .collect();
+    let mut structures: HashMap<&str, usize> = HashMap::new();
+    for (index, structure) in library.structs.iter().enumerate() {
+        if structures.insert(structure.name.as_str(), index).is_some() {
+            return Err(ReadError::Garbled(
+                name.into(),
+                format!("two cells are named {}", structure.name),
+            ));
+        }
+    }
     let top = match cell {
         Some(wanted) => wanted.to_string(),
         None => {
@@ -198,10 +228,61 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
                 "cell hierarchy deeper than 64 levels or cyclic".into(),
             ));
         }
-        let index = *structures
-            .get(structure_name.as_str())
-            .ok_or_else(|| ReadError::Garbled(name.into(), format!("reference to missing cell {structure_name}")))?;
-        for element in &library.structs[index].elems {
+        let structure = &library.structs[structures[structure_name.as_str()]];
+        // Placed cells
+        let mut place = |reference: &str, inner: Placement| -> Result<(), ReadError> {
+            if !structures.contains_key(reference) {
+                return Err(ReadError::Garbled(
+                    name.into(),
+                    format!("{structure_name} places a cell named {reference}, which the file does not hold"),
+                ));
+            }
+            let placement = outer.then(&inner);
+            flat.instances.push((reference.to_string(), placement));
+            stack.push((reference.to_string(), placement, depth + 1));
+            Ok(())
+        };
+        for element in &structure.elems {
+            match element {
+                GdsElement::GdsStructRef(reference) => {
+                    let inner = placement(
+                        &reference.strans,
+                        reference.xy.x as i64 * scale,
+                        reference.xy.y as i64 * scale,
+                        &reference.name,
+                    )?;
+                    place(&reference.name, inner)?;
+                }
+                GdsElement::GdsArrayRef(reference) => {
+                    if reference.cols < 1 || reference.rows < 1 {
+                        return Err(ReadError::Garbled(
+                            name.into(),
+                            format!(
+                                "an array of {} in {structure_name} has {} columns and {} rows",
+                                reference.name, reference.cols, reference.rows
+                            ),
+                        ));
+                    }
+                    let [origin, column_end, row_end] = reference.xy.clone();
+                    let (columns, rows) = (reference.cols as i64, reference.rows as i64);
+                    for row in 0..rows {
+                        for column in 0..columns {
+                            let x = origin.x as i64
+                                + (column_end.x as i64 - origin.x as i64) * column / columns
+                                + (row_end.x as i64 - origin.x as i64) * row / rows;
+                            let y = origin.y as i64
+                                + (column_end.y as i64 - origin.y as i64) * column / columns
+                                + (row_end.y as i64 - origin.y as i64) * row / rows;
+                            let inner = placement(&reference.strans, x * scale, y * scale, &reference.name)?;
+                            place(&reference.name, inner)?;
+                        }
+                    }
+                }
+                _ => {}
+            }
+        }
+        // Own shapes and labels
+        for element in &structure.elems {
             match element {
                 GdsElement::GdsBoundary(boundary) => {
                     let Some(layer) = layers::by_number(boundary.layer, boundary.datatype) else {
@@ -236,36 +317,16 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
                         continue;
                     };
                     let (x, y) = outer.apply(text.xy.x as i64 * scale, text.xy.y as i64 * scale);
-                    flat.labels.push(FlatLabel {
+                    let label = FlatLabel {
                         metal,
                         text: text.string.clone(),
                         x,
                         y,
-                    });
-                }
-                GdsElement::GdsStructRef(reference) => {
-                    let inner = placement(
-                        &reference.strans,
-                        reference.xy.x as i64 * scale,
-                        reference.xy.y as i64 * scale,
-                        &reference.name,
-                    )?;
-                    stack.push((reference.name.clone(), outer.then(&inner), depth + 1));
-                }
-                GdsElement::GdsArrayRef(reference) => {
-                    let [origin, column_end, row_end] = reference.xy.clone();
-                    let (columns, rows) = (reference.cols.max(1) as i64, reference.rows.max(1) as i64);
-                    for row in 0..rows {
-                        for column in 0..columns {
-                            let x = origin.x as i64
-                                + (column_end.x as i64 - origin.x as i64) * column / columns
-                                + (row_end.x as i64 - origin.x as i64) * row / rows;
-                            let y = origin.y as i64
-                                + (column_end.y as i64 - origin.y as i64) * column / columns
-                                + (row_end.y as i64 - origin.y as i64) * row / rows;
-                            let inner = placement(&reference.strans, x * scale, y * scale, &reference.name)?;
-                            stack.push((reference.name.clone(), outer.then(&inner), depth + 1));
-                        }
+                    };
+                    if depth == 0 {
+                        flat.labels.push(label);
+                    } else {
+                        flat.inner_labels.push(label);
                     }
                 }
                 _ => {}

@@ -2,9 +2,9 @@ use std::collections::{BTreeSet, VecDeque};
 use std::fmt::Write;
 
 use crate::check::bins::BinIndex;
-use crate::check::gds_read::FlatLayout;
+use crate::check::gds_read::{FlatLayout, Placement};
 use crate::check::rings::UnionFind;
-use crate::floorplan::pair::PairPlan;
+use crate::floorplan::pair::{PairPlan, CELL_NAME as PAIR_CELL};
 use crate::floorplan::row::GateOwner;
 use crate::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, THICKGATEOX};
 use crate::layout::geometry::Rect;
@@ -462,10 +462,37 @@ fn planned_fingers(plan: &PairPlan) -> Vec<(String, usize, Rect)> {
     fingers
 }
 
+/// The floorplan's fingers where the layout places the pair.
+fn placed_fingers(plan: &PairPlan, frame: &Placement) -> Vec<(String, usize, Rect)> {
+    planned_fingers(plan)
+        .into_iter()
+        .map(|(owner, row, rect)| (owner, row, frame.rect(&rect)))
+        .collect()
+}
+
+/// Where a placed pair sits, for the report, or nothing for the pair's own cell.
+fn frame_text(frame: &Placement) -> String {
+    if *frame == Placement::IDENTITY {
+        return String::new();
+    }
+    let mut text = format!(" of the {PAIR_CELL} placed at ({}, {}) um", microns(frame.dx), microns(frame.dy));
+    if frame.quarter_turns != 0 {
+        text.push_str(&format!(", turned by {} degrees", 90 * frame.quarter_turns as u32));
+    }
+    if frame.reflected {
+        text.push_str(", mirrored");
+    }
+    text
+}
+
 /// Findings where the fingers of a well differ from the floorplan's, at most a few of each kind.
-fn compare_with_plan(found: &[Rect], plan: &PairPlan, counts: &mut Option<String>) -> Vec<String> {
+fn compare_with_plan(
+    found: &[Rect],
+    planned: &[(String, usize, Rect)],
+    frames: &str,
+    counts: &mut Option<String>,
+) -> Vec<String> {
     const SHOWN: usize = 4;
-    let planned = planned_fingers(plan);
     let missing: Vec<&(String, usize, Rect)> = planned.iter().filter(|(_, _, rect)| !found.contains(rect)).collect();
     let extra: Vec<&Rect> = found
         .iter()
@@ -481,7 +508,7 @@ fn compare_with_plan(found: &[Rect], plan: &PairPlan, counts: &mut Option<String
                 format!("finger of {owner}")
             };
             format!(
-                "the floorplan's {finger} in row {row} at {} is not an hv PMOS gate of the well",
+                "the floorplan's {finger} in row {row}{frames} at {} is not an hv PMOS gate of the well",
                 place(rect)
             )
         })
@@ -507,7 +534,7 @@ fn compare_with_plan(found: &[Rect], plan: &PairPlan, counts: &mut Option<String
     if findings.is_empty() {
         let of = |owner: &str| planned.iter().filter(|(name, _, _)| name == owner).count();
         *counts = Some(format!(
-            "{} of M1, {} of M2 and {} dummies, each where the design's floorplan places it",
+            "{} of M1, {} of M2 and {} dummies, each where the design's floorplan places it{frames}",
             of("M1"),
             of("M2"),
             of(DUMMY)
@@ -608,9 +635,20 @@ pub fn holds_fingers(layout: &FlatLayout) -> bool {
     !Parts::new(layout).fingers.is_empty()
 }
 
+/// Where the layout holds the pair: the whole layout where it is the pair's own cell, and
+/// otherwise each placed instance of the pair's cell.
+pub fn pair_frames(layout: &FlatLayout) -> Vec<Placement> {
+    if layout.cell == PAIR_CELL {
+        vec![Placement::IDENTITY]
+    } else {
+        layout.placements_of(PAIR_CELL)
+    }
+}
+
 /// Checks that every N-well with hv PMOS fingers lies inside a closed p+ ring and holds a closed
 /// n+ ring, whose tie strips give each row of fingers a space of its own. With the pair's
-/// floorplan, the one well must also hold every finger of M1 and M2 and every dummy in its place.
+/// floorplan, the well of each placed pair must also hold every finger of M1 and M2 and every
+/// dummy in its place, and the pair's own cell must hold no other well with fingers.
 pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> GuardReport {
     let parts = Parts::new(layout);
     let mut report = GuardReport {
@@ -618,7 +656,8 @@ pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> Gua
         wells: Vec::new(),
         findings: Vec::new(),
     };
-    let plan = match plan {
+    let frames = pair_frames(layout);
+    let plan = match plan.filter(|_| !frames.is_empty()) {
         Some(Err(reason)) => {
             report.findings.push(format!(
                 "the design's floorplan of the pair cannot be made, so the fingers were not compared with it ({reason})"
@@ -673,14 +712,41 @@ pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> Gua
     }
     let p_layers = parts.ring_layers(&p_outside);
 
+    // Each placed pair belongs to the well with fingers that covers most of its planned fingers.
+    let mut pairs: Vec<Vec<Placement>> = vec![Vec::new(); wells.len()];
+    for frame in frames.iter().filter(|_| plan.is_some()) {
+        let planned = placed_fingers(plan.expect("frames are kept only with a plan"), frame);
+        let covered = |number: usize| {
+            planned
+                .iter()
+                .filter(|(_, _, rect)| wells[number].covers(rect))
+                .count()
+        };
+        match (0..wells.len())
+            .filter(|&number| !fingers[number].is_empty() && covered(number) > 0)
+            .max_by_key(|&number| (covered(number), std::cmp::Reverse(number)))
+        {
+            Some(number) => pairs[number].push(*frame),
+            None => report.findings.push(format!(
+                "no N-well with hv PMOS fingers lies where the design's floorplan places the fingers{}",
+                frame_text(frame)
+            )),
+        }
+    }
+
     for (number, well) in wells.iter().enumerate() {
         if fingers[number].is_empty() {
             continue;
         }
         let mut findings = std::mem::take(&mut findings[number]);
         let mut planned = None;
-        if let Some(plan) = plan {
-            findings.extend(compare_with_plan(&fingers[number], plan, &mut planned));
+        if let (Some(plan), false) = (plan, pairs[number].is_empty()) {
+            let placed: Vec<(String, usize, Rect)> = pairs[number]
+                .iter()
+                .flat_map(|frame| placed_fingers(plan, frame))
+                .collect();
+            let frames: Vec<String> = pairs[number].iter().map(frame_text).collect();
+            findings.extend(compare_with_plan(&fingers[number], &placed, &frames.join(" and"), &mut planned));
         }
         let axis = axis_of(&fingers[number]);
         let rows = match axis {
@@ -737,7 +803,7 @@ pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> Gua
             findings,
         });
     }
-    if plan.is_some() && report.wells.len() > 1 {
+    if plan.is_some() && layout.cell == PAIR_CELL && report.wells.len() > 1 {
         report.findings.push(format!(
             "{} N-wells hold hv PMOS fingers, where the design's floorplan has one",
             report.wells.len()

@@ -1,11 +1,10 @@
-use std::collections::{BTreeMap, HashMap};
+use std::collections::{BTreeMap, HashMap, HashSet};
 use std::fmt::Write;
 
 use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
 use crate::check::guard::{self, GuardReport, PlannedPair};
 use crate::floorplan::array::{Floorplan, Role, CELL_NAME};
-use crate::floorplan::pair::CELL_NAME as PAIR_CELL;
 use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
 use crate::layout::geometry::Rect;
 
@@ -107,24 +106,39 @@ impl Nets {
         }
         let roots: Vec<usize> = (0..shapes.items.len()).map(|index| union.find(index)).collect();
 
+        // A placed cell's label names a net only where the top cell's labels leave it unnamed.
         let mut names: HashMap<usize, Vec<String>> = HashMap::new();
-        for label in &layout.labels {
-            let owner = shapes
-                .near(&Rect::new(label.x, label.y, label.x, label.y))
-                .into_iter()
-                .find(|&index| {
-                    let (layer, rect) = &shapes.items[index];
-                    *layer == label.metal && rect.contains_point(label.x, label.y)
-                })
-                .ok_or_else(|| {
-                    format!(
-                        "label {} at ({}, {}) nm lies on no {} shape",
-                        label.text, label.x, label.y, label.metal.name
-                    )
-                })?;
-            let entry = names.entry(roots[owner]).or_default();
-            if !entry.contains(&label.text) {
-                entry.push(label.text.clone());
+        for (labels, placed) in [(&layout.labels, false), (&layout.inner_labels, true)] {
+            let mut found: Vec<(usize, String)> = Vec::new();
+            for label in labels {
+                let owner = shapes
+                    .near(&Rect::new(label.x, label.y, label.x, label.y))
+                    .into_iter()
+                    .find(|&index| {
+                        let (layer, rect) = &shapes.items[index];
+                        *layer == label.metal && rect.contains_point(label.x, label.y)
+                    })
+                    .ok_or_else(|| {
+                        format!(
+                            "{}label {} at ({}, {}) nm lies on no {} shape",
+                            if placed { "a placed cell's " } else { "" },
+                            label.text,
+                            label.x,
+                            label.y,
+                            label.metal.name
+                        )
+                    })?;
+                found.push((roots[owner], label.text.clone()));
+            }
+            let named: HashSet<usize> = names.keys().copied().collect();
+            for (root, text) in found {
+                if named.contains(&root) {
+                    continue;
+                }
+                let entry = names.entry(root).or_default();
+                if !entry.contains(&text) {
+                    entry.push(text);
+                }
             }
         }
         Ok(Nets { shapes, roots, names })
@@ -270,9 +284,9 @@ impl CellReport {
 }
 
 /// Checks the dummy rings of a cell that holds MIM units or is the capacitor array, and the
-/// guard rings of a cell that holds hv PMOS fingers or is the input pair. A cell with neither
-/// gets both checks, so that both say what is missing. The pair's floorplan is compared only
-/// with the pair's own cell, since elsewhere the pair sits at another place.
+/// guard rings of a cell that holds hv PMOS fingers, is the input pair or places it. A cell with
+/// neither gets both checks, so that both say what is missing. The pair's floorplan is compared
+/// with the pair's own cell and with each placed pair, moved to where it is placed.
 pub fn check_cell(
     layout: &FlatLayout,
     ground: &str,
@@ -280,14 +294,13 @@ pub fn check_cell(
     planned_pair: Option<&PlannedPair>,
 ) -> Result<CellReport, String> {
     let has_arrays = layout.cell == CELL_NAME || !layout.on(MIM).is_empty();
-    let has_fingers = layout.cell == PAIR_CELL || guard::holds_fingers(layout);
+    let has_fingers = !guard::pair_frames(layout).is_empty() || guard::holds_fingers(layout);
     let arrays = if has_arrays || !has_fingers {
         Some(check_dummy_rings(layout, ground, planned)?)
     } else {
         None
     };
-    let pair_plan = planned_pair.filter(|_| layout.cell == PAIR_CELL);
-    let guard = (has_fingers || !has_arrays).then(|| guard::check_guard_rings(layout, pair_plan));
+    let guard = (has_fingers || !has_arrays).then(|| guard::check_guard_rings(layout, planned_pair));
     Ok(CellReport {
         cell: layout.cell.clone(),
         arrays,
