@@ -1,13 +1,16 @@
 mod common;
 
 use std::path::{Path, PathBuf};
+use std::sync::Arc;
 
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 use sulgm::check::guard::CONTACT_PITCH;
+use sulgm::design::Design;
+use sulgm::floorplan::pair::PairPlan;
 use sulgm::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, THICKGATEOX};
 use sulgm::kit::rules;
-use sulgm::layout::gds;
 use sulgm::layout::geometry::{Cell, Rect};
+use sulgm::layout::{gds, pair};
 
 // SYNTHETIC PAIR
 // A small cell drawn the way the pair's floorplan places its rings, for the cases that need
@@ -630,4 +633,188 @@ fn cell_without_arrays_or_fingers_fails() {
     let stdout = fails_with(&copy, &["the cell holds no hv PMOS finger, so there is no guard ring to check"]);
     assert!(stdout.contains("no MIM units, so there is no capacitor array to check"), "{stdout}");
     assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+}
+
+// PAIR PLACED IN A PARENT
+// The committed design's pair placed at an offset of no round figure, so that a check that
+// compared the fingers in the parent's frame without the offset would fail.
+
+const PAIR_X: i64 = 13_577;
+const PAIR_Y: i64 = 7_919;
+
+fn committed_pair() -> (Cell, PairPlan) {
+    let design = Design::load(&common::root().join(common::DESIGN)).unwrap();
+    (pair::draw_pair(&design).unwrap(), PairPlan::new(&design).unwrap())
+}
+
+/// The pair placed in a parent that draws a Metal1 strap of its own beside it.
+fn parent_of(pair: Cell) -> Cell {
+    let bounds = pair.bounding_box().unwrap();
+    let mut parent = Cell::new("pair_parent");
+    parent.add(METAL1, Rect::new(0, 0, 2_000, bounds.height()), "VSS");
+    parent.place(&Arc::new(pair), PAIR_X, PAIR_Y);
+    parent
+}
+
+fn write_parent(name: &str, parent: &Cell) -> PathBuf {
+    let gds = common::run_folder(name).join("pair_parent.gds");
+    gds::write(parent, &gds).unwrap();
+    gds
+}
+
+fn committed_rings(gds: &Path) -> (Option<i32>, String, String) {
+    rings_against(gds, &common::root().join(common::DESIGN))
+}
+
+fn planned_count(plan: &PairPlan) -> usize {
+    plan.rows.iter().map(|row| row.gates.len()).sum()
+}
+
+#[test]
+fn placed_pair_passes() {
+    let (pair, plan) = committed_pair();
+    let gds = write_parent("guard_placed", &parent_of(pair));
+    let (code, stdout, stderr) = committed_rings(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert!(stdout.starts_with("cell pair_parent\n"), "{stdout}");
+    let fingers = planned_count(&plan);
+    assert!(stdout.contains(&format!(": {fingers} hv PMOS fingers in {} rows\n", plan.rows.len())), "{stdout}");
+    assert!(
+        stdout.contains("each where the design's floorplan places it in the preamp_pair placed at (13.577, 7.919) um"),
+        "{stdout}"
+    );
+    assert!(stdout.ends_with("guard rings: PASS\nrings: PASS\n"), "{stdout}");
+}
+
+#[test]
+fn placed_pair_with_one_finger_moved_five_nanometres_fails() {
+    let (mut pair, plan) = committed_pair();
+    // A finger of a device in the middle of the first row, taken out of the pair and drawn again
+    // in the parent, 5 nm east of where the placed pair had it.
+    let row = &plan.rows[0];
+    let gate = &row.gates[row.gates.len() / 2];
+    let finger = Rect::new(gate.x0, row.activ.y0, gate.x1, row.activ.y1);
+    let index = pair
+        .shapes
+        .iter()
+        .position(|shape| shape.layer == GATPOLY && shape.rect.contains(&finger))
+        .unwrap();
+    let poly = pair.shapes.remove(index);
+    let mut parent = parent_of(pair);
+    parent.add(GATPOLY, poly.rect.moved(PAIR_X + 5, PAIR_Y), "moved");
+    let gds = write_parent("guard_placed_finger_moved", &parent);
+    let (code, stdout, stderr) = committed_rings(&gds);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    let planned = finger.moved(PAIR_X, PAIR_Y);
+    let at = |rect: &Rect| {
+        format!(
+            "({:.3}, {:.3}) to ({:.3}, {:.3}) um",
+            rect.x0 as f64 / 1000.0,
+            rect.y0 as f64 / 1000.0,
+            rect.x1 as f64 / 1000.0,
+            rect.y1 as f64 / 1000.0
+        )
+    };
+    assert!(
+        stdout.contains(&format!(
+            "in row 1 at {}, in the preamp_pair placed at (13.577, 7.919) um, is not an hv PMOS gate of the well",
+            at(&planned)
+        )),
+        "{stdout}"
+    );
+    assert!(
+        stdout.contains(&format!(
+            "the hv PMOS gate at {} is not a finger of the floorplan",
+            at(&planned.moved(5, 0))
+        )),
+        "{stdout}"
+    );
+    assert!(stdout.ends_with("guard rings: FAIL\nrings: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn placed_pair_with_its_p_ring_opened_fails() {
+    let (mut pair, plan) = committed_pair();
+    let window = gap_across(&plan.p_ring.sides()[1]);
+    let mut opened = Vec::new();
+    for shape in pair.shapes.drain(..) {
+        if !RING_LAYERS.contains(&shape.layer) || !shape.rect.overlaps(&window) {
+            opened.push(shape);
+        } else if shape.layer != CONT {
+            for piece in shape.rect.subtract(&window) {
+                opened.push(sulgm::layout::geometry::Shape { rect: piece, ..shape.clone() });
+            }
+        }
+    }
+    pair.shapes = opened;
+    let gds = write_parent("guard_placed_p_gap", &parent_of(pair));
+    let (code, stdout, stderr) = committed_rings(&gds);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(stdout.contains("the p+ ring's Activ is open on its north side near"), "{stdout}");
+    assert!(stdout.contains("in the preamp_pair placed at (13.577, 7.919) um"), "{stdout}");
+    assert!(stdout.ends_with("guard rings: FAIL\nrings: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn pair_placed_turned_and_mirrored_passes() {
+    let (pair, plan) = committed_pair();
+    let folder = common::run_folder("guard_placed_turned");
+    let mut library = gds::library(&parent_of(pair)).unwrap();
+    let parent = library.structs.iter_mut().find(|structure| structure.name == "pair_parent").unwrap();
+    for element in &mut parent.elems {
+        if let GdsElement::GdsStructRef(reference) = element {
+            reference.strans = Some(GdsStrans {
+                reflected: true,
+                angle: Some(90.0),
+                ..Default::default()
+            });
+        }
+    }
+    let gds = folder.join("turned.gds");
+    library.save(&gds).unwrap();
+    let (code, stdout, stderr) = committed_rings(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert!(
+        stdout.contains(&format!(": {} hv PMOS fingers in {} rows\n", planned_count(&plan), plan.rows.len())),
+        "{stdout}"
+    );
+    assert!(stdout.contains("placed at (13.577, 7.919) um, turned by 90 degrees, mirrored"), "{stdout}");
+}
+
+#[test]
+fn parent_with_the_pair_placed_twice_compares_both() {
+    let (pair, plan) = committed_pair();
+    let width = pair.bounding_box().unwrap().width();
+    let mut parent = parent_of(pair);
+    let second = Arc::clone(&parent.instances[0].cell);
+    parent.place(&second, PAIR_X + width + 3_001, PAIR_Y - 1_003);
+    let gds = write_parent("guard_placed_twice", &parent);
+    let (code, stdout, stderr) = committed_rings(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert_eq!(
+        stdout.matches(&format!(": {} hv PMOS fingers", planned_count(&plan))).count(),
+        2,
+        "{stdout}"
+    );
+    assert!(stdout.contains("placed at (13.577, 7.919) um"), "{stdout}");
+    let second_place = format!("placed at ({:.3}, 6.916) um", (PAIR_X + width + 3_001) as f64 / 1000.0);
+    assert!(stdout.contains(&second_place), "{stdout}");
+}
+
+#[test]
+fn placed_pair_without_its_well_fails() {
+    let (mut pair, _) = committed_pair();
+    pair.shapes.retain(|shape| shape.layer != NWELL);
+    let gds = write_parent("guard_placed_no_well", &parent_of(pair));
+    let (code, stdout, stderr) = committed_rings(&gds);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(
+        stdout.contains(
+            "no N-well with hv PMOS fingers lies where the design's floorplan places the fingers in the \
+             preamp_pair placed at (13.577, 7.919) um"
+        ),
+        "{stdout}"
+    );
+    assert!(stdout.contains("lies outside every N-well"), "{stdout}");
+    assert!(stdout.ends_with("guard rings: FAIL\nrings: FAIL\n"), "{stdout}");
 }

@@ -410,4 +410,22 @@ mod tests {
             assert_eq!(mirrored_turn.apply(x, y), mirror.apply(tx, ty));
         }
     }
+
+    #[test]
+    fn placed_rectangles_keep_their_corners_ordered() {
+        let rect = Rect::new(0, 0, 40, 10);
+        let turned = Placement {
+            reflected: false,
+            quarter_turns: 1,
+            dx: 7,
+            dy: 3,
+        };
+        assert_eq!(turned.rect(&rect), Rect::new(-3, 3, 7, 43));
+        let mirrored = Placement {
+            reflected: true,
+            ..Placement::shift(7, 3)
+        };
+        assert_eq!(mirrored.rect(&rect), Rect::new(7, -7, 47, 3));
+        assert_eq!(Placement::IDENTITY.rect(&rect), rect);
+    }
 }

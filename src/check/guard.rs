@@ -470,29 +470,39 @@ fn placed_fingers(plan: &PairPlan, frame: &Placement) -> Vec<(String, usize, Rec
         .collect()
 }
 
-/// Where a placed pair sits, for the report, or nothing for the pair's own cell.
-fn frame_text(frame: &Placement) -> String {
-    if *frame == Placement::IDENTITY {
-        return String::new();
+/// Where the pair sits, for the report, as " in the preamp_pair placed at ..." or nothing for
+/// the pair's own cell.
+fn frame_text(frames: &[Placement]) -> String {
+    let placed: Vec<String> = frames
+        .iter()
+        .filter(|frame| **frame != Placement::IDENTITY)
+        .map(|frame| {
+            let mut text = format!("the {PAIR_CELL} placed at ({}, {}) um", microns(frame.dx), microns(frame.dy));
+            if frame.quarter_turns != 0 {
+                text.push_str(&format!(", turned by {} degrees", 90 * frame.quarter_turns as u32));
+            }
+            if frame.reflected {
+                text.push_str(", mirrored");
+            }
+            text
+        })
+        .collect();
+    if placed.is_empty() {
+        String::new()
+    } else {
+        format!(" in {}", placed.join(" and "))
     }
-    let mut text = format!(" of the {PAIR_CELL} placed at ({}, {}) um", microns(frame.dx), microns(frame.dy));
-    if frame.quarter_turns != 0 {
-        text.push_str(&format!(", turned by {} degrees", 90 * frame.quarter_turns as u32));
-    }
-    if frame.reflected {
-        text.push_str(", mirrored");
-    }
-    text
 }
 
 /// Findings where the fingers of a well differ from the floorplan's, at most a few of each kind.
 fn compare_with_plan(
     found: &[Rect],
     planned: &[(String, usize, Rect)],
-    frames: &str,
+    within: &str,
     counts: &mut Option<String>,
 ) -> Vec<String> {
     const SHOWN: usize = 4;
+    let aside = if within.is_empty() { String::new() } else { format!(",{within},") };
     let missing: Vec<&(String, usize, Rect)> = planned.iter().filter(|(_, _, rect)| !found.contains(rect)).collect();
     let extra: Vec<&Rect> = found
         .iter()
@@ -508,7 +518,7 @@ fn compare_with_plan(
                 format!("finger of {owner}")
             };
             format!(
-                "the floorplan's {finger} in row {row}{frames} at {} is not an hv PMOS gate of the well",
+                "the floorplan's {finger} in row {row} at {}{aside} is not an hv PMOS gate of the well",
                 place(rect)
             )
         })
@@ -534,7 +544,7 @@ fn compare_with_plan(
     if findings.is_empty() {
         let of = |owner: &str| planned.iter().filter(|(name, _, _)| name == owner).count();
         *counts = Some(format!(
-            "{} of M1, {} of M2 and {} dummies, each where the design's floorplan places it{frames}",
+            "{} of M1, {} of M2 and {} dummies, each where the design's floorplan places it{within}",
             of("M1"),
             of("M2"),
             of(DUMMY)
@@ -729,7 +739,7 @@ pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> Gua
             Some(number) => pairs[number].push(*frame),
             None => report.findings.push(format!(
                 "no N-well with hv PMOS fingers lies where the design's floorplan places the fingers{}",
-                frame_text(frame)
+                frame_text(&[*frame])
             )),
         }
     }
@@ -745,8 +755,8 @@ pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> Gua
                 .iter()
                 .flat_map(|frame| placed_fingers(plan, frame))
                 .collect();
-            let frames: Vec<String> = pairs[number].iter().map(frame_text).collect();
-            findings.extend(compare_with_plan(&fingers[number], &placed, &frames.join(" and"), &mut planned));
+            let within = frame_text(&pairs[number]);
+            findings.extend(compare_with_plan(&fingers[number], &placed, &within, &mut planned));
         }
         let axis = axis_of(&fingers[number]);
         let rows = match axis {
