@@ -12,6 +12,7 @@ parser = argparse.ArgumentParser()
 parser.add_argument("gds")
 parser.add_argument("png")
 parser.add_argument("--width", type=int, default=800)
+parser.add_argument("--cell", help="cell to draw, by default the only top cell")
 arguments = parser.parse_args()
 
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -26,6 +27,21 @@ view.set_config("text-visible", "false")
 view.load_layout(arguments.gds, True)
 view.load_layer_props(layers)
 
+# CELL
+cellview = view.active_cellview()
+layout = cellview.layout()
+if arguments.cell:
+    cell = layout.cell(arguments.cell)
+    if cell is None:
+        sys.exit(f"draw_cell: {arguments.gds} has no cell named {arguments.cell}")
+else:
+    tops = [layout.cell(index) for index in layout.each_top_cell()]
+    if len(tops) != 1:
+        names = ", ".join(top.name for top in tops)
+        sys.exit(f"draw_cell: {arguments.gds} has {len(tops)} top cells ({names}), name one with --cell")
+    cell = tops[0]
+cellview.cell = cell
+
 # VISIBLE LAYERS
 iterator = view.begin_layers()
 while not iterator.at_end():
@@ -34,9 +50,14 @@ while not iterator.at_end():
     view.set_layer_properties(iterator, properties)
     iterator.next()
 
+# Every level of the hierarchy is drawn, and the picture takes the proportions of the cell's
+# bounding box, which covers its instances.
 view.max_hier()
-view.zoom_fit()
-box = view.box()
+box = cell.dbbox()
+if box.empty():
+    sys.exit(f"draw_cell: cell {cell.name} is empty")
+margin = 0.01 * max(box.width(), box.height())
+box = box.enlarged(margin, margin)
 height = round(arguments.width * box.height() / box.width())
-view.save_image(arguments.png, arguments.width, height)
+view.save_image_with_options(arguments.png, arguments.width, height, 0, 0, 0, box, False)
 print(f"wrote {arguments.png}, {arguments.width} x {height} pixels")
