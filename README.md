@@ -20,13 +20,13 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir and preamp_pair.cir, and the GDS and LEF of preamp_caps and preamp_pair under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs and tests/settle_bench.rs run the loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and each copy must fail the ring check, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
+`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir and preamp_pair.cir, and the GDS and LEF of preamp_caps and preamp_pair under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer. tests/loop_bench.rs and tests/settle_bench.rs run the loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and each copy must fail the ring check, and places the committed design's pair in a parent and checks it there. tests/hierarchy.rs writes cells that place other cells and reads them back flat, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
 
 | command | reads | writes |
 |---|---|---|
 | `sulgm netlist` | design file | build/spice/preamp.spice with the top cell and its cells, and each cell on its own, and prints Ci, Cf and Cc in fF and Rz in ohm. With --lvs FOLDER it also writes the LVS netlist CELL.cir of each drawn cell, with M, C and R element lines and without the dummies whose four nets are one |
 | `sulgm layout` | design file | the GDS and LEF of preamp_caps and preamp_pair, and prints each cell's size |
-| `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, and of the guard rings around every N-well with hv PMOS fingers. The n+ ring with its tie strips inside the well and the p+ ring outside it must each be a closed loop of Activ and Metal1 with contacts at most 1 um apart, and in preamp_pair every finger must sit where the floorplan puts it. Exit 1 on any failure and 2 when a file cannot be read |
+| `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, and of the guard rings around every N-well with hv PMOS fingers. The n+ ring with its tie strips inside the well and the p+ ring outside it must each be a closed loop of Activ and Metal1 with contacts at most 1 um apart, and in preamp_pair, and in each preamp_pair that the cell places, every finger must sit where the floorplan puts it. Exit 1 on any failure and 2 when a file cannot be read |
 | `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the cuts of each layer given, by default Vmim, Via4 and TopVia1, by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
@@ -42,6 +42,8 @@ make test
 | `make crossings` | the built netlists | runs every bench on the schematic at the four crossings of the operating ranges, outside CI, into build/crossings |
 
 `sulgm cuts` reads each enclosure from the kit's rule table for the KLayout deck. The upper-metal endcaps M2.c1 to M5.c1 have no key there, so our check leaves them to the kit's maximal deck.
+
+A cell may place other cells, moved but neither turned nor mirrored. Its GDS holds each distinct cell once, with a reference for each instance, and two different cells of one name are refused. Its LEF has the size of its whole bounding box, its own ports as pins, and the metal of its instances as obstructions. Both checks read a GDS flat in the frame of its top cell, the one cell that no other references, or of the cell that --cell names. They read placed cells turned by quarter turns or mirrored in place, and refuse other angles and magnification. The labels of placed cells are kept apart from the top cell's, since they name the placed cells' ports. The ring check names a net by them only where no label of the top cell names it.
 
 ## What it needs
 
