@@ -645,6 +645,13 @@ pub fn holds_fingers(layout: &FlatLayout) -> bool {
     !Parts::new(layout).fingers.is_empty()
 }
 
+/// The well that covers the most planned fingers, the first of equals, or none where no well covers one.
+fn most_covered(covered: &[usize]) -> Option<usize> {
+    (0..covered.len())
+        .filter(|&number| covered[number] > 0)
+        .max_by_key(|&number| (covered[number], std::cmp::Reverse(number)))
+}
+
 /// Where the layout holds the pair: the whole layout where it is the pair's own cell, and
 /// otherwise each placed instance of the pair's cell.
 pub fn pair_frames(layout: &FlatLayout) -> Vec<Placement> {
@@ -724,23 +731,26 @@ pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> Gua
 
     // Each placed pair belongs to the well with fingers that covers most of its planned fingers.
     let mut pairs: Vec<Vec<Placement>> = vec![Vec::new(); wells.len()];
-    for frame in frames.iter().filter(|_| plan.is_some()) {
-        let planned = placed_fingers(plan.expect("frames are kept only with a plan"), frame);
-        let covered = |number: usize| {
-            planned
-                .iter()
-                .filter(|(_, _, rect)| wells[number].covers(rect))
-                .count()
-        };
-        match (0..wells.len())
-            .filter(|&number| !fingers[number].is_empty() && covered(number) > 0)
-            .max_by_key(|&number| (covered(number), std::cmp::Reverse(number)))
-        {
-            Some(number) => pairs[number].push(*frame),
-            None => report.findings.push(format!(
-                "no N-well with hv PMOS fingers lies where the design's floorplan places the fingers{}",
-                frame_text(&[*frame])
-            )),
+    if let Some(plan) = plan {
+        for frame in &frames {
+            let planned = placed_fingers(plan, frame);
+            let covered: Vec<usize> = (0..wells.len())
+                .map(|number| {
+                    let inside = planned.iter().filter(|(_, _, rect)| wells[number].covers(rect));
+                    if fingers[number].is_empty() {
+                        0
+                    } else {
+                        inside.count()
+                    }
+                })
+                .collect();
+            match most_covered(&covered) {
+                Some(number) => pairs[number].push(*frame),
+                None => report.findings.push(format!(
+                    "no N-well with hv PMOS fingers lies where the design's floorplan places the fingers{}",
+                    frame_text(&[*frame])
+                )),
+            }
         }
     }
 
@@ -936,6 +946,16 @@ mod tests {
             enclose(&chain(CONTACT_PITCH + 5), &inside),
             Enclosure::Open(_, _)
         ));
+    }
+
+    #[test]
+    fn pair_goes_to_the_well_covering_most_fingers_in_either_order() {
+        assert_eq!(most_covered(&[3, 5]), Some(1));
+        assert_eq!(most_covered(&[5, 3]), Some(0));
+        assert_eq!(most_covered(&[4, 4]), Some(0));
+        assert_eq!(most_covered(&[0, 1]), Some(1));
+        assert_eq!(most_covered(&[0, 0]), None);
+        assert_eq!(most_covered(&[]), None);
     }
 
     #[test]
