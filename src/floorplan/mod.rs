@@ -1,5 +1,6 @@
 pub mod array;
 pub mod block;
+pub mod compensation;
 pub mod pair;
 pub mod row;
 pub mod ties;

@@ -45,6 +45,13 @@ pub const VMIM: Layer = Layer::new("Vmim", 129, 0);
 pub const TOPVIA1: Layer = Layer::new("TopVia1", 125, 0);
 pub const TOPMETAL1: Layer = Layer::new("TopMetal1", 126, 0);
 
+// RESISTOR LAYERS
+// The GDS reader keeps none of these, since no check of ours reads them.
+pub const NSD: Layer = Layer::new("nSD", 7, 0);
+pub const SALBLOCK: Layer = Layer::new("SalBlock", 28, 0);
+pub const EXTBLOCK: Layer = Layer::new("EXTBlock", 111, 0);
+pub const POLYRES: Layer = Layer::new("PolyRes", 128, 0);
+
 /// Every layer that the GDS reader keeps, lowest first.
 pub const ALL: [Layer; 19] = [
     ACTIV, GATPOLY, CONT, PSD, NWELL, THICKGATEOX, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, MIM, VMIM, TOPVIA1, TOPMETAL1,

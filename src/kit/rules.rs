@@ -39,6 +39,7 @@ pub const ACT_C_DIFFUSION_EXTENSION: i64 = 230;
 // HV DEVICES
 pub const GAT_A3_HV_NMOS_LENGTH: i64 = 450;
 pub const GAT_A4_HV_PMOS_LENGTH: i64 = 400;
+pub const GAT_B_SPACE: i64 = 180;
 pub const GAT_B1_HV_GATE_SPACE: i64 = 250;
 pub const GAT_C_END_CAP: i64 = 180;
 pub const GAT_D_ACTIV_SPACE: i64 = 70;
@@ -67,6 +68,7 @@ pub const RHI_E_EXTBLOCK_ENCLOSURE: i64 = 180;
 pub const RHI_F_SALBLOCK_LENGTH: i64 = 500;
 pub const SAL_B_SPACE: i64 = 420;
 pub const SAL_C_ENCLOSURE: i64 = 200;
+pub const SAL_D_UNRELATED_SPACE: i64 = 200;
 pub const EXTB_C_PSD_SPACE: i64 = 310;
 
 // CONTACTS

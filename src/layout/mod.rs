@@ -1,4 +1,5 @@
 pub mod array;
+pub mod compensation;
 pub mod gds;
 pub mod geometry;
 pub mod lef;
