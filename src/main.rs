@@ -10,8 +10,10 @@ use clap::{Parser, Subcommand};
 use sulgm::check::cuts::{self, RuleTable};
 use sulgm::check::{gds_read, rings};
 use sulgm::design::Design;
+use sulgm::kit;
 use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::floorplan::array as floorplan_array;
+use sulgm::floorplan::compensation as floorplan_compensation;
 use sulgm::floorplan::pair::PairPlan;
 use sulgm::layout::{array, gds, lef, pair};
 use sulgm::netlist;
@@ -137,7 +139,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             create_folder(&lvs)?;
             for (cell, text) in [
                 (netlist::TOP_CELL, whole),
-                (netlist::OPAMP_CELL, netlist::opamp_subcircuit(&design)),
+                (netlist::OPAMP_CELL, netlist::opamp_subcircuit(&design).map_err(|error| error.to_string())?),
                 (netlist::PAIR_CELL, netlist::pair_subcircuit(&design)),
                 (floorplan_array::CELL_NAME, caps),
                 (netlist::PSEUDO_CELL, netlist::pseudo_subcircuit(&design)),
@@ -158,7 +160,13 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             println!("cf_ff = {:.3}", caps.cf_ff());
             println!("ci_over_cf = {:.3}", caps.ci_ff() / caps.cf_ff());
             println!("cc_ff = {:.3}", compensation.cc_units as f64 * caps.unit_capacitance_ff());
-            println!("rz_ohm = {:.1}", compensation.rz_ohm());
+            // The drawn Rz, whose every segment brings its own two heads.
+            let segments = floorplan_compensation::segment_lengths(&design).map_err(|error| error.to_string())?;
+            let rz_ohm: f64 = segments
+                .iter()
+                .map(|length| kit::rhigh_resistance_ohm(compensation.rz_width_um, *length as f64 / 1000.0))
+                .sum();
+            println!("rz_ohm = {rz_ohm:.1}");
             Ok(ExitCode::SUCCESS)
         }
         Command::Layout {

@@ -60,13 +60,25 @@ fn reported_compensation_matches_ngspice() {
     let opamp = std::fs::read_to_string(folder.join("preamp_opamp.spice")).unwrap();
 
     // RZ ALONE AT DC, CC UNITS IN PARALLEL AT 10 KHZ
-    let resistor = opamp.lines().find(|line| line.starts_with("XRZ STAGE1 ZERO VSS ")).expect("an Rz line");
+    // A folded Rz is one line for each segment, in series from STAGE1 to ZERO.
+    let segments: Vec<&str> = opamp.lines().filter(|line| line.starts_with("XRZ")).collect();
+    assert!(!segments.is_empty(), "no Rz line in\n{opamp}");
     let units: Vec<&str> = opamp.lines().filter(|line| line.starts_with("XCC")).collect();
     assert!(!units.is_empty(), "no Cc unit in\n{opamp}");
     let mut deck = String::from("* Rz and Cc of the op-amp\n\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n");
     deck.push_str("Vrz rz 0 dc 1\n");
-    deck.push_str(&resistor.replacen("XRZ STAGE1 ZERO VSS ", "XRZ rz 0 0 ", 1));
-    deck.push_str("\nVcc cc 0 dc 0 ac 1\n");
+    for segment in &segments {
+        let lifted: Vec<&str> = segment
+            .split_whitespace()
+            .map(|field| match field {
+                "STAGE1" => "rz",
+                "ZERO" | "VSS" => "0",
+                other => other,
+            })
+            .collect();
+        deck.push_str(&format!("{}\n", lifted.join(" ")));
+    }
+    deck.push_str("Vcc cc 0 dc 0 ac 1\n");
     for unit in &units {
         let (name, rest) = unit.split_once(" ZERO OUT ").expect("a Cc unit between ZERO and OUT");
         deck.push_str(&format!("{name} cc 0 {rest}\n"));

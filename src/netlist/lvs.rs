@@ -1,10 +1,11 @@
 use std::fmt::{self, Write};
 
-use super::{round_um, CAPS_PORTS, PAIR_CELL, PAIR_PORTS, WRITTEN_BY};
+use super::{opamp_transistors, round_um, CAPS_PORTS, OPAMP_CELL, OPAMP_PORTS, PAIR_CELL, PAIR_PORTS, WRITTEN_BY};
 use crate::design::{CapArray, Design};
 use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME};
+use crate::floorplan::compensation::{self, CompensationError, GROUND_NET, OUT, ZERO};
 use crate::floorplan::pair::{Device as PairDevice, PairError, PairPlan, TAIL};
-use crate::kit::{HV_PMOS, MIM_DEVICE};
+use crate::kit::{HIGH_RESISTOR, HV_PMOS, MIM_DEVICE};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
@@ -113,6 +114,7 @@ impl Device {
 pub enum LvsError {
     Layout(LayoutError),
     Pair(PairError),
+    Compensation(CompensationError),
     Name {
         name: String,
         letter: char,
@@ -133,6 +135,7 @@ impl fmt::Display for LvsError {
         match self {
             LvsError::Layout(error) => write!(formatter, "{error}"),
             LvsError::Pair(error) => write!(formatter, "{error}"),
+            LvsError::Compensation(error) => write!(formatter, "{error}"),
             LvsError::Name { name, letter } => write!(
                 formatter,
                 "LVS device {name} must begin with {letter}, the element letter from which the kit's deck builds it"
@@ -160,6 +163,12 @@ impl From<LayoutError> for LvsError {
     }
 }
 
+impl From<CompensationError> for LvsError {
+    fn from(error: CompensationError) -> LvsError {
+        LvsError::Compensation(error)
+    }
+}
+
 // WRITER
 /// One cell for the kit's KLayout LVS, from the cell's devices and the dummies that its
 /// floorplan keeps. Every line is an element line, because the deck reads an X line as a call
@@ -171,11 +180,30 @@ pub fn subcircuit(
     devices: &[Device],
     dummies: &[Device],
 ) -> Result<String, LvsError> {
+    subcircuit_with_cells(cell, ports, title, &[], devices, dummies)
+}
+
+/// The same with calls of cells of our own, which the deck matches with the subcircuits of the
+/// same name in the file.
+pub fn subcircuit_with_cells(
+    cell: &str,
+    ports: &[&str],
+    title: &str,
+    calls: &[String],
+    devices: &[Device],
+    dummies: &[Device],
+) -> Result<String, LvsError> {
     let mut text = String::new();
     writeln!(text, "* {title}, for the kit's KLayout LVS").unwrap();
     writeln!(text, "{WRITTEN_BY}").unwrap();
     writeln!(text).unwrap();
     writeln!(text, ".subckt {cell} {}", ports.join(" ")).unwrap();
+    if !calls.is_empty() {
+        writeln!(text, "* CELLS").unwrap();
+        for call in calls {
+            writeln!(text, "{call}").unwrap();
+        }
+    }
     for (heading, group) in [("DEVICES", devices), ("DUMMIES", dummies)] {
         if group.is_empty() {
             continue;
@@ -240,12 +268,64 @@ pub fn pair_subcircuit(design: &Design, kept_dummies: &[Device]) -> Result<Strin
     )
 }
 
+// OP-AMP
+/// Rz as one R line for each drawn segment in series, with its body on VSS, and each Cc unit as
+/// a C line with its top plate on ZERO.
+pub fn compensation_devices(design: &Design) -> Result<Vec<Device>, LvsError> {
+    let lengths = compensation::segment_lengths(design)?;
+    let count = lengths.len();
+    let mut devices: Vec<Device> = lengths
+        .iter()
+        .enumerate()
+        .map(|(index, length)| {
+            let (near, far) = (compensation::node(index, count), compensation::node(index + 1, count));
+            Device::resistor(
+                &format!("R{}", index + 1),
+                [&near, &far, GROUND_NET],
+                HIGH_RESISTOR,
+                design.compensation.rz_width_um,
+                *length as f64 / 1000.0,
+            )
+        })
+        .collect();
+    let side = design.caps.unit_side_um;
+    devices.extend((1..=design.compensation.cc_units).map(|index| Device::mim(&format!("CC{index}"), ZERO, OUT, side)));
+    Ok(devices)
+}
+
+/// The op-amp's devices outside the pair. Each row-end dummy of its MOS rows has all four
+/// terminals on one net (VSS in the NMOS rows, VDD in the bias row), so none is kept.
+pub fn opamp_devices(design: &Design) -> Result<Vec<Device>, LvsError> {
+    let mut devices: Vec<Device> = opamp_transistors(design)
+        .into_iter()
+        .map(|(name, nets, model, device)| Device::mos(name, nets, model, device.width_um(), device.length_um))
+        .collect();
+    devices.extend(compensation_devices(design)?);
+    Ok(devices)
+}
+
+/// preamp_pair, then preamp_opamp, which calls it.
+pub fn opamp_subcircuit(design: &Design) -> Result<String, LvsError> {
+    let pair = pair_subcircuit(design, &pair_dummies(design)?)?;
+    let calls = [format!("XPAIR {} {PAIR_CELL}", PAIR_PORTS.join(" "))];
+    let opamp = subcircuit_with_cells(
+        OPAMP_CELL,
+        &OPAMP_PORTS,
+        "two-stage Miller op-amp with nulling resistor",
+        &calls,
+        &opamp_devices(design)?,
+        &[],
+    )?;
+    Ok(format!("{pair}\n{opamp}"))
+}
+
 // CELLS WITH A LAYOUT
 /// The LVS netlist of every cell that has a layout.
 pub fn netlists(design: &Design) -> Result<Vec<(&'static str, String)>, LvsError> {
     Ok(vec![
         (CELL_NAME, caps_subcircuit(&design.caps)?),
         (PAIR_CELL, pair_subcircuit(design, &pair_dummies(design)?)?),
+        (OPAMP_CELL, opamp_subcircuit(design)?),
     ])
 }
 
@@ -366,6 +446,74 @@ mod tests {
         let resistor = Device::resistor("RZ", ["STAGE1", "ZERO", "VSS"], HIGH_RESISTOR, 1.0, 46.175);
         let text = subcircuit("cell", &["STAGE1", "ZERO", "VSS"], "one resistor", &[resistor], &[]).unwrap();
         assert!(text.contains("\nRZ STAGE1 ZERO VSS rhigh w=1u l=46.175u\n"), "{text}");
+    }
+
+    fn sized(length_um: f64) -> Design {
+        let mut design = example();
+        design.caps.unit_side_um = 6.0;
+        design.compensation.cc_units = 9;
+        design.compensation.rz_length_um = length_um;
+        design
+    }
+
+    #[test]
+    fn opamp_calls_the_pair_and_lists_its_own_devices() {
+        let text = opamp_subcircuit(&sized(40.0)).unwrap();
+        let pair = text.find(".subckt preamp_pair INM VREF MIRROR STAGE1 TAIL VSS\n").unwrap();
+        let opamp = text.find(".subckt preamp_opamp VDD VSS VREF INM OUT IBIAS\n").unwrap();
+        assert!(pair < opamp, "{text}");
+        assert!(text.contains("\nXPAIR INM VREF MIRROR STAGE1 TAIL VSS preamp_pair\n"), "{text}");
+        for line in [
+            "M3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=20u l=8u",
+            "M4 STAGE1 MIRROR VSS VSS sg13_hv_nmos w=20u l=8u",
+            "M5 TAIL IBIAS VDD VDD sg13_hv_pmos w=200u l=4u",
+            "M6 OUT STAGE1 VSS VSS sg13_hv_nmos w=40u l=1u",
+            "M7 OUT IBIAS VDD VDD sg13_hv_pmos w=150u l=4u",
+            "M8 IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=4u",
+            "R1 STAGE1 ZERO VSS rhigh w=1u l=40u",
+            "CC1 ZERO OUT cap_cmim w=6u l=6u",
+            "CC9 ZERO OUT cap_cmim w=6u l=6u",
+        ] {
+            assert!(text.contains(&format!("\n{line}\n")), "{line}\n{text}");
+        }
+        assert_eq!(lines_starting(&text, "M").len(), 2 + 6, "{text}");
+        assert_eq!(lines_starting(&text, "CC").len(), 9, "{text}");
+        assert_eq!(lines_starting(&text, "X").len(), 1, "{text}");
+        assert!(!text.contains(" ng="), "{text}");
+        assert!(text.ends_with(".ends preamp_opamp\n"));
+    }
+
+    #[test]
+    fn folded_rz_is_r_lines_in_series_with_their_body() {
+        let text = opamp_subcircuit(&sized(82.605)).unwrap();
+        let resistors = lines_starting(&text, "R");
+        assert_eq!(
+            resistors,
+            [
+                "R1 STAGE1 RZ1 VSS rhigh w=1u l=41.305u",
+                "R2 RZ1 ZERO VSS rhigh w=1u l=41.3u"
+            ]
+        );
+        let total: i64 = resistors
+            .iter()
+            .map(|line| {
+                assert_eq!(line.split_whitespace().count(), 7, "{line}");
+                let field = line.split_whitespace().find(|field| field.starts_with("l=")).unwrap();
+                let um: f64 = field.trim_start_matches("l=").trim_end_matches('u').parse().unwrap();
+                (um * 1000.0).round() as i64
+            })
+            .sum();
+        assert_eq!(total, 82_605);
+        assert_eq!(lines_starting(&text, "R1 ")[0].split_whitespace().nth(3), Some("VSS"));
+    }
+
+    #[test]
+    fn opamp_is_among_the_cells_with_a_layout() {
+        let names: Vec<&str> = netlists(&sized(82.605)).unwrap().into_iter().map(|(name, _)| name).collect();
+        assert_eq!(names, ["preamp_caps", "preamp_pair", "preamp_opamp"]);
+        let mut empty = sized(82.605);
+        empty.compensation.cc_units = 0;
+        assert_eq!(netlists(&empty), Err(LvsError::Compensation(CompensationError::NoUnits)));
     }
 
     #[test]

@@ -1,9 +1,10 @@
 pub mod lvs;
 
-use std::fmt::Write;
+use std::fmt::{self, Write};
 
 use crate::design::{CapArray, Design, Mos};
 use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET};
+use crate::floorplan::compensation::{self, CompensationError, OUT, ZERO};
 use crate::floorplan::pair::{Device as PairDevice, TAIL};
 use crate::kit::{HIGH_RESISTOR, HV_NMOS, HV_PMOS, MIM_DEVICE};
 
@@ -19,6 +20,49 @@ pub const PSEUDO_PORTS: [&str; 5] = ["INM", "OUT", "RST", "VDD", "VSS"];
 pub const PAIR_PORTS: [&str; 6] = crate::floorplan::pair::PORTS;
 
 const WRITTEN_BY: &str = "* written by sulgm netlist from the design file";
+
+#[derive(Debug, PartialEq)]
+pub enum NetlistError {
+    Layout(LayoutError),
+    Compensation(CompensationError),
+}
+
+impl fmt::Display for NetlistError {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            NetlistError::Layout(error) => write!(formatter, "{error}"),
+            NetlistError::Compensation(error) => write!(formatter, "{error}"),
+        }
+    }
+}
+
+impl std::error::Error for NetlistError {}
+
+impl From<LayoutError> for NetlistError {
+    fn from(error: LayoutError) -> NetlistError {
+        NetlistError::Layout(error)
+    }
+}
+
+impl From<CompensationError> for NetlistError {
+    fn from(error: CompensationError) -> NetlistError {
+        NetlistError::Compensation(error)
+    }
+}
+
+/// The op-amp's transistors outside the pair, each with its name, its nets D G S B and its model,
+/// for both netlists of the op-amp.
+pub fn opamp_transistors(design: &Design) -> [(&'static str, [&'static str; 4], &'static str, Mos); 6] {
+    let devices = &design.devices;
+    [
+        ("M3", ["MIRROR", "MIRROR", "VSS", "VSS"], HV_NMOS, devices.m3),
+        ("M4", ["STAGE1", "MIRROR", "VSS", "VSS"], HV_NMOS, devices.m3),
+        ("M5", ["TAIL", "IBIAS", "VDD", "VDD"], HV_PMOS, devices.m5),
+        ("M6", ["OUT", "STAGE1", "VSS", "VSS"], HV_NMOS, devices.m6),
+        ("M7", ["OUT", "IBIAS", "VDD", "VDD"], HV_PMOS, devices.m7),
+        ("M8", ["IBIAS", "IBIAS", "VDD", "VDD"], HV_PMOS, devices.m8),
+    ]
+}
 
 fn mos_line(name: &str, terminals: [&str; 4], model: &str, device: &Mos) -> String {
     format!(
@@ -37,10 +81,14 @@ fn round_um(value: f64) -> f64 {
 
 /// The two-stage Miller op-amp. INM drives M1, whose drain carries the diode M3, so INM is the
 /// inverting input through the inverting second stage.
-pub fn opamp_subcircuit(design: &Design) -> String {
-    let devices = &design.devices;
-    let compensation = &design.compensation;
-    let side = format!("{}u", design.caps.unit_side_um);
+pub fn opamp_subcircuit(design: &Design) -> Result<String, CompensationError> {
+    let transistor = |name: &str| {
+        let (_, nets, model, device) = opamp_transistors(design)
+            .into_iter()
+            .find(|(own, ..)| *own == name)
+            .expect("every op-amp transistor has a row");
+        mos_line(&format!("X{name}"), nets, model, &device)
+    };
     let mut text = String::new();
     writeln!(text, "* two-stage Miller op-amp with nulling resistor").unwrap();
     writeln!(text, "{WRITTEN_BY}").unwrap();
@@ -49,26 +97,51 @@ pub fn opamp_subcircuit(design: &Design) -> String {
     writeln!(text, "* INPUT PAIR").unwrap();
     writeln!(text, "XPAIR {} {PAIR_CELL}", PAIR_PORTS.join(" ")).unwrap();
     writeln!(text, "* MIRROR LOAD").unwrap();
-    writeln!(text, "{}", mos_line("XM3", ["MIRROR", "MIRROR", "VSS", "VSS"], HV_NMOS, &devices.m3)).unwrap();
-    writeln!(text, "{}", mos_line("XM4", ["STAGE1", "MIRROR", "VSS", "VSS"], HV_NMOS, &devices.m3)).unwrap();
+    for name in ["M3", "M4"] {
+        writeln!(text, "{}", transistor(name)).unwrap();
+    }
     writeln!(text, "* BIAS FAMILY").unwrap();
-    writeln!(text, "{}", mos_line("XM8", ["IBIAS", "IBIAS", "VDD", "VDD"], HV_PMOS, &devices.m8)).unwrap();
-    writeln!(text, "{}", mos_line("XM5", ["TAIL", "IBIAS", "VDD", "VDD"], HV_PMOS, &devices.m5)).unwrap();
-    writeln!(text, "{}", mos_line("XM7", ["OUT", "IBIAS", "VDD", "VDD"], HV_PMOS, &devices.m7)).unwrap();
+    for name in ["M8", "M5", "M7"] {
+        writeln!(text, "{}", transistor(name)).unwrap();
+    }
     writeln!(text, "* SECOND STAGE").unwrap();
-    writeln!(text, "{}", mos_line("XM6", ["OUT", "STAGE1", "VSS", "VSS"], HV_NMOS, &devices.m6)).unwrap();
+    writeln!(text, "{}", transistor("M6")).unwrap();
     writeln!(text, "* COMPENSATION, BOTTOM PLATES ON OUT").unwrap();
-    writeln!(
-        text,
-        "XRZ STAGE1 ZERO VSS {HIGH_RESISTOR} w={}u l={}u",
-        compensation.rz_width_um, compensation.rz_length_um
-    )
-    .unwrap();
-    for index in 1..=compensation.cc_units {
-        writeln!(text, "XCC{index} ZERO OUT {MIM_DEVICE} w={side} l={side}").unwrap();
+    for line in compensation_lines(design)? {
+        writeln!(text, "{line}").unwrap();
     }
     writeln!(text, ".ends {OPAMP_CELL}").unwrap();
-    text
+    Ok(text)
+}
+
+/// Rz and Cc as the block draws them. A folded Rz is one rhigh for each segment in series from
+/// STAGE1 to ZERO, because each segment brings its own two heads. A straight Rz is one XRZ.
+pub fn compensation_lines(design: &Design) -> Result<Vec<String>, CompensationError> {
+    let lengths = compensation::segment_lengths(design)?;
+    let count = lengths.len();
+    let width = design.compensation.rz_width_um;
+    let mut lines: Vec<String> = lengths
+        .iter()
+        .enumerate()
+        .map(|(index, length)| {
+            let name = if count == 1 {
+                "XRZ".to_string()
+            } else {
+                format!("XRZ{}", index + 1)
+            };
+            format!(
+                "{name} {} {} VSS {HIGH_RESISTOR} w={width}u l={}u",
+                compensation::node(index, count),
+                compensation::node(index + 1, count),
+                round_um(*length as f64 / 1000.0)
+            )
+        })
+        .collect();
+    let side = design.caps.unit_side_um;
+    for index in 1..=design.compensation.cc_units {
+        lines.push(format!("XCC{index} {ZERO} {OUT} {MIM_DEVICE} w={side}u l={side}u"));
+    }
+    Ok(lines)
 }
 
 /// M1 and M2 in their N-well on the common source. VSS is the p+ ring around the well, which
@@ -138,10 +211,10 @@ pub fn top_subcircuit() -> String {
 }
 
 /// The whole block in one file: the top cell and the three cells below it.
-pub fn preamp_netlist(design: &Design) -> Result<String, LayoutError> {
+pub fn preamp_netlist(design: &Design) -> Result<String, NetlistError> {
     Ok([
         top_subcircuit(),
-        opamp_subcircuit(design),
+        opamp_subcircuit(design)?,
         pair_subcircuit(design),
         caps_subcircuit(&design.caps)?,
         pseudo_subcircuit(design),
@@ -194,7 +267,7 @@ mod tests {
 
     #[test]
     fn opamp_has_every_device_once() {
-        let text = opamp_subcircuit(&example());
+        let text = opamp_subcircuit(&example()).unwrap();
         assert!(text.contains(".subckt preamp_opamp VDD VSS VREF INM OUT IBIAS\n"));
         assert!(text.contains("XPAIR INM VREF MIRROR STAGE1 TAIL VSS preamp_pair\n"));
         assert!(text.contains("XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=20u l=8u ng=2\n"));
@@ -207,6 +280,56 @@ mod tests {
         assert!(text.contains("XCC3 ZERO OUT cap_cmim w=13.6u l=13.6u\n"));
         assert_eq!(instances(&text, "XM").len(), 6);
         assert!(!text.contains(" m="));
+    }
+
+    fn folded(length_um: f64) -> Design {
+        let mut design = example();
+        design.caps.unit_side_um = 6.0;
+        design.compensation.cc_units = 9;
+        design.compensation.rz_length_um = length_um;
+        design
+    }
+
+    /// Lengths in nm of the rhigh lines of a netlist, read back from their l= fields.
+    fn resistor_lengths_nm(text: &str) -> Vec<i64> {
+        instances(text, "XRZ")
+            .iter()
+            .map(|line| {
+                let field = line.split_whitespace().find(|field| field.starts_with("l=")).unwrap();
+                let um: f64 = field.trim_start_matches("l=").trim_end_matches('u').parse().unwrap();
+                (um * 1000.0).round() as i64
+            })
+            .collect()
+    }
+
+    #[test]
+    fn straight_rz_stays_one_instance() {
+        let text = opamp_subcircuit(&folded(40.0)).unwrap();
+        assert!(text.contains("\nXRZ STAGE1 ZERO VSS rhigh w=1u l=40u\n"), "{text}");
+        assert_eq!(instances(&text, "XRZ").len(), 1);
+        assert!(text.contains("\nXCC9 ZERO OUT cap_cmim w=6u l=6u\n"), "{text}");
+    }
+
+    #[test]
+    fn folded_rz_is_one_instance_per_segment_in_series() {
+        let text = opamp_subcircuit(&folded(82.605)).unwrap();
+        assert!(text.contains("\nXRZ1 STAGE1 RZ1 VSS rhigh w=1u l=41.305u\n"), "{text}");
+        assert!(text.contains("\nXRZ2 RZ1 ZERO VSS rhigh w=1u l=41.3u\n"), "{text}");
+        assert_eq!(resistor_lengths_nm(&text), [41_305, 41_300]);
+        let text = opamp_subcircuit(&folded(150.005)).unwrap();
+        assert!(text.contains("\nXRZ1 STAGE1 RZ1 VSS rhigh w=1u l=50.005u\n"), "{text}");
+        assert!(text.contains("\nXRZ2 RZ1 RZ2 VSS rhigh w=1u l=50u\n"), "{text}");
+        assert!(text.contains("\nXRZ3 RZ2 ZERO VSS rhigh w=1u l=50u\n"), "{text}");
+        assert_eq!(resistor_lengths_nm(&text).iter().sum::<i64>(), 150_005);
+        assert!(!text.contains(" m="));
+    }
+
+    #[test]
+    fn compensation_that_cannot_be_drawn_is_refused() {
+        let mut design = folded(82.605);
+        design.compensation.cc_units = 0;
+        assert_eq!(opamp_subcircuit(&design), Err(CompensationError::NoUnits));
+        assert!(preamp_netlist(&design).is_err());
     }
 
     #[test]
