@@ -6,6 +6,7 @@ use crate::floorplan::block::Terminal;
 use crate::kit::layers::{METAL3, METAL4};
 use crate::kit::rules;
 use crate::layout::geometry::Rect;
+use crate::layout::mim::unit_pad;
 
 pub const STAGE1: &str = "STAGE1";
 pub const ZERO: &str = "ZERO";
@@ -578,10 +579,18 @@ impl CompensationPlan {
         let island = zero.landing.union(&frame.top_via.grow(rules::TV1_C_METAL5_ENCLOSURE));
         let (via_x, via_y) = frame.top_via.centre();
         let unit_x = Frame::unit_centre(frame.joined_unit, side);
-        let unit_y = enclosure + side / 2;
+        let (corner_x, corner_y) = unit_corners[frame.joined_unit];
+        let pad = unit_pad(corner_x, corner_y, side);
         let half = TOP_WIDTH / 2;
         let bar = Rect::new(via_x.min(unit_x) - half, via_y - half, via_x.max(unit_x) + half, via_y + half);
-        let drop = Rect::new(unit_x - half, unit_y, unit_x + half, bar.y1);
+        // The drop covers the pad's width under the bar, since the bar's lower edge would
+        // otherwise face the pad's upper edge across a notch narrower than TM1.b.
+        let drop = Rect::new(
+            (unit_x - half).min(bar.x0.max(pad.x0)),
+            pad.centre().1,
+            (unit_x + half).max(bar.x1.min(pad.x1)),
+            bar.y1,
+        );
 
         // TERMINALS
         let stage1_pin = Rect::new(frame.stage1_x0, frame.height - TERMINAL_SIDE, frame.stage1_x0 + TERMINAL_SIDE, frame.height);

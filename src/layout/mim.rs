@@ -24,6 +24,18 @@ pub fn cut_row(low: i64, high: i64, enclosure: i64) -> Vec<i64> {
     (0..count).map(|index| first + index * CUT_PITCH).collect()
 }
 
+/// The TopMetal1 pad over the Vmim cuts of a unit whose MIM lower-left corner is at (x, y).
+pub fn unit_pad(x: i64, y: i64, side: i64) -> Rect {
+    let columns = cut_row(x, x + side, rules::MIM_D_VIA_ENCLOSURE);
+    let rows = cut_row(y, y + side, rules::MIM_D_VIA_ENCLOSURE);
+    let (first_x, last_x) = (columns[0], columns[columns.len() - 1] + rules::TV1_A_SIZE);
+    let (first_y, last_y) = (rows[0], rows[rows.len() - 1] + rules::TV1_A_SIZE);
+    let enclosed = Rect::new(first_x, first_y, last_x, last_y).grow(rules::TV1_D_TOPMETAL1_ENCLOSURE);
+    let (centre_x, centre_y) = enclosed.centre();
+    let pad_side = enclosed.width().max(rules::TM1_A_WIDTH);
+    Rect::centred(centre_x, centre_y, pad_side, pad_side)
+}
+
 /// Draws a unit with its MIM lower-left corner at (x, y). The caller names the nets.
 pub fn draw_unit(cell: &mut Cell, x: i64, y: i64, side: i64, top_net: &str, bottom_net: &str) -> MimUnit {
     let mim = Rect::square(x, y, side);
@@ -37,12 +49,7 @@ pub fn draw_unit(cell: &mut Cell, x: i64, y: i64, side: i64, top_net: &str, bott
         }
     }
 
-    let (first_x, last_x) = (columns[0], columns[columns.len() - 1] + rules::TV1_A_SIZE);
-    let (first_y, last_y) = (rows[0], rows[rows.len() - 1] + rules::TV1_A_SIZE);
-    let enclosed = Rect::new(first_x, first_y, last_x, last_y).grow(rules::TV1_D_TOPMETAL1_ENCLOSURE);
-    let (centre_x, centre_y) = enclosed.centre();
-    let pad_side = enclosed.width().max(rules::TM1_A_WIDTH);
-    let pad = Rect::centred(centre_x, centre_y, pad_side, pad_side);
+    let pad = unit_pad(x, y, side);
     cell.add(TOPMETAL1, pad, top_net);
 
     let plate = mim.grow(rules::MIM_C_METAL5_ENCLOSURE);
