@@ -82,6 +82,7 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 - doc/device_tables.md, the device tables, the EKV fit, the flicker noise, the input-pair comparison and the worked example.
 - doc/design_review.rst, the findings of the plan's review and the tests that cover them.
 - doc/input_pair.md, the input pair cell, its floorplan, picture, check results, area and extracted capacitance.
+- doc/compensation_block.md, the Cc and Rz block of the op-amp, its terminals, size, netlists and check results.
 - doc/hand_sizing.md, the hand calculation of the first design file, the predictions and the bench figures on the schematic.
 - doc/sizing.md, the optimiser, its margins and search, the sized design predicted and measured, the area model, and the benchmark.
 - doc/loop_model.md, the four-node loop model, the loop bench and their figures.
