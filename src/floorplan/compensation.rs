@@ -7,6 +7,7 @@ use crate::kit::layers::{METAL3, METAL4};
 use crate::kit::rules;
 use crate::layout::geometry::Rect;
 use crate::layout::mim::unit_pad;
+use crate::layout::mos::cut_positions;
 
 pub const STAGE1: &str = "STAGE1";
 pub const ZERO: &str = "ZERO";
@@ -447,7 +448,9 @@ impl CompensationPlan {
         let enclosure = rules::MIM_C_METAL5_ENCLOSURE;
 
         // CC ROW
-        let unit_corners: Vec<(i64, i64)> = (0..units).map(|unit| (enclosure + site_origin(unit, side), enclosure)).collect();
+        let unit_corners: Vec<(i64, i64)> = (0..units)
+            .map(|unit| (enclosure + site_origin(unit, side), enclosure))
+            .collect();
         let plane = Rect::new(0, 0, frame.width, frame.plane_top);
 
         // SEGMENTS
@@ -536,7 +539,7 @@ impl CompensationPlan {
             tie_implant.y1 - TIE_IMPLANT,
         );
         let inset = rules::CNT_C_ACTIV_ENCLOSURE;
-        let tie_contacts = crate::layout::mos::cut_positions(tie.x0 + inset, tie.x1 - inset, rules::CNT_A_SIZE, rules::CNT_B_SPACE)
+        let tie_contacts = cut_positions(tie.x0 + inset, tie.x1 - inset, rules::CNT_A_SIZE, rules::CNT_B_SPACE)
             .into_iter()
             .map(|x| Rect::square(x, tie.y0 + inset, rules::CNT_A_SIZE))
             .collect();
@@ -544,7 +547,7 @@ impl CompensationPlan {
         // STACKS
         let cuts = |low: i64, high: i64| {
             let endcap = rules::VN_C1_ENDCAP;
-            crate::layout::mos::cut_positions(low + endcap, high - endcap, rules::VN_A_SIZE, rules::VN_B_SPACE)
+            cut_positions(low + endcap, high - endcap, rules::VN_A_SIZE, rules::VN_B_SPACE)
         };
         let near = &segments[0].west;
         let (near_y0, near_y1) = stretched(near.pad.y0, near.pad.y1, LANDING);
@@ -593,7 +596,12 @@ impl CompensationPlan {
         );
 
         // TERMINALS
-        let stage1_pin = Rect::new(frame.stage1_x0, frame.height - TERMINAL_SIDE, frame.stage1_x0 + TERMINAL_SIDE, frame.height);
+        let stage1_pin = Rect::new(
+            frame.stage1_x0,
+            frame.height - TERMINAL_SIDE,
+            frame.stage1_x0 + TERMINAL_SIDE,
+            frame.height,
+        );
         let ground_pin = Rect::new(frame.width - TERMINAL_SIDE, 0, frame.width, TERMINAL_SIDE);
         let out_pin = Rect::new(0, 0, TERMINAL_SIDE, TERMINAL_SIDE);
         let terminals = vec![

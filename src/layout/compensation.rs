@@ -238,10 +238,11 @@ mod tests {
                 let rect = terminal.rect;
                 assert!(rect.width() >= 1_000 && rect.height() >= 1_000, "{terminal:?}");
                 assert!(rect.y0 == bounds.y0 || rect.y1 == bounds.y1, "{terminal:?}");
-                let own = cell
-                    .shapes
-                    .iter()
-                    .any(|shape| shape.layer == terminal.layer && shape.net.as_deref() == Some(&terminal.net) && shape.rect.contains(&rect));
+                let own = cell.shapes.iter().any(|shape| {
+                    shape.layer == terminal.layer
+                        && shape.net.as_deref() == Some(&terminal.net)
+                        && shape.rect.contains(&rect)
+                });
                 assert!(own, "{terminal:?} is drawn on no shape of its net");
                 let room = rect.grow(TERMINAL_CLEARANCE);
                 for shape in cell.shapes.iter().filter(|shape| shape.layer == terminal.layer) {
@@ -278,7 +279,8 @@ mod tests {
             assert_eq!(on(POLYRES), plan.segments.iter().map(|segment| segment.body).collect::<Vec<_>>());
             for segment in &plan.segments {
                 for layer in [PSD, NSD, EXTBLOCK] {
-                    assert!(on(layer).iter().any(|rect| rect.contains(&segment.poly.grow(rules::RHI_C_IMPLANT_ENCLOSURE))));
+                    let needed = segment.poly.grow(rules::RHI_C_IMPLANT_ENCLOSURE);
+                    assert!(on(layer).iter().any(|rect| rect.contains(&needed)), "{}", layer.name);
                 }
                 let salblock = segment.salblock;
                 assert_eq!((salblock.x0, salblock.x1), (segment.body.x0, segment.body.x1));
@@ -318,7 +320,8 @@ mod tests {
     fn top_metal_keeps_its_space_from_the_mim_where_it_does_not_cover_it() {
         for design in sweep() {
             let (cell, _) = draw_compensation(&design).unwrap();
-            let mims: Vec<Rect> = cell.shapes.iter().filter(|shape| shape.layer == MIM).map(|shape| shape.rect).collect();
+            let mims: Vec<Rect> =
+                cell.shapes.iter().filter(|shape| shape.layer == MIM).map(|shape| shape.rect).collect();
             for shape in cell.shapes.iter().filter(|shape| shape.layer == TOPMETAL1) {
                 assert!(shape.rect.width() >= TOP_WIDTH && shape.rect.height() >= TOP_WIDTH, "{shape:?}");
                 for mim in &mims {
