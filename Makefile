@@ -20,9 +20,10 @@ all: views
 NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_pair.spice build/spice/preamp_caps.spice \
     build/spice/preamp_pseudo.spice
 
-LVS_CELLS := preamp_caps preamp_pair
+LVS_CELLS := preamp_caps preamp_pair preamp_opamp
 LVS_NETLISTS := $(patsubst %,build/lvs/%.cir,$(LVS_CELLS))
-LAYOUTS := build/gds/preamp_caps.gds build/lef/preamp_caps.lef build/gds/preamp_pair.gds build/lef/preamp_pair.lef
+LAYOUTS := build/gds/preamp_caps.gds build/lef/preamp_caps.lef build/gds/preamp_pair.gds build/lef/preamp_pair.lef \
+    build/gds/preamp_opamp.gds build/lef/preamp_opamp.lef
 
 views: $(NETLISTS) $(LVS_NETLISTS) $(LAYOUTS)
 
@@ -64,6 +65,8 @@ checks: views
 	$(SULGM) rings build/gds/preamp_pair.gds --design $(DESIGN)
 	$(SULGM) cuts build/gds/preamp_caps.gds
 	$(SULGM) cuts build/gds/preamp_pair.gds --layers Cont,Via1,Via2,Via3
+	$(SULGM) rings build/gds/preamp_opamp.gds --design $(DESIGN)
+	$(SULGM) cuts build/gds/preamp_opamp.gds --layers Cont,Via1,Via2,Via3,Via4,TopVia1,Vmim
 
 # KIT KLAYOUT LVS
 # The kit's deck compares each cell that has a layout with its LVS netlist, each in a run folder of its own.

@@ -476,8 +476,8 @@ fingers = 40
 length_um = 1.0
 
 [devices.m3]
-finger_width_um = 10.0
-fingers = 2
+finger_width_um = 5.0
+fingers = 4
 length_um = 8.0
 
 [devices.m5]
@@ -605,11 +605,11 @@ mod tests {
 
     #[test]
     fn odd_finger_count_fails() {
-        let text = changed("[devices.m3]", "fingers = 2", "fingers = 3");
+        let text = changed("[devices.m3]", "fingers = 4", "fingers = 3");
         let error = Design::parse(&text).unwrap_err().to_string();
         assert!(error.contains("M3 has 3 fingers"), "{error}");
         assert!(error.contains("must be even"), "{error}");
-        assert!(Design::parse(&changed("[devices.m3]", "fingers = 2", "fingers = 4")).is_ok());
+        assert!(Design::parse(&changed("[devices.m3]", "fingers = 4", "fingers = 2")).is_ok());
         // One finger of M8 divides every family member, so only the even rule refuses it.
         assert!(invalid(&changed("[devices.m8]", "fingers = 2", "fingers = 1")));
     }

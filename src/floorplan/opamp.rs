@@ -1,4 +1,7 @@
+use crate::design::Design;
 use crate::floorplan::block::BLOCK_SPACE;
+use crate::floorplan::row_block::{self, Block};
+use crate::floorplan::{compensation, pair};
 use crate::layout::geometry::Rect;
 
 pub const CELL_NAME: &str = "preamp_opamp";
@@ -61,6 +64,27 @@ pub struct Placement {
     pub bias_family: Rect,
     pub south_channel: Rect,
     pub north_channel: Rect,
+}
+
+impl Outlines {
+    /// Each block's outline from the design's spacings alone, cheap enough for every point of
+    /// the optimiser's search.
+    pub fn new(design: &Design) -> Result<Outlines, String> {
+        let row = |block: Block| row_block::outline(block, design).map_err(|error| error.to_string());
+        Ok(Outlines {
+            pair: pair::outline(&design.devices.m1).map_err(|error| error.to_string())?,
+            mirror: row(Block::Mirror)?,
+            second_stage: row(Block::SecondStage)?,
+            compensation: compensation::outline(design).map_err(|error| error.to_string())?,
+            bias_family: row(Block::BiasFamily)?,
+        })
+    }
+}
+
+/// Width and height in nm of preamp_opamp.
+pub fn outline(design: &Design) -> Result<(i64, i64), String> {
+    let bounds = Placement::new(&Outlines::new(design)?).bounds;
+    Ok((bounds.width(), bounds.height()))
 }
 
 impl Placement {

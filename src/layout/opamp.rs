@@ -1,16 +1,19 @@
 use std::collections::BTreeMap;
 use std::fmt;
+use std::sync::Arc;
 
+use crate::design::Design;
 use crate::floorplan::block::Terminal;
 use crate::floorplan::opamp::{
-    Placement, CELL_NAME, IBIAS, INM, MIRROR, NORTH_TRACKS, OUT, PORTS, SOUTH_TRACKS, STAGE1, TAIL, TRACK_SPACE,
+    Outlines, Placement, CELL_NAME, IBIAS, INM, MIRROR, NORTH_TRACKS, OUT, PORTS, SOUTH_TRACKS, STAGE1, TAIL, TRACK_SPACE,
     TRACK_WIDTH, VDD, VREF, VSS,
 };
 use crate::floorplan::pair::PairPlan;
 use crate::kit::layers::{Layer, METAL1, METAL2, METAL3, METAL4, VIA2, VIA3};
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Direction, Port, Rect};
-use crate::layout::wires;
+use crate::floorplan::row_block::Block;
+use crate::layout::{compensation, pair, row_block, wires};
 
 /// Length of a port's pin from the cell's edge.
 const PIN_LENGTH: i64 = 1_000;
@@ -54,6 +57,27 @@ pub struct Blocks {
     pub bias_family: DrawnBlock,
 }
 
+/// Draws preamp_opamp from the design: the pair, the three MOS blocks and the compensation,
+/// placed by the floorplan and routed through its channels.
+pub fn draw_opamp(design: &Design) -> Result<Cell, OpampError> {
+    let block_error = |error: &dyn fmt::Display| OpampError::Block(error.to_string());
+    let pair_plan = PairPlan::new(design).map_err(|error| block_error(&error))?;
+    let pair = pair::draw_plan(&pair_plan).map_err(|error| block_error(&error))?;
+    let row = |block: Block| -> Result<DrawnBlock, OpampError> {
+        let (cell, terminals) = row_block::draw(block, design).map_err(|error| block_error(&error))?;
+        Ok(DrawnBlock { cell, terminals })
+    };
+    let (cell, terminals) = compensation::draw_compensation(design).map_err(|error| block_error(&error))?;
+    let blocks = Blocks {
+        mirror: row(Block::Mirror)?,
+        second_stage: row(Block::SecondStage)?,
+        compensation: DrawnBlock { cell, terminals },
+        bias_family: row(Block::BiasFamily)?,
+    };
+    let placement = Placement::new(&Outlines::new(design).map_err(OpampError::Block)?);
+    assemble(&placement, &pair, &pair_plan, &blocks)
+}
+
 /// A Metal4 drop from a terminal or landing to the net's track.
 #[derive(Clone, Debug)]
 struct Drop {
@@ -67,7 +91,7 @@ pub fn assemble(placement: &Placement, pair: &Cell, pair_plan: &PairPlan, blocks
     let mut cell = Cell::new(CELL_NAME);
     let mut routes = Cell::new("routes");
     let (pair_x, pair_y) = (placement.pair.x0, placement.pair.y0);
-    cell.absorb(pair, pair_x, pair_y);
+    cell.place(&Arc::new(pair.clone()), pair_x, pair_y);
     let placed = [
         (&blocks.mirror, placement.mirror),
         (&blocks.second_stage, placement.second_stage),
@@ -276,7 +300,9 @@ pub fn assemble(placement: &Placement, pair: &Cell, pair_plan: &PairPlan, blocks
     }
 
     cell.absorb(&routes, 0, 0);
-    wires::check_no_shorts(&cell).map_err(OpampError::Short)?;
+    let mut flat = Cell::new(CELL_NAME);
+    flat.shapes = cell.flat_shapes();
+    wires::check_no_shorts(&flat).map_err(OpampError::Short)?;
     // Routes are wider than Mn.e's 0.39 um, so Metal2 to Metal4 keep its wide space throughout.
     for (layer, space) in [
         (METAL1, rules::M1_B_SPACE),
@@ -284,7 +310,7 @@ pub fn assemble(placement: &Placement, pair: &Cell, pair_plan: &PairPlan, blocks
         (METAL3, rules::MN_E_WIDE_SPACE),
         (METAL4, rules::MN_E_WIDE_SPACE),
     ] {
-        if let Some(reason) = wires::too_close(&routes, &cell, layer, space) {
+        if let Some(reason) = wires::too_close(&routes, &flat, layer, space) {
             return Err(OpampError::Short(reason));
         }
     }
@@ -335,7 +361,6 @@ mod tests {
     use super::*;
     use crate::check::rings::UnionFind;
     use crate::design::Mos;
-    use crate::floorplan::opamp::Outlines;
     use crate::kit::layers::{ACTIV, VIA1};
     use crate::layout::pair::draw_plan;
 
@@ -397,8 +422,8 @@ mod tests {
     /// overlaps the metal below and above it.
     fn groups(cell: &Cell) -> Vec<(String, usize)> {
         let stack = [METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4];
-        let shapes: Vec<_> = cell
-            .shapes
+        let flat = cell.flat_shapes();
+        let shapes: Vec<_> = flat
             .iter()
             .filter(|shape| stack.contains(&shape.layer) && shape.net.is_some())
             .collect();

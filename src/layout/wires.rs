@@ -38,7 +38,8 @@ pub fn via_array(cell: &mut Cell, layer: Layer, area: &Rect, enclosure: i64, net
     }
 }
 
-/// The tiler's own guard: no two shapes of different nets touch on one conductor layer.
+/// The tiler's own guard: no two shapes of different nets touch on one conductor layer. Shapes
+/// without a net, such as a resistor's body, join nothing here.
 pub fn check_no_shorts(cell: &Cell) -> Result<(), String> {
     for layer in [GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1] {
         let mut shapes: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == layer).collect();
@@ -48,7 +49,7 @@ pub fn check_no_shorts(cell: &Cell) -> Result<(), String> {
                 if second.rect.x0 > first.rect.x1 {
                     break;
                 }
-                if first.net != second.net && first.rect.touches(&second.rect) {
+                if first.net.is_some() && second.net.is_some() && first.net != second.net && first.rect.touches(&second.rect) {
                     return Err(format!(
                         "{} of {:?} at {:?} touches {:?} at {:?}",
                         layer.name, first.net, first.rect, second.net, second.rect

@@ -271,7 +271,7 @@ mod tests {
         let text = opamp_subcircuit(&example()).unwrap();
         assert!(text.contains(".subckt preamp_opamp VDD VSS VREF INM OUT IBIAS\n"));
         assert!(text.contains("XPAIR INM VREF MIRROR STAGE1 TAIL VSS preamp_pair\n"));
-        assert!(text.contains("XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=20u l=8u ng=2\n"));
+        assert!(text.contains("XM3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=20u l=8u ng=4\n"));
         assert!(text.contains("XM5 TAIL IBIAS VDD VDD sg13_hv_pmos w=200u l=4u ng=40\n"));
         assert!(text.contains("XM7 OUT IBIAS VDD VDD sg13_hv_pmos w=150u l=4u ng=30\n"));
         assert!(text.contains("XM8 IBIAS IBIAS VDD VDD sg13_hv_pmos w=10u l=4u ng=2\n"));

@@ -1,6 +1,7 @@
 use crate::design::{Design, Mos, Role};
-use crate::floorplan::array as floorplan_array;
-use crate::floorplan::pair::{self, GUARD_IMPLANT, GUARD_SPACE, GUARD_WIDTH, TIE_SPACE, TIE_WIDTH};
+use crate::floorplan::compensation;
+use crate::floorplan::opamp::{Outlines, Placement};
+use crate::floorplan::pair::{GUARD_IMPLANT, GUARD_SPACE, GUARD_WIDTH, TIE_SPACE, TIE_WIDTH};
 use crate::floorplan::row::{END_DIFFUSION, SHARED_DIFFUSION};
 use crate::floorplan::{PAIR_LEAST_ROWS, UNIT_FINGERS};
 use crate::kit::{rules, Flavour};
@@ -30,45 +31,13 @@ const DUMMIES_PER_ROW: u32 = 2;
 /// device has the same fingers in each half of each row.
 const PAIR_GROUP_FINGERS: u32 = 8;
 
-// RHIGH OVERHEADS
-// Nanometres, from the rules of the note Own-drawn poly resistors and an hv PMOS chain on SG13G2.
-
-/// GatPoly head beyond the body at each end with its contact row (Rhi.d, Cnt.a, Cnt.d).
-const RESISTOR_HEAD: i64 = rules::RHI_D_SALBLOCK_CONTACT_SPACE + rules::CNT_A_SIZE + rules::CNT_D_GATPOLY_ENCLOSURE;
-
-/// The box of pSD, nSD and EXTBlock around all the resistor's poly (Rhi.c, Rhi.e).
-const RESISTOR_BOX: i64 = larger(rules::RHI_C_IMPLANT_ENCLOSURE, rules::RHI_E_EXTBLOCK_ENCLOSURE);
-
-/// The side away from the tie, where the SalBlock reaches past the box (Sal.c).
-const RESISTOR_TOP: i64 = larger(rules::SAL_C_ENCLOSURE, RESISTOR_BOX);
-
-/// Poly to poly between folded segments, whose SalBlocks keep Sal.b (Sal.c, Sal.b, Sal.c).
-const SEGMENT_GAP: i64 = 2 * rules::SAL_C_ENCLOSURE + rules::SAL_B_SPACE;
-
-/// The box and the p+ body tie below it (pSD.b and EXTB.c to the tie's pSD, pSD.c1 around its Activ).
-const RESISTOR_TIE: i64 =
-    RESISTOR_BOX + larger(rules::PSD_B_SPACE, rules::EXTB_C_PSD_SPACE) + 2 * rules::PSD_C1_TIE_ENCLOSURE + TIE_WIDTH;
-
-const fn larger(first: i64, second: i64) -> i64 {
-    if first > second {
-        first
-    } else {
-        second
-    }
-}
-
 // AREA
 
 /// Area of each part of the block in um2.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Area {
-    pub pair: f64,
-    pub mirror: f64,
-    pub bias_family: f64,
-    pub second_stage: f64,
+    pub opamp: f64,
     pub array: f64,
-    pub compensation_cap: f64,
-    pub zero_resistor: f64,
     pub pseudoresistor: f64,
     pub reset: f64,
     pub routing: f64,
@@ -79,15 +48,10 @@ impl Area {
         self.parts().iter().map(|(_, area)| area).sum()
     }
 
-    pub fn parts(&self) -> [(&'static str, f64); 10] {
+    pub fn parts(&self) -> [(&'static str, f64); 5] {
         [
-            ("input pair M1 M2", self.pair),
-            ("mirror M3 M4", self.mirror),
-            ("bias family M5 M7 M8", self.bias_family),
-            ("second stage M6", self.second_stage),
+            ("op-amp preamp_opamp", self.opamp),
             ("Ci/Cf array", self.array),
-            ("Cc", self.compensation_cap),
-            ("Rz", self.zero_resistor),
             ("pseudoresistor MP1 MP2", self.pseudoresistor),
             ("reset chain and switch", self.reset),
             ("routing", self.routing),
@@ -98,60 +62,26 @@ impl Area {
 /// The block's parts in um2, with the routing allowance on their sum.
 pub fn area(design: &Design) -> Result<Area, String> {
     design.validate().map_err(|error| error.to_string())?;
-    let devices = &design.devices;
 
-    // OP-AMP DEVICES
-    // The PMOS pair is the floorplan that the tiler draws. An NMOS pair, which the plan does not
-    // draw, keeps the rows of whole groups with the same outer ring.
-    let pair = match design.flavour(Role::InputPair) {
-        Flavour::Pmos => {
-            let (width, height) = pair::outline(&devices.m1).map_err(|error| error.to_string())?;
-            Outline { width, height }
-        }
-        Flavour::Nmos => finger_block(
-            2 * devices.m1.fingers,
-            &devices.m1,
-            Flavour::Nmos,
-            PAIR_LEAST_ROWS,
-            PAIR_GROUP_FINGERS,
-        )
-        .grown(GUARD_RING),
+    // OP-AMP
+    // The PMOS-input op-amp is the floorplan that the tiler draws. The NMOS-input one, which the
+    // plan does not draw, places blocks of whole groups of rows in the same bands and channels.
+    let outlines = match design.flavour(Role::InputPair) {
+        Flavour::Pmos => Outlines::new(design)?,
+        Flavour::Nmos => nmos_outlines(design)?,
     };
-    let mirror = finger_block(
-        2 * devices.m3.fingers,
-        &devices.m3,
-        design.flavour(Role::Mirror),
-        1,
-        UNIT_FINGERS,
-    );
-    // The bias family shares M8's finger and length (DR4).
-    let family_fingers = devices.m5.fingers + devices.m7.fingers + devices.m8.fingers;
-    let bias_family = finger_block(
-        family_fingers,
-        &devices.m8,
-        design.flavour(Role::BiasDiode),
-        1,
-        UNIT_FINGERS,
-    );
-    let second_stage = finger_block(
-        devices.m6.fingers,
-        &devices.m6,
-        design.flavour(Role::SecondStage),
-        1,
-        UNIT_FINGERS,
-    );
+    let bounds = Placement::new(&outlines).bounds;
+    let opamp = Outline {
+        width: bounds.width(),
+        height: bounds.height(),
+    };
 
-    // CAPACITORS AND RZ
+    // ARRAY
     let (array_width, array_height) = array::outline(&design.caps).map_err(|error| error.to_string())?;
     let array = Outline {
         width: array_width,
         height: array_height,
     };
-    let compensation_cap = unit_block(design.compensation.cc_units, design.caps.unit_side_nm());
-    let zero_resistor = folded_resistor(
-        nanometres(design.compensation.rz_width_um),
-        nanometres(design.compensation.rz_length_um),
-    );
 
     // PSEUDORESISTOR AND RESET PATH
     let pseudo = &design.pseudoresistor;
@@ -171,13 +101,8 @@ pub fn area(design: &Design) -> Result<Area, String> {
     let switch = tied_strip(1, &reset.switch(), 0, Flavour::Nmos);
 
     let mut area = Area {
-        pair: pair.area_um2(),
-        mirror: mirror.area_um2(),
-        bias_family: bias_family.area_um2(),
-        second_stage: second_stage.area_um2(),
+        opamp: opamp.area_um2(),
         array: array.area_um2(),
-        compensation_cap: compensation_cap.area_um2(),
-        zero_resistor: zero_resistor.area_um2(),
         pseudoresistor: 2.0 * pseudo_device.area_um2(),
         reset: chain.area_um2() + switch.area_um2(),
         routing: 0.0,
@@ -185,6 +110,33 @@ pub fn area(design: &Design) -> Result<Area, String> {
     // Routing is still zero here, so the allowance goes on the other parts alone.
     area.routing = ROUTING_ALLOWANCE * area.total();
     Ok(area)
+}
+
+/// Blocks of an NMOS-input op-amp: the pair in rows of whole groups with a p+ ring, and each
+/// other device shape in the squarest stack of rows.
+fn nmos_outlines(design: &Design) -> Result<Outlines, String> {
+    let devices = &design.devices;
+    let size = |outline: Outline| (outline.width, outline.height);
+    let pair = finger_block(
+        2 * devices.m1.fingers,
+        &devices.m1,
+        Flavour::Nmos,
+        PAIR_LEAST_ROWS,
+        PAIR_GROUP_FINGERS,
+    )
+    .grown(GUARD_RING);
+    let mirror = finger_block(2 * devices.m3.fingers, &devices.m3, design.flavour(Role::Mirror), 1, UNIT_FINGERS);
+    // The bias family shares M8's finger and length (DR4).
+    let family_fingers = devices.m5.fingers + devices.m7.fingers + devices.m8.fingers;
+    let bias_family = finger_block(family_fingers, &devices.m8, design.flavour(Role::BiasDiode), 1, UNIT_FINGERS);
+    let second_stage = finger_block(devices.m6.fingers, &devices.m6, design.flavour(Role::SecondStage), 1, UNIT_FINGERS);
+    Ok(Outlines {
+        pair: size(pair),
+        mirror: size(mirror),
+        second_stage: size(second_stage),
+        compensation: compensation::outline(design).map_err(|error| error.to_string())?,
+        bias_family: size(bias_family),
+    })
 }
 
 // OUTLINES
@@ -291,39 +243,6 @@ fn tied_strip(gates: i64, device: &Mos, between: i64, flavour: Flavour) -> Outli
     }
 }
 
-// PASSIVE BLOCKS
-
-/// MIM units of the array's side at the array's pitch, in the most nearly square block. Cc is set
-/// by its value and not by a ratio, so its units have no dummy ring.
-fn unit_block(units: u32, side: i64) -> Outline {
-    let mut columns = 1;
-    while columns * columns < units {
-        columns += 1;
-    }
-    let rows = units.div_ceil(columns);
-    Outline {
-        width: floorplan_array::plate_span(columns as usize, side),
-        height: floorplan_array::plate_span(rows as usize, side),
-    }
-}
-
-/// An rhigh body cut into `segments` strips joined head to head by Metal1, with its p+ body tie.
-/// The first segments take the length on the grid and the last takes the rest.
-fn resistor(width: i64, length: i64, segments: i64) -> Outline {
-    let short = rules::snap_down(length / segments);
-    let longest = length - (segments - 1) * short;
-    Outline {
-        width: longest + 2 * (RESISTOR_HEAD + RESISTOR_BOX),
-        height: RESISTOR_TOP + segments * width + (segments - 1) * SEGMENT_GAP + RESISTOR_TIE,
-    }
-}
-
-/// The most nearly square fold of the body, with no segment below the SalBlock's least length (Rhi.f).
-fn folded_resistor(width: i64, length: i64) -> Outline {
-    let most = (length / rules::RHI_F_SALBLOCK_LENGTH).max(1);
-    squarest((1..=most).map(|segments| resistor(width, length, segments)))
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -341,8 +260,8 @@ mod tests {
         // for the p+ ring, 62.40 um.
         // Height: 2 (20 + 2 x 0.58) + 3 x 0.30 + 2 x 0.62 + 2 x 0.57, 45.60 um.
         // Area: 62.40 x 45.60 = 2845.44 um2. Three rows would be 51.36 by 67.06 um.
-        let area = area(&example()).unwrap();
-        assert!((area.pair - 2845.44).abs() < 1e-6, "{}", area.pair);
+        let outlines = Outlines::new(&example()).unwrap();
+        assert_eq!(outlines.pair, (62_400, 45_600));
     }
 
     #[test]
@@ -350,7 +269,8 @@ mod tests {
         let mut design = example();
         design.devices.m1.finger_width_um = 1.0;
         design.devices.m1.length_um = 20.0;
-        let swapped = area(&design).unwrap().pair;
+        let (width, height) = Outlines::new(&design).unwrap().pair;
+        let swapped = width as f64 * height as f64 * 1e-6;
         assert!((swapped / 2845.44 - 1.0).abs() > 0.1, "{swapped}");
     }
 
@@ -359,8 +279,7 @@ mod tests {
         // The same rows with TGO.a 0.27 um in place of NW.e1 0.62 um on each side.
         let mut design = example();
         design.input = crate::design::InputFlavour::Nmos;
-        let pair = area(&design).unwrap().pair;
-        assert!((pair - 61.70 * 44.90).abs() < 1e-6, "{pair}");
+        assert_eq!(nmos_outlines(&design).unwrap().pair, (61_700, 44_900));
     }
 
     #[test]
@@ -382,53 +301,6 @@ mod tests {
         );
         assert!((chain.area_um2() / (202.82 * 2.42) - 1.0).abs() < 0.001);
     }
-
-    #[test]
-    #[ignore = "listed miss: the hv MOS study cells are 4.10 x 4.05 um and 4.45 x 4.40 um, 3% to 13% a side \
-                above the strip model, since they carry a Metal1 G wire 0.77 um past the Activ and end 0.90 um \
-                above it, where the model has the 0.37 um gate strap"]
-    fn two_finger_strips_match_the_hv_mos_study() {
-        let device = Mos {
-            finger_width_um: 2.0,
-            fingers: 2,
-            length_um: 1.0,
-        };
-        for (flavour, study) in [(Flavour::Nmos, (4_100, 4_050)), (Flavour::Pmos, (4_450, 4_400))] {
-            let strip = tied_strip(2, &device, SHARED_DIFFUSION, flavour);
-            for (model, drawn) in [(strip.width, study.0), (strip.height, study.1)] {
-                assert!(
-                    (model as f64 / drawn as f64 - 1.0).abs() < 0.05,
-                    "{flavour:?}: {strip:?}"
-                );
-            }
-        }
-    }
-
-    #[test]
-    fn straight_and_folded_rhigh_match_the_resistor_study() {
-        // study_rhigh is 24.22 um by 2.05 um and study_rhigh_folded 8.89 um by 5.69 um, both 1 um by 23 um.
-        assert_eq!(
-            resistor(1_000, 23_000, 1),
-            Outline {
-                width: 24_220,
-                height: 2_050
-            }
-        );
-        assert_eq!(
-            resistor(1_000, 23_000, 3),
-            Outline {
-                width: 8_890,
-                height: 5_690
-            }
-        );
-    }
-
-    #[test]
-    fn rz_folds_to_the_squarest_block() {
-        // Four segments give 6.97 um by 7.51 um, three 8.89 by 5.69 and five 5.82 by 9.33.
-        assert_eq!(folded_resistor(1_000, 23_000), resistor(1_000, 23_000, 4));
-    }
-
     #[test]
     fn squarest_takes_the_shorter_longer_side_in_either_order() {
         let long = Outline { width: 10, height: 2 };
@@ -475,38 +347,10 @@ mod tests {
         assert!(odd.area_um2() > even.area_um2());
         assert_eq!(odd, four);
     }
-
-    #[test]
-    fn cc_block_grows_past_a_square() {
-        let side = 13_600;
-        assert_eq!(unit_block(4, side), unit_block(3, side));
-        assert_eq!(
-            unit_block(4, side),
-            Outline {
-                width: 30_200,
-                height: 30_200
-            }
-        );
-        assert_eq!(
-            unit_block(5, side),
-            Outline {
-                width: 45_600,
-                height: 30_200
-            }
-        );
-        assert_eq!(
-            unit_block(1, side),
-            Outline {
-                width: 14_800,
-                height: 14_800
-            }
-        );
-    }
-
     #[test]
     fn routing_is_a_quarter_of_the_parts() {
         let area = area(&example()).unwrap();
-        let parts: f64 = area.parts()[..9].iter().map(|(_, part)| part).sum();
+        let parts: f64 = area.parts()[..4].iter().map(|(_, part)| part).sum();
         assert!((area.routing - ROUTING_ALLOWANCE * parts).abs() < 1e-9);
         assert!((area.total() - (1.0 + ROUTING_ALLOWANCE) * parts).abs() < 1e-9);
     }
