@@ -514,8 +514,13 @@ fn ring_check_passes_on_a_bias_row_of_fingers_wider_than_long() {
 }
 
 #[test]
-#[ignore = "listed miss: the ring check takes a finger longer than wide for a row of its own, so the committed \
-            bias row of 1.325 um by 4 um fingers reads as 76 rows that share one space inside the n+ ring"]
+fn ring_check_passes_on_a_bias_row_of_fingers_longer_than_wide() {
+    let (passed, text) = rings_on(&with_family(1.325, 4.0, 2, 32, 4), "row_blocks_rings_narrow");
+    assert!(passed, "{text}");
+    assert!(text.contains("76 hv PMOS fingers in 1 row"), "{text}");
+}
+
+#[test]
 fn ring_check_passes_on_the_committed_bias_family() {
     let (passed, text) = rings_on(&committed(), "row_blocks_rings_committed");
     assert!(passed, "{text}");

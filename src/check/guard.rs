@@ -345,6 +345,7 @@ struct Parts {
     p_activ: Vec<Rect>,
     /// hv PMOS gates, GatPoly over p+ Activ inside ThickGateOx, one rectangle for each finger.
     fingers: Vec<Rect>,
+    poly: Region,
     metal1: Region,
     contacts: Vec<Rect>,
 }
@@ -375,6 +376,7 @@ impl Parts {
             n_activ,
             p_activ,
             fingers,
+            poly: Region::new(layout.on(GATPOLY).to_vec()),
             metal1: Region::new(layout.on(METAL1).to_vec()),
             contacts: layout.on(CONT).to_vec(),
         }
@@ -403,14 +405,25 @@ impl Parts {
     }
 }
 
-fn axis_of(fingers: &[Rect]) -> Option<Axis> {
-    if fingers.iter().all(|finger| finger.height() >= finger.width()) {
-        Some(Axis::Vertical)
-    } else if fingers.iter().all(|finger| finger.width() > finger.height()) {
-        Some(Axis::Horizontal)
-    } else {
-        None
+/// The way a finger's gate runs, from the GatPoly that crosses it and reaches past its Activ. A
+/// finger shorter than its length, as in a row of narrow fingers, is still upright when its poly
+/// runs north and south. Where the poly does not tell, the longer side does.
+fn finger_axis(finger: &Rect, poly: &Region) -> Axis {
+    let crossing = poly.overlapping(finger);
+    let upright = crossing.iter().any(|rect| rect.y0 < finger.y0 || rect.y1 > finger.y1);
+    let lying = crossing.iter().any(|rect| rect.x0 < finger.x0 || rect.x1 > finger.x1);
+    match (upright, lying) {
+        (true, false) => Axis::Vertical,
+        (false, true) => Axis::Horizontal,
+        _ if finger.height() >= finger.width() => Axis::Vertical,
+        _ => Axis::Horizontal,
     }
+}
+
+fn axis_of(fingers: &[Rect], poly: &Region) -> Option<Axis> {
+    let mut axes = fingers.iter().map(|finger| finger_axis(finger, poly));
+    let first = axes.next()?;
+    axes.all(|axis| axis == first).then_some(first)
 }
 
 /// Fingers in rows, where a row holds the fingers whose spans along their width overlap,
@@ -768,7 +781,7 @@ pub fn check_guard_rings(layout: &FlatLayout, plan: Option<&PlannedPair>) -> Gua
             let within = frame_text(&pairs[number]);
             findings.extend(compare_with_plan(&fingers[number], &placed, &within, &mut planned));
         }
-        let axis = axis_of(&fingers[number]);
+        let axis = axis_of(&fingers[number], &parts.poly);
         let rows = match axis {
             Some(axis) => rows_of(&fingers[number], axis),
             None => {
@@ -969,7 +982,23 @@ mod tests {
             assert_eq!(rows[0].len(), 2);
             assert_eq!(rows[1], vec![high]);
         }
-        assert_eq!(axis_of(&[low, high]), Some(Axis::Vertical));
-        assert_eq!(axis_of(&[low, Rect::new(0, 0, 20_000, 400)]), None);
+        let poly = Region::new(Vec::new());
+        assert_eq!(axis_of(&[low, high], &poly), Some(Axis::Vertical));
+        assert_eq!(axis_of(&[low, Rect::new(0, 0, 20_000, 400)], &poly), None);
+    }
+
+    #[test]
+    fn poly_past_the_activ_sets_the_axis_of_a_short_finger() {
+        // A finger 4 um long and 1.3 um wide, whose poly runs north and south, and the same
+        // finger with its poly turned.
+        let finger = Rect::new(0, 0, 4_000, 1_300);
+        let upright = Region::new(vec![Rect::new(0, -400, 4_000, 1_700)]);
+        let lying = Region::new(vec![Rect::new(-400, 0, 4_400, 1_300)]);
+        assert_eq!(finger_axis(&finger, &upright), Axis::Vertical);
+        assert_eq!(finger_axis(&finger, &lying), Axis::Horizontal);
+        assert_eq!(finger_axis(&finger, &Region::new(Vec::new())), Axis::Horizontal);
+        let beside = Rect::new(4_500, 0, 8_500, 1_300);
+        let both = Region::new(vec![Rect::new(0, -400, 4_000, 1_700), Rect::new(4_000, 0, 8_900, 1_300)]);
+        assert_eq!(axis_of(&[finger, beside], &both), None);
     }
 }

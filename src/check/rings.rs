@@ -257,6 +257,7 @@ impl RingReport {
 #[derive(Clone, Debug, PartialEq)]
 pub struct CellReport {
     pub cell: String,
+    pub holds_mim: bool,
     pub arrays: Option<RingReport>,
     pub guard: Option<GuardReport>,
 }
@@ -272,6 +273,10 @@ impl CellReport {
         let mut text = format!("cell {}\n", self.cell);
         match &self.arrays {
             Some(arrays) => text.push_str(&arrays.text()),
+            None if self.guard.is_some() && self.holds_mim => text.push_str(
+                "dummy units: not checked, since the cell's MIM units sit beside hv PMOS fingers, as the op-amp's Cc \
+                 does, and such a row has no dummy ring\n",
+            ),
             None => text.push_str("dummy units: not checked, since the cell holds no MIM unit\n"),
         }
         match &self.guard {
@@ -283,9 +288,11 @@ impl CellReport {
     }
 }
 
-/// Checks the dummy rings of a cell that holds MIM units or is the capacitor array, and the
-/// guard rings of a cell that holds hv PMOS fingers, is the input pair or places it. A cell with
-/// neither gets both checks, so that both say what is missing. The pair's floorplan is compared
+/// Checks the dummy rings of the capacitor array or of a cell that holds MIM units without hv
+/// PMOS fingers, and the guard rings of a cell that holds hv PMOS fingers, is the input pair or
+/// places it. The op-amp's Cc row is set by its value and not by a ratio, so a cell of fingers
+/// and MIM units gets the guard check alone. A cell with neither gets both checks, so that both
+/// say what is missing. The pair's floorplan is compared
 /// with the pair's own cell and with each placed pair, moved to where it is placed.
 pub fn check_cell(
     layout: &FlatLayout,
@@ -293,8 +300,9 @@ pub fn check_cell(
     planned: Option<&PlannedArray>,
     planned_pair: Option<&PlannedPair>,
 ) -> Result<CellReport, String> {
-    let has_arrays = layout.cell == CELL_NAME || !layout.on(MIM).is_empty();
+    let holds_mim = !layout.on(MIM).is_empty();
     let has_fingers = !guard::pair_frames(layout).is_empty() || guard::holds_fingers(layout);
+    let has_arrays = layout.cell == CELL_NAME || (holds_mim && !has_fingers);
     let arrays = if has_arrays || !has_fingers {
         Some(check_dummy_rings(layout, ground, planned)?)
     } else {
@@ -303,6 +311,7 @@ pub fn check_cell(
     let guard = (has_fingers || !has_arrays).then(|| guard::check_guard_rings(layout, planned_pair));
     Ok(CellReport {
         cell: layout.cell.clone(),
+        holds_mim,
         arrays,
         guard,
     })
