@@ -115,11 +115,14 @@ crossings: views
 	cat build/crossings/*.txt
 
 # PICTURES
-# Outside CI: the committed picture of the input pair in doc/input_pair.md, drawn from its GDS by KLayout.
-pictures: doc/pictures/preamp_pair.png
+# Outside CI: the committed pictures of doc/input_pair.md and doc/opamp_layout.md, drawn from their GDS by KLayout.
+pictures: doc/pictures/preamp_pair.png doc/pictures/preamp_opamp.png
 
 doc/pictures/preamp_pair.png: build/gds/preamp_pair.gds doc/pictures/draw_cell.py
 	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pair.gds $@ --width 600
+
+doc/pictures/preamp_opamp.png: build/gds/preamp_opamp.gds doc/pictures/draw_cell.py
+	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_opamp.gds $@ --width 1000
 
 # BENCHMARK
 # Outside CI: the wall time of sulgm size, which prints its points and its ngspice runs.

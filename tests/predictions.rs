@@ -525,7 +525,6 @@ fn build_views() {
 }
 
 #[test]
-#[ignore = "listed miss: preamp_opamp has no layout yet"]
 fn phase_margin_matches_the_loop_bench_on_the_extracted_opamp_at_tt_and_slow() {
     build_views();
     for name in ["tt", "slow"] {

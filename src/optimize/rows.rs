@@ -10,7 +10,10 @@ use crate::sizing::corners::{self, Corner};
 pub const GAIN_MARGIN_DB: f64 = 0.3;
 pub const NOISE_MARGIN: f64 = 1.10;
 pub const CURRENT_MARGIN: f64 = 1.10;
-pub const PHASE_MARGIN_DEG: f64 = 10.0;
+/// The phase margin keeps 15 deg. With 10 deg the drawn op-amp's loop bench read 60.7 deg on the
+/// schematic and 53.5 deg with the op-amp extracted at fast, where the model gave 70.2 deg (Op-amp
+/// layout, Phase margin).
+pub const PHASE_MARGIN_DEG: f64 = 15.0;
 /// The step that the reset switch leaves on OUT when RST falls may fill this share of the
 /// settle band, since the estimate of its charge is a first-order one.
 pub const STEP_SHARE: f64 = 0.5;
@@ -308,8 +311,8 @@ stretch = true
         assert!(gain.holds(39.301) && gain.holds(40.699));
         assert!(!gain.holds(39.299) && !gain.holds(40.701));
         let phase = row("phase_margin");
-        assert!(phase.holds(70.01));
-        assert!(!phase.holds(69.99));
+        assert!(phase.holds(75.01));
+        assert!(!phase.holds(74.99));
         assert!(!phase.holds(f64::NAN));
     }
 

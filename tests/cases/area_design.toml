@@ -9,8 +9,8 @@ fingers = 40
 length_um = 1.0
 
 [devices.m3]
-finger_width_um = 10.0
-fingers = 2
+finger_width_um = 5.0
+fingers = 4
 length_um = 8.0
 
 [devices.m5]

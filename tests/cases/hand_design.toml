@@ -13,8 +13,8 @@ length_um = 1.0
 
 # M3 and M4, the NMOS mirror
 [devices.m3]
-finger_width_um = 10.0
-fingers = 2
+finger_width_um = 5.0
+fingers = 4
 length_um = 8.0
 
 # Tail, 20 times M8
