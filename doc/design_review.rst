@@ -3,7 +3,7 @@ Design review findings
 
 The review of the plan found ten cases, DR1 to DR10, in which the plan failed, a later study of single devices found DR11 and DR12, and the review of the layout plan found DR13 to DR15. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, the op, ac, noise, loop and settle benches on the schematic, the optimiser that writes the design file, and the input pair cell preamp_pair with the kit's KLayout LVS. DR1 to DR5 and DR7 to DR12 are covered on the schematic, DR6 in part, since its test against the full grid is a listed miss, and DR13 and DR14 for the input pair. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
+So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, the op, ac, noise, loop and settle benches on the schematic, the optimiser that writes the design file, the input pair cell preamp_pair with the kit's KLayout LVS, and the op-amp cell preamp_opamp around it. DR1 to DR5 and DR7 to DR12 are covered on the schematic, DR1 also with the op-amp extracted, DR6 in part, since its test against the full grid is a listed miss, and DR13 and DR14 for the input pair and the op-amp. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
      - At the noise budget's operating point the optimiser drives Cc to one or two MIM units (0.19 pF to 0.28 pF). The two-pole placement leaves out the first-stage node (0.3 pF to 0.6 pF) and the mirror node (several pF). A four-node solve gives 44° to 63° where the placement gives 70°, so phase_margin fails at slow and fast.
      - The loop gain T(jf) comes from a four-node small-signal model. The tables add cgs, cgd and the drain junction capacitance. Equations 3.18 to 3.24 stay for the worked example.
      - sulgm predict against the loop bench at tt and slow, within 10°, for the sized design and for one with one Cc unit fewer.
-     - Covered on the schematic for the hand-sized design, which stands in for the sized one until the optimiser exists. The loop model of ``sulgm predict`` solves the mirror node, the first-stage output with C1, the node between Rz and Cc, and OUT with the load and the feedback network, from the tables at each device's bias. benches/loop.sp measures T with a Tian probe. tests/predictions.rs compares them at tt and slow for three Cc units and for two, and they agree within 0.2° (84.32° against 84.36° at tt with three units, 76.50° against 76.67° with two). The loop model note gives the figures.
+     - Covered on the schematic for the hand-sized design, which stands in for the sized one until the optimiser exists. The loop model of ``sulgm predict`` solves the mirror node, the first-stage output with C1, the node between Rz and Cc, and OUT with the load and the feedback network, from the tables at each device's bias. benches/loop.sp measures T with a Tian probe. tests/predictions.rs compares them at tt and slow for three Cc units and for two, and they agree within 0.2° (84.32° against 84.36° at tt with three units, 76.50° against 76.67° with two). The loop model note gives the figures. With preamp_opamp drawn, the same test also runs the loop bench on the extracted op-amp at tt and slow. For the committed design the model gives 78.0° and 79.8° and the extracted op-amp 70.0° and 74.5°, and at fast 75.1° against 63.0°. The sizing keeps 15° of phase margin since a design sized with 10° read 53.5° at fast with the op-amp extracted (Op-amp layout).
    * - DR2
      - medium
      - With the crossover at beta GBW, the unity-feedback relation reduces to Cc = gm1/(2 pi fc). At fc of 125 kHz and gm1 of 0.45 mS this gives 573 pF, the loop crosses at 1.1 kHz, and the gain at 5 kHz is 26.5 dB.
@@ -96,19 +96,19 @@ Findings
      - In an A B B A row whose neighbours share the common source, the diffusions run MIRROR, TAIL, STAGE1, TAIL, MIRROR, so each end dummy shares a drain and sits in the well on TAIL. The kit's KLayout deck drops a dummy only when all four terminals are one net, so it keeps D = G = S = MIRROR with B = TAIL, and a schematic without it does not match. The same holds for the mirror row, a single-finger M8, the reset chain and MP1 and MP2.
      - Every matched row is built of two-finger units with the source outward, so that it ends on its source net, which is its bulk net. Each dummy has gate and both diffusions on that net, and every device has an even finger count, M8 included. Rows that cannot end on their bulk net have no dummies. The floorplan records each dummy's four nets, and the LVS netlist leaves a dummy out only when all four are one net.
      - The kit's KLayout LVS on each drawn cell in CI, and a floorplan test that fails when a dummy with two nets would be left out.
-     - Covered for the input pair. The design file refuses an odd finger count, and ``sulgm size`` proposes even counts, so the sized M8 now has two fingers. ``make klayout-lvs`` runs the kit's deck in CI on preamp_caps and preamp_pair against the LVS netlists that ``sulgm netlist --lvs`` writes, and both match. The deck drops the pair's four row-end dummies, which sit on TAIL. tests/klayout_lvs.rs gives the deck the pair's netlist with M1 5 nm wider and sees a mismatch. lvs_netlist_keeps_every_dummy_with_two_nets plants a dummy with two nets in each row kind of the pair and finds it in the LVS netlist. The mirror, M6, the bias family and the reset path wait for *Op-amp layout: mirror, bias family, second stage, Cc and Rz around the input pair*.
+     - Covered for the input pair. The design file refuses an odd finger count, and ``sulgm size`` proposes even counts, so the sized M8 now has two fingers. ``make klayout-lvs`` runs the kit's deck in CI on preamp_caps and preamp_pair against the LVS netlists that ``sulgm netlist --lvs`` writes, and both match. The deck drops the pair's four row-end dummies, which sit on TAIL. tests/klayout_lvs.rs gives the deck the pair's netlist with M1 5 nm wider and sees a mismatch. lvs_netlist_keeps_every_dummy_with_two_nets plants a dummy with two nets in each row kind of the pair and finds it in the LVS netlist. The op-amp's mirror, M6 and bias family are rows of two-finger units with their dummies on VSS or VDD, and the mirror comes in multiples of four fingers so that it runs A B B A. ``make klayout-lvs`` matches preamp_opamp with the pair as its own cell, and its LVS netlist leaves out the op-amp's dummies, whose four nets are one. The reset path waits for the pseudoresistor cell.
    * - DR14
      - medium
      - LU.a in the maximal deck grows the n+ ties 20 um inside the N-well and flags any p+ Activ left outside. Two rows of 20 um fingers with the ring 0.58 um away leave two slivers of 19.5 um by 0.58 um in the middle of the array that no tie reaches.
      - Every point of p+ Activ lies within 20 um of an n+ well tie, measured inside the well. The floorplan puts an n+ tie strip on the well's net between every two rows of a PMOS array, and the ring check accepts it as part of the ring.
      - signoff drc on preamp_pair with two rows of 20 um fingers, and a floorplan test of the farthest p+ point from a tie, which fails above 19 um.
-     - Covered. The pair has a tie strip on TAIL between its rows. farthest_p_activ_from_a_tie_stays_under_19_um gives 10.08 um for two rows of 19 um fingers, 10.58 um for two rows of 20 um, 6.58 um for three rows of 12 um and 10.52 um for the committed pair, and without the strips two rows of 20 um give 20.58 um. signoff drc passed a pair of two rows of 20 um fingers in a run outside CI, and with the tie strip deleted from a copy of the committed pair it failed LU.a. In CI, signoff drc passes the committed pair and ``sulgm rings`` fails a copy with one tie strip deleted.
+     - Covered. The pair has a tie strip on TAIL between its rows, and the bias family's single row lies in a closed n+ ring on VDD, which ``sulgm rings`` checks in preamp_opamp. farthest_p_activ_from_a_tie_stays_under_19_um gives 10.08 um for two rows of 19 um fingers, 10.58 um for two rows of 20 um, 6.58 um for three rows of 12 um and 10.52 um for the committed pair, and without the strips two rows of 20 um give 20.58 um. signoff drc passed a pair of two rows of 20 um fingers in a run outside CI, and with the tie strip deleted from a copy of the committed pair it failed LU.a. In CI, signoff drc passes the committed pair and ``sulgm rings`` fails a copy with one tie strip deleted.
    * - DR15
      - low
      - The array's INM is the TopMetal1 pads of the active units inside a ring of VSS dummies, and Metal5 below them is the IN plane and the OUT island. An escape on TopMetal1 between two dummies has 0.6 um after MIM.e on each side, against TM1.a of 1.64 um.
      - INM leaves the array on TopMetal2 over a side of the dummy ring that the OUT and IN exits do not use, and drops to Metal3 through a via stack outside the array.
      - signoff drc and lvs on preamp, and the extracted INM-to-ground and INM-to-OUT capacitance printed beside the values that the sizing used.
-     - Open until the block is assembled. The pair takes INM on a Metal3 trunk, ready for the route from the array. The pair alone puts 142.5 fF of wiring on INM, against the 100 fF that the noise model allows for all of INM's routing, as the input pair note gives. The assembly of the block, with the array's TopMetal2 exit, will cover the finding.
+     - Open until the block is assembled. The pair takes INM on a Metal3 trunk, ready for the route from the array. The pair alone put 142.5 fF of wiring on INM in the design of the input pair note, against the 100 fF that the noise model allows for all of INM's routing. The extracted preamp_opamp of the committed design puts 119.1 fF on INM (Op-amp layout). The assembly of the block, with the array's TopMetal2 exit, will cover the finding.
 
 Weaknesses found by random layout faults
 ----------------------------------------

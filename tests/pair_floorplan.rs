@@ -9,7 +9,7 @@ use sulgm::floorplan::row::{Row, RowSpec};
 use sulgm::floorplan::ties::farthest_from_ties;
 use sulgm::layout::geometry::Rect;
 use sulgm::netlist::lvs;
-use sulgm::optimize::area::area;
+use sulgm::floorplan::opamp::Outlines;
 
 fn committed() -> Design {
     Design::load(&common::root().join(common::DESIGN)).unwrap()
@@ -293,11 +293,17 @@ fn floorplan_bounds_match_the_drawn_gds() {
     }
 }
 
+/// The pair's area in um2 as the area model takes it, from the op-amp's block outlines.
+fn modelled_pair(design: &Design) -> f64 {
+    let (width, height) = Outlines::new(design).unwrap().pair;
+    width as f64 * height as f64 * 1e-6
+}
+
 #[test]
 fn area_model_matches_the_built_pair() {
     let folder = common::run_folder("pair_floorplan_area");
     let drawn = drawn_bounds(&built_pair(&folder)).unwrap();
-    let modelled = area(&committed()).unwrap().pair;
+    let modelled = modelled_pair(&committed());
     let built = drawn.area() as f64 * 1e-6;
     println!("pair model_um2 = {modelled:.1}, built_um2 = {built:.1}");
     assert!(
@@ -325,7 +331,7 @@ fn area_model_matches_the_floorplan_over_finger_counts() {
                 let mut design = committed();
                 design.devices.m1 = device(fingers, finger_width_um, length_um);
                 let planned = PairPlan::new(&design).unwrap().bounds.area() as f64 * 1e-6;
-                let modelled = area(&design).unwrap().pair;
+                let modelled = modelled_pair(&design);
                 if (modelled / planned - 1.0).abs() >= 0.05 {
                     misses.push(format!(
                         "{fingers} x {finger_width_um} um x {length_um} um: {modelled:.0} against {planned:.0} um2"

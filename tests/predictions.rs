@@ -232,10 +232,6 @@ fn phase_margin_matches_the_loop_bench_at_tt_and_slow() {
 }
 
 #[test]
-#[ignore = "listed miss: with Rz written as two rhigh segments in series, ngspice reports a singular matrix at \
-            n.xopamp.xrz2.nr1#i1 in the slow loop bench's first operating point before gmin stepping recovers, \
-            and the runner rightly takes that line as fatal. The same netlist with the two lines swapped or with \
-            equal segments passes, so it is pivot luck and not a floating node"]
 fn phase_margin_with_one_cc_unit_fewer_matches_the_loop_bench() {
     let mut design = Design::load(&root().join(common::DESIGN)).unwrap();
     design.compensation.cc_units -= 1;
@@ -339,11 +335,13 @@ fn predict_with_a_broken_design_fails() {
     let folder = run_folder("predict_with_a_broken_design_fails");
     let design = std::fs::read_to_string(root().join(common::DESIGN)).unwrap();
     let broken = folder.join("design.toml");
-    // M7 at another length than M8 breaks the bias family of DR4.
+    // M7 at another length than M8 breaks the bias family of DR4. No table holds 9.5 um, so M8
+    // cannot have it.
     let start = design.find("[devices.m7]").unwrap();
     let mut changed = design.clone();
-    let offset = changed[start..].find("length_um = 4.0").unwrap();
-    changed.replace_range(start + offset..start + offset + 15, "length_um = 2.0");
+    let offset = changed[start..].find("length_um = ").unwrap();
+    let end = start + offset + changed[start + offset..].find('\n').unwrap();
+    changed.replace_range(start + offset..end, "length_um = 9.5");
     std::fs::write(&broken, changed).unwrap();
     let tables = built().folder.join("tables");
     let output = sulgm(&["predict", "--design", broken.to_str().unwrap(), "--tables", tables.to_str().unwrap(), "--corner", "tt"]);

@@ -150,8 +150,11 @@ fn outline_is_the_planned_and_drawn_bounding_box() {
 }
 
 #[test]
-fn committed_outlines_by_hand() {
-    let design = committed();
+fn outlines_by_hand() {
+    // The design committed when the blocks were built, kept here so that the figures stay by hand.
+    let mut design = with_family(1.325, 4.0, 2, 32, 4);
+    design.devices.m3 = mos(12.755, 4, 8.0);
+    design.devices.m6 = mos(10.7, 2, 0.45);
     // Mirror: ten gates of 8 um, nine shared diffusions of 0.38 um and two ends of 0.34 um, 84.1 um,
     // with 1.15 um at each end. Height 1.15 um, the 12.755 um finger, and two buses of 0.38 um,
     // 0.24 um apart, 2 um of clearance and the 1 um terminal.

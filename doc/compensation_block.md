@@ -41,32 +41,32 @@ All lengths are in um. n is the number of Rz segments, w the Rz width, s the uni
 
 `outline` computes W and H from this arithmetic alone, and outline_equals_the_planned_bounds holds them equal to the plan's bounds over 480 sizes. The drawn cell's bounding box equals the bounds in every test case.
 
-For the committed design (9 units of 6 um, Rz of 1 um by 82.605 um) the row is 69.6 um wide and leaves 68.38 um for a body, so Rz folds into segments of 41.305 um and 41.3 um. Both ends then lie on the west side, and STAGE1's terminal rises 3 um above ZERO's landing. The block is 69.6 um by 12.02 um, 836.6 um2. A straight Rz of 40 um gives 69.6 um by 9.37 um.
+For the design of the time the block was built (9 units of 6 um, Rz of 1 um by 82.605 um) the row is 69.6 um wide and leaves 68.38 um for a body, so Rz folds into segments of 41.305 um and 41.3 um. Both ends then lie on the west side, and STAGE1's terminal rises 3 um above ZERO's landing. The block is 69.6 um by 12.02 um, 836.6 um2. A straight Rz of 40 um gives 69.6 um by 9.37 um. Today's committed design has 7 units of 6.5 um and a straight Rz of 35.24 um, in a block of 57.5 um by 9.87 um.
 
 ## Netlists
 
 The schematic of preamp_opamp writes one rhigh for each drawn segment, in series from STAGE1 through RZ1, RZ2 and so on to ZERO, because each segment brings its own two heads. A straight Rz stays one XRZ. The LVS netlist build/lvs/preamp_opamp.cir holds the .subckt preamp_pair of the pair, then preamp_opamp with XPAIR, M3 to M8 with their total widths, one R line for each segment with its body on VSS, and one C line for each Cc unit. The row-end dummies of the op-amp's MOS rows have all four terminals on one net, so none is written.
 
-`sulgm netlist` prints rz_ohm for the drawn segments. For the committed design that is 122,431.7 ohm, 160 ohm (0.13%) above the single body that the loop model takes.
+`sulgm netlist` prints rz_ohm for the drawn segments. For the folded Rz of 82.605 um that was 122,431.7 ohm, 160 ohm (0.13%) above the single body that the loop model takes.
 
 ## Results
 
-We wrote each block as a cell of its own with examples/compensation_block.rs, with port labels on its terminals, its schematic and its netlist for the kit's LVS, and ran `signoff run --only drc,lvs,pex` on a scratch configuration and scripts/klayout_lvs.py on each.
+We wrote each block as a cell of its own with examples/compensation_block.rs, for the design of that time and five others, with port labels on its terminals, its schematic and its netlist for the kit's LVS, and ran `signoff run --only drc,lvs,pex` on a scratch configuration and scripts/klayout_lvs.py on each.
 
 | design | block (um) | signoff drc | signoff lvs | pex wiring | kit KLayout LVS |
 |---|---|---|---|---|---|
-| committed, 2 segments | 69.6 x 12.02 | no violation | 11 devices, 3 ports | 36.5 fF | match |
+| 9 units of 6 um, Rz 1 um by 82.605 um, 2 segments | 69.6 x 12.02 | no violation | 11 devices, 3 ports | 36.5 fF | match |
 | Rz of 40 um, straight | 69.6 x 9.37 | no violation | 10 devices, 3 ports | 29.0 fF | match |
 | 1 unit of 4 um, Rz 0.5 um by 82.605 um, 21 segments | 5.2 x 33.15 | no violation | 22 devices, 3 ports | 18.7 fF | match |
 | 12 units of 16 um, Rz 2 um by 150 um, straight | 213.0 x 20.25 | no violation | 13 devices, 3 ports | 122.1 fF | match |
 | 3 units of 13.6 um, Rz 0.505 um by 0.5 um | 45.6 x 19.2 | no violation | 4 devices, 3 ports | 18.5 fF | match |
 | 9 units of 6 um, Rz 1 um by 150 um, 3 segments | 69.6 x 12.89 | no violation | 12 devices, 3 ports | 47.7 fF | match |
 
-`sulgm cuts` on Cont, Via1 to Via4, TopVia1 and Vmim passed on all six. The kit's deck merges the segments in series on both sides and compares the body terminal. A copy of the committed netlist with R1's body on OUT mismatched, as it should.
+`sulgm cuts` on Cont, Via1 to Via4, TopVia1 and Vmim passed on all six. The kit's deck merges the segments in series on both sides and compares the body terminal. A copy of the first netlist with R1's body on OUT mismatched, as it should.
 
 These were single runs while we built the block. CI runs neither the scratch configuration nor the block's own kit LVS, since the block is checked as part of preamp_opamp once the assembler draws it.
 
 ## Not done here
 
-- The area model still estimates Cc as the most nearly square block of units and Rz as its squarest fold, which gives 688.8 um2 for the committed design (519.8 um2 for Cc in 3 by 3 units and 168.9 um2 for Rz in 7 segments) against the block's 836.6 um2. It should take `outline` instead.
+- With Rz folded into two segments in series, the slow loop bench of the design with one Cc unit fewer once printed a singular matrix at the node inside the second segment before gmin stepping recovered, and our runner takes that line as fatal. Today's Rz is straight, so no test covers a folded Rz in a bench.
 - A short Rz, or one folded into an even count, raises STAGE1's terminal 3 um above ZERO's landing. A route of STAGE1 away from ZERO's column on Metal2 would save that height.

@@ -31,11 +31,11 @@ src/floorplan/pair.rs computes from the design file where every finger, dummy, t
 - Every gate has a contacted poly strap at both ends of its fingers. In each row the gate pads of one device rise to a Metal2 bus and those of the other to a Metal3 bus, and the two swap from one gap between rows to the next, so that M1 and M2 see the same wiring.
 - Three Metal2 buses run over each row, TAIL in the middle and the two drains on either side. The drains swap sides from row to row, and both drain buses and both Metal4 drain trunks run the same length.
 
-For the committed design, M1 and M2 are each 64 fingers of 19.88 um at L = 0.4 um. The floorplan puts them in two rows of 32 units and two dummies, and each row is 51.84 um of Activ.
+The figures of this note are those of the design that was committed when the pair was drawn, with M1 and M2 each 64 fingers of 19.88 um at L = 0.4 um. The floorplan puts them in two rows of 32 units and two dummies, and each row is 51.84 um of Activ. Today's committed design has 32 fingers of 15.825 um at L = 1 um, in a cell of 51.36 um by 37.25 um, which preamp_opamp places (Op-amp layout).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/preamp.toml -v` and `make klayout-lvs` on the committed design, and from `cargo test --release --test pair_floorplan -- --nocapture`.
+Every figure below comes from `signoff run signoff/preamp.toml -v` and `make klayout-lvs` on that design, and from `cargo test --release --test pair_floorplan -- --nocapture`.
 
 | check | result |
 |---|---|

@@ -33,7 +33,7 @@ tests/loop_bench.rs runs the bench on ideal stand-ins whose return ratio we writ
 
 ## Results
 
-The model's figures come from `make predict` on the tables of `make tables`. The bench's come from `signoff sim signoff/preamp.toml loop --schematic --corner C` after `make views`.
+The model's figures come from `make predict` on the tables of `make tables`. The bench's come from `signoff sim signoff/preamp.toml loop --schematic --corner C` after `make views`. The figures in this note are those of the design of nine Cc units that the sizing wrote before the op-amp was drawn. The committed design's, on the schematic and with the op-amp extracted, are in the op-amp layout note (Extraction).
 
 | corner | pm, model (deg) | pm, bench (deg) | crossover, model (kHz) | crossover, bench (kHz) | pm with RST high, bench (deg) |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The model's figures come from `make predict` on the tables of `make tables`. The
 | slow | 73.9 | 75.6 | 858 | 996 | 75.9 |
 | fast | 70.0 | 71.4 | 1,405 | 1,611 | 71.1 |
 
-The phase_margin row asks for 60° at least, and the schematic meets it at all three corners with 71.4° at fast.
+The phase_margin row asks for 60° at least, and the schematic of that design met it at all three corners with 71.4° at fast.
 
 tests/predictions.rs runs the model and the bench at tt and slow, for the design and for the same design with one Cc unit fewer, and allows 10° on the margin and 20% on the crossover.
 
@@ -93,10 +93,10 @@ The unity-gain frequency is not gm1/(2 pi Cc), which is 251 MHz at tt, eleven ti
 | slow | 2,948 | 596 | 26.0 | 7.4 | 543 | 10.6 | 10,072 |
 | fast | 3,098 | 535 | 22.9 | 7.5 | 446 | 9.0 | 10,059 |
 
-`sulgm parasitics --netlist build/extracted/CELL.spice --nets STAGE1,MIRROR,OUT` sums the capacitors of an extracted netlist that touch each named net, and lists the share to every other net, largest first. Pieces NET__N of "rc" extraction count with NET. A net that no capacitor touches, a capacitor line that it cannot read, and an empty or missing file fail. The pair's own wiring, from `signoff extract signoff/preamp.toml preamp_pair`, puts 121.4 fF on STAGE1 and on MIRROR, 83.4 fF of each to TAIL. That is 22% of C1 and 4% of the mirror node. The wiring of the mirror, M6, Rz and Cc comes with preamp_opamp's layout.
+`sulgm parasitics --netlist build/extracted/CELL.spice --nets STAGE1,MIRROR,OUT` sums the capacitors of an extracted netlist that touch each named net, and lists the share to every other net, largest first. Pieces NET__N of "rc" extraction count with NET. A net that no capacitor touches, a capacitor line that it cannot read, and an empty or missing file fail. The pair's own wiring, from `signoff extract signoff/preamp.toml preamp_pair`, puts 121.4 fF on STAGE1 and on MIRROR, 83.4 fF of each to TAIL. That is 22% of C1 and 4% of the mirror node. The whole op-amp's wiring is in the op-amp layout note (Extraction).
 
 ## Not covered
 
-- The loop bench runs on the schematic of preamp_opamp. tests/predictions.rs compares the model with the loop bench on the extracted op-amp at tt and slow, and refuses to pass while signoff reports preamp_opamp as a schematic. Until the op-amp's layout lands it is a listed miss. The routes of the top cell will still be missing from the bench.
+- tests/predictions.rs compares the model with the loop bench on the extracted op-amp at tt and slow, and refuses to pass while signoff reports preamp_opamp as a schematic. The routes of the top cell are still missing from the bench.
 - The model has no tail node, no Cgd1 feedthrough and no parasitic capacitance of Rz or of Cc's plates.
 - The test compares the margins at tt and slow, as the plan asks. At fast only the first results table compares them, and no test holds that.

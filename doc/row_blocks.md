@@ -50,13 +50,13 @@ M8's units fill the middle, then M7's and M5's units run outward on both sides i
 
 | block, committed design | size (um) | area (um2) |
 |---|---|---|
-| mirror | 86.40 by 17.905 | 1547.0 |
-| second stage | 5.92 by 15.23 | 90.2 |
-| bias family | 337.32 by 8.015 | 2703.6 |
+| mirror | 86.40 by 23.755 | 2052.4 |
+| second stage | 5.92 by 20.77 | 123.0 |
+| bias family | 204.36 by 11.61 | 2372.6 |
 
 ## Results
 
-We wrote each block with `cargo run --release --example row_blocks -- DESIGN FOLDER`, which adds Metal3 labels on the terminals and a schematic of the device lines, and ran `signoff run --only drc,lvs` on a scratch configuration that lists the three cells.
+We wrote each block with `cargo run --release --example row_blocks -- DESIGN FOLDER`, which adds Metal3 labels on the terminals and a schematic of the device lines, and ran `signoff run --only drc,lvs` on a scratch configuration that lists the three cells. "Committed" in the table below is the design of that time, with a bias family of 1.325 um by 4 um fingers. The blocks of today's committed design are checked inside preamp_opamp by signoff and the kit's KLayout LVS in CI (Op-amp layout).
 
 | design | drc | lvs |
 |---|---|---|
@@ -72,5 +72,5 @@ A schematic with L = 8.5 um, one with M7's drain on TAIL and one with M6's gate 
 ## Limits
 
 - The blocks refuse a finger under 0.3 um or over 20 um, a length under Gat.a3 or Gat.a4 or over 10 um, a size off the grid, a mirror count that is no multiple of four, an odd count, an M5 or M7 that is no multiple of M8, and the NMOS-input op-amp.
-- `sulgm rings` passes on a bias family whose fingers are at least as wide as long. It fails on the committed one of 1.325 um by 4 um, because the ring check reads a finger longer than wide as a row of its own and then finds 76 rows in one space. The test ring_check_passes_on_the_committed_bias_family is ignored as a listed miss until the check learns the row's direction.
+- `sulgm rings` once read a finger longer than wide as a row of its own, and found 76 rows in one space in a bias family of 1.325 um by 4 um fingers. It now takes a finger's direction from the GatPoly that crosses it, and ring_check_passes_on_a_bias_row_of_fingers_longer_than_wide holds that case.
 - Dummy fingers take the row's length, so the mirror's two dummies of 8 um take 19% of its row.

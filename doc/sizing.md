@@ -13,7 +13,7 @@
 | Cf units | 1 to 4 |
 | Cc units | 1 to 12 |
 
-A device's width follows from its current, length and inversion coefficient through the EKV fit of the typical corner. It is split into fingers of at most 20 um, an even count for M1, M3 and M6. M5 and M7 are whole multiples of M8's fingers at M8's length and width (DR4). Rz is a 1 um rhigh body sized to (CL + Cc)/(gm6 Cc) at the typical corner, equation 3.24. Ci is the count that brings the array's ratio, with each unit's coupling to INM, to 100. The coupling is 1.84 fF for a Ci unit and 1.47 fF for the Cf unit of 13.6 um in the array's extraction (Capacitor array note, Results), and we scale it with the unit's perimeter. With one Cf unit this gives 100 Ci units at every unit side of the space.
+A device's width follows from its current, length and inversion coefficient through the EKV fit of the typical corner. It is split into fingers of at most 20 um, in multiples of eight for M1, of four for M3 and of two for M6. M5 and M7 are whole multiples of M8's fingers at M8's length and width (DR4). Rz is a 1 um rhigh body sized to (CL + Cc)/(gm6 Cc) at the typical corner, equation 3.24. Ci is the count that brings the array's ratio, with each unit's coupling to INM, to 100. The coupling is 1.84 fF for a Ci unit and 1.47 fF for the Cf unit of 13.6 um in the array's extraction (Capacitor array note, Results), and we scale it with the unit's perimeter. With one Cf unit this gives 100 Ci units at every unit side of the space.
 
 ## Constraints
 
@@ -24,7 +24,7 @@ Every binding row of the limits file holds at each of its corners. The rows with
 | gain_5k, gain_2k6, gain_8k2 | closed-loop gain of the loop model | 0.3 dB |
 | noise_3k | input-referred density at 3 kHz | 10% |
 | supply_current | IBIAS plus the tail and second-stage currents | 10% |
-| phase_margin | phase margin of the loop model | 10 deg |
+| phase_margin | phase margin of the loop model | 15 deg |
 | area | the area model below | none, the model holds a routing allowance |
 | settle | 0 ms once the reset switch's step lies inside the 50 mV band | the step at most half the band |
 | switch_step | half the switch's channel charge and its source overlap over the RST swing, over Cf | in the limit of 25 mV |
@@ -48,38 +48,37 @@ An infeasible specification stops with exit 2 and names each row that no point m
 
 ## Sized design
 
-The committed designs/preamp.toml came from `make design` on this machine's tables. The search evaluated 153,845 points, 7.9e-10 of the full grid.
+The committed designs/preamp.toml came from `make design` on this machine's tables, with the area model that takes the op-amp's drawn outline (Op-amp layout). The search evaluated 275,152 points.
 
 | part | size |
 |---|---|
-| M1, M2 | 64 fingers of 19.88 um, L = 0.4 um |
-| M3, M4 | 2 fingers of 18.145 um, L = 8 um |
-| M5, M7, M8 | 64, 8 and 2 fingers of 1.325 um, L = 4 um, 64 uA, 8 uA and 2 uA |
-| M6 | 2 fingers of 4.565 um, L = 0.45 um |
-| Cc, Rz | 9 units, 0.49 pF, and 1 um by 101.745 um of rhigh |
-| Ci, Cf | 100 and 1 units of 6.0 um, 5.42 pF and 54 fF |
+| M1, M2 | 32 fingers of 15.825 um, L = 1 um |
+| M3, M4 | 4 fingers of 18.605 um, L = 8 um |
+| M5, M7, M8 | 56, 24 and 2 fingers of 4.92 um, L = 2 um, 56 uA, 24 uA and 2 uA |
+| M6 | 2 fingers of 16.24 um, L = 0.45 um |
+| Cc, Rz | 7 units of 6.5 um, and 1 um by 35.24 um of rhigh |
+| Ci, Cf | 100 and 1 units of 6.5 um |
 
-Every device has an even finger count, since the op-amp's rows are built of two-finger units (DR13), and M1 comes in multiples of eight fingers, so that the pair's floorplan can give each device the same fingers in each half of each of two rows. M8 therefore has two fingers of half the width that one finger had before, and M5 and M7 follow it.
+Every device has an even finger count, since the op-amp's rows are built of two-finger units (DR13). M1 comes in multiples of eight fingers, so that the pair's floorplan can give each device the same fingers in each half of each of two rows, and M3 in multiples of four, so that the mirror's row runs A B B A.
 
-The design lies on the edge of the space in five variables. The tail current is the greatest, the second-stage current and the Cf count are the least, and the inversion coefficients of the mirror and of the bias family are the greatest. The supply current row and its margin limit the tail current, so a wider space would not move it far.
+The phase margin keeps 15 deg. The first design sized with the op-amp's outline kept 10 deg and read 53.5 deg at fast on the loop bench with the extracted op-amp (Op-amp layout, Phase margin). The design lies on the edge of the space in the Cf count, the least.
 
-Predicted and measured figures on the schematic are below. Predictions are from `make design`. Measured figures are from `signoff run signoff/preamp.toml` on the committed views, at tt, slow and fast, with the 40 mismatch seeds at tt.
+Predicted and measured figures are below. Predictions are from `make design`. Measured figures are from `signoff run signoff/preamp.toml` on the committed views, at tt, slow and fast, with the 40 mismatch seeds at tt. The phase margin is measured on the loop bench with preamp_opamp and preamp_caps extracted and the other rows on the schematic.
 
 | row | limit | predicted tt, slow, fast | binding corner | measured tt, slow, fast |
 |---|---|---|---|---|
-| gain_5k | 39 dB to 41 dB | 39.65, 39.65, 39.64 dB | fast | 39.69, 39.70, 39.68 dB |
-| gain_2k6 and gain_8k2 | at least 37 dB | 39.65, 39.65, 39.64 dB | fast | 39.68 dB at worst, fast |
-| noise_3k | at most 31 nV/rtHz | 24.41, 27.92, 20.67 | slow | 23.20, 26.53, 19.70 |
-| supply_current | at most 100 uA | 74.02, 73.96, 74.06 | fast | 74.02, 73.97, 74.06 |
-| phase_margin | at least 60 deg | 73.0, 75.2, 70.9 | fast | 74.8, 76.4, 72.7 |
+| gain_5k | 39 dB to 41 dB | 39.81, 39.82, 39.80 dB | fast | 39.81, 39.82, 39.80 dB |
+| gain_2k6 and gain_8k2 | at least 37 dB | 39.81, 39.82, 39.80 dB | fast | 39.80 dB at worst, fast |
+| noise_3k | at most 31 nV/rtHz | 24.56, 28.12, 20.74 | slow | 22.87, 26.27, 19.26 |
+| supply_current | at most 100 uA | 82.18, 82.12, 82.24 | fast | 82.18, 82.12, 82.24 |
+| phase_margin | at least 60 deg | 78.1, 79.8, 75.1 | fast | 70.0, 74.5, 63.0 |
 | settle | at most 1 ms | 0, 0, 0 | tt | 0, 0, 0 |
-| switch step, from fall_step_mv | 25 mV in the search | 12.04, 9.16, 15.74 mV | fast | 12.42, 8.90, 16.72 mV |
-| gain_5k_mismatch | 39 dB to 41 dB | margin only | | 39.66 dB at worst, sample 3 |
-| noise_3k_mismatch | at most 31 nV/rtHz | margin only | | 23.29 nV/rtHz at worst, sample 10 |
-| noise_1k, stretch | at most 12 nV/rtHz | 43.24, 49.82, 36.92 | slow | 41.34, 47.60, 35.33, missed |
-| area | at most 150,000 um2 | 22,140 um2 | | not measured, no layout |
+| gain_5k_mismatch | 39 dB to 41 dB | margin only | | 39.78 dB at worst, sample 17 |
+| noise_3k_mismatch | at most 31 nV/rtHz | margin only | | 22.93 nV/rtHz at worst, sample 18 |
+| noise_1k, stretch | at most 12 nV/rtHz | 41.94, 48.15, 35.77 | slow | 39.18, 45.13, 33.33, missed |
+| area | at most 150,000 um2 | 32,050 um2 | | not measured, the block has no layout |
 
-Every binding row holds on the schematic, and the rows stay in signoff/pending until the block is laid out and extracted. With one Cf unit, one added unit halves the gain, so the extra_cf_unit fault is caught by spec:gain_5k/schematic (DR7). The input_pair_quarter fault is caught by spec:noise_3k/schematic.
+Every binding row holds, and the rows stay in signoff/pending until the block is laid out and extracted. With one Cf unit, one added unit halves the gain, so the extra_cf_unit fault is caught by spec:gain_5k/schematic (DR7). The input_pair_quarter fault is caught by spec:noise_3k/schematic.
 
 ## Area against noise at 1 kHz
 
@@ -90,15 +89,15 @@ The two stretch rows ask for 12 nV/rtHz at 1 kHz and 0.08 mm2. `sulgm size` runs
 | 12 | none, 12.07 reached at best | | |
 | 15 | none, 13.70 reached at best | | |
 | 18 | none within 150,000 um2 | | |
-| 24 | 113,387 | 21.70 | 14.86 |
-| 36 | 41,044 | 32.66 | 20.45 |
-| 48 | 25,321 | 43.51 | 26.38 |
+| 24 | none, the search stopped at its bound with 32.2 deg of phase margin at best | | |
+| 36 | 55,127 | 32.63 | 20.65 |
+| 48 | 35,734 | 43.49 | 26.70 |
 
 So the two stretch rows cannot both hold in this space, and 12 nV/rtHz cannot hold at all. Its largest unit is 16 um and its largest pair has IC 0.01.
 
 ## NMOS input (DR11)
 
-The same search with an NMOS pair, tail and bias family and a PMOS mirror and second stage gives 32,639 um2 against 22,139 um2 for the PMOS pair. The NMOS pair takes 1,917 um2 of gate against 1,018 um2 for the PMOS one, in line with DR11. The netlister draws only the PMOS-input op-amp, so the NMOS design stays in memory.
+The same search with an NMOS pair, tail and bias family and a PMOS mirror and second stage gives 44,554 um2 against 32,055 um2 for the PMOS pair, and stopped at its bound of 400,000 points. The NMOS pair takes 1,653 um2 of gate against 1,013 um2 for the PMOS one, in line with DR11. The NMOS op-amp is not drawn, so its blocks keep the earlier estimates of rows of whole groups, placed in the same bands and channels. The netlister draws only the PMOS-input op-amp, so the NMOS design stays in memory.
 
 ## Tail noise
 
@@ -106,7 +105,7 @@ The first sized design put the bias family at 0.3 um by 0.4 um, IC 30, because t
 
 ## Benchmark
 
-`make bench` times `sulgm size` outside CI and keeps its output in build/bench/size.txt. The figures below are from one run on this machine's 8 cores while other jobs shared them, and the design file it wrote equals the committed one.
+`make bench` times `sulgm size` outside CI and keeps its output in build/bench/size.txt. The figures below are from one run on this machine's 8 cores while other jobs shared them. That run was before the area model took the op-amp's outline, and we have not timed the search since. The last `make design` took 3 min 55 s of wall time with the tables.
 
 | quantity | figure |
 |---|---|
@@ -122,33 +121,26 @@ The first sized design put the bias family at 0.3 um by 0.4 um, IC 30, because t
 
 - The test staged_search_and_full_grid_pick_the_same_design is a listed miss. Its grid of 663,552 points lies around the sized design. The full grid picks a design of 22,315 um2, and the staged search, after 470 points, finds none. Stage one judges noise with the bias family at the middle of the space, and the family sets both the tail current at slow and the tail noise that reaches INM. Stage one therefore keeps pairs and mirrors that no family of stage two completes. Before the tail noise was modelled, the same test on a grid around the first sized design gave 19,887 um2 against the grid's 18,745 um2. Moving the bias family into stage one would remove the coupling. We have not built that, and the full search may miss designs of less area for the same reason.
 - The search has no mismatch. The margins stand in for it, and the 40 seeds of signoff hold the two mismatch rows.
-- The coupling of the array is scaled from the extraction of the 13.6 um unit. The 6.0 um array has not been extracted with the block.
+- The coupling of the array is scaled from the extraction of the 13.6 um unit. The 6.5 um array has not been extracted with the block.
 - A feasible run of fewer than eight inversion coefficients can be missed by a line search, as the unit test a_run_shorter_than_the_stride_can_be_missed shows.
 
 ## Area model
 
-The optimiser minimises the area of the preamplifier as src/optimize/area.rs models it. We draw no geometry for this. Each part of the block is a rectangle worked out from the kit's rules and the tiler's constants, and one routing allowance goes on top of their sum. The Ci/Cf array takes its outline from the tiler itself, so the model and the drawn cell share one calculation.
+The optimiser minimises the area of the preamplifier as src/optimize/area.rs models it. Each part of the block is a rectangle, and one routing allowance goes on top of their sum. The op-amp and the Ci/Cf array take their outlines from the floorplans that the tiler draws, so the model and the drawn cells share one calculation.
 
 | part | how we count it |
 |---|---|
-| input pair M1 M2 | the bounding box of the pair's floorplan, which the tiler draws (see the input pair note). An NMOS pair, which the plan does not draw, keeps rows of whole A B B A groups with a dummy at each row end, an n+ ring with a tie strip between rows and a p+ ring outside |
-| mirror M3 M4 | both devices' fingers in rows with dummies, inside a p+ ring with tie strips between rows |
-| bias family M5 M7 M8 | all three devices' fingers at M8's width and length, in rows with dummies, in one N-well with its n+ ring |
-| second stage M6 | its fingers in rows with dummies, inside a p+ ring |
+| op-amp preamp_opamp | the bounding box of the op-amp's floorplan (Op-amp layout), from the outlines of the pair, the mirror, the second stage, the compensation block and the bias family. An NMOS-input op-amp, which the plan does not draw, places rows of whole groups with their rings in the same bands and channels |
 | Ci/Cf array | the width and height of the cell that the tiler draws, from `array::outline` |
-| Cc | cc_units units of the array's side at the array's pitch, in the most nearly square block, with the Metal5 plate enclosure and no dummy ring |
-| Rz | the rhigh body with its heads, box and p+ body tie, folded into the most nearly square number of segments |
 | pseudoresistor MP1 MP2 | each device one finger in its own N-well with an n+ ring |
 | reset chain and switch | the chain on one strip with its gates Gat.b1 apart and a tie strip along it, and the switch the same way |
-| routing | 0.25 times the sum of the nine parts above |
+| routing | 0.25 times the sum of the four parts above, for the top cell's routes and the spaces between the cells |
 
-A row of fingers shares its source and drain diffusions. For each MOS block we try every number of rows and keep the one with the shortest longer side, and of equals the smaller. A row is filled to whole two-finger units. The empty places of a short last row count as area. The flavour of each block comes from `design.flavour(role)`, so the NMOS-input variant gets NMOS rows for the pair and the bias family and PMOS rows for the mirror and the second stage.
-
-Cc is set by its value and not by a ratio, so we give its units no dummy ring.
+Every block outline is arithmetic on the spacings of its floorplan and builds no rows, since the optimiser calls it at every point of the search.
 
 ### Overheads
 
-Each overhead is one named constant in src/optimize/area.rs, src/floorplan or src/layout/array.rs, built from the rule constants in src/kit/rules.rs. tests/rules.rs compares every rule constant with the kit's rule table.
+Each overhead of the pseudoresistor, the reset path and the NMOS-input blocks is one named constant in src/optimize/area.rs or src/floorplan, built from the rule constants in src/kit/rules.rs. tests/rules.rs compares every rule constant with the kit's rule table.
 
 | overhead | value (um) | from |
 |---|---|---|
@@ -161,17 +153,7 @@ Each overhead is one named constant in src/optimize/area.rs, src/floorplan or sr
 | beyond an NMOS block's outer tie | 0.27 | TGO.a |
 | PMOS strip, beyond the device | 0.62 | NW.c1 |
 | NMOS strip, beyond the device | 0.37 | the gate strap, which reaches past TGO.c 0.34 |
-| the pair's p+ ring outside the well | 0.57 a side | NW.f 0.24 + tie Activ 0.30 + pSD.c1 0.03 |
-| dummies | one finger at each row end | DR13 |
 | gate to gate in the reset chain | 0.25 | Gat.b1 |
-| rhigh head beyond the body | 0.43 | Rhi.d 0.20 + Cnt.a + Cnt.d |
-| rhigh box of pSD, nSD and EXTBlock | 0.18 | Rhi.c, Rhi.e |
-| rhigh side away from the tie | 0.20 | Sal.c |
-| rhigh segment to segment | 0.82 | 2 Sal.c + Sal.b 0.42 |
-| rhigh box and body tie | 0.85 | box 0.18 + pSD.b and EXTB.c 0.31 + 2 pSD.c1 + tie Activ 0.30 |
-| MIM pitch | side + 1.8 | `unit_space()`, 2 MIM.c 0.6 + M5.f 0.6 |
-| MIM plate enclosure | 0.6 | MIM.c |
-| array frame | 2.0 | the tiler's Metal5 frame, which holds every dummy tie |
 
 The routing allowance is 0.25, as in the plan's budget, and it is applied once to the sum of the parts.
 
@@ -181,40 +163,33 @@ The committed designs/preamp.toml gives these areas. They are printed by `cargo 
 
 | part | area (um2) |
 |---|---|
-| input pair M1 M2 | 2537 |
-| mirror M3 M4 | 1447 |
-| bias family M5 M7 M8 | 1447 |
-| second stage M6 | 41 |
-| Ci/Cf array | 10983 |
-| Cc | 520 |
-| Rz | 207 |
+| op-amp preamp_opamp | 12725 |
+| Ci/Cf array | 12388 |
 | pseudoresistor MP1 MP2 | 37 |
 | reset chain and switch | 494 |
-| routing | 4428 |
-| total | 22139 |
+| routing | 6411 |
+| total | 32055 |
 
-The array is half of the total. The hand-sized design of the hand-sizing note came to 61,850 um2, of which the array of 13.6 um units took 41,453 um2, and its pair of two rows of 40 fingers measures 62.40 um by 45.60 um, as the hand calculation in the test pair_by_hand shows.
+The op-amp and the array take about equal parts, and the bias family's row sets the op-amp's width. Before the model took the op-amp's outline it gave 22,139 um2 for the design of that time, whose op-amp parts it summed without their placement.
 
 We compared the model with every drawn cell that we have.
 
 | cell | drawn (um) | model (um) | test |
 |---|---|---|---|
-| preamp_caps of designs/preamp.toml, 6.0 um units | 104.8 x 104.8 | 104.8 x 104.8 | outline_is_the_drawn_bounding_box |
+| preamp_caps of designs/preamp.toml, 6.5 um units | 111.3 x 111.3 | 111.3 x 111.3 | outline_is_the_drawn_bounding_box |
 | the hand-sized array, 13.6 um units | 203.6 x 203.6 | 203.6 x 203.6 | the same |
 | array of 6.0 um units, 2 Cf, 200 Ci | 143.8 x 143.8 | 143.8 x 143.8 | the same |
 | array of 20.0 um units, 4 Cf, 36 Ci | 221.4 x 221.4 | 221.4 x 221.4 | the same |
-| preamp_pair of designs/preamp.toml | 55.92 x 45.36 | 55.92 x 45.36 | area_model_matches_the_built_pair |
+| preamp_pair of designs/preamp.toml | 51.36 x 37.25 | 51.36 x 37.25 | area_model_matches_the_built_pair |
+| preamp_opamp of designs/preamp.toml, of the hand-sized design, and of one with a long bias row | equal to the model | | opamp_area_is_the_drawn_bounding_box |
 | study_hv_pmos_chain | 202.82 x 2.42 | 202.67 x 2.42 | chain_matches_the_chain_study |
-| study_rhigh | 24.22 x 2.05 | 24.22 x 2.05 | straight_and_folded_rhigh_match_the_resistor_study |
-| study_rhigh_folded | 8.89 x 5.69 | 8.89 x 5.69 | the same |
 | study_hv_nmos | 4.10 x 4.05 | 3.60 x 3.52 | two_finger_strips_match_the_hv_mos_study, ignored as a listed miss |
 | study_hv_pmos | 4.45 x 4.40 | 4.30 x 4.12 | the same |
 
-The array outline equals the drawn bounding box to the nanometre, and it refuses exactly the arrays that the tiler refuses. The test outline_refuses_where_the_tiler_refuses checks this for 320 arrays of 6.0 um units and for units of 2.00 um and 2.02 um, where the two exits first clear each other. The chain study has a gate contact 0.15 um past one end, which the model leaves out. The hv MOS study cells carry a Metal1 wire for their G port 0.77 um past the Activ, and their top edge lies 0.90 um above the Activ where the model has the 0.37 um gate strap. A device inside a block needs no such port wire, but we have not drawn one that would show it.
+The array outline equals the drawn bounding box to the nanometre, and it refuses exactly the arrays that the tiler refuses. The test outline_refuses_where_the_tiler_refuses checks this for 320 arrays of 6.0 um units and for units of 2.00 um and 2.02 um, where the two exits first clear each other. The chain study has a gate contact 0.15 um past one end, which the model leaves out. The hv MOS study cells carry a Metal1 wire for their G port 0.77 um past the Activ, and their top edge lies 0.90 um above the Activ where the model has the 0.37 um gate strap.
 
 ### Limits
 
-- Of the op-amp's cells only the input pair is drawn, and its area comes from its floorplan. The other MOS blocks and the routing allowance have not been compared with a layout.
-- Each MOS block has a closed tie ring and a tie strip between rows. The plan gives M6 and the bias family no ring, so we may count them a little large.
-- An NMOS pair, which the plan does not draw, keeps the p+ ring of the PMOS pair outside its own ring.
-- The total grows in steps. A finger of M1 that fits the last group of a row, or a Cc unit that fits the block, adds no area.
+- The pseudoresistor cell and the top cell are not drawn, so their parts and the routing allowance have not been compared with a layout.
+- The op-amp's outline is not monotonic in the pair's fingers. Where the pair's floorplan turns from two rows to three the op-amp can shrink, so the staged search, which takes the smallest pair that holds the noise rows, can miss a smaller op-amp (listed miss total_grows_with_the_input_pair).
+- An NMOS-input op-amp, which the plan does not draw, keeps the earlier estimates of its blocks.
