@@ -643,11 +643,12 @@ impl CompensationPlan {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::design::EXAMPLE;
 
-    fn design(units: u32, side_um: f64, width_um: f64, length_um: f64) -> Design {
+    /// The worked example's design with the compensation block's sizes.
+    pub(crate) fn design(units: u32, side_um: f64, width_um: f64, length_um: f64) -> Design {
         let mut design = Design::parse(EXAMPLE).unwrap();
         design.caps.unit_side_um = side_um;
         design.compensation.cc_units = units;

@@ -127,18 +127,10 @@ fn cuts(cell: &mut Cell, layer: Layer, stack: &Stack, net: &str) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::design::EXAMPLE;
+    use crate::floorplan::compensation::tests::design;
     use crate::floorplan::compensation::{TERMINAL_CLEARANCE, TOP_WIDTH};
     use crate::kit::layers::{MIM, THICKGATEOX, VMIM};
 
-    fn design(units: u32, side_um: f64, width_um: f64, length_um: f64) -> Design {
-        let mut design = Design::parse(EXAMPLE).unwrap();
-        design.caps.unit_side_um = side_um;
-        design.compensation.cc_units = units;
-        design.compensation.rz_width_um = width_um;
-        design.compensation.rz_length_um = length_um;
-        design
-    }
 
     /// Sizes across the sizing's range: the committed design, a straight Rz, a narrow one folded
     /// many times, one unit of the smallest side, and the largest row.

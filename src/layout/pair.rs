@@ -1,11 +1,11 @@
 use crate::design::Design;
 use crate::floorplan::pair::{Device, PairError, PairPlan, Ring, CELL_NAME, GROUND_NET, MIRROR, STAGE1, TAIL};
 use crate::kit::layers::{
-    ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, VIA2, VIA3,
+    METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, VIA2, VIA3,
 };
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Direction, Port, Rect};
-use crate::layout::mos::{self, cut_positions, DrawnRow, GatePad, Side};
+use crate::layout::mos::{self, DrawnRow, GatePad, Side};
 use crate::layout::wires;
 
 // WIRES
@@ -46,7 +46,7 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
     // alone, so that the gate pads beyond the Activ keep M1.b from it.
     let mut strips: Vec<Rect> = vec![plan.n_ring.sides()[0], plan.n_ring.sides()[1]];
     strips.extend(plan.tie_strips.iter().copied());
-    draw_ring(&mut cell, &plan.n_ring, &strips, TAIL, true);
+    wires::tie_ring(&mut cell, &plan.n_ring, &strips, TAIL, true);
     let p_implant = Ring {
         outer: plan.p_ring.outer.grow(rules::PSD_C1_TIE_ENCLOSURE),
         width: plan.p_ring.width + 2 * rules::PSD_C1_TIE_ENCLOSURE,
@@ -55,7 +55,7 @@ pub fn draw_plan(plan: &PairPlan) -> Result<Cell, PairError> {
         cell.add_unnamed(PSD, side);
     }
     let p_strips = [plan.p_ring.sides()[0], plan.p_ring.sides()[1]];
-    draw_ring(&mut cell, &plan.p_ring, &p_strips, GROUND_NET, false);
+    wires::tie_ring(&mut cell, &plan.p_ring, &p_strips, GROUND_NET, false);
 
     // ROW BUSES
     let west_side = plan.n_ring.sides()[2];
@@ -332,41 +332,6 @@ fn reach_trunk(
         )));
     }
     Ok(bus)
-}
-
-/// Draws a ring of tie Activ with its contacts and Metal1. The west and east sides carry a
-/// column of contacts along their whole height and Metal1 as wide as the Activ. The strips
-/// carry a row of contacts between the sides, under Metal1 as wide as the Activ, or only as
-/// wide as a contact where `narrow`.
-fn draw_ring(cell: &mut Cell, ring: &Ring, strips: &[Rect], net: &str, narrow: bool) {
-    let [_, _, west, east] = ring.sides();
-    let inset = rules::CNT_C_ACTIV_ENCLOSURE;
-    for side in [west, east] {
-        cell.add(ACTIV, side, net);
-        cell.add(METAL1, side, net);
-        for y in cut_positions(side.y0 + inset, side.y1 - inset, rules::CNT_A_SIZE, rules::CNT_B_SPACE) {
-            cell.add(CONT, Rect::square(side.x0 + inset, y, rules::CNT_A_SIZE), net);
-        }
-    }
-    // The strips' contacts start a contact space past the sides' columns.
-    let reach = inset + rules::CNT_A_SIZE + rules::CNT_B_SPACE;
-    for strip in strips {
-        cell.add(ACTIV, *strip, net);
-        let metal = if narrow {
-            Rect::new(strip.x0, strip.y0 + inset, strip.x1, strip.y1 - inset)
-        } else {
-            *strip
-        };
-        cell.add(METAL1, metal, net);
-        for x in cut_positions(
-            strip.x0 + reach,
-            strip.x1 - reach,
-            rules::CNT_A_SIZE,
-            rules::CNT_B_SPACE,
-        ) {
-            cell.add(CONT, Rect::square(x, strip.y0 + inset, rules::CNT_A_SIZE), net);
-        }
-    }
 }
 
 #[cfg(test)]

@@ -2,7 +2,7 @@ use crate::design::Design;
 use crate::floorplan::block::Terminal;
 use crate::floorplan::pair::Ring;
 use crate::floorplan::row_block::{Block, BlockError, Edge, Feed, PlannedTerminal, RowBlockPlan, VDD, VSS};
-use crate::kit::layers::{Layer, ACTIV, CONT, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, VIA2};
+use crate::kit::layers::{METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, VIA2};
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Rect};
 use crate::layout::mos::{self, cut_positions, Column, RowGeometry, Side, PAD_HEIGHT, PAD_WIDTH};
@@ -39,9 +39,9 @@ pub fn draw_plan(plan: &RowBlockPlan) -> Result<(Cell, Vec<Terminal>), BlockErro
 
     // RINGS
     if let Some(n_ring) = &plan.n_ring {
-        draw_ring(&mut cell, n_ring, VDD);
+        tie_ring(&mut cell, n_ring, VDD);
     }
-    draw_ring(&mut cell, &plan.p_ring, VSS);
+    tie_ring(&mut cell, &plan.p_ring, VSS);
     let p_implant = Ring {
         outer: plan.p_ring.outer.grow(rules::PSD_C1_TIE_ENCLOSURE),
         width: plan.p_ring.width + 2 * rules::PSD_C1_TIE_ENCLOSURE,
@@ -207,7 +207,7 @@ pub fn draw_plan(plan: &RowBlockPlan) -> Result<(Cell, Vec<Terminal>), BlockErro
         };
         cell.add(METAL2, metal, net);
         if let Some(area) = metal.intersection(&rect) {
-            via_grid(&mut cell, VIA2, &area, net);
+            wires::via_grid(&mut cell, VIA2, &area, rules::VN_C1_ENDCAP, rules::VN_C_ENCLOSURE, net);
         }
         terminals.push(Terminal::new(net, METAL3, rect));
     }
@@ -251,50 +251,13 @@ fn drain_via(column: &Column, edge: Edge) -> Rect {
     Rect::centred(column.x, y, rules::V1_A_SIZE, rules::V1_A_SIZE)
 }
 
+/// A closed ring whose south and north sides carry Metal1 as wide as their Activ.
+fn tie_ring(cell: &mut Cell, ring: &Ring, net: &str) {
+    let [south, north, _, _] = ring.sides();
+    wires::tie_ring(cell, ring, &[south, north], net, false);
+}
+
 fn via2_at(cell: &mut Cell, x: i64, y: i64, net: &str) {
     cell.add(VIA2, Rect::centred(x, y, rules::VN_A_SIZE, rules::VN_A_SIZE), net);
 }
 
-/// Cuts of Via2 inside an area with the endcap across x and the least enclosure in y.
-fn via_grid(cell: &mut Cell, layer: Layer, area: &Rect, net: &str) {
-    let columns = cut_positions(
-        area.x0 + rules::VN_C1_ENDCAP,
-        area.x1 - rules::VN_C1_ENDCAP,
-        rules::VN_A_SIZE,
-        rules::VN_B_SPACE,
-    );
-    let rows = cut_positions(
-        area.y0 + rules::VN_C_ENCLOSURE,
-        area.y1 - rules::VN_C_ENCLOSURE,
-        rules::VN_A_SIZE,
-        rules::VN_B_SPACE,
-    );
-    for y in &rows {
-        for x in &columns {
-            cell.add(layer, Rect::square(*x, *y, rules::VN_A_SIZE), net);
-        }
-    }
-}
-
-/// A closed ring of tie Activ with Metal1 as wide as the Activ. The west and east sides carry a
-/// column of contacts along their whole height, the south and north sides a row between them.
-fn draw_ring(cell: &mut Cell, ring: &Ring, net: &str) {
-    let [south, north, west, east] = ring.sides();
-    let inset = rules::CNT_C_ACTIV_ENCLOSURE;
-    for side in [west, east] {
-        cell.add(ACTIV, side, net);
-        cell.add(METAL1, side, net);
-        for y in cut_positions(side.y0 + inset, side.y1 - inset, rules::CNT_A_SIZE, rules::CNT_B_SPACE) {
-            cell.add(CONT, Rect::square(side.x0 + inset, y, rules::CNT_A_SIZE), net);
-        }
-    }
-    // The rows start a contact space past the columns.
-    let reach = inset + rules::CNT_A_SIZE + rules::CNT_B_SPACE;
-    for side in [south, north] {
-        cell.add(ACTIV, side, net);
-        cell.add(METAL1, side, net);
-        for x in cut_positions(side.x0 + reach, side.x1 - reach, rules::CNT_A_SIZE, rules::CNT_B_SPACE) {
-            cell.add(CONT, Rect::square(x, side.y0 + inset, rules::CNT_A_SIZE), net);
-        }
-    }
-}

@@ -1,4 +1,5 @@
-use crate::kit::layers::{Layer, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1};
+use crate::floorplan::pair::Ring;
+use crate::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1};
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Rect};
 use crate::layout::mos::cut_positions;
@@ -19,21 +20,47 @@ pub fn via1_column(cell: &mut Cell, x: i64, bus: &Rect, net: &str) {
 
 /// An array of Via2 or Via3 cuts inside an area, each at least `enclosure` from its edges.
 pub fn via_array(cell: &mut Cell, layer: Layer, area: &Rect, enclosure: i64, net: &str) {
-    let columns = cut_positions(
-        area.x0 + enclosure,
-        area.x1 - enclosure,
-        rules::VN_A_SIZE,
-        rules::VN_B_SPACE,
-    );
-    let rows = cut_positions(
-        area.y0 + enclosure,
-        area.y1 - enclosure,
-        rules::VN_A_SIZE,
-        rules::VN_B_SPACE,
-    );
+    via_grid(cell, layer, area, enclosure, enclosure, net);
+}
+
+/// An array of Via2 or Via3 cuts inside an area, each at least `across_x` from its west and east
+/// edges and `across_y` from its south and north edges.
+pub fn via_grid(cell: &mut Cell, layer: Layer, area: &Rect, across_x: i64, across_y: i64, net: &str) {
+    let columns = cut_positions(area.x0 + across_x, area.x1 - across_x, rules::VN_A_SIZE, rules::VN_B_SPACE);
+    let rows = cut_positions(area.y0 + across_y, area.y1 - across_y, rules::VN_A_SIZE, rules::VN_B_SPACE);
     for y in &rows {
         for x in &columns {
             cell.add(layer, Rect::square(*x, *y, rules::VN_A_SIZE), net);
+        }
+    }
+}
+
+/// Draws a ring of tie Activ with its contacts and Metal1. The west and east sides carry a
+/// column of contacts along their whole height and Metal1 as wide as the Activ. The strips
+/// carry a row of contacts between the sides, under Metal1 as wide as the Activ, or only as
+/// wide as a contact where `narrow`.
+pub fn tie_ring(cell: &mut Cell, ring: &Ring, strips: &[Rect], net: &str, narrow: bool) {
+    let [_, _, west, east] = ring.sides();
+    let inset = rules::CNT_C_ACTIV_ENCLOSURE;
+    for side in [west, east] {
+        cell.add(ACTIV, side, net);
+        cell.add(METAL1, side, net);
+        for y in cut_positions(side.y0 + inset, side.y1 - inset, rules::CNT_A_SIZE, rules::CNT_B_SPACE) {
+            cell.add(CONT, Rect::square(side.x0 + inset, y, rules::CNT_A_SIZE), net);
+        }
+    }
+    // The strips' contacts start a contact space past the sides' columns.
+    let reach = inset + rules::CNT_A_SIZE + rules::CNT_B_SPACE;
+    for strip in strips {
+        cell.add(ACTIV, *strip, net);
+        let metal = if narrow {
+            Rect::new(strip.x0, strip.y0 + inset, strip.x1, strip.y1 - inset)
+        } else {
+            *strip
+        };
+        cell.add(METAL1, metal, net);
+        for x in cut_positions(strip.x0 + reach, strip.x1 - reach, rules::CNT_A_SIZE, rules::CNT_B_SPACE) {
+            cell.add(CONT, Rect::square(x, strip.y0 + inset, rules::CNT_A_SIZE), net);
         }
     }
 }
