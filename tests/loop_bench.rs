@@ -7,7 +7,7 @@ use sulgm::check::figures;
 use sulgm::sizing::loop_gain::Complex;
 use sulgm::spice::{self, SpiceError};
 
-use common::{root, run_folder};
+use common::{run_folder, wrapped};
 
 const VDD: f64 = 3.3;
 /// Cload of the deck.
@@ -211,11 +211,6 @@ impl StandIn {
     }
 }
 
-/// A phase step brought into -pi to pi.
-fn wrapped(step: f64) -> f64 {
-    (step + PI).rem_euclid(2.0 * PI) - PI
-}
-
 #[derive(Clone, Copy, Debug)]
 struct Crossing {
     hz: f64,
@@ -223,25 +218,8 @@ struct Crossing {
 }
 
 // DECK
-/// benches/loop.sp with what signoff would put after its title line: vdd, the stand-in's values
-/// and the stand-in cells.
 fn deck(stand_in: &StandIn, cells: &[&str]) -> String {
-    let text = std::fs::read_to_string(root().join("benches/loop.sp")).unwrap();
-    assert!(
-        !text
-            .lines()
-            .any(|line| line.starts_with(".lib") || line.starts_with(".include")),
-        "the bench brings no models or cells of its own"
-    );
-    let (title, body) = text.split_once('\n').unwrap();
-    let mut header = format!("{title}\n.param vdd={VDD}\n{}\n", stand_in.parameters());
-    for cell in cells {
-        header.push_str(&format!(
-            ".include {}\n",
-            root().join("tests/cases").join(cell).display()
-        ));
-    }
-    header + body
+    common::stand_in_deck("loop.sp", VDD, &stand_in.parameters(), cells)
 }
 
 fn run(name: &str, stand_in: &StandIn) -> BTreeMap<String, f64> {

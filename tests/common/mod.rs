@@ -58,3 +58,24 @@ pub fn garbled_copies(folder: &Path, gds: &Path) -> [PathBuf; 2] {
     std::fs::write(&noise, b"this is not a GDS stream, only some text").unwrap();
     [cut, noise]
 }
+
+/// A bench of benches/ with what signoff would put after its title line: vdd, a stand-in's
+/// parameters and the stand-in cells of tests/cases.
+pub fn stand_in_deck(bench: &str, vdd: f64, parameters: &str, cells: &[&str]) -> String {
+    let text = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
+    assert!(
+        !text.lines().any(|line| line.starts_with(".lib") || line.starts_with(".include")),
+        "the bench brings no models or cells of its own"
+    );
+    let (title, body) = text.split_once('\n').unwrap();
+    let mut header = format!("{title}\n.param vdd={vdd}\n{parameters}\n");
+    for cell in cells {
+        header.push_str(&format!(".include {}\n", root().join("tests/cases").join(cell).display()));
+    }
+    header + body
+}
+
+/// A phase step brought into -pi to pi.
+pub fn wrapped(step: f64) -> f64 {
+    (step + std::f64::consts::PI).rem_euclid(2.0 * std::f64::consts::PI) - std::f64::consts::PI
+}
