@@ -9,10 +9,10 @@ use crate::floorplan::opamp::{
     TRACK_WIDTH, VDD, VREF, VSS,
 };
 use crate::floorplan::pair::PairPlan;
+use crate::floorplan::row_block::Block;
 use crate::kit::layers::{Layer, METAL1, METAL2, METAL3, METAL4, VIA2, VIA3};
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Direction, Port, Rect};
-use crate::floorplan::row_block::Block;
 use crate::layout::{compensation, pair, row_block, wires};
 
 /// Length of a port's pin from the cell's edge.
@@ -91,6 +91,13 @@ pub fn assemble(placement: &Placement, pair: &Cell, pair_plan: &PairPlan, blocks
     let mut cell = Cell::new(CELL_NAME);
     let mut routes = Cell::new("routes");
     let (pair_x, pair_y) = (placement.pair.x0, placement.pair.y0);
+    check_fits(
+        &DrawnBlock {
+            cell: pair.clone(),
+            terminals: Vec::new(),
+        },
+        &placement.pair,
+    )?;
     cell.place(&Arc::new(pair.clone()), pair_x, pair_y);
     let placed = [
         (&blocks.mirror, placement.mirror),
