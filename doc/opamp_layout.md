@@ -24,7 +24,7 @@ src/floorplan/opamp.rs places the blocks from their outlines alone, so that the 
 - One band above the channel holds, from west to east, preamp_pair, the mirror, the second stage and the compensation block, all on one base line and 2 um apart (BLOCK_SPACE, which holds NW.b1 between wells of different nets).
 - Over the band the north channel holds the MIRROR and STAGE1 tracks.
 
-Each block uses Activ to Metal3 inside its bounds and offers each net as a terminal on its north or south edge. src/layout/opamp.rs drops from every terminal to its net's track on Metal4, with Via3 at both ends. The pair's gate trunks leave its south edge and its drain trunks its north edge, so MIRROR and STAGE1 rise straight into the north channel. TAIL leaves the pair's west edge on Metal2 and drops west of it, and VSS rises from the middle of the pair's p+ ring. The bias family's VSS drops over the block to its south edge on Metal4, which the blocks keep free.
+Each MOS block uses Activ to Metal3 inside its bounds, and the compensation block also uses Metal4 to TopMetal1 for ZERO's stack and the OUT terminal. Every block offers each net as a terminal on its north or south edge. src/layout/opamp.rs drops from every terminal to its net's track on Metal4, with Via3 at both ends. The pair's gate trunks leave its south edge and its drain trunks its north edge, so MIRROR and STAGE1 rise straight into the north channel. TAIL leaves the pair's west edge on Metal2 and drops west of it, and VSS rises from the middle of the pair's p+ ring. The bias family's VSS drops over the block to its south edge on Metal4, which the blocks keep free.
 
 The order of the south tracks keeps a drop from above and a drop from below apart in height wherever they could share an x. The assembler refuses a terminal on an edge that its net's channel does not reach, a block that is not the size of its outline, and any route within Mn.e's wide space of another net. Its tests route stand-in blocks and find every net in one piece.
 
