@@ -301,6 +301,28 @@ mod tests {
         );
         assert!((chain.area_um2() / (202.82 * 2.42) - 1.0).abs() < 0.001);
     }
+
+    #[test]
+    #[ignore = "listed miss: the hv MOS study cells are 4.10 x 4.05 um and 4.45 x 4.40 um, 3% to 13% a side \
+                above the strip model, since they carry a Metal1 G wire 0.77 um past the Activ and end 0.90 um \
+                above it, where the model has the 0.37 um gate strap"]
+    fn two_finger_strips_match_the_hv_mos_study() {
+        let device = Mos {
+            finger_width_um: 2.0,
+            fingers: 2,
+            length_um: 1.0,
+        };
+        for (flavour, study) in [(Flavour::Nmos, (4_100, 4_050)), (Flavour::Pmos, (4_450, 4_400))] {
+            let strip = tied_strip(2, &device, SHARED_DIFFUSION, flavour);
+            for (model, drawn) in [(strip.width, study.0), (strip.height, study.1)] {
+                assert!(
+                    (model as f64 / drawn as f64 - 1.0).abs() < 0.05,
+                    "{flavour:?}: {strip:?}"
+                );
+            }
+        }
+    }
+
     #[test]
     fn squarest_takes_the_shorter_longer_side_in_either_order() {
         let long = Outline { width: 10, height: 2 };
