@@ -5,9 +5,8 @@ use std::f64::consts::PI;
 
 use sulgm::check::figures;
 use sulgm::sizing::loop_gain::Complex;
-use sulgm::spice::{self, SpiceError};
 
-use common::{run_folder, wrapped};
+use common::wrapped;
 
 const VDD: f64 = 3.3;
 /// Cload of the deck.
@@ -223,26 +222,11 @@ fn deck(stand_in: &StandIn, cells: &[&str]) -> String {
 }
 
 fn run(name: &str, stand_in: &StandIn) -> BTreeMap<String, f64> {
-    let folder = run_folder(&format!("loop_bench_{name}"));
-    let log = spice::run(&folder, &deck(stand_in, &stand_in.cells()), |_| {})
-        .unwrap_or_else(|error| panic!("{name}: {error}"));
-    figures::parse(&log).unwrap_or_else(|error| panic!("{name}: {error}"))
+    common::run_deck(&format!("loop_bench_{name}"), name, &deck(stand_in, &stand_in.cells()))
 }
 
-/// A run that ngspice itself must refuse, so that a missing ngspice or kit does not pass.
 fn refused(name: &str, stand_in: &StandIn, cells: &[&str]) -> String {
-    let folder = run_folder(&format!("loop_bench_{name}"));
-    match spice::run(&folder, &deck(stand_in, cells), |_| {}) {
-        Err(SpiceError::Failed(reason)) => {
-            let log = std::fs::read_to_string(folder.join(spice::LOG)).unwrap();
-            let printed = figures::parse(&log).map(|figures| figures.contains_key("pm_deg"));
-            assert!(!matches!(printed, Ok(true)), "{name}: pm_deg is printed\n{log}");
-            println!("{name}: {reason}");
-            log
-        }
-        Err(error) => panic!("{name}: the run could not start: {error}"),
-        Ok(log) => panic!("{name}: the deck ran through\n{log}"),
-    }
+    common::refused_deck(&format!("loop_bench_{name}"), name, &deck(stand_in, cells), "pm_deg")
 }
 
 /// pm_deg and crossover_hz with RST on VSS, and pm_reset_deg and crossover_reset_hz with RST high,

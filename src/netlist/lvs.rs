@@ -358,6 +358,7 @@ pub fn plan_dummies(plan: &PairPlan) -> Vec<Device> {
 mod tests {
     use super::*;
     use crate::design::EXAMPLE;
+    use crate::netlist::tests::folded;
     use crate::kit::{HIGH_RESISTOR, HV_NMOS};
 
     fn example() -> Design {
@@ -448,17 +449,9 @@ mod tests {
         assert!(text.contains("\nRZ STAGE1 ZERO VSS rhigh w=1u l=46.175u\n"), "{text}");
     }
 
-    fn sized(length_um: f64) -> Design {
-        let mut design = example();
-        design.caps.unit_side_um = 6.0;
-        design.compensation.cc_units = 9;
-        design.compensation.rz_length_um = length_um;
-        design
-    }
-
     #[test]
     fn opamp_calls_the_pair_and_lists_its_own_devices() {
-        let text = opamp_subcircuit(&sized(40.0)).unwrap();
+        let text = opamp_subcircuit(&folded(40.0)).unwrap();
         let pair = text.find(".subckt preamp_pair INM VREF MIRROR STAGE1 TAIL VSS\n").unwrap();
         let opamp = text.find(".subckt preamp_opamp VDD VSS VREF INM OUT IBIAS\n").unwrap();
         assert!(pair < opamp, "{text}");
@@ -485,7 +478,7 @@ mod tests {
 
     #[test]
     fn folded_rz_is_r_lines_in_series_with_their_body() {
-        let text = opamp_subcircuit(&sized(82.605)).unwrap();
+        let text = opamp_subcircuit(&folded(82.605)).unwrap();
         let resistors = lines_starting(&text, "R");
         assert_eq!(
             resistors,
@@ -509,9 +502,9 @@ mod tests {
 
     #[test]
     fn opamp_is_among_the_cells_with_a_layout() {
-        let names: Vec<&str> = netlists(&sized(82.605)).unwrap().into_iter().map(|(name, _)| name).collect();
+        let names: Vec<&str> = netlists(&folded(82.605)).unwrap().into_iter().map(|(name, _)| name).collect();
         assert_eq!(names, ["preamp_caps", "preamp_pair", "preamp_opamp"]);
-        let mut empty = sized(82.605);
+        let mut empty = folded(82.605);
         empty.compensation.cc_units = 0;
         assert_eq!(netlists(&empty), Err(LvsError::Compensation(CompensationError::NoUnits)));
     }

@@ -254,7 +254,7 @@ pub fn caps_subcircuit(caps: &CapArray) -> Result<String, LayoutError> {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::design::EXAMPLE;
 
@@ -283,7 +283,8 @@ mod tests {
         assert!(!text.contains(" m="));
     }
 
-    fn folded(length_um: f64) -> Design {
+    /// The worked example with the nine 6 um Cc units and an Rz of the given length.
+    pub(crate) fn folded(length_um: f64) -> Design {
         let mut design = example();
         design.caps.unit_side_um = 6.0;
         design.compensation.cc_units = 9;

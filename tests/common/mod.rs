@@ -79,3 +79,27 @@ pub fn stand_in_deck(bench: &str, vdd: f64, parameters: &str, cells: &[&str]) ->
 pub fn wrapped(step: f64) -> f64 {
     (step + std::f64::consts::PI).rem_euclid(2.0 * std::f64::consts::PI) - std::f64::consts::PI
 }
+
+/// A stand-in deck run to its end, with the figures that it printed.
+pub fn run_deck(folder_name: &str, name: &str, deck: &str) -> std::collections::BTreeMap<String, f64> {
+    let folder = run_folder(folder_name);
+    let log = sulgm::spice::run(&folder, deck, |_| {}).unwrap_or_else(|error| panic!("{name}: {error}"));
+    sulgm::check::figures::parse(&log).unwrap_or_else(|error| panic!("{name}: {error}"))
+}
+
+/// A run that ngspice itself must refuse without printing `figure`, so that a missing ngspice or
+/// kit does not pass. Returns the run's log.
+pub fn refused_deck(folder_name: &str, name: &str, deck: &str, figure: &str) -> String {
+    let folder = run_folder(folder_name);
+    match sulgm::spice::run(&folder, deck, |_| {}) {
+        Err(sulgm::spice::SpiceError::Failed(reason)) => {
+            let log = std::fs::read_to_string(folder.join(sulgm::spice::LOG)).unwrap();
+            let printed = sulgm::check::figures::parse(&log).map(|figures| figures.contains_key(figure));
+            assert!(!matches!(printed, Ok(true)), "{name}: {figure} is printed\n{log}");
+            println!("{name}: {reason}");
+            log
+        }
+        Err(error) => panic!("{name}: the run could not start: {error}"),
+        Ok(log) => panic!("{name}: the deck ran through\n{log}"),
+    }
+}
