@@ -1,9 +1,11 @@
 pub mod check;
 pub mod design;
 pub mod floorplan;
+pub mod geometry;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
 pub mod optimize;
 pub mod sizing;
 pub mod spice;
+pub mod union_find;

@@ -7,9 +7,10 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 use sulgm::check::guard::CONTACT_PITCH;
 use sulgm::design::Design;
 use sulgm::floorplan::pair::PairPlan;
+use sulgm::geometry::Rect;
 use sulgm::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, THICKGATEOX};
 use sulgm::kit::rules;
-use sulgm::layout::geometry::{Cell, Rect};
+use sulgm::layout::geometry::Cell;
 use sulgm::layout::{gds, pair};
 
 // SYNTHETIC PAIR

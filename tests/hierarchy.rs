@@ -7,10 +7,11 @@ use std::sync::Arc;
 use gds21::{GdsArrayRef, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct};
 use sulgm::check::gds_read::{self, FlatLabel, FlatLayout, ReadError};
 use sulgm::design::Design;
+use sulgm::geometry::Rect;
 use sulgm::kit::layers::{Layer, ACTIV, CONT, METAL1, METAL2};
 use sulgm::layout::array;
 use sulgm::layout::gds;
-use sulgm::layout::geometry::{Cell, Rect};
+use sulgm::layout::geometry::Cell;
 
 // CELLS
 

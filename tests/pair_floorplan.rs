@@ -4,12 +4,12 @@ use std::path::Path;
 
 use sulgm::check::gds_read;
 use sulgm::design::{Design, Mos};
+use sulgm::floorplan::opamp::Outlines;
 use sulgm::floorplan::pair::{Device, Half, PairError, PairPlan, MIRROR};
 use sulgm::floorplan::row::{Row, RowSpec};
 use sulgm::floorplan::ties::farthest_from_ties;
-use sulgm::layout::geometry::Rect;
+use sulgm::geometry::Rect;
 use sulgm::netlist::lvs;
-use sulgm::floorplan::opamp::Outlines;
 
 fn committed() -> Design {
     Design::load(&common::root().join(common::DESIGN)).unwrap()

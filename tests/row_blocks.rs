@@ -12,8 +12,9 @@ use sulgm::floorplan::row_block::{
 use sulgm::kit::layers::{
     Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, THICKGATEOX, VIA1, VIA2,
 };
+use sulgm::geometry::Rect;
 use sulgm::kit::rules;
-use sulgm::layout::geometry::{Cell, Rect};
+use sulgm::layout::geometry::Cell;
 use sulgm::layout::{gds, row_block, wires};
 
 fn committed() -> Design {

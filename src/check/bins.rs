@@ -1,6 +1,6 @@
 use std::collections::HashMap;
 
-use crate::layout::geometry::Rect;
+use crate::geometry::Rect;
 
 /// Rectangles sorted into square bins, so that a search looks only at those near its area.
 pub struct BinIndex {

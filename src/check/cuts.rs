@@ -9,8 +9,8 @@ use crate::kit::layers::{
     Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
     VIA4, VMIM,
 };
+use crate::geometry::Rect;
 use crate::kit::KIT_NAME;
-use crate::layout::geometry::Rect;
 
 // ENCLOSURE RULES OF THE KIT
 

@@ -4,8 +4,8 @@ use std::path::Path;
 
 use gds21::{GdsElement, GdsLibrary, GdsStrans};
 
+use crate::geometry::Rect;
 use crate::kit::layers::{self, Layer, LABEL_DATATYPE};
-use crate::layout::geometry::Rect;
 
 #[derive(Debug)]
 pub enum ReadError {

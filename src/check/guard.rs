@@ -3,11 +3,11 @@ use std::fmt::Write;
 
 use crate::check::bins::BinIndex;
 use crate::check::gds_read::{FlatLayout, Placement};
-use crate::check::rings::UnionFind;
 use crate::floorplan::pair::{PairPlan, CELL_NAME as PAIR_CELL};
 use crate::floorplan::row::GateOwner;
+use crate::geometry::Rect;
 use crate::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, THICKGATEOX};
-use crate::layout::geometry::Rect;
+use crate::union_find::UnionFind;
 
 /// Most space between neighbouring contacts of a ring, centre to centre, in x and in y. The
 /// pair's rings hold contacts at the least pitch of 0.34 um, so one missing contact passes and

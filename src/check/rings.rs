@@ -5,8 +5,9 @@ use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
 use crate::check::guard::{self, GuardReport, PlannedPair};
 use crate::floorplan::array::{Floorplan, Role, CELL_NAME};
+use crate::geometry::Rect;
 use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
-use crate::layout::geometry::Rect;
+use crate::union_find::UnionFind;
 
 // CONNECTIVITY
 // MIM stands for the top plate. Each cut joins the two conductors that it overlaps.
@@ -17,39 +18,6 @@ const CUTS: [(Layer, Layer, Layer); 3] = [
     (TOPVIA1, METAL5, TOPMETAL1),
 ];
 const BIN: i64 = 5_000;
-
-pub(crate) struct UnionFind {
-    parent: Vec<usize>,
-}
-
-impl UnionFind {
-    pub(crate) fn new(size: usize) -> Self {
-        UnionFind {
-            parent: (0..size).collect(),
-        }
-    }
-
-    pub(crate) fn find(&mut self, item: usize) -> usize {
-        let mut root = item;
-        while self.parent[root] != root {
-            root = self.parent[root];
-        }
-        let mut walk = item;
-        while self.parent[walk] != root {
-            let next = self.parent[walk];
-            self.parent[walk] = root;
-            walk = next;
-        }
-        root
-    }
-
-    pub(crate) fn join(&mut self, first: usize, second: usize) {
-        let (first_root, second_root) = (self.find(first), self.find(second));
-        if first_root != second_root {
-            self.parent[first_root.max(second_root)] = first_root.min(second_root);
-        }
-    }
-}
 
 /// Shapes of the layout with a bin index for neighbour searches.
 struct Shapes {

@@ -1,5 +1,5 @@
+use crate::geometry::Rect;
 use crate::kit::layers::Layer;
-use crate::layout::geometry::Rect;
 
 /// Space between the bounds of two blocks of the op-amp, on the grid. It holds NW.b1 (1.8 um)
 /// between N-wells of different nets, whatever each block puts at its edge.

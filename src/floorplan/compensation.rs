@@ -1,13 +1,12 @@
 use std::fmt;
 
 use crate::design::Design;
+use crate::floorplan::array::unit_pad;
 use crate::floorplan::array::{plate_span, site_origin};
 use crate::floorplan::block::Terminal;
+use crate::geometry::{cut_positions, Rect};
 use crate::kit::layers::{METAL3, METAL4};
 use crate::kit::rules;
-use crate::layout::geometry::Rect;
-use crate::layout::mim::unit_pad;
-use crate::layout::mos::cut_positions;
 
 pub const STAGE1: &str = "STAGE1";
 pub const ZERO: &str = "ZERO";
@@ -230,7 +229,7 @@ impl Sizes {
 // resistor is the northern segment, which carries STAGE1. x runs from the block's west edge,
 // which is also the west edge of the resistor's box and of the Cc plane.
 
-/// Lower edge and count of a centred row of contacts between low and high, as layout::mos::cut_positions places them.
+/// Lower edge and count of a centred row of contacts between low and high, as geometry::cut_positions places them.
 fn contact_row(low: i64, high: i64) -> (i64, i64) {
     let pitch = rules::CNT_A_SIZE + rules::CNT_B_SPACE;
     let count = (high - low + rules::CNT_B_SPACE) / pitch;

@@ -2,7 +2,7 @@ use crate::design::Design;
 use crate::floorplan::block::BLOCK_SPACE;
 use crate::floorplan::row_block::{self, Block};
 use crate::floorplan::{compensation, pair};
-use crate::layout::geometry::Rect;
+use crate::geometry::Rect;
 
 pub const CELL_NAME: &str = "preamp_opamp";
 

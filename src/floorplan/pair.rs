@@ -4,8 +4,8 @@ use crate::design::{Design, Mos, Role};
 use crate::floorplan::row::{self, Dummy, Row, RowError, RowSpec, UnitNets};
 use crate::floorplan::ties::{self, Farthest};
 use crate::floorplan::{PAIR_FINGER_MULTIPLE, PAIR_LEAST_ROWS, UNIT_FINGERS};
+use crate::geometry::Rect;
 use crate::kit::{rules, Flavour};
-use crate::layout::geometry::Rect;
 
 pub const CELL_NAME: &str = "preamp_pair";
 

@@ -2,8 +2,8 @@ use std::fmt;
 
 use crate::design::FINGER_WIDTH_MAX_UM;
 use crate::floorplan::UNIT_FINGERS;
+use crate::geometry::Rect;
 use crate::kit::{rules, Flavour};
-use crate::layout::geometry::Rect;
 
 /// Diffusion at a row end, from the Activ edge past its contact column to the dummy gate (Cnt.c, Cnt.a, Cnt.f).
 pub const END_DIFFUSION: i64 = rules::CNT_C_ACTIV_ENCLOSURE + rules::CNT_A_SIZE + rules::CNT_F_GATPOLY_SPACE;

@@ -5,8 +5,8 @@ use crate::floorplan::pair::{Ring, EDGE, GUARD_IMPLANT, GUARD_SPACE, GUARD_WIDTH
 use crate::floorplan::row::{self, Dummy, Row, RowError, RowSpec, UnitNets};
 use crate::floorplan::ties::{self, Farthest};
 use crate::floorplan::{MIRROR_FINGER_MULTIPLE, UNIT_FINGERS};
+use crate::geometry::Rect;
 use crate::kit::{rules, Flavour};
-use crate::layout::geometry::Rect;
 
 pub const MIRROR: &str = "MIRROR";
 pub const STAGE1: &str = "STAGE1";

@@ -1,7 +1,7 @@
 use std::cmp::Ordering;
 use std::collections::BinaryHeap;
 
-use crate::layout::geometry::Rect;
+use crate::geometry::Rect;
 
 /// The point of p+ Activ farthest from every n+ well tie, in nm.
 #[derive(Clone, Copy, Debug, PartialEq)]

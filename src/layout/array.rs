@@ -2,12 +2,13 @@ use std::collections::VecDeque;
 
 use crate::design::CapArray;
 use crate::floorplan::array::{
-    plate_bounds, site_origin, Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET,
+    cut_row, plate_bounds, site_origin, Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET,
 };
+use crate::geometry::Rect;
 use crate::kit::layers::{METAL4, METAL5, METALS, TOPMETAL1, TOPVIA1, VIA4};
 use crate::kit::rules;
-use crate::layout::geometry::{Cell, Direction, Port, Rect};
-use crate::layout::mim::{cut_row, draw_unit, MimUnit};
+use crate::layout::geometry::{Cell, Direction, Port};
+use crate::layout::mim::{draw_unit, MimUnit};
 
 // Metal5 band around the dummy ring that carries the dummy ties and the VSS port.
 const FRAME_WIDTH: i64 = 2_000;

@@ -5,8 +5,9 @@ use crate::kit::layers::{
     Layer, ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NSD, POLYRES, PSD, SALBLOCK,
     TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4,
 };
+use crate::geometry::Rect;
 use crate::kit::rules;
-use crate::layout::geometry::{Cell, Rect};
+use crate::layout::geometry::Cell;
 use crate::layout::mim::draw_unit;
 
 pub const BLOCK_NAME: &str = "preamp_compensation";

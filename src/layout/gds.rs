@@ -6,7 +6,8 @@ use gds21::{
     GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits,
 };
 
-use crate::layout::geometry::{Cell, Rect};
+use crate::geometry::Rect;
+use crate::layout::geometry::Cell;
 
 pub const LIBRARY_NAME: &str = "sulgm";
 

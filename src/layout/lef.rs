@@ -6,8 +6,9 @@ use lef21::{
 };
 use rust_decimal::Decimal;
 
+use crate::geometry::Rect;
 use crate::kit::layers::{Layer, METALS};
-use crate::layout::geometry::{Cell, Direction, Rect};
+use crate::layout::geometry::{Cell, Direction};
 
 fn microns(nanometres: i64) -> Decimal {
     Decimal::new(nanometres, 3)

@@ -1,10 +1,8 @@
+use crate::floorplan::array::{cut_row, unit_pad};
+use crate::geometry::Rect;
 use crate::kit::layers::{METAL5, MIM, TOPMETAL1, VMIM};
 use crate::kit::rules;
-use crate::layout::geometry::{Cell, Rect};
-
-// Cuts sit at twice the TopVia1 space, which leaves room for the TopMetal1 enclosure of each cut.
-pub const CUT_SPACE: i64 = 2 * rules::TV1_B_SPACE;
-pub const CUT_PITCH: i64 = rules::TV1_A_SIZE + CUT_SPACE;
+use crate::layout::geometry::Cell;
 
 /// One drawn cap_cmim unit: its dielectric, its top-plate pad and its bottom plate.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -12,28 +10,6 @@ pub struct MimUnit {
     pub mim: Rect,
     pub pad: Rect,
     pub plate: Rect,
-}
-
-/// Lower edges of a centred row of Vmim or TopVia1 cuts between low and high, each at least
-/// `enclosure` inside them.
-pub fn cut_row(low: i64, high: i64, enclosure: i64) -> Vec<i64> {
-    let usable = high - low - 2 * enclosure;
-    let count = (usable + CUT_SPACE) / CUT_PITCH;
-    let span = count * CUT_PITCH - CUT_SPACE;
-    let first = rules::snap_down(low + (high - low - span) / 2);
-    (0..count).map(|index| first + index * CUT_PITCH).collect()
-}
-
-/// The TopMetal1 pad over the Vmim cuts of a unit whose MIM lower-left corner is at (x, y).
-pub fn unit_pad(x: i64, y: i64, side: i64) -> Rect {
-    let columns = cut_row(x, x + side, rules::MIM_D_VIA_ENCLOSURE);
-    let rows = cut_row(y, y + side, rules::MIM_D_VIA_ENCLOSURE);
-    let (first_x, last_x) = (columns[0], columns[columns.len() - 1] + rules::TV1_A_SIZE);
-    let (first_y, last_y) = (rows[0], rows[rows.len() - 1] + rules::TV1_A_SIZE);
-    let enclosed = Rect::new(first_x, first_y, last_x, last_y).grow(rules::TV1_D_TOPMETAL1_ENCLOSURE);
-    let (centre_x, centre_y) = enclosed.centre();
-    let pad_side = enclosed.width().max(rules::TM1_A_WIDTH);
-    Rect::centred(centre_x, centre_y, pad_side, pad_side)
 }
 
 /// Draws a unit with its MIM lower-left corner at (x, y). The caller names the nets.

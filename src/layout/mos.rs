@@ -1,7 +1,8 @@
 use crate::floorplan::row::{GateOwner, Row, END_DIFFUSION, SHARED_DIFFUSION};
+use crate::geometry::{cut_positions, Rect};
 use crate::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, PSD};
 use crate::kit::{rules, Flavour};
-use crate::layout::geometry::{Cell, Rect};
+use crate::layout::geometry::Cell;
 
 // GATE STRAPS
 // Nanometres from the Activ's edge. A strap joins a unit's two fingers beyond each end of the
@@ -143,17 +144,6 @@ pub struct GatePad {
 pub struct DrawnRow {
     pub columns: Vec<Column>,
     pub pads: Vec<GatePad>,
-}
-
-/// Lower edges of a centred row of square cuts between low and high, on the grid.
-pub fn cut_positions(low: i64, high: i64, size: i64, space: i64) -> Vec<i64> {
-    if high - low < size {
-        return Vec::new();
-    }
-    let count = (high - low + space) / (size + space);
-    let used = count * (size + space) - space;
-    let first = rules::snap_down(low + (high - low - used) / 2);
-    (0..count).map(|index| first + index * (size + space)).collect()
 }
 
 /// Draws a MOS row from its floorplan: Activ, the gate fingers with a contacted strap over each
@@ -491,11 +481,4 @@ mod tests {
         }
     }
 
-    #[test]
-    fn cut_positions_are_centred_and_refuse_a_short_span() {
-        assert_eq!(cut_positions(0, 160, 160, 180), [0]);
-        assert_eq!(cut_positions(0, 500, 160, 180), [0, 340]);
-        assert_eq!(cut_positions(0, 600, 160, 180), [50, 390]);
-        assert!(cut_positions(0, 155, 160, 180).is_empty());
-    }
 }

@@ -10,9 +10,10 @@ use crate::floorplan::opamp::{
 };
 use crate::floorplan::pair::PairPlan;
 use crate::floorplan::row_block::Block;
+use crate::geometry::Rect;
 use crate::kit::layers::{Layer, METAL1, METAL2, METAL3, METAL4, VIA2, VIA3};
 use crate::kit::rules;
-use crate::layout::geometry::{Cell, Direction, Port, Rect};
+use crate::layout::geometry::{Cell, Direction, Port};
 use crate::layout::{compensation, pair, row_block, wires};
 
 /// Length of a port's pin from the cell's edge.
@@ -366,7 +367,7 @@ fn check_fits(block: &DrawnBlock, at: &Rect) -> Result<(), OpampError> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::check::rings::UnionFind;
+    use crate::union_find::UnionFind;
     use crate::design::Mos;
     use crate::kit::layers::{ACTIV, VIA1};
     use crate::layout::pair::draw_plan;

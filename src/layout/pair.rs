@@ -3,8 +3,9 @@ use crate::floorplan::pair::{Device, PairError, PairPlan, Ring, CELL_NAME, GROUN
 use crate::kit::layers::{
     METAL1, METAL2, METAL3, METAL4, NWELL, PSD, THICKGATEOX, VIA2, VIA3,
 };
+use crate::geometry::Rect;
 use crate::kit::rules;
-use crate::layout::geometry::{Cell, Direction, Port, Rect};
+use crate::layout::geometry::{Cell, Direction, Port};
 use crate::layout::mos::{self, DrawnRow, GatePad, Side};
 use crate::layout::wires;
 

@@ -2,10 +2,11 @@ use crate::design::Design;
 use crate::floorplan::block::Terminal;
 use crate::floorplan::pair::Ring;
 use crate::floorplan::row_block::{Block, BlockError, Edge, Feed, PlannedTerminal, RowBlockPlan, VDD, VSS};
+use crate::geometry::{cut_positions, Rect};
 use crate::kit::layers::{METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, VIA1, VIA2};
 use crate::kit::rules;
-use crate::layout::geometry::{Cell, Rect};
-use crate::layout::mos::{self, cut_positions, Column, RowGeometry, Side, PAD_HEIGHT, PAD_WIDTH};
+use crate::layout::geometry::Cell;
+use crate::layout::mos::{self, Column, RowGeometry, Side, PAD_HEIGHT, PAD_WIDTH};
 use crate::layout::wires;
 
 // WIRES

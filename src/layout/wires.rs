@@ -1,8 +1,8 @@
 use crate::floorplan::pair::Ring;
+use crate::geometry::{cut_positions, Rect};
 use crate::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1};
 use crate::kit::rules;
-use crate::layout::geometry::{Cell, Rect};
-use crate::layout::mos::cut_positions;
+use crate::layout::geometry::Cell;
 
 /// One Via1 centred on (x, y).
 pub fn via1_at(cell: &mut Cell, x: i64, y: i64, net: &str) {
