@@ -18,7 +18,7 @@ use sulgm::floorplan::pair::PairPlan;
 use sulgm::layout::{array, gds, lef, opamp, pair};
 use sulgm::netlist;
 use sulgm::optimize::size;
-use sulgm::sizing::{corners, example, input_pair, predict, tables};
+use sulgm::sizing::{corners, example, input_pair, predict, pseudo, tables};
 
 #[derive(Parser)]
 #[command(
@@ -101,6 +101,9 @@ enum Command {
         /// Corners to predict, by default all of those in the tables
         #[arg(long = "corner")]
         corners: Vec<String>,
+        /// An extracted preamp_pseudo for the pseudoresistor sweep and the reset path, in place of its schematic
+        #[arg(long)]
+        pseudo_netlist: Option<PathBuf>,
     },
     /// Size the preamplifier for least area with every binding row held at every corner, and write the design file
     Size {
@@ -269,15 +272,21 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             limits,
             tables: folder,
             corners: names,
+            pseudo_netlist,
         } => {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
             let chosen = corners::select(&corners::table_corners(&limits)?, &names)?;
+            let (pseudo_cell, source) = match &pseudo_netlist {
+                Some(path) => (pseudo::extracted_cell(path)?, path.display().to_string()),
+                None => (netlist::pseudo_subcircuit(&design), "the schematic".to_string()),
+            };
             let mut predictions = Vec::new();
             for corner in &chosen {
                 let table = tables::Table::load(&folder, corner)?;
                 let run = folder.join(format!("predict_{}", corner.name));
-                predictions.push(predict::predict_corner(&table, &design, &run)?);
+                predictions.push(predict::predict_corner(&table, &design, &pseudo_cell, &run)?);
             }
+            println!("the pseudoresistor sweep and the reset path ran on preamp_pseudo from {source}");
             print!("{}", predict::report(&predictions));
             Ok(ExitCode::SUCCESS)
         }

@@ -6,6 +6,7 @@ use std::sync::OnceLock;
 
 use sulgm::check::figures;
 use sulgm::design::Design;
+use sulgm::netlist::pseudo_subcircuit;
 use sulgm::sizing::corners::{self, Corner};
 use sulgm::sizing::loop_gain::{self, Complex};
 use sulgm::sizing::predict::{self, Prediction};
@@ -73,7 +74,7 @@ fn built() -> &'static Built {
             .iter()
             .map(|corner| {
                 let table = Table::load(&tables, corner).unwrap();
-                predict::predict_corner(&table, &design, &folder.join(format!("predict_{}", corner.name))).unwrap()
+                predict::predict_corner(&table, &design, &pseudo_subcircuit(&design), &folder.join(format!("predict_{}", corner.name))).unwrap()
             })
             .collect();
         Built {
@@ -203,7 +204,7 @@ fn phase_margin_matches(label: &str, design: &Design, netlist: &Path) {
         let (corner, _) = built().corner(name);
         let table = Table::load(&built().folder.join("tables"), corner).unwrap();
         let run = built().folder.join(format!("{label}_predict_{name}"));
-        let prediction = predict::predict_corner(&table, design, &run).unwrap();
+        let prediction = predict::predict_corner(&table, design, &pseudo_subcircuit(design), &run).unwrap();
         let printed = figures(&format!("{label}_loop_{name}"), &bench_deck("loop.sp", corner, netlist, ""));
         let simulated = figure(&printed, "pm_deg");
         let predicted = prediction.stability.crossing.phase_margin_deg;

@@ -5,6 +5,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use sulgm::design::Design;
+use sulgm::netlist::pseudo_subcircuit;
 use sulgm::sizing::corners::{self, Corner};
 use sulgm::sizing::pseudo::{self, Rinc};
 use sulgm::spice::{self, DataFile};
@@ -26,7 +27,7 @@ fn corner(name: &str) -> Corner {
 }
 
 fn measured(folder: &Path, corner: &Corner) -> Rinc {
-    match pseudo::measure(&design(), corner, folder) {
+    match pseudo::measure(&pseudo_subcircuit(&design()), corner, folder) {
         Ok(rinc) => {
             println!("{}: {}", corner.name, rinc.summary(corner, CF_FARAD));
             rinc
@@ -148,6 +149,62 @@ fn failed_run_fails() {
     let folder = common::run_folder("failed_run_fails");
     let mut corner = corner("tt");
     corner.process = "nokit".to_string();
-    let error = pseudo::measure(&design(), &corner, &folder).unwrap_err();
+    let error = pseudo::measure(&pseudo_subcircuit(&design()), &corner, &folder).unwrap_err();
     assert!(error.contains("ngspice failed"), "{error}");
+}
+
+// EXTRACTED CELL
+/// The schematic of preamp_pseudo with a second MP1 and MP2 beside the first, as a file that
+/// stands in for an extracted netlist.
+fn doubled_pair() -> String {
+    let schematic = pseudo_subcircuit(&design());
+    let mut text = String::new();
+    for line in schematic.lines() {
+        writeln!(text, "{line}").unwrap();
+        if line.starts_with("XMP1 ") || line.starts_with("XMP2 ") {
+            writeln!(text, "{}", line.replacen("XMP", "XMPB", 1)).unwrap();
+        }
+    }
+    text
+}
+
+#[test]
+fn extracted_cell_runs_in_place_of_the_schematic() {
+    let folder = common::run_folder("extracted_cell_runs_in_place_of_the_schematic");
+    let corner = corner("tt");
+    let path = folder.join("preamp_pseudo.spice");
+    fs::write(&path, doubled_pair()).unwrap();
+    let cell = pseudo::extracted_cell(&path).unwrap();
+    let doubled = pseudo::measure(&cell, &corner, &folder.join("doubled")).unwrap();
+    let single = measured(&folder.join("single"), &corner);
+    // Twice the pair halves Rinc, and the open switch in parallel moves it by under 1% at tt.
+    let ratio = doubled.ohm / single.ohm;
+    assert!((ratio - 0.5).abs() < 0.01, "{doubled} against {single}, ratio {ratio}");
+}
+
+#[test]
+fn extracted_cell_with_other_ports_fails() {
+    let folder = common::run_folder("extracted_cell_with_other_ports_fails");
+    let path = folder.join("preamp_pseudo.spice");
+    let schematic = pseudo_subcircuit(&design());
+    let swapped = schematic.replace(".subckt preamp_pseudo INM OUT RST VDD VSS", ".subckt preamp_pseudo OUT INM RST VDD VSS");
+    assert_ne!(swapped, schematic);
+    fs::write(&path, swapped).unwrap();
+    let error = pseudo::extracted_cell(&path).unwrap_err();
+    assert!(error.contains("ports OUT INM RST VDD VSS"), "{error}");
+}
+
+#[test]
+fn missing_or_garbled_extracted_cell_fails() {
+    let folder = common::run_folder("missing_or_garbled_extracted_cell_fails");
+    let error = pseudo::extracted_cell(&folder.join("absent.spice")).unwrap_err();
+    assert!(error.contains("absent.spice"), "{error}");
+    let path = folder.join("preamp_pseudo.spice");
+    fs::write(&path, "* preamp_pseudo\n.subckt preamp_opamp VDD VSS VREF INM OUT IBIAS\n.ends\n").unwrap();
+    let error = pseudo::extracted_cell(&path).unwrap_err();
+    assert!(error.contains("no subcircuit preamp_pseudo"), "{error}");
+    let unended: String = pseudo_subcircuit(&design()).lines().filter(|line| !line.starts_with(".ends")).collect::<Vec<_>>().join("\n");
+    fs::write(&path, unended).unwrap();
+    let error = pseudo::extracted_cell(&path).unwrap_err();
+    assert!(error.contains("does not end"), "{error}");
 }

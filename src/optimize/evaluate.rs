@@ -1,6 +1,7 @@
 use std::path::Path;
 
 use crate::design::{Design, Mos, Role};
+use crate::netlist::pseudo_subcircuit;
 use crate::optimize::area;
 use crate::optimize::rows::{worst_corner, Figure, Row, Specification, SETTLE_BAND, STEP_SHARE};
 use crate::sizing::bias::{self, Bias, Device, Sweeps};
@@ -29,8 +30,9 @@ impl<'a> CornerModel<'a> {
     pub fn measure(table: &'a Table, design: &Design, folder: &Path) -> Result<CornerModel<'a>, String> {
         let name = &table.corner.name;
         let within = |reason: String| format!("corner {name}: {reason}");
-        let rinc = pseudo::measure(design, &table.corner, &folder.join("pseudo")).map_err(within)?;
-        let reset_ohm = reset::measure(design, &table.corner, &folder.join("reset")).map_err(within)?;
+        let cell = pseudo_subcircuit(design);
+        let rinc = pseudo::measure(&cell, &table.corner, &folder.join("pseudo")).map_err(within)?;
+        let reset_ohm = reset::measure(&cell, &table.corner, &folder.join("reset")).map_err(within)?;
         Ok(CornerModel {
             sweeps: Sweeps::new(table),
             rinc,

@@ -41,13 +41,13 @@ impl Prediction {
     }
 }
 
-/// Every figure at the table's corner. The pseudoresistor's sweep and the reset path's run go in
-/// folders of their own below `folder`.
-pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<Prediction, String> {
+/// Every figure at the table's corner. The pseudoresistor's sweep and the reset path's run take
+/// preamp_pseudo from `pseudo_cell`, and go in folders of their own below `folder`.
+pub fn predict_corner(table: &Table, design: &Design, pseudo_cell: &str, folder: &Path) -> Result<Prediction, String> {
     let name = &table.corner.name;
     let within = |reason: String| format!("corner {name}: {reason}");
-    let rinc = pseudo::measure(design, &table.corner, &folder.join("pseudo")).map_err(within)?;
-    let reset_ohm = reset::measure(design, &table.corner, &folder.join("reset")).map_err(within)?;
+    let rinc = pseudo::measure(pseudo_cell, &table.corner, &folder.join("pseudo")).map_err(within)?;
+    let reset_ohm = reset::measure(pseudo_cell, &table.corner, &folder.join("reset")).map_err(within)?;
     // One gathering of the table's sweeps serves the bias, the noise and the loop.
     let sweeps = Sweeps::new(table);
     let bias = bias::solve_on(&sweeps, design).map_err(within)?;

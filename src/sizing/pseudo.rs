@@ -3,8 +3,7 @@ use std::fmt;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::design::Design;
-use crate::netlist::{pseudo_subcircuit, PSEUDO_CELL, PSEUDO_PORTS};
+use crate::netlist::{PSEUDO_CELL, PSEUDO_PORTS};
 use crate::sizing::corners::Corner;
 use crate::sizing::ekv::BOLTZMANN;
 use crate::spice::{self, DataFile};
@@ -74,9 +73,10 @@ pub fn point_count() -> usize {
     (2.0 * SWEEP_HALF_SPAN / SWEEP_STEP).round() as usize + 1
 }
 
-/// The cell preamp_pseudo as the netlister writes it, with INM at half the supply, OUT set against
-/// INM by Vacross and RST at `rst_volts`. The pseudoresistor sweep and the reset path run on it.
-pub fn cell_deck(design: &Design, corner: &Corner, title: &str, rst_volts: f64) -> String {
+/// The cell preamp_pseudo from `cell`, its subcircuit as the netlister writes it or as extracted,
+/// with INM at half the supply, OUT set against INM by Vacross and RST at `rst_volts`. The
+/// pseudoresistor sweep and the reset path run on it.
+pub fn cell_deck(cell: &str, corner: &Corner, title: &str, rst_volts: f64) -> String {
     let mut text = String::new();
     let _ = writeln!(
         text,
@@ -90,7 +90,7 @@ pub fn cell_deck(design: &Design, corner: &Corner, title: &str, rst_volts: f64) 
     text.push_str("* gmin and abstol sit at 1e-18, because at their defaults the residual buries the pair's\n");
     text.push_str("* current, about 30 fA at 100 mV and 27 C and 0.1 fA at -40 C.\n");
     text.push_str(".options gmin=1e-18 abstol=1e-18\n\n");
-    text.push_str(&pseudo_subcircuit(design));
+    text.push_str(cell);
 
     text.push_str("\n* BIAS\n");
     text.push_str("* Vacross sets OUT against INM, and its branch carries the whole current from OUT.\n");
@@ -105,8 +105,8 @@ pub fn cell_deck(design: &Design, corner: &Corner, title: &str, rst_volts: f64) 
 
 /// The pair with the reset path held open, RST on VSS as in normal operation, and OUT swept
 /// around INM.
-pub fn deck(design: &Design, corner: &Corner) -> String {
-    let mut text = cell_deck(design, corner, "pseudoresistor sweep", 0.0);
+pub fn deck(cell: &str, corner: &Corner) -> String {
+    let mut text = cell_deck(cell, corner, "pseudoresistor sweep", 0.0);
     text.push_str("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n");
     let _ = writeln!(text, "dc Vacross {} {SWEEP_HALF_SPAN} {SWEEP_STEP}", -SWEEP_HALF_SPAN);
     let _ = writeln!(text, "let {VOLTAGE_VECTOR} = v(OUT) - v(INM)");
@@ -117,6 +117,30 @@ pub fn deck(design: &Design, corner: &Corner) -> String {
     let _ = writeln!(text, "wrdata {DATA_FILE} {VOLTAGE_VECTOR} {CURRENT_VECTOR} {RESIDUAL_VECTOR}");
     let _ = writeln!(text, "echo \"{DONE}\"\n.endc\n.end");
     text
+}
+
+/// The subcircuit preamp_pseudo from an extracted netlist, whose ports must be the schematic's in
+/// the schematic's order.
+pub fn extracted_cell(path: &Path) -> Result<String, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let heading = format!(".subckt {PSEUDO_CELL} ");
+    let Some(line) = text.lines().find(|line| line.to_lowercase().starts_with(&heading)) else {
+        return Err(format!("{} holds no subcircuit {PSEUDO_CELL}", path.display()));
+    };
+    let ports: Vec<&str> = line.split_whitespace().skip(2).collect();
+    if ports != PSEUDO_PORTS {
+        return Err(format!(
+            "{} gives {PSEUDO_CELL} the ports {}, where the schematic has {}",
+            path.display(),
+            ports.join(" "),
+            PSEUDO_PORTS.join(" ")
+        ));
+    }
+    let ending = format!(".ends {PSEUDO_CELL}");
+    if !text.lines().any(|line| line.trim().to_lowercase() == ending || line.trim().to_lowercase() == ".ends") {
+        return Err(format!("{} does not end the subcircuit {PSEUDO_CELL}", path.display()));
+    }
+    Ok(text)
 }
 
 // SECANT
@@ -208,9 +232,9 @@ pub fn read_sweep(path: &Path) -> Result<Rinc, String> {
     Ok(rinc)
 }
 
-/// Runs the corner's sweep in an empty run folder and reads Rinc back.
-pub fn measure(design: &Design, corner: &Corner, folder: &Path) -> Result<Rinc, String> {
-    let log = spice::run(folder, &deck(design, corner), |_| {}).map_err(|error| error.to_string())?;
+/// Runs the corner's sweep on `cell` in an empty run folder and reads Rinc back.
+pub fn measure(cell: &str, corner: &Corner, folder: &Path) -> Result<Rinc, String> {
+    let log = spice::run(folder, &deck(cell, corner), |_| {}).map_err(|error| error.to_string())?;
     if !log.lines().any(|line| line.trim() == DONE) {
         return Err(format!(
             "the pseudoresistor deck stopped before its end, see {}",
@@ -223,7 +247,8 @@ pub fn measure(design: &Design, corner: &Corner, folder: &Path) -> Result<Rinc, 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::design::EXAMPLE;
+    use crate::design::{Design, EXAMPLE};
+    use crate::netlist::pseudo_subcircuit;
 
     fn linear(ohm: f64) -> (Vec<f64>, Vec<f64>) {
         let voltages: Vec<f64> = (0..point_count()).map(|step| -SWEEP_HALF_SPAN + step as f64 * SWEEP_STEP).collect();
@@ -234,7 +259,7 @@ mod tests {
     #[test]
     fn deck_sweeps_the_drawn_pair() {
         let design = Design::parse(EXAMPLE).unwrap();
-        let text = deck(&design, &Corner::typical());
+        let text = deck(&pseudo_subcircuit(&design), &Corner::typical());
         assert!(text.contains(&pseudo_subcircuit(&design)));
         assert_eq!(text.matches("\n.lib ").count(), 1);
         assert!(text.contains(".lib cornerMOShv.lib mos_tt\n.temp 27\n"));

@@ -3,7 +3,6 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::check::figures;
-use crate::design::Design;
 use crate::sizing::corners::Corner;
 use crate::sizing::pseudo;
 use crate::spice;
@@ -16,8 +15,8 @@ const FIGURE: &str = "reset_ohm";
 const DONE: &str = "sulgm reset path done";
 
 /// The cell with RST high and OUT stepped around INM at half the supply.
-pub fn deck(design: &Design, corner: &Corner) -> String {
-    let mut text = pseudo::cell_deck(design, corner, "reset path", corner.vdd);
+pub fn deck(cell: &str, corner: &Corner) -> String {
+    let mut text = pseudo::cell_deck(cell, corner, "reset path", corner.vdd);
     text.push_str("\n.control\nset num_threads=1\n");
     let _ = writeln!(text, "dc Vacross {} {HALF_SPAN} {}", -HALF_SPAN, 2.0 * HALF_SPAN);
     text.push_str("* Current from OUT through the chain and the switch into INM.\n");
@@ -41,9 +40,9 @@ pub fn read(log: &str) -> Result<f64, String> {
     Ok(ohm)
 }
 
-/// The closed reset path's resistance at the corner, from a run in an empty folder.
-pub fn measure(design: &Design, corner: &Corner, folder: &Path) -> Result<f64, String> {
-    let log = spice::run(folder, &deck(design, corner), |_| {}).map_err(|error| error.to_string())?;
+/// The closed reset path's resistance of `cell` at the corner, from a run in an empty folder.
+pub fn measure(cell: &str, corner: &Corner, folder: &Path) -> Result<f64, String> {
+    let log = spice::run(folder, &deck(cell, corner), |_| {}).map_err(|error| error.to_string())?;
     read(&log).map_err(|reason| format!("{reason}, see {}", folder.join(spice::LOG).display()))
 }
 
@@ -55,12 +54,12 @@ pub fn zero_hz(resistance: f64, cf: f64) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::design::EXAMPLE;
+    use crate::design::{Design, EXAMPLE};
 
     #[test]
     fn deck_closes_the_switch_of_the_drawn_cell() {
         let design = Design::parse(EXAMPLE).unwrap();
-        let text = deck(&design, &Corner::typical());
+        let text = deck(&crate::netlist::pseudo_subcircuit(&design), &Corner::typical());
         assert!(text.contains(&crate::netlist::pseudo_subcircuit(&design)));
         assert!(text.contains(".lib cornerMOShv.lib mos_tt\n.temp 27\n"));
         assert!(text.contains("Vrst RST 0 3.3\nXPSEUDO INM OUT RST VDD VSS preamp_pseudo\n"));
