@@ -108,7 +108,7 @@ fn header(corner: &Corner, netlist: &Path) -> String {
 
 /// A bench of benches/ with the header after its title line and more lines before its .endc.
 fn bench_deck(bench: &str, corner: &Corner, netlist: &Path, extra: &str) -> String {
-    let text = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
+    let text = common::bench_text(bench);
     let (title, body) = text.split_once('\n').unwrap();
     assert_eq!(body.matches("\n.endc").count(), 1, "{bench} has one control block");
     let body = body.replace("\n.endc", &format!("\n{extra}.endc"));
@@ -364,6 +364,21 @@ fn switch_step_matches_the_settle_bench_at_tt_and_fast() {
         let printed = figures(&format!("settle_{name}"), &bench_deck("settle.sp", corner, &netlist(), ""));
         let simulated = figure(&printed, "fall_step_mv").abs() * 1e-3;
         assert_within(&format!("switch step at {name}"), predicted, simulated, SWITCH_STEP_TOLERANCE);
+    }
+}
+
+/// The settle bench on the three cells joined runs the same circuit as the settle bench on the
+/// top cell, so both print the same figures from the netlister's schematic.
+#[test]
+fn settle_on_the_joined_cells_equals_the_top_cell_at_tt() {
+    let (corner, _) = built().corner("tt");
+    let top = figures("settle_top_tt", &bench_deck("settle.sp", corner, &netlist(), ""));
+    let cells = figures("settle_cells_tt", &bench_deck("settle_cells.sp", corner, &netlist(), ""));
+    assert_eq!(top.keys().collect::<Vec<_>>(), cells.keys().collect::<Vec<_>>());
+    for (name, value) in &top {
+        let joined = cells[name];
+        println!("{name}: top cell {value}, joined cells {joined}");
+        assert!((joined - value).abs() <= 1e-6 * value.abs().max(1.0), "{name}: {joined} against {value}");
     }
 }
 

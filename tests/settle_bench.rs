@@ -17,7 +17,7 @@ const QUIET_MV: f64 = 0.1;
 /// The settle bench with a stand-in of tests/cases in place of the block, behind the parameter and
 /// the include that signoff puts after the title line.
 fn run_settle(stand_in: &str) -> Result<BTreeMap<String, f64>, String> {
-    let bench = std::fs::read_to_string(root().join("benches/settle.sp")).unwrap();
+    let bench = common::bench_text("settle.sp");
     let (title, body) = bench.split_once('\n').unwrap();
     let cell = root().join("tests/cases").join(stand_in);
     let deck = format!("{title}\n.param vdd=3.3\n.include {}\n{body}", cell.display());

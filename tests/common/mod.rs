@@ -59,10 +59,27 @@ pub fn garbled_copies(folder: &Path, gds: &Path) -> [PathBuf; 2] {
     [cut, noise]
 }
 
+/// A bench of benches/ with each of its includes from the project written in, as signoff writes
+/// them before it runs the deck.
+pub fn bench_text(bench: &str) -> String {
+    let text = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
+    let mut whole = String::new();
+    for line in text.lines() {
+        match line.strip_prefix(".include $ROOT/") {
+            Some(path) => whole.push_str(&std::fs::read_to_string(root().join(path.trim())).unwrap()),
+            None => {
+                whole.push_str(line);
+                whole.push('\n');
+            }
+        }
+    }
+    whole
+}
+
 /// A bench of benches/ with what signoff would put after its title line: vdd, a stand-in's
 /// parameters and the stand-in cells of tests/cases.
 pub fn stand_in_deck(bench: &str, vdd: f64, parameters: &str, cells: &[&str]) -> String {
-    let text = std::fs::read_to_string(root().join("benches").join(bench)).unwrap();
+    let text = bench_text(bench);
     assert!(
         !text.lines().any(|line| line.starts_with(".lib") || line.starts_with(".include")),
         "the bench brings no models or cells of its own"
