@@ -1,6 +1,7 @@
 use std::collections::HashMap;
 
 use crate::geometry::Rect;
+use crate::union_find::UnionFind;
 
 /// Rectangles sorted into square bins, so that a search looks only at those near its area.
 pub struct BinIndex {
@@ -56,6 +57,30 @@ impl BinIndex {
     }
 }
 
+/// Groups of rectangles that touch one another, directly or through others.
+pub fn touching_groups(rects: &[Rect], bin: i64) -> Vec<Vec<Rect>> {
+    let index = BinIndex::new(rects, bin);
+    let mut union = UnionFind::new(rects.len());
+    for (number, rect) in rects.iter().enumerate() {
+        for other in index.near(&rect.grow(1)) {
+            if other > number && rect.touches(&rects[other]) {
+                union.join(number, other);
+            }
+        }
+    }
+    let mut groups: Vec<Vec<Rect>> = Vec::new();
+    let mut slot = vec![usize::MAX; rects.len()];
+    for (number, rect) in rects.iter().enumerate() {
+        let root = union.find(number);
+        if slot[root] == usize::MAX {
+            slot[root] = groups.len();
+            groups.push(Vec::new());
+        }
+        groups[slot[root]].push(*rect);
+    }
+    groups
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -75,5 +100,15 @@ mod tests {
     fn touching_is_not_overlapping() {
         let index = BinIndex::new(&[Rect::new(0, 0, 1_000, 1_000)], 10_000);
         assert!(index.overlapping(&Rect::new(1_000, 0, 2_000, 1_000)).is_empty());
+    }
+
+    #[test]
+    fn groups_join_at_edges_and_corners_and_not_across_a_gap() {
+        let west = Rect::new(0, 0, 1_000, 1_000);
+        let north = Rect::new(0, 1_000, 1_000, 2_000);
+        let corner = Rect::new(1_000, 2_000, 2_000, 3_000);
+        let apart = Rect::new(2_005, 0, 3_000, 1_000);
+        let groups = touching_groups(&[west, apart, north, corner], 10_000);
+        assert_eq!(groups, vec![vec![west, north, corner], vec![apart]]);
     }
 }

@@ -1,13 +1,12 @@
 use std::collections::{BTreeSet, VecDeque};
 use std::fmt::Write;
 
-use crate::check::bins::BinIndex;
+use crate::check::bins::{touching_groups, BinIndex};
 use crate::check::gds_read::{FlatLayout, Placement};
 use crate::floorplan::pair::{PairPlan, CELL_NAME as PAIR_CELL};
 use crate::floorplan::row::GateOwner;
 use crate::geometry::Rect;
 use crate::kit::layers::{ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, THICKGATEOX};
-use crate::union_find::UnionFind;
 
 /// Most space between neighbouring contacts of a ring, centre to centre, in x and in y. The
 /// pair's rings hold contacts at the least pitch of 0.34 um, so one missing contact passes and
@@ -73,30 +72,6 @@ fn intersection(first: &Rect, second: &Rect) -> Option<Rect> {
 
 fn bounds(rects: &[Rect]) -> Option<Rect> {
     rects.iter().copied().reduce(|all, rect| all.union(&rect))
-}
-
-/// Groups of rectangles that touch one another, directly or through others.
-fn touching_groups(rects: &[Rect]) -> Vec<Vec<Rect>> {
-    let index = BinIndex::new(rects, BIN);
-    let mut union = UnionFind::new(rects.len());
-    for (number, rect) in rects.iter().enumerate() {
-        for other in index.near(&rect.grow(1)) {
-            if other > number && rect.touches(&rects[other]) {
-                union.join(number, other);
-            }
-        }
-    }
-    let mut groups: Vec<Vec<Rect>> = Vec::new();
-    let mut slot = vec![usize::MAX; rects.len()];
-    for (number, rect) in rects.iter().enumerate() {
-        let root = union.find(number);
-        if slot[root] == usize::MAX {
-            slot[root] = groups.len();
-            groups.push(Vec::new());
-        }
-        groups[slot[root]].push(*rect);
-    }
-    groups
 }
 
 fn microns(value: i64) -> String {
@@ -367,12 +342,12 @@ impl Parts {
             .flat_map(|poly| p_region.clip(poly))
             .filter(|gate| thick.covers(gate))
             .collect();
-        let fingers = touching_groups(&gates)
+        let fingers = touching_groups(&gates, BIN)
             .iter()
             .filter_map(|group| bounds(group))
             .collect();
         Parts {
-            wells: touching_groups(layout.on(NWELL)),
+            wells: touching_groups(layout.on(NWELL), BIN),
             n_activ,
             p_activ,
             fingers,
