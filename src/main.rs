@@ -8,7 +8,7 @@ use indicatif::{MultiProgress, ProgressBar, ProgressStyle};
 use clap::{Parser, Subcommand};
 
 use sulgm::check::cuts::{self, RuleTable};
-use sulgm::check::{gds_read, rings};
+use sulgm::check::{gds_read, oxide, rings};
 use sulgm::design::Design;
 use sulgm::kit;
 use sulgm::kit::layers::DRAWN_CUTS;
@@ -89,6 +89,14 @@ enum Command {
         /// Cut layers to check, separated by commas, by default those the array tiler draws
         #[arg(long, value_delimiter = ',')]
         layers: Vec<String>,
+    },
+    /// Check that every Activ lies inside ThickGateOx by TGO.a or outside it by TGO.b, and none across its edge
+    Oxide {
+        #[arg(required = true)]
+        gds: Vec<PathBuf>,
+        /// Cell to check in every file, by default each file's only top cell
+        #[arg(long)]
+        cell: Option<String>,
     },
     /// Predict the supply current, gm1, the noise density, the phase margin and the reset path of the design at every corner
     Predict {
@@ -262,6 +270,34 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                 ExitCode::SUCCESS
             } else {
                 ExitCode::from(1)
+            })
+        }
+        Command::Oxide { gds, cell } => {
+            let (mut failed, mut unchecked) = (false, false);
+            for path in &gds {
+                println!("file {}", path.display());
+                let checked = gds_read::read(path, cell.as_deref())
+                    .map_err(|error| error.to_string())
+                    .and_then(|layout| oxide::check_oxide(&layout));
+                match checked {
+                    Ok(report) => {
+                        print!("{}", report.text());
+                        failed |= !report.passed();
+                    }
+                    Err(message) => {
+                        println!("not checked, since {message}");
+                        eprintln!("sulgm: error: {message}");
+                        unchecked = true;
+                    }
+                }
+            }
+            println!("oxide: {}", if failed || unchecked { "FAIL" } else { "PASS" });
+            Ok(if unchecked {
+                ExitCode::from(2)
+            } else if failed {
+                ExitCode::from(1)
+            } else {
+                ExitCode::SUCCESS
             })
         }
         Command::Predict {

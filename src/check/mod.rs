@@ -3,4 +3,5 @@ pub mod cuts;
 pub mod figures;
 pub mod gds_read;
 pub mod guard;
+pub mod oxide;
 pub mod rings;
