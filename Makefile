@@ -60,6 +60,13 @@ predict: tables
 	$(SULGM) predict --design $(DESIGN) --limits $(LIMITS) --tables build/tables
 
 # LAYOUT CHECKS
+# The oxide check refuses a cell without Activ, since it has nothing to judge there. make checks
+# runs it on the cells of NO_DEVICE_CELLS all the same and wants that refusal, so that a cell
+# which gains devices fails here until it leaves the list.
+NO_DEVICE_CELLS := preamp_caps
+NO_DEVICE_LAYOUTS := $(patsubst %,build/gds/%.gds,$(NO_DEVICE_CELLS))
+DEVICE_LAYOUTS := $(filter-out $(NO_DEVICE_LAYOUTS),$(filter %.gds,$(LAYOUTS)))
+
 checks: views
 	$(SULGM) rings build/gds/preamp_caps.gds --design $(DESIGN)
 	$(SULGM) rings build/gds/preamp_pair.gds --design $(DESIGN)
@@ -67,6 +74,16 @@ checks: views
 	$(SULGM) cuts build/gds/preamp_pair.gds --layers Cont,Via1,Via2,Via3
 	$(SULGM) rings build/gds/preamp_opamp.gds --design $(DESIGN)
 	$(SULGM) cuts build/gds/preamp_opamp.gds --layers Cont,Via1,Via2,Via3,Via4,TopVia1,Vmim
+	$(SULGM) oxide $(DEVICE_LAYOUTS)
+	mkdir -p build/checks
+	for gds in $(NO_DEVICE_LAYOUTS); do \
+	    cell=$$(basename $$gds .gds); \
+	    if $(SULGM) oxide $$gds >build/checks/oxide_$$cell.txt 2>&1; then \
+	        echo "checks: $$cell holds Activ and passes the oxide check, so take it off NO_DEVICE_CELLS" >&2; exit 1; \
+	    fi; \
+	    grep -q "$$cell holds no Activ" build/checks/oxide_$$cell.txt || { cat build/checks/oxide_$$cell.txt; exit 1; }; \
+	    echo "oxide: $$cell not judged, since it holds no Activ"; \
+	done
 
 # KIT KLAYOUT LVS
 # The kit's deck compares each cell that has a layout with its LVS netlist, each in a run folder of its own.
@@ -131,4 +148,4 @@ bench: $(SULGM) build/tables/built
 	bash -c 'time $(SULGM) size --limits $(LIMITS) --tables build/tables --fixed $(FIXED_PARTS) --out build/bench/preamp.toml --runs build/bench/runs' 2>&1 | tee build/bench/size.txt
 
 clean:
-	rm -rf build/spice build/lvs build/klayout_lvs build/gds build/lef build/tables build/tests build/design build/size build/bench
+	rm -rf build/spice build/lvs build/klayout_lvs build/checks build/gds build/lef build/tables build/tests build/design build/size build/bench
