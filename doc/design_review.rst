@@ -109,6 +109,12 @@ Findings
      - INM leaves the array on TopMetal2 over a side of the dummy ring that the OUT and IN exits do not use, and drops to Metal3 through a via stack outside the array.
      - signoff drc and lvs on preamp, and the extracted INM-to-ground and INM-to-OUT capacitance printed beside the values that the sizing used.
      - Open until the block is assembled. The pair takes INM on a Metal3 trunk, ready for the route from the array. The pair alone put 142.5 fF of wiring on INM in the design of the input pair note, against the 100 fF that the noise model allows for all of INM's routing. The extracted preamp_opamp of the committed design puts 119.1 fF on INM (Op-amp layout). The assembly of the block, with the array's TopMetal2 exit, will cover the finding.
+   * - DR17
+     - medium
+     - With the ThickGateOx of preamp_pair moved 0.3 um east, its west edge runs through the Activ of the n+ ring. The kit's DRC deck, signoff's lvs, the kit's KLayout LVS and both own checks pass, because TGO.a measures only Activ edges inside the oxide and TGO.b only Activ outside it.
+     - An own check finds every Activ that crosses an edge of ThickGateOx, and every Activ inside it by less than TGO.a or outside it by less than TGO.b, on every built GDS. A pending row with a 'tool:' reason records the deck's gap while the own check stands in.
+     - The own check on a copy of the built pair with its ThickGateOx moved 0.3 um, which must fail.
+     - Our check stands in. ``sulgm oxide`` merges Activ and ThickGateOx and measures Euclidean distances as the kit's deck does (Oxide check). tests/oxide.rs fails the moved copy of the pair, on its own and placed in a parent, and holds cases of 0.265 um and 0.270 um inside and outside and at a diagonal corner. ``make checks`` runs it on every built GDS with devices. We ran signoff's drc and lvs on the moved copy once outside CI, and both passed. The row check:thick_oxide_crossing stays in signoff/pending with its 'tool:' reason.
 
 Weaknesses found by random layout faults
 ----------------------------------------
