@@ -112,7 +112,8 @@ pub fn deck(design: &Design, corner: &Corner) -> String {
     let _ = writeln!(text, "let {VOLTAGE_VECTOR} = v(OUT) - v(INM)");
     text.push_str("* Current from OUT through the pair into INM.\n");
     let _ = writeln!(text, "let {CURRENT_VECTOR} = -i(Vacross)");
-    text.push_str("* Vinm carries only ngspice's residual and the leakage of the open switch, which set what the sweep resolves.\n");
+    text.push_str("* Vinm carries what reaches INM from the cell less what Vacross passes on from OUT. That is ngspice's\n");
+    text.push_str("* residual and the open switch's leakage, and at 85 C also what the chain's wells send into OUT.\n");
     let _ = writeln!(text, "let {RESIDUAL_VECTOR} = i(Vinm)");
     let _ = writeln!(text, "wrdata {DATA_FILE} {VOLTAGE_VECTOR} {CURRENT_VECTOR} {RESIDUAL_VECTOR}");
     let _ = writeln!(text, "echo \"{DONE}\"\n.endc\n.end");
@@ -188,9 +189,60 @@ pub fn from_sweep(voltages: &[f64], currents: &[f64], resolution: f64) -> Result
     Ok(Rinc { ohm, bound: false })
 }
 
+// CURVE
+/// The current that reaches INM from the cell against the voltage across the pair, sorted by
+/// voltage, with the sweep's Rinc. It is the current from OUT plus the current of Vinm, so it
+/// leaves out what the reset chain's wells send into OUT, which the op-amp's output supplies.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Curve {
+    pub rinc: Rinc,
+    /// Voltage across the pair in V and current into INM in A.
+    pub into_inm: Vec<(f64, f64)>,
+    /// Half the largest second difference of the current into INM, in A, how far a point may
+    /// stray from the chord of its neighbours.
+    pub resolution: f64,
+}
+
+impl Curve {
+    pub fn new(rinc: Rinc, voltages: &[f64], currents: &[f64], residuals: &[f64]) -> Result<Curve, String> {
+        if voltages.len() != currents.len() || voltages.len() != residuals.len() {
+            return Err(format!(
+                "the sweep holds {} voltages, {} currents and {} residuals",
+                voltages.len(),
+                currents.len(),
+                residuals.len()
+            ));
+        }
+        if voltages.len() < 3 {
+            return Err(format!("the sweep holds {} points, fewer than 3", voltages.len()));
+        }
+        let mut into_inm: Vec<(f64, f64)> = (0..voltages.len())
+            .map(|index| (voltages[index], currents[index] + residuals[index]))
+            .collect();
+        if into_inm.iter().any(|(voltage, current)| !(voltage.is_finite() && current.is_finite())) {
+            return Err("the sweep holds a value that is not a number".to_string());
+        }
+        into_inm.sort_by(|left, right| left.0.total_cmp(&right.0));
+        let resolution = into_inm
+            .windows(3)
+            .map(|three| (three[0].1 - 2.0 * three[1].1 + three[2].1).abs() / 2.0)
+            .fold(0.0, f64::max);
+        Ok(Curve {
+            rinc,
+            into_inm,
+            resolution,
+        })
+    }
+}
+
 // RUN
 /// Rinc from a file that the deck's wrdata writes. The resolution is twice the largest residual.
 pub fn read_sweep(path: &Path) -> Result<Rinc, String> {
+    read_curve(path).map(|curve| curve.rinc)
+}
+
+/// The whole sweep of a file that the deck's wrdata writes, checked as read_sweep checks it.
+pub fn read_curve(path: &Path) -> Result<Curve, String> {
     let data = DataFile::read(path).map_err(|error| error.to_string())?;
     let voltages = data.column(VOLTAGE_VECTOR).map_err(|error| format!("{}: {error}", path.display()))?;
     let currents = data.column(CURRENT_VECTOR).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -205,11 +257,16 @@ pub fn read_sweep(path: &Path) -> Result<Rinc, String> {
             point_count()
         ));
     }
-    Ok(rinc)
+    Curve::new(rinc, &voltages, &currents, &residuals).map_err(|reason| format!("{}: {reason}", path.display()))
 }
 
 /// Runs the corner's sweep in an empty run folder and reads Rinc back.
 pub fn measure(design: &Design, corner: &Corner, folder: &Path) -> Result<Rinc, String> {
+    measure_curve(design, corner, folder).map(|curve| curve.rinc)
+}
+
+/// Runs the corner's sweep in an empty run folder and reads the whole curve back.
+pub fn measure_curve(design: &Design, corner: &Corner, folder: &Path) -> Result<Curve, String> {
     let log = spice::run(folder, &deck(design, corner), |_| {}).map_err(|error| error.to_string())?;
     if !log.lines().any(|line| line.trim() == DONE) {
         return Err(format!(
@@ -217,7 +274,7 @@ pub fn measure(design: &Design, corner: &Corner, folder: &Path) -> Result<Rinc, 
             folder.join(spice::LOG).display()
         ));
     }
-    read_sweep(&folder.join(DATA_FILE))
+    read_curve(&folder.join(DATA_FILE))
 }
 
 #[cfg(test)]
@@ -315,6 +372,34 @@ mod tests {
         let error = from_sweep(&voltages, &currents, 1.05e-16).unwrap_err();
         assert!(error.contains("within twice the sweep's resolution"), "{error}");
         assert!(from_sweep(&voltages, &currents, 0.9e-16).is_ok());
+    }
+
+    #[test]
+    fn curve_adds_the_current_of_vinm() {
+        // The sweep's order reversed, with 1e-14 A from the chain's wells on both columns.
+        let rinc = Rinc { ohm: 1e12, bound: false };
+        let voltages = [0.01, 0.0, -0.01];
+        let currents = [1e-14 - 1e-14, 0.0 - 1e-14, -1e-14 - 1e-14];
+        let residuals = [1e-14, 1e-14, 1e-14 + 4e-17];
+        let curve = Curve::new(rinc, &voltages, &currents, &residuals).unwrap();
+        assert_eq!(curve.into_inm.iter().map(|point| point.0).collect::<Vec<_>>(), [-0.01, 0.0, 0.01]);
+        for ((_, current), hand) in curve.into_inm.iter().zip([-1e-14 + 4e-17, 0.0, 1e-14]) {
+            assert!((current - hand).abs() < 1e-24, "{current:e} against {hand:e}");
+        }
+        assert!((curve.resolution - 2e-17).abs() < 1e-24, "{:e}", curve.resolution);
+    }
+
+    #[test]
+    fn curve_refuses_uneven_or_garbled_columns() {
+        let rinc = Rinc { ohm: 1e12, bound: false };
+        let voltages = [-0.01, 0.0, 0.01];
+        let currents = [-1e-14, 0.0, 1e-14];
+        let error = Curve::new(rinc, &voltages, &currents, &[0.0, 0.0]).unwrap_err();
+        assert!(error.contains("3 voltages, 3 currents and 2 residuals"), "{error}");
+        let error = Curve::new(rinc, &voltages[..2], &currents[..2], &[0.0, 0.0]).unwrap_err();
+        assert!(error.contains("fewer than 3"), "{error}");
+        let error = Curve::new(rinc, &voltages, &currents, &[0.0, f64::NAN, 0.0]).unwrap_err();
+        assert!(error.contains("not a number"), "{error}");
     }
 
     #[test]
