@@ -3,6 +3,7 @@ pub mod corners;
 pub mod ekv;
 pub mod example;
 pub mod input_pair;
+pub mod leakage;
 pub mod loop_gain;
 pub mod pseudo;
 pub mod reset;
