@@ -4,6 +4,7 @@ use std::path::Path;
 
 use crate::design::Design;
 use crate::sizing::bias::{self, Bias, Sweeps};
+use crate::sizing::leakage::{self, OnCurve, Shift};
 use crate::sizing::loop_gain::{self, Capacitances, Network, Stability, GAIN_FREQUENCIES, LOOP_DEVICES};
 use crate::sizing::noise::{self, Noise};
 use crate::sizing::pseudo::{self, Rinc};
@@ -28,6 +29,8 @@ pub struct Prediction {
     pub stability: Stability,
     /// The closed reset path around V(OUT) = V(INM) at half the supply.
     pub reset_ohm: f64,
+    /// The shift of OUT from VREF by the leakage of MP1's N-well.
+    pub leak: Shift,
 }
 
 impl Prediction {
@@ -46,8 +49,12 @@ impl Prediction {
 pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<Prediction, String> {
     let name = &table.corner.name;
     let within = |reason: String| format!("corner {name}: {reason}");
-    let rinc = pseudo::measure(design, &table.corner, &folder.join("pseudo")).map_err(within)?;
+    let curve = pseudo::measure_curve(design, &table.corner, &folder.join("pseudo")).map_err(within)?;
+    let rinc = curve.rinc;
     let reset_ohm = reset::measure(design, &table.corner, &folder.join("reset")).map_err(within)?;
+    let well = leakage::mp1_well(design);
+    let leakage = leakage::measure(&well, &table.corner, &folder.join("leakage")).map_err(within)?;
+    let leak = Shift::new(name, well, leakage, &curve)?;
     // One gathering of the table's sweeps serves the bias, the noise and the loop.
     let sweeps = Sweeps::new(table);
     let bias = bias::solve_on(&sweeps, design).map_err(within)?;
@@ -71,6 +78,7 @@ pub fn predict_corner(table: &Table, design: &Design, folder: &Path) -> Result<P
         devices,
         stability,
         reset_ohm,
+        leak,
     })
 }
 
@@ -146,6 +154,7 @@ pub fn report(predictions: &[Prediction]) -> String {
             prediction.stability.crossing.frequency / zero
         );
     }
+    report_leakage(&mut text, predictions);
     let _ = writeln!(text, "\ncorner    vsg8_v  vsg1_v  vsd1_v  vgs3_v  vsd5_v  vgs6_v  tail_ua  second_ua");
     for prediction in predictions {
         let bias = &prediction.bias;
@@ -202,4 +211,52 @@ pub fn report(predictions: &[Prediction]) -> String {
         );
     }
     text
+}
+
+/// One line a corner with the leakage of MP1's N-well, Rinc and the shift of OUT that they give.
+fn report_leakage(text: &mut String, predictions: &[Prediction]) {
+    let Some(first) = predictions.first() else {
+        return;
+    };
+    let _ = writeln!(
+        text,
+        "\nleakage of MP1's N-well of {} to the substrate at VDD/2, through the junction diodes of {} in {}\n\
+         and through the whole subcircuit, and the shift of OUT from VREF, at most {} V, as I_leak x Rinc\n\
+         and where the sweep carries I_leak into INM on top of the cell's own leakage",
+        first.leak.junction,
+        leakage::SUBCIRCUIT,
+        leakage::LIBRARY,
+        leakage::SHIFT_LIMIT
+    );
+    let _ = writeln!(
+        text,
+        "corner    leak_a     subcircuit_a  rinc_ohm           shift_mv           on_sweep_mv                  verdict"
+    );
+    for prediction in predictions {
+        let leak = &prediction.leak;
+        let shift = if leak.rinc.bound {
+            format!("above {:.3e}", leak.linear * 1e3)
+        } else {
+            format!("{:.3e}", leak.linear * 1e3)
+        };
+        let on_sweep = match leak.on_curve {
+            OnCurve::At(voltage) => format!("{:.3e}", voltage * 1e3),
+            OnCurve::Unresolved { low, high } => format!("between {:+.0} and {:+.0}", low * 1e3, high * 1e3),
+            OnCurve::Beyond { end } => format!("past +{:.0}, {end:.2e} A there", pseudo::SWEEP_HALF_SPAN * 1e3),
+        };
+        let _ = writeln!(
+            text,
+            "{:8}  {:9.3e}  {:12.3e}  {:17}  {:17}  {:27}  {}",
+            prediction.corner,
+            leak.leakage.junction,
+            leak.leakage.terminal,
+            leak.rinc.to_string(),
+            shift,
+            on_sweep,
+            leak.verdict()
+        );
+    }
+    if let Some(worst) = leakage::worst(predictions.iter().map(|prediction| &prediction.leak)) {
+        let _ = writeln!(text, "largest shift at {}", worst.corner);
+    }
 }

@@ -20,7 +20,7 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir, preamp_pair.cir and preamp_opamp.cir, and the GDS and LEF of preamp_caps, preamp_pair and preamp_opamp under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer and with preamp_opamp extracted. tests/loop_bench.rs, tests/open_loop_bench.rs and tests/settle_bench.rs run the loop, open-loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/parasitics.rs runs `sulgm parasitics` on small hand-written extracted netlists. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and each copy must fail the ring check, and places the committed design's pair in a parent and checks it there. tests/row_blocks.rs holds the op-amp's MOS blocks, and tests/area_model.rs holds the drawn op-amp equal to its outline. tests/hierarchy.rs writes cells that place other cells and reads them back flat, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
+`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir, preamp_pair.cir and preamp_opamp.cir, and the GDS and LEF of preamp_caps, preamp_pair and preamp_opamp under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/well_leakage.rs runs the N-well junction in ngspice and compares its leakage with a hand calculation from the kit's model card at 85 °C and -40 °C. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer and with preamp_opamp extracted. tests/loop_bench.rs, tests/open_loop_bench.rs and tests/settle_bench.rs run the loop, open-loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/parasitics.rs runs `sulgm parasitics` on small hand-written extracted netlists. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and each copy must fail the ring check, and places the committed design's pair in a parent and checks it there. tests/row_blocks.rs holds the op-amp's MOS blocks, and tests/area_model.rs holds the drawn op-amp equal to its outline. tests/hierarchy.rs writes cells that place other cells and reads them back flat, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
 
 | command | reads | writes |
 |---|---|---|
@@ -30,7 +30,7 @@ make test
 | `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the cuts of each layer given, by default Vmim, Via4 and TopVia1, by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
-| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, the bias voltages, and the capacitances of the loop's devices and nodes. Exit 2 when a table, the design, a sweep or the loop model fails |
+| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, the leakage of MP1's N-well to the substrate from an ngspice run of the kit's nearest junction and the shift of OUT from VREF that it gives, flagged past 0.3 V, the bias voltages, and the capacitances of the loop's devices and nodes. Exit 2 when a table, the design, a sweep or the loop model fails |
 | `sulgm parasitics --netlist FILE --nets A,B` | an extracted SPICE netlist, such as build/extracted/preamp_opamp.spice from `signoff extract` | prints for each net, by its exact name, the sum in fF of the capacitors that touch it and the share to every other net, largest first, with the pieces NET__N of "rc" extraction counted with NET. Exit 2 when a net has no capacitor, a capacitor line cannot be read, or the file is empty or missing |
 | `sulgm size` | the tables, signoff/preamp.limits.toml and designs/fixed_parts.toml | designs/preamp.toml or the file of --out, with the predicted figures and binding corner of each row, and prints them, the area part by part, the points evaluated, the least area against noise at 1 kHz and the NMOS-input optimum. Exit 2 with each missed row, its limit and the best figure reached when no design holds every row, and then no file is written |
 | `make tables` | | runs `sulgm tables` for every corner |
