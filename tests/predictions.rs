@@ -311,10 +311,12 @@ fn predict_prints_every_corner() {
     assert!(stdout.contains("\ncorner    pm_deg  crossover_hz"), "{stdout}");
     assert!(stdout.contains("\ncorner    device   cgs_ff"), "{stdout}");
     assert!(stdout.contains("\ncorner    mirror_ff      c1_ff"), "{stdout}");
-    // Five tables of a row each, the six devices of the loop and the node capacitances.
+    assert!(stdout.contains("\ncorner    leak_a     subcircuit_a  rinc_ohm"), "{stdout}");
+    // Six tables of a row each, the six devices of the loop and the node capacitances.
     for name in SPECIFICATION_CORNERS {
-        assert_eq!(stdout.lines().filter(|line| line.starts_with(&format!("{name} "))).count(), 12, "{stdout}");
+        assert_eq!(stdout.lines().filter(|line| line.starts_with(&format!("{name} "))).count(), 13, "{stdout}");
     }
+    assert!(stdout.contains("\nlargest shift at slow\n"), "{stdout}");
     let (_, prediction) = built().corner("tt");
     let row = stdout.lines().find(|line| line.starts_with("tt ")).unwrap();
     let printed: f64 = row.split_whitespace().nth(1).unwrap().parse().unwrap();
