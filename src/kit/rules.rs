@@ -48,7 +48,9 @@ pub const TGO_B_ACTIV_SPACE: i64 = 270;
 pub const TGO_C_GATE_ENCLOSURE: i64 = 340;
 
 // WELLS AND IMPLANTS
+pub const NW_B1_WELL_SPACE: i64 = 1_800;
 pub const NW_C1_HV_PACTIV_ENCLOSURE: i64 = 620;
+pub const NW_D1_HV_NACTIV_SPACE: i64 = 620;
 pub const NW_E1_HV_TIE_ENCLOSURE: i64 = 620;
 pub const NW_F_SUBSTRATE_TIE_SPACE: i64 = 240;
 pub const PSD_B_SPACE: i64 = 310;
@@ -59,6 +61,7 @@ pub const PSD_I1_HV_GATE_ENCLOSURE: i64 = 400;
 
 // LATCH-UP
 pub const LU_A_WELL_TIE_REACH: i64 = 20_000;
+pub const LU_B_SUBSTRATE_TIE_REACH: i64 = 20_000;
 
 // RHIGH
 pub const RHI_A_WIDTH: i64 = 500;
