@@ -15,7 +15,7 @@ use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::floorplan::array as floorplan_array;
 use sulgm::floorplan::compensation as floorplan_compensation;
 use sulgm::floorplan::pair::PairPlan;
-use sulgm::layout::{array, gds, lef, opamp, pair};
+use sulgm::layout::{array, gds, lef, opamp, pair, pseudo};
 use sulgm::netlist;
 use sulgm::optimize::size;
 use sulgm::sizing::{corners, example, input_pair, predict, tables};
@@ -42,7 +42,7 @@ enum Command {
         #[arg(long, default_value = "build/lvs")]
         lvs: PathBuf,
     },
-    /// Draw the capacitor array, the input pair and the op-amp and write their GDS and LEF
+    /// Draw the capacitor array, the input pair, the op-amp and the pseudoresistor cell and write their GDS and LEF
     Layout {
         #[arg(long, default_value = "designs/preamp.toml")]
         design: PathBuf,
@@ -188,6 +188,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                 array::draw_array(&design.caps).map_err(|error| error.to_string())?,
                 pair::draw_pair(&design).map_err(|error| error.to_string())?,
                 opamp::draw_opamp(&design).map_err(|error| error.to_string())?,
+                pseudo::draw_pseudo(&design).map_err(|error| error.to_string())?,
             ];
             create_folder(&gds_folder)?;
             create_folder(&lef_folder)?;

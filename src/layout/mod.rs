@@ -7,5 +7,6 @@ pub mod mim;
 pub mod mos;
 pub mod opamp;
 pub mod pair;
+pub mod pseudo;
 pub mod row_block;
 pub mod wires;

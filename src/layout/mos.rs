@@ -17,7 +17,7 @@ const _: () = assert!(GATE_EXTENSION >= rules::GAT_C_END_CAP);
 const _: () = assert!(GATE_CONTACT_GAP - rules::CNT_D_GATPOLY_ENCLOSURE >= STRAP_GAP);
 
 /// Narrowest GatPoly that holds a gate contact, for a dummy finger shorter than that.
-const CONTACTED_POLY: i64 = rules::CNT_A_SIZE + 2 * rules::CNT_D_GATPOLY_ENCLOSURE;
+pub const CONTACTED_POLY: i64 = rules::CNT_A_SIZE + 2 * rules::CNT_D_GATPOLY_ENCLOSURE;
 
 // METAL1
 // Each gate pad holds a Via1 over its contact. Each diffusion column is wide enough for a Via1
@@ -146,6 +146,30 @@ pub struct DrawnRow {
     pub pads: Vec<GatePad>,
 }
 
+/// The lower edges of a diffusion column's contacts across an Activ, and the low and high ends of
+/// the column's Metal1.
+pub fn column_rows(activ: &Rect, geometry: &RowGeometry) -> (Vec<i64>, i64, i64) {
+    let contact_inset = if geometry.narrow {
+        rules::CNT_C_ACTIV_ENCLOSURE
+    } else {
+        COLUMN_CONTACT_INSET
+    };
+    let contact_rows = cut_positions(
+        activ.y0 + contact_inset,
+        activ.y1 - contact_inset,
+        rules::CNT_A_SIZE,
+        rules::CNT_B_SPACE,
+    );
+    let (low, high) = match (geometry.narrow, contact_rows.first(), contact_rows.last()) {
+        (true, Some(first), Some(last)) => (
+            first - rules::M1_C1_CONTACT_ENDCAP,
+            last + rules::CNT_A_SIZE + rules::M1_C1_CONTACT_ENDCAP,
+        ),
+        _ => (activ.y0 + COLUMN_INSET, activ.y1 - COLUMN_INSET),
+    };
+    (contact_rows, low, high)
+}
+
 /// Draws a MOS row from its floorplan: Activ, the gate fingers with a contacted strap over each
 /// unit at both ends, a contacted Metal1 column on every diffusion, and for PMOS the pSD.
 /// Each dummy's gate pads are tied by Metal1 to the column at the row's end, which is on the
@@ -167,24 +191,7 @@ pub fn draw_row(cell: &mut Cell, row: &Row) -> DrawnRow {
     let geometry = RowGeometry::of(row.finger_width);
 
     // DIFFUSION COLUMNS
-    let contact_inset = if geometry.narrow {
-        rules::CNT_C_ACTIV_ENCLOSURE
-    } else {
-        COLUMN_CONTACT_INSET
-    };
-    let contact_rows = cut_positions(
-        activ.y0 + contact_inset,
-        activ.y1 - contact_inset,
-        rules::CNT_A_SIZE,
-        rules::CNT_B_SPACE,
-    );
-    let (column_low, column_high) = match (geometry.narrow, contact_rows.first(), contact_rows.last()) {
-        (true, Some(first), Some(last)) => (
-            first - rules::M1_C1_CONTACT_ENDCAP,
-            last + rules::CNT_A_SIZE + rules::M1_C1_CONTACT_ENDCAP,
-        ),
-        _ => (activ.y0 + COLUMN_INSET, activ.y1 - COLUMN_INSET),
-    };
+    let (contact_rows, column_low, column_high) = column_rows(&activ, &geometry);
     for (index, diffusion) in row.diffusions.iter().enumerate() {
         // A row-end column sits Cnt.c from the Activ's edge, an inner one in the middle.
         let contact_x = if index == 0 {
