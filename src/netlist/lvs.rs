@@ -1,6 +1,9 @@
 use std::fmt::{self, Write};
 
-use super::{opamp_transistors, round_um, CAPS_PORTS, OPAMP_CELL, OPAMP_PORTS, PAIR_CELL, PAIR_PORTS, WRITTEN_BY};
+use super::{
+    opamp_transistors, pseudo_transistors, round_um, CAPS_PORTS, OPAMP_CELL, OPAMP_PORTS, PAIR_CELL, PAIR_PORTS, PSEUDO_CELL,
+    PSEUDO_PORTS, WRITTEN_BY,
+};
 use crate::design::{CapArray, Design};
 use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME};
 use crate::floorplan::compensation::{self, CompensationError, GROUND_NET, OUT, ZERO};
@@ -319,6 +322,20 @@ pub fn opamp_subcircuit(design: &Design) -> Result<String, LvsError> {
     Ok(format!("{pair}\n{opamp}"))
 }
 
+// PSEUDORESISTOR AND RESET PATH
+/// MP1, MP2, the chain and the switch, each one finger. These strips cannot end on their bulk net,
+/// so they have no dummies (DR13).
+pub fn pseudo_subcircuit(design: &Design) -> Result<String, LvsError> {
+    let devices: Vec<Device> = pseudo_transistors(design)
+        .iter()
+        .map(|(name, nets, model, device)| {
+            let nets = [nets[0].as_str(), nets[1].as_str(), nets[2].as_str(), nets[3].as_str()];
+            Device::mos(name, nets, model, device.width_um(), device.length_um)
+        })
+        .collect();
+    subcircuit(PSEUDO_CELL, &PSEUDO_PORTS, "pseudoresistor pair across Cf, with the reset path", &devices, &[])
+}
+
 // CELLS WITH A LAYOUT
 /// The LVS netlist of every cell that has a layout.
 pub fn netlists(design: &Design) -> Result<Vec<(&'static str, String)>, LvsError> {
@@ -326,6 +343,7 @@ pub fn netlists(design: &Design) -> Result<Vec<(&'static str, String)>, LvsError
         (CELL_NAME, caps_subcircuit(&design.caps)?),
         (PAIR_CELL, pair_subcircuit(design, &pair_dummies(design)?)?),
         (OPAMP_CELL, opamp_subcircuit(design)?),
+        (PSEUDO_CELL, pseudo_subcircuit(design)?),
     ])
 }
 
@@ -503,7 +521,7 @@ mod tests {
     #[test]
     fn opamp_is_among_the_cells_with_a_layout() {
         let names: Vec<&str> = netlists(&folded(82.605)).unwrap().into_iter().map(|(name, _)| name).collect();
-        assert_eq!(names, ["preamp_caps", "preamp_pair", "preamp_opamp"]);
+        assert_eq!(names, ["preamp_caps", "preamp_pair", "preamp_opamp", "preamp_pseudo"]);
         let mut empty = folded(82.605);
         empty.compensation.cc_units = 0;
         assert_eq!(netlists(&empty), Err(LvsError::Compensation(CompensationError::NoUnits)));

@@ -162,25 +162,22 @@ pub fn pair_subcircuit(design: &Design) -> String {
     text
 }
 
-/// MP1 and MP2 back to back, each with its gate and drain on the middle node and its N-well on its
-/// source, and the reset path beside them. The chain runs from OUT with its gates on VSS and its
+/// The cell's transistors, each with its name, its nets D G S B, its model and its size, for both
+/// netlists of preamp_pseudo. MP1 and MP2 are back to back, each with its gate and drain on the
+/// middle node and its N-well on its source. The chain runs from OUT with its gates on VSS and its
 /// well on VDD, and the switch joins its far end to INM while RST is high.
-pub fn pseudo_subcircuit(design: &Design) -> String {
+pub fn pseudo_transistors(design: &Design) -> Vec<(String, [String; 4], &'static str, Mos)> {
     let pair = Mos {
         finger_width_um: design.pseudoresistor.width_um,
         fingers: 1,
         length_um: design.pseudoresistor.length_um,
     };
     let reset = &design.reset;
-    let mut text = String::new();
-    writeln!(text, "* pseudoresistor pair across Cf, with the reset path").unwrap();
-    writeln!(text, "{WRITTEN_BY}").unwrap();
-    writeln!(text).unwrap();
-    writeln!(text, ".subckt {PSEUDO_CELL} {}", PSEUDO_PORTS.join(" ")).unwrap();
-    writeln!(text, "* PSEUDORESISTOR").unwrap();
-    writeln!(text, "{}", mos_line("XMP1", ["MIDDLE", "MIDDLE", "INM", "INM"], HV_PMOS, &pair)).unwrap();
-    writeln!(text, "{}", mos_line("XMP2", ["MIDDLE", "MIDDLE", "OUT", "OUT"], HV_PMOS, &pair)).unwrap();
-    writeln!(text, "* RESET CHAIN, ALWAYS ON").unwrap();
+    let nets = |names: [&str; 4]| names.map(str::to_string);
+    let mut transistors = vec![
+        ("MP1".to_string(), nets(["MIDDLE", "MIDDLE", "INM", "INM"]), HV_PMOS, pair),
+        ("MP2".to_string(), nets(["MIDDLE", "MIDDLE", "OUT", "OUT"]), HV_PMOS, pair),
+    ];
     let link = |index: u32| match index {
         0 => "OUT".to_string(),
         last if last == reset.chain_devices => "RESET".to_string(),
@@ -188,11 +185,37 @@ pub fn pseudo_subcircuit(design: &Design) -> String {
     };
     for index in 1..=reset.chain_devices {
         let (drain, source) = (link(index - 1), link(index));
-        let line = mos_line(&format!("XMR{index}"), [&drain, "VSS", &source, "VDD"], HV_PMOS, &reset.chain_device());
-        writeln!(text, "{line}").unwrap();
+        transistors.push((
+            format!("MR{index}"),
+            [drain, "VSS".to_string(), source, "VDD".to_string()],
+            HV_PMOS,
+            reset.chain_device(),
+        ));
     }
-    writeln!(text, "* RESET SWITCH").unwrap();
-    writeln!(text, "{}", mos_line("XMS", ["RESET", "RST", "INM", "VSS"], HV_NMOS, &reset.switch())).unwrap();
+    transistors.push(("MS".to_string(), nets(["RESET", "RST", "INM", "VSS"]), HV_NMOS, reset.switch()));
+    transistors
+}
+
+/// The pseudoresistor pair and the reset path beside it.
+pub fn pseudo_subcircuit(design: &Design) -> String {
+    let mut text = String::new();
+    writeln!(text, "* pseudoresistor pair across Cf, with the reset path").unwrap();
+    writeln!(text, "{WRITTEN_BY}").unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, ".subckt {PSEUDO_CELL} {}", PSEUDO_PORTS.join(" ")).unwrap();
+    for (name, nets, model, device) in pseudo_transistors(design) {
+        let heading = match name.as_str() {
+            "MP1" => Some("PSEUDORESISTOR"),
+            "MR1" => Some("RESET CHAIN, ALWAYS ON"),
+            "MS" => Some("RESET SWITCH"),
+            _ => None,
+        };
+        if let Some(heading) = heading {
+            writeln!(text, "* {heading}").unwrap();
+        }
+        let terminals = [nets[0].as_str(), nets[1].as_str(), nets[2].as_str(), nets[3].as_str()];
+        writeln!(text, "{}", mos_line(&format!("X{name}"), terminals, model, &device)).unwrap();
+    }
     writeln!(text, ".ends {PSEUDO_CELL}").unwrap();
     text
 }
