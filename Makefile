@@ -20,10 +20,10 @@ all: views
 NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_pair.spice build/spice/preamp_caps.spice \
     build/spice/preamp_pseudo.spice
 
-LVS_CELLS := preamp_caps preamp_pair preamp_opamp
+LVS_CELLS := preamp_caps preamp_pair preamp_opamp preamp_pseudo
 LVS_NETLISTS := $(patsubst %,build/lvs/%.cir,$(LVS_CELLS))
 LAYOUTS := build/gds/preamp_caps.gds build/lef/preamp_caps.lef build/gds/preamp_pair.gds build/lef/preamp_pair.lef \
-    build/gds/preamp_opamp.gds build/lef/preamp_opamp.lef
+    build/gds/preamp_opamp.gds build/lef/preamp_opamp.lef build/gds/preamp_pseudo.gds build/lef/preamp_pseudo.lef
 
 views: $(NETLISTS) $(LVS_NETLISTS) $(LAYOUTS)
 
@@ -67,6 +67,8 @@ checks: views
 	$(SULGM) cuts build/gds/preamp_pair.gds --layers Cont,Via1,Via2,Via3
 	$(SULGM) rings build/gds/preamp_opamp.gds --design $(DESIGN)
 	$(SULGM) cuts build/gds/preamp_opamp.gds --layers Cont,Via1,Via2,Via3,Via4,TopVia1,Vmim
+	$(SULGM) rings build/gds/preamp_pseudo.gds --design $(DESIGN)
+	$(SULGM) cuts build/gds/preamp_pseudo.gds --layers Cont,Via1,Via2
 
 # KIT KLAYOUT LVS
 # The kit's deck compares each cell that has a layout with its LVS netlist, each in a run folder of its own.
@@ -115,14 +117,18 @@ crossings: views
 	cat build/crossings/*.txt
 
 # PICTURES
-# Outside CI: the committed pictures of doc/input_pair.md and doc/opamp_layout.md, drawn from their GDS by KLayout.
-pictures: doc/pictures/preamp_pair.png doc/pictures/preamp_opamp.png
+# Outside CI: the committed pictures of doc/input_pair.md, doc/opamp_layout.md and doc/pseudo_layout.md, drawn
+# from their GDS by KLayout.
+pictures: doc/pictures/preamp_pair.png doc/pictures/preamp_opamp.png doc/pictures/preamp_pseudo.png
 
 doc/pictures/preamp_pair.png: build/gds/preamp_pair.gds doc/pictures/draw_cell.py
 	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pair.gds $@ --width 600
 
 doc/pictures/preamp_opamp.png: build/gds/preamp_opamp.gds doc/pictures/draw_cell.py
 	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_opamp.gds $@ --width 1000
+
+doc/pictures/preamp_pseudo.png: build/gds/preamp_pseudo.gds doc/pictures/draw_cell.py
+	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pseudo.gds $@ --width 2000
 
 # BENCHMARK
 # Outside CI: the wall time of sulgm size, which prints its points and its ngspice runs.
