@@ -2,6 +2,7 @@ use crate::design::{Design, Mos, Role};
 use crate::floorplan::compensation;
 use crate::floorplan::opamp::{Outlines, Placement};
 use crate::floorplan::pair::{GUARD_IMPLANT, GUARD_SPACE, GUARD_WIDTH, TIE_SPACE, TIE_WIDTH};
+use crate::floorplan::pseudo;
 use crate::floorplan::row::{END_DIFFUSION, SHARED_DIFFUSION};
 use crate::floorplan::{PAIR_LEAST_ROWS, UNIT_FINGERS};
 use crate::kit::{rules, Flavour};
@@ -38,8 +39,7 @@ const PAIR_GROUP_FINGERS: u32 = 8;
 pub struct Area {
     pub opamp: f64,
     pub array: f64,
-    pub pseudoresistor: f64,
-    pub reset: f64,
+    pub pseudo: f64,
     pub routing: f64,
 }
 
@@ -48,12 +48,11 @@ impl Area {
         self.parts().iter().map(|(_, area)| area).sum()
     }
 
-    pub fn parts(&self) -> [(&'static str, f64); 5] {
+    pub fn parts(&self) -> [(&'static str, f64); 4] {
         [
             ("op-amp preamp_opamp", self.opamp),
             ("Ci/Cf array", self.array),
-            ("pseudoresistor MP1 MP2", self.pseudoresistor),
-            ("reset chain and switch", self.reset),
+            ("pseudoresistor and reset path preamp_pseudo", self.pseudo),
             ("routing", self.routing),
         ]
     }
@@ -84,27 +83,16 @@ pub fn area(design: &Design) -> Result<Area, String> {
     };
 
     // PSEUDORESISTOR AND RESET PATH
-    let pseudo = &design.pseudoresistor;
-    let pseudo_device = ringed_rows(
-        1,
-        row_length(1, nanometres(pseudo.length_um), 0),
-        nanometres(pseudo.width_um),
-        Flavour::Pmos,
-    );
-    let reset = &design.reset;
-    let chain = tied_strip(
-        reset.chain_devices as i64,
-        &reset.chain_device(),
-        rules::GAT_B1_HV_GATE_SPACE,
-        Flavour::Pmos,
-    );
-    let switch = tied_strip(1, &reset.switch(), 0, Flavour::Nmos);
+    let (pseudo_width, pseudo_height) = pseudo::outline(design).map_err(|error| error.to_string())?;
+    let pseudo = Outline {
+        width: pseudo_width,
+        height: pseudo_height,
+    };
 
     let mut area = Area {
         opamp: opamp.area_um2(),
         array: array.area_um2(),
-        pseudoresistor: 2.0 * pseudo_device.area_um2(),
-        reset: chain.area_um2() + switch.area_um2(),
+        pseudo: pseudo.area_um2(),
         routing: 0.0,
     };
     // Routing is still zero here, so the allowance goes on the other parts alone.
@@ -226,23 +214,6 @@ fn finger_block(fingers: u32, device: &Mos, flavour: Flavour, least_rows: u32, g
     }))
 }
 
-/// Gates in series on one strip with a tie strip along one side, as the chain study drew it.
-/// These rows hold no dummies, because they cannot end on their bulk net.
-fn tied_strip(gates: i64, device: &Mos, between: i64, flavour: Flavour) -> Outline {
-    let length = row_length(gates, nanometres(device.length_um), between);
-    let (ends, far_side) = match flavour {
-        Flavour::Pmos => (rules::NW_C1_HV_PACTIV_ENCLOSURE, rules::NW_C1_HV_PACTIV_ENCLOSURE),
-        Flavour::Nmos => (
-            rules::TGO_A_ACTIV_ENCLOSURE,
-            GATE_STRAP.max(rules::TGO_C_GATE_ENCLOSURE),
-        ),
-    };
-    Outline {
-        width: length + 2 * ends,
-        height: tie_enclosure(flavour) + TIE_WIDTH + TIE_SPACE + nanometres(device.finger_width_um) + far_side,
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -280,47 +251,6 @@ mod tests {
         let mut design = example();
         design.input = crate::design::InputFlavour::Nmos;
         assert_eq!(nmos_outlines(&design).unwrap().pair, (61_700, 44_900));
-    }
-
-    #[test]
-    fn chain_matches_the_chain_study() {
-        // study_hv_pmos_chain is 202.82 um by 2.42 um. Its strip is 4 x 50 + 3 x 0.25 + 2 x 0.34,
-        // 201.43 um, in 0.62 um of N-well. The study's gate contact adds 0.15 um at one end.
-        let chain = tied_strip(
-            4,
-            &example().reset.chain_device(),
-            rules::GAT_B1_HV_GATE_SPACE,
-            Flavour::Pmos,
-        );
-        assert_eq!(
-            chain,
-            Outline {
-                width: 202_670,
-                height: 2_420
-            }
-        );
-        assert!((chain.area_um2() / (202.82 * 2.42) - 1.0).abs() < 0.001);
-    }
-
-    #[test]
-    #[ignore = "listed miss: the hv MOS study cells are 4.10 x 4.05 um and 4.45 x 4.40 um, 3% to 13% a side \
-                above the strip model, since they carry a Metal1 G wire 0.77 um past the Activ and end 0.90 um \
-                above it, where the model has the 0.37 um gate strap"]
-    fn two_finger_strips_match_the_hv_mos_study() {
-        let device = Mos {
-            finger_width_um: 2.0,
-            fingers: 2,
-            length_um: 1.0,
-        };
-        for (flavour, study) in [(Flavour::Nmos, (4_100, 4_050)), (Flavour::Pmos, (4_450, 4_400))] {
-            let strip = tied_strip(2, &device, SHARED_DIFFUSION, flavour);
-            for (model, drawn) in [(strip.width, study.0), (strip.height, study.1)] {
-                assert!(
-                    (model as f64 / drawn as f64 - 1.0).abs() < 0.05,
-                    "{flavour:?}: {strip:?}"
-                );
-            }
-        }
     }
 
     #[test]
@@ -372,7 +302,7 @@ mod tests {
     #[test]
     fn routing_is_a_quarter_of_the_parts() {
         let area = area(&example()).unwrap();
-        let parts: f64 = area.parts()[..4].iter().map(|(_, part)| part).sum();
+        let parts: f64 = area.parts()[..3].iter().map(|(_, part)| part).sum();
         assert!((area.routing - ROUTING_ALLOWANCE * parts).abs() < 1e-9);
         assert!((area.total() - (1.0 + ROUTING_ALLOWANCE) * parts).abs() < 1e-9);
     }
