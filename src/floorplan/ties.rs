@@ -137,13 +137,15 @@ pub fn farthest_from_ties(p_activ: &[Rect], ties: &[Rect], well: &Rect) -> Resul
         if region.bound <= found + TOLERANCE {
             break;
         }
+        // Each region is halved across its longer side. Quarters would split a long strip into
+        // ever thinner slivers, whose count grows fourfold for every halving of their length.
         let (x, y) = region.centre();
-        for (x0, y0, x1, y1) in [
-            (region.x0, region.y0, x, y),
-            (x, region.y0, region.x1, y),
-            (region.x0, y, x, region.y1),
-            (x, y, region.x1, region.y1),
-        ] {
+        let halves = if region.x1 - region.x0 >= region.y1 - region.y0 {
+            [(region.x0, region.y0, x, region.y1), (x, region.y0, region.x1, region.y1)]
+        } else {
+            [(region.x0, region.y0, region.x1, y), (region.x0, y, region.x1, region.y1)]
+        };
+        for (x0, y0, x1, y1) in halves {
             let part = Region::new(x0, y0, x1, y1, ties);
             consider(&part, &mut best);
             if part.bound > best.expect("a region was considered").distance + TOLERANCE {
@@ -184,6 +186,18 @@ mod tests {
             (found.x - 20_000.0).abs() < 2.0 && (found.y - 10_000.0).abs() < 2.0,
             "{found:?}"
         );
+    }
+
+    #[test]
+    fn long_strip_between_two_ties_is_found_at_its_middle_line() {
+        // An 800 um strip of 0.3 um, 0.58 um from a tie on either side, as a reset chain of
+        // eight 100 um devices: its whole middle line lies 0.73 um from both.
+        let activ = [Rect::new(0, 0, 800_000, 300)];
+        let ties = [Rect::new(-880, -880, 800_880, -580), Rect::new(-880, 880, 800_880, 1_180)];
+        let well = Rect::new(-2_000, -2_000, 802_000, 2_000);
+        let found = farthest_from_ties(&activ, &ties, &well).unwrap();
+        assert!((found.distance - 730.0).abs() < 1.0, "{found:?}");
+        assert!((found.y - 150.0).abs() < 2.0, "{found:?}");
     }
 
     #[test]
