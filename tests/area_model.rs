@@ -229,3 +229,44 @@ fn opamp_area_is_the_drawn_bounding_box() {
         assert!((modelled / drawn_um2 - 1.0).abs() < 0.05, "{modelled} um2 against {drawn_um2} um2");
     }
 }
+
+// PSEUDORESISTOR OUTLINE
+
+fn drawn_pseudo(design: &Design) -> (i64, i64) {
+    let cell = sulgm::layout::pseudo::draw_pseudo(design).unwrap();
+    let bounds = cell.bounding_box().unwrap();
+    (bounds.width(), bounds.height())
+}
+
+#[test]
+fn pseudo_area_is_the_drawn_bounding_box() {
+    // The committed design, the hand-sized one, and the committed one with a wide pseudoresistor,
+    // a long chain of six devices and a wide switch.
+    let mut wide = committed();
+    wide.pseudoresistor.width_um = 4.0;
+    wide.pseudoresistor.length_um = 8.0;
+    wide.reset.chain_devices = 6;
+    wide.reset.switch_width_um = 5.0;
+    for design in [committed(), stand_in(), wide] {
+        let drawn = drawn_pseudo(&design);
+        assert_eq!(sulgm::floorplan::pseudo::outline(&design).unwrap(), drawn);
+        let drawn_um2 = drawn.0 as f64 * drawn.1 as f64 * 1e-6;
+        let modelled = area(&design).unwrap().pseudo;
+        assert!((modelled / drawn_um2 - 1.0).abs() < 0.05, "{modelled} um2 against {drawn_um2} um2");
+    }
+}
+
+#[test]
+fn pseudo_area_grows_with_the_chain() {
+    let mut design = stand_in();
+    let mut last = area(&design).unwrap().pseudo;
+    for devices in 5..=8 {
+        design.reset.chain_devices = devices;
+        let next = area(&design).unwrap().pseudo;
+        // Each device adds 50 um of gate and Gat.b1 to the 5.14 um band.
+        assert!((next - last - 50.25 * 5.14).abs() < 1e-6, "{devices}: {next} after {last}");
+        last = next;
+    }
+    design.reset.chain_devices = 0;
+    assert!(area(&design).unwrap_err().contains("chain"));
+}
