@@ -7,6 +7,7 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans};
 use sulgm::check::guard::CONTACT_PITCH;
 use sulgm::design::Design;
 use sulgm::floorplan::pair::PairPlan;
+use sulgm::floorplan::pseudo::PseudoPlan;
 use sulgm::geometry::Rect;
 use sulgm::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, THICKGATEOX};
 use sulgm::kit::rules;
@@ -590,6 +591,99 @@ fn array_cell_still_passes_without_a_guard_ring() {
         "{stdout}"
     );
     assert!(stdout.ends_with("rings: PASS\n"), "{stdout}");
+}
+
+// BUILT PSEUDORESISTOR CELL
+// preamp_pseudo has three N-wells, MP1's on INM, the chain's on VDD and MP2's on OUT, each in its
+// own n+ ring, and one p+ ring around the cell.
+
+fn built_pseudo(name: &str) -> (PathBuf, PathBuf, PseudoPlan) {
+    let (folder, _) = built(name);
+    let gds = folder.join("preamp_pseudo.gds");
+    assert!(gds.is_file(), "sulgm layout wrote no {}", gds.display());
+    let design = Design::load(&common::root().join(common::HAND_DESIGN)).unwrap();
+    (folder, gds, PseudoPlan::new(&design).unwrap())
+}
+
+#[test]
+fn built_pseudo_passes() {
+    let (_, gds, _) = built_pseudo("guard_pseudo_pass");
+    let (code, stdout, stderr) = rings(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert!(stdout.starts_with("cell preamp_pseudo\n"), "{stdout}");
+    for (number, fingers) in [(1, 1), (2, 4), (3, 1)] {
+        let well = format!("N-well {number} of ");
+        let start = stdout.find(&well).unwrap_or_else(|| panic!("{well}: {stdout}"));
+        let report = &stdout[start..];
+        assert!(report.contains(&format!(": {fingers} hv PMOS fingers in 1 row\n")), "{stdout}");
+        assert!(report.contains("n+ ring inside the well: closed"), "{stdout}");
+    }
+    assert!(!stdout.contains("N-well 4 "), "{stdout}");
+    assert!(stdout.ends_with("guard rings: PASS\nrings: PASS\n"), "{stdout}");
+}
+
+#[test]
+fn pseudo_with_mp1_ring_opened_fails() {
+    let (folder, gds, plan) = built_pseudo("guard_pseudo_mp1_gap");
+    let north = plan.mp1_well.ring.sides()[1];
+    let copy = Edit::load(&gds)
+        .cut(&gap_across(&north), &RING_LAYERS)
+        .save(&folder.join("mp1_gap.gds"));
+    let stdout = fails_with(
+        &copy,
+        &["the n+ ring's Activ is open on its north side near", "where a finger reaches the outside"],
+    );
+    // Only MP1's well fails.
+    let second = stdout.find("N-well 2 of ").unwrap();
+    assert!(!stdout[second..].contains("is open"), "{stdout}");
+    assert!(stdout[..second].contains("the n+ ring's Activ is open"), "{stdout}");
+}
+
+#[test]
+fn pseudo_without_the_chain_tie_strip_fails() {
+    let (folder, gds, plan) = built_pseudo("guard_pseudo_no_tie");
+    let tie = plan.chain_tie();
+    let [_, _, west, east] = plan.chain_well.ring.sides();
+    let between = Rect::new(west.x1, tie.y0, east.x0, tie.y1);
+    let copy = Edit::load(&gds)
+        .remove(&[ACTIV, METAL1], |rect| *rect == tie)
+        .remove(&[CONT], |rect| between.contains(rect))
+        .save(&folder.join("no_chain_tie.gds"));
+    let stdout = fails_with(&copy, &["the n+ ring's Activ is open on its south side near"]);
+    let second = stdout.find("N-well 2 of ").unwrap();
+    let third = stdout.find("N-well 3 of ").unwrap();
+    assert!(stdout[second..third].contains("is open on its south side"), "{stdout}");
+    assert!(!stdout[..second].contains("is open"), "{stdout}");
+}
+
+#[test]
+fn pseudo_without_the_p_ring_fails() {
+    let (folder, gds, plan) = built_pseudo("guard_pseudo_no_p_ring");
+    let inside = plan.p_ring.inner();
+    let copy = Edit::load(&gds)
+        .remove(&[ACTIV, CONT, METAL1, PSD], |rect| !inside.contains(rect))
+        .save(&folder.join("no_p_ring.gds"));
+    let stdout = fails_with(&copy, &["no p+ Activ lies outside the N-wells, so the well has no p+ ring"]);
+    assert_eq!(stdout.matches("so the well has no p+ ring").count(), 3, "{stdout}");
+}
+
+#[test]
+fn missing_pseudo_gds_fails() {
+    let (code, stdout, stderr) = rings(Path::new("build/tests/no_such_folder/preamp_pseudo.gds"));
+    assert_eq!(code, Some(2), "{stdout}{stderr}");
+    assert!(stderr.contains("no GDS file at"), "{stderr}");
+    assert!(stdout.is_empty(), "{stdout}");
+}
+
+#[test]
+fn garbled_pseudo_gds_fails() {
+    let (folder, gds, _) = built_pseudo("guard_pseudo_garbled");
+    for broken in common::garbled_copies(&folder, &gds) {
+        let (code, stdout, stderr) = rings(&broken);
+        assert_eq!(code, Some(2), "{}: {stdout}{stderr}", broken.display());
+        assert!(stderr.contains("is not a readable GDS file"), "{stderr}");
+        assert!(stdout.is_empty(), "{stdout}");
+    }
 }
 
 // SYNTHETIC CELLS

@@ -7,6 +7,7 @@ const SCRIPT: &str = "scripts/klayout_lvs.py";
 const STANDIN: &str = "run_lvs_standin.py";
 const CAPS: &str = "preamp_caps";
 const PAIR: &str = "preamp_pair";
+const PSEUDO: &str = "preamp_pseudo";
 
 const MATCHED: Option<i32> = Some(0);
 const MISMATCHED: Option<i32> = Some(1);
@@ -413,5 +414,39 @@ fn pair_with_wider_m1_mismatches() {
     std::fs::write(&wider, text.replace(&line, &wider_line)).unwrap();
     assert_one_line_changed(&netlist, &wider, "M1");
     let run = klayout_lvs(&kit_deck(), PAIR, &layout, &wider, &folder.join("wider"), &[]);
+    assert_eq!(run.code, MISMATCHED, "{}", run.text());
+}
+
+// PSEUDORESISTOR AND RESET PATH
+#[test]
+fn pseudo_matches_and_a_shorter_chain_device_mismatches() {
+    let folder = built("klayout_lvs_pseudo");
+    let (layout, netlist) = (gds(&folder, PSEUDO), lvs_netlist(&folder, PSEUDO));
+    assert!(layout.is_file(), "sulgm layout wrote no {}", layout.display());
+    assert!(netlist.is_file(), "sulgm netlist wrote no {}", netlist.display());
+    let run = klayout_lvs(&kit_deck(), PSEUDO, &layout, &netlist, &folder.join("matching"), &[]);
+    assert_eq!(run.code, MATCHED, "{}", run.text());
+    assert_eq!(run.stdout.matches(" sg13_hv_pmos ").count(), 2 * 6, "{}", run.text());
+    assert_eq!(run.stdout.matches(" sg13_hv_nmos ").count(), 2, "{}", run.text());
+
+    // MR2, in the middle of the chain, 1 um shorter.
+    let text = std::fs::read_to_string(&netlist).unwrap();
+    let line = text
+        .lines()
+        .find(|line| line.starts_with("MR2 "))
+        .expect("an MR2 line")
+        .to_string();
+    let length = line
+        .split_whitespace()
+        .find_map(|field| field.strip_prefix("l="))
+        .and_then(|field| field.strip_suffix('u'))
+        .and_then(|field| field.parse::<f64>().ok())
+        .unwrap_or_else(|| panic!("no length in {line}"));
+    let shorter_line = line.replace(&format!("l={length}u"), &format!("l={}u", length - 1.0));
+    assert_ne!(shorter_line, line);
+    let shorter = folder.join("pseudo_short_mr2.cir");
+    std::fs::write(&shorter, text.replace(&line, &shorter_line)).unwrap();
+    assert_one_line_changed(&netlist, &shorter, "MR2");
+    let run = klayout_lvs(&kit_deck(), PSEUDO, &layout, &shorter, &folder.join("shorter"), &[]);
     assert_eq!(run.code, MISMATCHED, "{}", run.text());
 }
