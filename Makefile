@@ -119,7 +119,8 @@ crossings: views
 # PICTURES
 # Outside CI: the committed pictures of doc/input_pair.md, doc/opamp_layout.md and doc/pseudo_layout.md, drawn
 # from their GDS by KLayout.
-pictures: doc/pictures/preamp_pair.png doc/pictures/preamp_opamp.png doc/pictures/preamp_pseudo.png
+pictures: doc/pictures/preamp_pair.png doc/pictures/preamp_opamp.png doc/pictures/preamp_pseudo.png \
+    doc/pictures/preamp_pseudo_west.png
 
 doc/pictures/preamp_pair.png: build/gds/preamp_pair.gds doc/pictures/draw_cell.py
 	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pair.gds $@ --width 600
@@ -129,6 +130,10 @@ doc/pictures/preamp_opamp.png: build/gds/preamp_opamp.gds doc/pictures/draw_cell
 
 doc/pictures/preamp_pseudo.png: build/gds/preamp_pseudo.gds doc/pictures/draw_cell.py
 	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pseudo.gds $@ --width 2000
+
+# The west end of the same cell, MP1 and the switch, at a scale that shows the devices.
+doc/pictures/preamp_pseudo_west.png: build/gds/preamp_pseudo.gds doc/pictures/draw_cell.py
+	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pseudo.gds $@ --width 1000 --span 0 16
 
 # BENCHMARK
 # Outside CI: the wall time of sulgm size, which prints its points and its ngspice runs.

@@ -13,6 +13,7 @@ parser.add_argument("gds")
 parser.add_argument("png")
 parser.add_argument("--width", type=int, default=800)
 parser.add_argument("--cell", help="cell to draw, by default the only top cell")
+parser.add_argument("--span", type=float, nargs=2, metavar=("X0", "X1"), help="draw only from x0 to x1, in um")
 arguments = parser.parse_args()
 
 layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -56,6 +57,11 @@ view.max_hier()
 box = cell.dbbox()
 if box.empty():
     sys.exit(f"draw_cell: cell {cell.name} is empty")
+if arguments.span:
+    low, high = arguments.span
+    if not box.left <= low < high <= box.right:
+        sys.exit(f"draw_cell: the span {low} to {high} um does not lie inside the cell's {box.left} to {box.right} um")
+    box = db.DBox(low, box.bottom, high, box.top)
 margin = 0.01 * max(box.width(), box.height())
 box = box.enlarged(margin, margin)
 height = round(arguments.width * box.height() / box.width())
