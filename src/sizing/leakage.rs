@@ -4,8 +4,7 @@ use std::path::Path;
 
 use crate::check::figures;
 use crate::design::Design;
-use crate::floorplan::pair::{TIE_SPACE, TIE_WIDTH, WELL_ENCLOSURE};
-use crate::floorplan::row::END_DIFFUSION;
+use crate::floorplan::pseudo::PseudoPlan;
 use crate::geometry::Rect;
 use crate::sizing::corners::Corner;
 use crate::sizing::pseudo::{Curve, Rinc, SWEEP_HALF_SPAN};
@@ -58,14 +57,10 @@ impl fmt::Display for WellJunction {
     }
 }
 
-/// MP1's N-well. Until the pseudoresistor's floorplan draws it, we take a lone finger of the
-/// design's size, with a contact column on each side, inside an n+ ring as the pair draws it and
-/// with the well NW.e1 past the ring.
-pub fn mp1_well(design: &Design) -> WellJunction {
-    let width = (design.pseudoresistor.width_um * 1000.0).round() as i64;
-    let length = (design.pseudoresistor.length_um * 1000.0).round() as i64;
-    let activ = Rect::new(0, 0, length + 2 * END_DIFFUSION, width);
-    WellJunction::of_rect(&activ.grow(TIE_SPACE + TIE_WIDTH + WELL_ENCLOSURE))
+/// MP1's N-well as preamp_pseudo's floorplan draws it.
+pub fn mp1_well(design: &Design) -> Result<WellJunction, String> {
+    let plan = PseudoPlan::new(design).map_err(|error| error.to_string())?;
+    Ok(WellJunction::of_rect(&plan.mp1_well.rect))
 }
 
 // DECK
@@ -315,14 +310,14 @@ mod tests {
             junction,
             terminal: junction,
         };
-        Shift::new(corner, mp1_well(&Design::parse(EXAMPLE).unwrap()), leakage, &straight(1e-17)).unwrap()
+        Shift::new(corner, mp1_well(&Design::parse(EXAMPLE).unwrap()).unwrap(), leakage, &straight(1e-17)).unwrap()
     }
 
     #[test]
-    fn well_of_a_lone_one_by_one_finger() {
+    fn well_of_a_one_by_one_finger_as_drawn() {
         // Activ 1.68 um by 1 um, the 1 um gate and 0.34 um of contacted diffusion on each side,
         // then 0.58 um to the ring, 0.3 um of ring and 0.62 um of well: 4.68 um by 4 um.
-        let well = mp1_well(&Design::parse(EXAMPLE).unwrap());
+        let well = mp1_well(&Design::parse(EXAMPLE).unwrap()).unwrap();
         assert!((well.area_um2 - 18.72).abs() < 1e-9, "{well:?}");
         assert!((well.perimeter_um - 17.36).abs() < 1e-9, "{well:?}");
         assert_eq!(well.to_string(), "18.72 um2 and 17.36 um");

@@ -52,7 +52,7 @@ pub fn predict_corner(table: &Table, design: &Design, pseudo_cell: &str, folder:
     let curve = pseudo::measure_curve(pseudo_cell, &table.corner, &folder.join("pseudo")).map_err(within)?;
     let rinc = curve.rinc;
     let reset_ohm = reset::measure(pseudo_cell, &table.corner, &folder.join("reset")).map_err(within)?;
-    let well = leakage::mp1_well(design);
+    let well = leakage::mp1_well(design).map_err(within)?;
     let leakage = leakage::measure(&well, &table.corner, &folder.join("leakage")).map_err(within)?;
     let leak = Shift::new(name, well, leakage, &curve)?;
     // One gathering of the table's sweeps serves the bias, the noise and the loop.
