@@ -15,7 +15,8 @@ use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::floorplan::array as floorplan_array;
 use sulgm::floorplan::compensation as floorplan_compensation;
 use sulgm::floorplan::pair::PairPlan;
-use sulgm::layout::{array, gds, lef, opamp, pair, pseudo};
+use sulgm::layout::pseudo as pseudo_layout;
+use sulgm::layout::{array, gds, lef, opamp, pair};
 use sulgm::netlist;
 use sulgm::optimize::size;
 use sulgm::sizing::{corners, example, input_pair, predict, pseudo, tables};
@@ -199,7 +200,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                 array::draw_array(&design.caps).map_err(|error| error.to_string())?,
                 pair::draw_pair(&design).map_err(|error| error.to_string())?,
                 opamp::draw_opamp(&design).map_err(|error| error.to_string())?,
-                pseudo::draw_pseudo(&design).map_err(|error| error.to_string())?,
+                pseudo_layout::draw_pseudo(&design).map_err(|error| error.to_string())?,
             ];
             create_folder(&gds_folder)?;
             create_folder(&lef_folder)?;
