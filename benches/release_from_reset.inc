@@ -3,10 +3,14 @@
 
 * INTEGRATION
 * We integrate with gear, because the trapezoidal rule rings from step to step
-* on the high-impedance INM after the fall, and with reltol=1e-4, the setting
-* that ran at tt, slow and fast with every maximum step from 0.5 us to 5 us,
-* where the default reltol stopped on a timestep too small at slow with 2 us.
-.options method=gear reltol=1e-4
+* on the high-impedance INM after the fall. reltol is 1e-4 and abstol 1e-14 A,
+* because at their defaults the run stopped on a timestep too small where OUT
+* leaves the rail during the power-up, at slow on an earlier design and at fast
+* with the extracted cells. A maximum step of 0.5 us in place of 1 us mended
+* fast and stopped tt and slow. These settings ran at every corner on the
+* schematic and on the extracted cells, about 3 minutes a run on the extracted
+* ones.
+.options method=gear reltol=1e-4 abstol=1e-14
 
 * SUPPLY AND REFERENCES
 * VDD and VSS ramp apart from ground in 100 us, so that IN and the VREF source

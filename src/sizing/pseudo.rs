@@ -74,9 +74,9 @@ pub fn point_count() -> usize {
 }
 
 /// The cell preamp_pseudo from `cell`, its subcircuit as the netlister writes it or as extracted,
-/// with INM at half the supply, OUT set against INM by Vacross and RST at `rst_volts`. The
-/// pseudoresistor sweep and the reset path run on it.
-pub fn cell_deck(cell: &str, corner: &Corner, title: &str, rst_volts: f64) -> String {
+/// with INM at half the supply, OUT set against INM by Vacross and RST at `rst_volts`, and the
+/// simulator `options` with their reason. The pseudoresistor sweep and the reset path run on it.
+pub fn cell_deck(cell: &str, corner: &Corner, title: &str, rst_volts: f64, options: &str) -> String {
     let mut text = String::new();
     let _ = writeln!(
         text,
@@ -87,9 +87,8 @@ pub fn cell_deck(cell: &str, corner: &Corner, title: &str, rst_volts: f64) -> St
     );
     let _ = writeln!(text, ".lib cornerMOShv.lib {}", corner.mos_library());
     let _ = writeln!(text, ".temp {}", corner.temp);
-    text.push_str("* gmin and abstol sit at 1e-18, because at their defaults the residual buries the pair's\n");
-    text.push_str("* current, about 30 fA at 100 mV and 27 C and 0.1 fA at -40 C.\n");
-    text.push_str(".options gmin=1e-18 abstol=1e-18\n\n");
+    text.push_str(options);
+    text.push('\n');
     text.push_str(cell);
 
     text.push_str("\n* BIAS\n");
@@ -106,7 +105,10 @@ pub fn cell_deck(cell: &str, corner: &Corner, title: &str, rst_volts: f64) -> St
 /// The pair with the reset path held open, RST on VSS as in normal operation, and OUT swept
 /// around INM.
 pub fn deck(cell: &str, corner: &Corner) -> String {
-    let mut text = cell_deck(cell, corner, "pseudoresistor sweep", 0.0);
+    let options = "* gmin and abstol sit at 1e-18, because at their defaults the residual buries the pair's\n\
+                   * current, about 30 fA at 100 mV and 27 C and 0.1 fA at -40 C.\n\
+                   .options gmin=1e-18 abstol=1e-18\n";
+    let mut text = cell_deck(cell, corner, "pseudoresistor sweep", 0.0, options);
     text.push_str("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n");
     let _ = writeln!(text, "dc Vacross {} {SWEEP_HALF_SPAN} {SWEEP_STEP}", -SWEEP_HALF_SPAN);
     let _ = writeln!(text, "let {VOLTAGE_VECTOR} = v(OUT) - v(INM)");

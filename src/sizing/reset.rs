@@ -16,7 +16,9 @@ const DONE: &str = "sulgm reset path done";
 
 /// The cell with RST high and OUT stepped around INM at half the supply.
 pub fn deck(cell: &str, corner: &Corner) -> String {
-    let mut text = pseudo::cell_deck(cell, corner, "reset path", corner.vdd);
+    let options = "* gmin and abstol stay at their defaults, below 1e-4 of the closed path's conductance and current.\n\
+                   * At 1e-18 the extracted cell's operating point failed at -40 C on the chain's drain junctions.\n";
+    let mut text = pseudo::cell_deck(cell, corner, "reset path", corner.vdd, options);
     text.push_str("\n.control\nset num_threads=1\n");
     let _ = writeln!(text, "dc Vacross {} {HALF_SPAN} {}", -HALF_SPAN, 2.0 * HALF_SPAN);
     text.push_str("* Current from OUT through the chain and the switch into INM.\n");
