@@ -84,8 +84,9 @@ fn kit_library() -> PathBuf {
     PathBuf::from(root).join("ihp-sg13g2/libs.tech/ngspice/models").join(leakage::LIBRARY)
 }
 
-fn stand_in() -> WellJunction {
-    leakage::mp1_well(&Design::load(&common::root().join(common::DESIGN)).unwrap())
+/// MP1's well as the committed design's floorplan draws it.
+fn drawn() -> WellJunction {
+    leakage::mp1_well(&Design::load(&common::root().join(common::DESIGN)).unwrap()).unwrap()
 }
 
 fn check(name: &str, junction: WellJunction, corner: &Corner) {
@@ -132,22 +133,22 @@ fn square_well_at_85_c_matches_the_hand_calculation() {
 }
 
 #[test]
-fn stand_in_well_at_85_c_matches_the_hand_calculation() {
-    check("stand_in_well_at_85_c_matches_the_hand_calculation", stand_in(), &corner("slow"));
+fn drawn_well_at_85_c_matches_the_hand_calculation() {
+    check("drawn_well_at_85_c_matches_the_hand_calculation", drawn(), &corner("slow"));
 }
 
 #[test]
-fn stand_in_well_at_minus_40_c_matches_the_hand_calculation() {
+fn drawn_well_at_minus_40_c_matches_the_hand_calculation() {
     let fast = corner("fast");
     assert_eq!(fast.temp, -40.0);
-    check("stand_in_well_at_minus_40_c_matches_the_hand_calculation", stand_in(), &fast);
+    check("drawn_well_at_minus_40_c_matches_the_hand_calculation", drawn(), &fast);
 }
 
 // FAILURES
 #[test]
 fn missing_junction_diode_fails() {
     let folder = common::run_folder("missing_junction_diode_fails");
-    let deck = leakage::deck(&stand_in(), &corner("tt")).replace("douteredge0[id]", "douteredge1[id]");
+    let deck = leakage::deck(&drawn(), &corner("tt")).replace("douteredge0[id]", "douteredge1[id]");
     let error = leakage::run(&deck, &folder).unwrap_err();
     assert!(error.contains("ngspice failed"), "{error}");
 }
@@ -155,7 +156,7 @@ fn missing_junction_diode_fails() {
 #[test]
 fn run_that_prints_no_figures_fails() {
     let folder = common::run_folder("run_that_prints_no_figures_fails");
-    let deck = leakage::deck(&stand_in(), &corner("tt"));
+    let deck = leakage::deck(&drawn(), &corner("tt"));
     let silent: String = deck.lines().filter(|line| !line.contains("_a = $&")).map(|line| format!("{line}\n")).collect();
     assert_ne!(silent, deck);
     let error = leakage::run(&silent, &folder).unwrap_err();
