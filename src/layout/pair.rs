@@ -397,17 +397,8 @@ mod tests {
             (METAL3, rules::MN_B_SPACE),
             (METAL4, rules::MN_B_SPACE),
         ] {
-            let shapes: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == layer).collect();
-            for (index, first) in shapes.iter().enumerate() {
-                for second in &shapes[index + 1..] {
-                    if first.net != second.net {
-                        assert!(
-                            !first.rect.grow(space).overlaps(&second.rect),
-                            "{} {first:?} {second:?}",
-                            layer.name
-                        );
-                    }
-                }
+            if let Some(reason) = wires::too_close(&cell, &cell, layer, space) {
+                panic!("{reason}");
             }
         }
     }

@@ -328,7 +328,6 @@ fn via2_at(cell: &mut Cell, x: i64, y: i64, net: &str) {
 mod tests {
     use super::*;
     use crate::design::EXAMPLE;
-    use crate::layout::geometry::Shape;
 
     fn example() -> Design {
         Design::parse(EXAMPLE).unwrap()
@@ -376,17 +375,8 @@ mod tests {
                 (METAL2, rules::MN_B_SPACE),
                 (METAL3, rules::MN_B_SPACE),
             ] {
-                let shapes: Vec<&Shape> = cell.shapes.iter().filter(|shape| shape.layer == layer).collect();
-                for (index, first) in shapes.iter().enumerate() {
-                    for second in &shapes[index + 1..] {
-                        if first.net != second.net {
-                            assert!(
-                                !first.rect.grow(space).overlaps(&second.rect),
-                                "{} {first:?} {second:?}",
-                                layer.name
-                            );
-                        }
-                    }
+                if let Some(reason) = wires::too_close(&cell, &cell, layer, space) {
+                    panic!("{reason}");
                 }
             }
         }
