@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The review of the plan found ten cases, DR1 to DR10, in which the plan failed, a later study of single devices found DR11 and DR12, and the review of the layout plan found DR13 to DR15. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
+The review of the plan found ten cases, DR1 to DR10, in which the plan failed, a later study of single devices found DR11 and DR12, the review of the layout plan found DR13 to DR15, and the review of the sized design and the drawn pair found DR16 and DR17. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, the op, ac, noise, loop and settle benches on the schematic, the optimiser that writes the design file, the input pair cell preamp_pair with the kit's KLayout LVS, and the op-amp cell preamp_opamp around it. DR1 to DR5 and DR7 to DR12 are covered on the schematic, DR1 also with the op-amp extracted, DR6 in part, since its test against the full grid is a listed miss, and DR13 and DR14 for the input pair and the op-amp. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
+So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, the op, ac, noise, loop and settle benches on the schematic, the optimiser that writes the design file, the input pair cell preamp_pair with the kit's KLayout LVS, the op-amp cell preamp_opamp around it, and the pseudoresistor and reset cell preamp_pseudo. DR1 to DR5 and DR7 to DR12 are covered on the schematic, DR1 also with the op-amp extracted, DR6 in part, since its test against the full grid is a listed miss, DR13 and DR14 for every drawn cell, and DR17 by our own check while the kit's deck has the gap. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -96,7 +96,7 @@ Findings
      - In an A B B A row whose neighbours share the common source, the diffusions run MIRROR, TAIL, STAGE1, TAIL, MIRROR, so each end dummy shares a drain and sits in the well on TAIL. The kit's KLayout deck drops a dummy only when all four terminals are one net, so it keeps D = G = S = MIRROR with B = TAIL, and a schematic without it does not match. The same holds for the mirror row, a single-finger M8, the reset chain and MP1 and MP2.
      - Every matched row is built of two-finger units with the source outward, so that it ends on its source net, which is its bulk net. Each dummy has gate and both diffusions on that net, and every device has an even finger count, M8 included. Rows that cannot end on their bulk net have no dummies. The floorplan records each dummy's four nets, and the LVS netlist leaves a dummy out only when all four are one net.
      - The kit's KLayout LVS on each drawn cell in CI, and a floorplan test that fails when a dummy with two nets would be left out.
-     - Covered for the input pair. The design file refuses an odd finger count, and ``sulgm size`` proposes even counts, so the sized M8 now has two fingers. ``make klayout-lvs`` runs the kit's deck in CI on preamp_caps and preamp_pair against the LVS netlists that ``sulgm netlist --lvs`` writes, and both match. The deck drops the pair's four row-end dummies, which sit on TAIL. tests/klayout_lvs.rs gives the deck the pair's netlist with M1 5 nm wider and sees a mismatch. lvs_netlist_keeps_every_dummy_with_two_nets plants a dummy with two nets in each row kind of the pair and finds it in the LVS netlist. The op-amp's mirror, M6 and bias family are rows of two-finger units with their dummies on VSS or VDD, and the mirror comes in multiples of four fingers so that it runs A B B A. ``make klayout-lvs`` matches preamp_opamp with the pair as its own cell, and its LVS netlist leaves out the op-amp's dummies, whose four nets are one. The reset path waits for the pseudoresistor cell.
+     - Covered for the input pair. The design file refuses an odd finger count, and ``sulgm size`` proposes even counts, so the sized M8 now has two fingers. ``make klayout-lvs`` runs the kit's deck in CI on preamp_caps and preamp_pair against the LVS netlists that ``sulgm netlist --lvs`` writes, and both match. The deck drops the pair's four row-end dummies, which sit on TAIL. tests/klayout_lvs.rs gives the deck the pair's netlist with M1 5 nm wider and sees a mismatch. lvs_netlist_keeps_every_dummy_with_two_nets plants a dummy with two nets in each row kind of the pair and finds it in the LVS netlist. The op-amp's mirror, M6 and bias family are rows of two-finger units with their dummies on VSS or VDD, and the mirror comes in multiples of four fingers so that it runs A B B A. ``make klayout-lvs`` matches preamp_opamp with the pair as its own cell, and its LVS netlist leaves out the op-amp's dummies, whose four nets are one. preamp_pseudo's rows, MP1, MP2, the reset chain and the switch, cannot end on their bulk nets, so they have no dummies, and ``make klayout-lvs`` matches the cell (Pseudoresistor and reset cell).
    * - DR14
      - medium
      - LU.a in the maximal deck grows the n+ ties 20 um inside the N-well and flags any p+ Activ left outside. Two rows of 20 um fingers with the ring 0.58 um away leave two slivers of 19.5 um by 0.58 um in the middle of the array that no tie reaches.
@@ -109,6 +109,12 @@ Findings
      - INM leaves the array on TopMetal2 over a side of the dummy ring that the OUT and IN exits do not use, and drops to Metal3 through a via stack outside the array.
      - signoff drc and lvs on preamp, and the extracted INM-to-ground and INM-to-OUT capacitance printed beside the values that the sizing used.
      - Open until the block is assembled. The pair takes INM on a Metal3 trunk, ready for the route from the array. The pair alone put 142.5 fF of wiring on INM in the design of the input pair note, against the 100 fF that the noise model allows for all of INM's routing. The extracted preamp_opamp of the committed design puts 119.1 fF on INM (Op-amp layout). The assembly of the block, with the array's TopMetal2 exit, will cover the finding.
+   * - DR16
+     - high
+     - One Cf unit of 6 um leaves about 4.5 fF for coupling from INM to OUT outside the array. With 0, 2, 4 and 6 fF added at tt the closed-loop gain at 5 kHz is 39.69, 39.39, 39.10 and 38.82 dB, so about 4.5 fF from the block's routes, the pseudo cell's wiring or an INM route beside OUT takes gain_5k below 39 dB.
+     - INM and OUT never cross or run side by side outside the array, and INM is shielded where OUT is near. The block's extracted coupling from INM to OUT and to ground is measured net by net and route by route, and the sizing takes it as an input with the run that made it.
+     - The spec group's ac bench on the extracted block at the three corners and the 40 seeds, and the extracted coupling printed beside the figure that the sizing used.
+     - Open until the block is assembled. preamp_pseudo puts INM on its west edge and OUT on its east edge, 219 um apart. Its extraction holds no capacitor from INM to OUT, and through MIDDLE about 0.03 fF, under 1% of the 4.5 fF (Pseudoresistor and reset cell, Extraction). The block's extracted ac bench will cover the finding.
    * - DR17
      - medium
      - With the ThickGateOx of preamp_pair moved 0.3 um east, its west edge runs through the Activ of the n+ ring. The kit's DRC deck, signoff's lvs, the kit's KLayout LVS and both own checks pass, because TGO.a measures only Activ edges inside the oxide and TGO.b only Activ outside it.

@@ -2,9 +2,9 @@
 
 sulgm sizes, draws and checks the hydrophone preamplifier on IHP SG13G2 thick-oxide devices. The block is the capacitive-feedback charge amplifier of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.3, with a gain of Ci/Cf at 3.3 V.
 
-The design file designs/preamp.toml holds the whole block. `sulgm size` writes it, sized for the least area that holds every binding row at every corner, and the pseudoresistor and the reset path come from the hand-sized designs/fixed_parts.toml. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_pair, preamp_caps and preamp_pseudo, which holds the pseudoresistor pair and the reset path that RST closes across Cf. It draws three cells so far and writes their GDS and LEF. preamp_caps is the Ci/Cf array of cap_cmim units with its dummy ring, preamp_pair is the input pair M1 and M2 as a common-centroid array of hv PMOS fingers inside its guard rings, and preamp_opamp places preamp_pair with the mirror, the second stage, the bias family, Cc and Rz and routes them. src/floorplan computes where every unit, finger, dummy and ring of each cell sits, and the tiler, the netlister and the checks read it. Three checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan and checks the pair's guard rings, one measures the enclosure of every cut, and one holds every Activ inside ThickGateOx by TGO.a or outside it by TGO.b. The kit's KLayout LVS deck compares each drawn cell with a second netlist of element lines.
+The design file designs/preamp.toml holds the whole block. `sulgm size` writes it, sized for the least area that holds every binding row at every corner, and the pseudoresistor and the reset path come from the hand-sized designs/fixed_parts.toml. From it the tool writes the SPICE netlists of the top cell preamp and its cells preamp_opamp, preamp_pair, preamp_caps and preamp_pseudo, which holds the pseudoresistor pair and the reset path that RST closes across Cf. It draws four cells so far and writes their GDS and LEF. preamp_caps is the Ci/Cf array of cap_cmim units with its dummy ring, preamp_pair is the input pair M1 and M2 as a common-centroid array of hv PMOS fingers inside its guard rings, preamp_opamp places preamp_pair with the mirror, the second stage, the bias family, Cc and Rz and routes them, and preamp_pseudo holds MP1, MP2, the reset chain and the switch in one band, each PMOS in an N-well of its own. src/floorplan computes where every unit, finger, dummy and ring of each cell sits, and the tiler, the netlister and the checks read it. Three checks of our own read any GDS. One compares the dummy units of each array with the design's floorplan and checks the guard rings of every N-well, one measures the enclosure of every cut, and one holds every Activ inside ThickGateOx by TGO.a or outside it by TGO.b. The kit's KLayout LVS deck compares each drawn cell with a second netlist of element lines.
 
-The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification, and the open_loop bench measures the op-amp's own gain under the closed loop's load. The pseudoresistor cell and the top cell's layout are not built yet. signoff/pending lists everything that is still open.
+The tool builds gm/ID, inversion-coefficient and noise tables of the kit's hv devices from ngspice at every corner, fits the EKV model to them, and reproduces the worked example of the two-stage op-amp in System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2. From the tables it predicts the block's supply current, gm1, noise, phase margin and closed-loop gain at every corner, the last two from a four-node model of the loop. The op, ac, noise, loop and settle benches in benches/ measure the schematic at the three corners of the specification, and the open_loop bench measures the op-amp's own gain under the closed loop's load. The top cell's layout is not built yet. signoff/pending lists everything that is still open.
 
 ## Commands
 
@@ -20,27 +20,27 @@ Run the tests:
 make test
 ```
 
-`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir, preamp_pair.cir and preamp_opamp.cir, and the GDS and LEF of preamp_caps, preamp_pair and preamp_opamp under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points. tests/well_leakage.rs runs the N-well junction in ngspice and compares its leakage with a hand calculation from the kit's model card at 85 °C and -40 °C. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer and with preamp_opamp extracted. tests/loop_bench.rs, tests/open_loop_bench.rs and tests/settle_bench.rs run the loop, open-loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/parasitics.rs runs `sulgm parasitics` on small hand-written extracted netlists. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and each copy must fail the ring check, and places the committed design's pair in a parent and checks it there. tests/row_blocks.rs holds the op-amp's MOS blocks, and tests/area_model.rs holds the drawn op-amp equal to its outline. tests/oxide.rs checks every GDS that `sulgm layout` writes, and copies of the pair with its ThickGateOx moved or removed. tests/hierarchy.rs writes cells that place other cells and reads them back flat, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
+`make` writes build/spice/preamp.spice, preamp_opamp.spice, preamp_pair.spice, preamp_caps.spice and preamp_pseudo.spice, the LVS netlists build/lvs/preamp_caps.cir, preamp_pair.cir, preamp_opamp.cir and preamp_pseudo.cir, and the GDS and LEF of preamp_caps, preamp_pair, preamp_opamp and preamp_pseudo under build/gds and build/lef. `make test` runs the unit tests and the tests that drive the sulgm binary, ngspice and the GDS reader. tests/table_comparisons.rs builds the tt table and compares it with direct ngspice runs of single devices. tests/pseudoresistor.rs sweeps the pseudoresistor pair in ngspice, as the netlister writes it, and checks its incremental resistance against two operating points and the sweep of a cell file that stands in for an extracted one. tests/well_leakage.rs runs the N-well junction in ngspice and compares its leakage with a hand calculation from the kit's model card at 85 °C and -40 °C. tests/predictions.rs builds the tables of the three corners and compares the predicted supply current, gm1, noise, closed-loop gain, fL and phase margin with the benches on the schematic, the phase margin also for the design with one Cc unit fewer and with preamp_opamp extracted. tests/loop_bench.rs, tests/open_loop_bench.rs and tests/settle_bench.rs run the loop, open-loop and settle benches on ideal stand-ins of the cells whose figures are known by hand. tests/parasitics.rs runs `sulgm parasitics` on small hand-written extracted netlists. tests/sizing.rs runs `sulgm size` twice and compares the files, and runs it on a copy of the limits that no design can meet. The tests of the array checks and of the tiler's hand figures draw the hand-sized design of tests/cases/hand_design.toml, so that they do not follow the sized design. tests/pair_floorplan.rs holds the pair's floorplan against its rules, the drawn GDS and the area model, tests/guard.rs edits copies of the built pair and of the built preamp_pseudo and each copy must fail the ring check, and places the committed design's pair in a parent and checks it there. tests/pseudo_floorplan.rs holds preamp_pseudo's floorplan against its spacings, its latch-up reach and the drawn GDS. tests/row_blocks.rs holds the op-amp's MOS blocks, and tests/area_model.rs holds the drawn op-amp and preamp_pseudo equal to their outlines. tests/oxide.rs checks every GDS that `sulgm layout` writes, and copies of the pair with its ThickGateOx moved or removed. tests/hierarchy.rs writes cells that place other cells and reads them back flat, and tests/klayout_lvs.rs runs the kit's deck on each drawn cell and on netlists with one device changed.
 
 | command | reads | writes |
 |---|---|---|
 | `sulgm netlist` | design file | build/spice/preamp.spice with the top cell and its cells, and each cell on its own, and prints Ci, Cf and Cc in fF and Rz in ohm. With --lvs FOLDER it also writes the LVS netlist CELL.cir of each drawn cell, with M, C and R element lines and without the dummies whose four nets are one |
-| `sulgm layout` | design file | the GDS and LEF of preamp_caps, preamp_pair and preamp_opamp, and prints each cell's size |
+| `sulgm layout` | design file | the GDS and LEF of preamp_caps, preamp_pair, preamp_opamp and preamp_pseudo, and prints each cell's size |
 | `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, and of the guard rings around every N-well with hv PMOS fingers. The n+ ring with its tie strips inside the well and the p+ ring outside it must each be a closed loop of Activ and Metal1 with contacts at most 1 um apart, and in preamp_pair, and in each preamp_pair that the cell places, every finger must sit where the floorplan puts it. Exit 1 on any failure and 2 when a file cannot be read |
 | `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the cuts of each layer given, by default Vmim, Via4 and TopVia1, by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
 | `sulgm oxide GDS [GDS ...]` | GDS files | a report for each file of every Activ that crosses an edge of ThickGateOx, lies inside it by less than TGO.a or outside it by less than TGO.b, with Euclidean distances as the kit's deck measures them, and the least enclosure and space. Exit 1 when a file fails or holds Activ without ThickGateOx, and 2 when a file cannot be read or holds no Activ |
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
-| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, the leakage of MP1's N-well to the substrate from an ngspice run of the kit's nearest junction and the shift of OUT from VREF that it gives, flagged past 0.3 V, the bias voltages, and the capacitances of the loop's devices and nodes. Exit 2 when a table, the design, a sweep or the loop model fails |
+| `sulgm predict` | the design file and the tables | prints the supply current, gm1, gm3, gm6, Cin, the noise divider and the noise at 1 kHz and 3 kHz, with and without VREF's source, at every corner, then Rinc and fL of the pseudoresistor from an ngspice sweep, the phase margin, crossover and closed-loop gain of the loop model, the closed reset path from an ngspice run with its zero against the crossover, the leakage of MP1's N-well to the substrate from an ngspice run of the kit's nearest junction and the shift of OUT from VREF that it gives, flagged past 0.3 V, the bias voltages, and the capacitances of the loop's devices and nodes. With --pseudo-netlist FILE the sweep and the reset path run on the preamp_pseudo of an extracted netlist in place of the schematic. Exit 2 when a table, the design, a sweep or the loop model fails |
 | `sulgm parasitics --netlist FILE --nets A,B` | an extracted SPICE netlist, such as build/extracted/preamp_opamp.spice from `signoff extract` | prints for each net, by its exact name, the sum in fF of the capacitors that touch it and the share to every other net, largest first, with the pieces NET__N of "rc" extraction counted with NET. Exit 2 when a net has no capacitor, a capacitor line cannot be read, or the file is empty or missing |
 | `sulgm size` | the tables, signoff/preamp.limits.toml and designs/fixed_parts.toml | designs/preamp.toml or the file of --out, with the predicted figures and binding corner of each row, and prints them, the area part by part, the points evaluated, the least area against noise at 1 kHz and the NMOS-input optimum. Exit 2 with each missed row, its limit and the best figure reached when no design holds every row, and then no file is written |
 | `make tables` | | runs `sulgm tables` for every corner |
 | `make design` | the tables | runs `sulgm size` into build/design/preamp.toml and copies it over designs/preamp.toml |
 | `make bench` | the tables | times `sulgm size` outside CI, into build/bench/size.txt |
 | `make predict` | | runs `sulgm predict` on the tables |
-| `make checks` | the built views | runs `sulgm rings` on every drawn cell, `sulgm cuts` on every built GDS, Cont to Via3 on the pair and every cut layer on the op-amp, and `sulgm oxide` on every built GDS of LAYOUTS. The cells of NO_DEVICE_CELLS, today preamp_caps, hold no Activ, so the oxide check must refuse them |
+| `make checks` | the built views | runs `sulgm rings` on every drawn cell, `sulgm cuts` on every built GDS, Cont to Via3 on the pair, every cut layer on the op-amp and Cont to Via2 on preamp_pseudo, and `sulgm oxide` on every built GDS of LAYOUTS. The cells of NO_DEVICE_CELLS, today preamp_caps, hold no Activ, so the oxide check must refuse them |
 | `make klayout-lvs` | the built views | runs the kit's run_lvs.py in deep mode on each drawn cell against its LVS netlist through scripts/klayout_lvs.py, exit 1 on a mismatch and 2 when the result cannot be decided |
-| `make pictures` | the pair's and the op-amp's GDS | draws doc/pictures/preamp_pair.png and preamp_opamp.png with KLayout, outside CI |
+| `make pictures` | the GDS of the pair, the op-amp and preamp_pseudo | draws doc/pictures/preamp_pair.png, preamp_opamp.png, preamp_pseudo.png and preamp_pseudo_west.png with KLayout, outside CI |
 | `make crossings` | the built netlists | runs every bench on the schematic at the four crossings of the operating ranges, outside CI, into build/crossings |
 
 `sulgm cuts` reads each enclosure from the kit's rule table for the KLayout deck. The upper-metal endcaps M2.c1 to M5.c1 have no key there, so our check leaves them to the kit's maximal deck.
@@ -68,8 +68,9 @@ The benches are plain ngspice decks that signoff runs with the corner's models a
 | benches/loop.sp | pm_deg and crossover_hz of the loop by Tian probe at the op-amp's output with 10 pF on OUT, and pm_reset_deg and crossover_reset_hz with RST high |
 | benches/open_loop.sp | gain_10_db, ugf_hz, phase_ugf_deg and pm_open_deg of the op-amp alone, with 10 pF, Cf and the pseudoresistor on OUT and INM held by a DC servo |
 | benches/settle.sp | settle_ms from the fall of RST after power-up until OUT stays within 50 mV of VREF, and the ripple before and after the fall |
+| benches/settle_cells.sp | the same figures on preamp_opamp, preamp_caps and preamp_pseudo joined as in the top cell, so that signoff runs them on each extracted cell |
 
-The op, ac, noise, loop and open_loop benches move their ground onto INM before they measure, because ngspice's rounding in the cap_cmim units would otherwise move the DC level of OUT by hundreds of mV. The hand-sizing note explains this and gives the figures. The settle bench cannot move its ground during the run, so its ground ends at mid-supply, near INM. The loop and open_loop benches join preamp_opamp, preamp_caps and preamp_pseudo themselves, the first so that it can break the loop at the op-amp's output and the second so that it can hold INM with its servo.
+The op, ac, noise, loop and open_loop benches move their ground onto INM before they measure, because ngspice's rounding in the cap_cmim units would otherwise move the DC level of OUT by hundreds of mV. The hand-sizing note explains this and gives the figures. The settle bench cannot move its ground during the run, so its ground ends at mid-supply, near INM. Both settle benches take their sources, reset pulse and figures from benches/release_from_reset.inc. The loop and open_loop benches join preamp_opamp, preamp_caps and preamp_pseudo themselves, the first so that it can break the loop at the op-amp's output and the second so that it can hold INM with its servo.
 
 ## Listed misses
 
@@ -79,7 +80,6 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 |---|---|
 | table_comparisons, nmos_gm_and_id_match_a_single_wide_finger | a single 37 um sg13_hv_nmos finger carries 8.7% less current per um than the 10 um table, so the tables hold only for fingers of about 20 um or less (see the device tables note) |
 | sizing, staged_search_and_full_grid_pick_the_same_design | on a small grid around the sized design the full grid picks 22,315 um2 and the staged search finds nothing, because stage one judges noise with the bias family at the middle of the space (see the sizing note) |
-| the unit test optimize::area two_finger_strips_match_the_hv_mos_study | the area model is 3% to 13% a side smaller than the two hv MOS study cells, which carry a port wire and a taller top edge (see the sizing note) |
 | area_model, total_grows_with_the_input_pair | the op-amp's outline shrinks where the pair's floorplan turns from two rows to three, so the staged search can miss a smaller op-amp (see the sizing note) |
 | predictions, open_loop_unity_gain_frequency_matches_gm1_over_cc_at_tt | the op-amp's unity-gain frequency lies past its second pole, far below gm1/(2 pi Cc) (see the loop model note) |
 
@@ -92,6 +92,7 @@ A test that fails on a real weakness stays in the suite as an ignored test whose
 - doc/opamp_layout.md, the op-amp cell, its floorplan, picture, checks, extraction, phase margin and area.
 - doc/row_blocks.md, the mirror, second-stage and bias-family blocks of the op-amp.
 - doc/compensation_block.md, the Cc and Rz block of the op-amp, its terminals, size, netlists and check results.
+- doc/pseudo_layout.md, the pseudoresistor and reset cell, its floorplan, picture, checks, extraction and well leakage.
 - doc/oxide_check.md, the check of Activ against the edges of ThickGateOx, its metric and its results.
 - doc/hand_sizing.md, the hand calculation of the first design file, the predictions and the bench figures on the schematic.
 - doc/sizing.md, the optimiser, its margins and search, the sized design predicted and measured, the area model, and the benchmark.

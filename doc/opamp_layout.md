@@ -69,7 +69,7 @@ We ran `signoff sim signoff/preamp.toml BENCH --corner C`, with and without `--s
 | slow | 79.8 | 78.3 | 74.5 | 1.07 | 1.26 | 1.38 |
 | fast | 75.1 | 70.2 | 63.0 | 1.78 | 2.16 | 2.39 |
 
-The extracted op-amp loses 3.8 to 7.2 deg against its schematic and crosses 10% higher. tests/predictions.rs compares the model with the extracted loop bench at tt and slow within 10 deg, and it passes with 8.0 and 5.3 deg.
+The extracted op-amp loses 3.8 to 7.2 deg against its schematic and crosses 10% higher. With preamp_pseudo extracted as well, the loop bench gives 70.2, 74.7 and 63.2 deg at tt, slow and fast, and crosses at 1.77, 1.36 and 2.36 MHz. tests/predictions.rs compares the model with the extracted loop bench at tt and slow within 10 deg, and it passes with 8.0 and 5.3 deg.
 
 The open-loop bench, benches/open_loop.sp, drives VREF with the op-amp biased at its closed-loop point and loaded by 10 pF and the feedback network.
 
@@ -99,7 +99,7 @@ The first design sized with the drawn op-amp's outline kept the sizing's 10 deg 
 
 ## Area
 
-The area model takes preamp_opamp's outline from the floorplan, so the model and the drawn cell agree exactly. opamp_area_is_the_drawn_bounding_box in tests/area_model.rs draws the committed design, the hand-sized one and one with a long bias row, and holds the drawn bounding box equal to the outline and the model within 5%. The committed op-amp is 12,725 um2 of the model's 32,050 um2 for the block.
+The area model takes preamp_opamp's outline from the floorplan, so the model and the drawn cell agree exactly. opamp_area_is_the_drawn_bounding_box in tests/area_model.rs draws the committed design, the hand-sized one and one with a long bias row, and holds the drawn bounding box equal to the outline and the model within 5%. The committed op-amp is 12,725 um2 of the model's 32,800 um2 for the block.
 
 ## Not covered
 

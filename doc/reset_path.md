@@ -55,7 +55,7 @@ We clock only the switch because of the chain's channel charge. When a device tu
 
 Both rows come from reset_chain_charge.sp at tt and 27 °C, with the gate stepped from 0 V to 3.3 V, the bulk at 3.3 V and source and drain at 1.65 V. In that bias the chain has 0.36 V of overdrive and 71 kohm per square (reset_chain_resistance.sp, tt, 27 °C). If the chain were clocked, half of its charge would use the settle window more than three times over. The switch uses 4% of the budget even if all of its charge reaches INM. The decks and their figures are in the study Charge and resistance of the reset chain.
 
-The built switch is an hv NMOS of 0.3 um by 0.45 um, the shortest hv NMOS gate (Gat.a3), with its gate on RST. An NMOS closes while RST is high, so RST drives it directly and the cell needs no inverter. With its source near half the supply it has less drive than the PMOS of the table and adds 0.86 Mohm at tt and 2.2 Mohm at slow to the chain. The settle bench measures its charge as the step of OUT at the fall of RST, 2.2 mV to 3.9 mV over the three corners, which is 0.6 fC to 1.1 fC on Cf and under 8% of the 50 mV window.
+The built switch is an hv NMOS of 0.3 um by 0.45 um, the shortest hv NMOS gate (Gat.a3), with its gate on RST. An NMOS closes while RST is high, so RST drives it directly and the cell needs no inverter. With its source near half the supply it has less drive than the PMOS of the table and adds 0.86 Mohm at tt and 2.2 Mohm at slow to the chain. The settle bench measures its charge as the step of OUT at the fall of RST. On the committed design, whose Cf is one unit of 64 fF, the step is 7.7 mV to 14.5 mV over the three corners, 0.5 fC to 0.9 fC, and at most 29% of the 50 mV window.
 
 ## Rule 2: how long RST stays high
 
@@ -67,19 +67,21 @@ The settle bench runs with this shortest pulse of 5.5 ms and with VREF fed throu
 
 ## Settle bench
 
-benches/settle.sp ramps VDD and VSS apart from ground in 100 us, with IN on an ideal mid-supply source, VREF through 500 kohm and 1.2 nF, a 2 uA sink on IBIAS that fades out below 0.2 V, and 10 pF on OUT. RST follows VDD and falls 5.5 ms after the ramp, the shortest pulse of rule 2. The run ends 2.5 ms after the fall. settle_ms is the time from the fall to the last moment at which OUT lies more than 50 mV from VREF, and 0 when it never does. An OUT that never settles reads the whole 2.5 ms. The bench integrates with gear at reltol 1e-4, because the trapezoidal rule rings from step to step on INM after the fall.
+benches/settle.sp ramps VDD and VSS apart from ground in 100 us, with IN on an ideal mid-supply source, VREF through 500 kohm and 1.2 nF, a 2 uA sink on IBIAS that fades out below 0.2 V, and 10 pF on OUT. RST follows VDD and falls 5.5 ms after the ramp, the shortest pulse of rule 2. The run ends 2.5 ms after the fall. settle_ms is the time from the fall to the last moment at which OUT lies more than 50 mV from VREF, and 0 when it never does. An OUT that never settles reads the whole 2.5 ms. The bench integrates with gear at reltol 1e-4 and abstol 1e-14 A, because the trapezoidal rule rings from step to step on INM after the fall, and at the default tolerances the run stopped where OUT leaves the rail during the power-up.
 
-The figures come from `signoff sim signoff/preamp.toml settle --schematic --corner C` after `make views`.
+The sources, the pulse and the figures live in benches/release_from_reset.inc. settle.sp runs them on the top cell preamp, and settle_cells.sp on preamp_opamp, preamp_caps and preamp_pseudo joined as in the top cell, so that signoff runs it on each extracted cell while the top cell has no layout. settle_on_the_joined_cells_equals_the_top_cell_at_tt in tests/predictions.rs holds the two equal on the schematic.
+
+The figures come from `signoff sim signoff/preamp.toml settle_cells --schematic --corner C` after `make views`, on the committed design. The extracted figures are in the pseudoresistor and reset cell note (Extraction).
 
 | figure | limit | tt | slow | fast |
 |---|---|---|---|---|
 | settle_ms | at most 1 | 0 | 0 | 0 |
-| ringing_before_mv, over the last 0.5 ms before the fall | | 0.47 | 0.90 | 0.25 |
-| fall_step_mv, from the fall to 20 us after it | | 2.93 | 2.17 | 3.85 |
-| ringing_after_mv, over the last 0.5 ms of the run | | 0.32 | 0.12 | 0.35 |
-| final_error_mv, 2.5 ms after the fall | | 18.0 | 15.5 | 20.3 |
+| ringing_before_mv, over the last 0.5 ms before the fall | | 0.11 | 0.20 | 0.06 |
+| fall_step_mv, from the fall to 20 us after it | | 10.80 | 7.75 | 14.54 |
+| ringing_after_mv, over the last 0.5 ms of the run | | 0.26 | 0.54 | 0.34 |
+| final_error_mv, 2.5 ms after the fall | | 25.3 | 17.5 | 30.6 |
 
-OUT lies inside the band when RST falls and stays there, so settle_ms is 0 at every corner. Neither ripple figure shows ringing. Most of the final error comes from VREF, which is still 1.65 V × exp(-5.5/0.6), about 0.17 mV, short of its final value at the fall, and which the loop multiplies by about 110 once the path is open. Rule 2 allows 23 mV for this.
+OUT lies inside the band when RST falls and stays there, so settle_ms is 0 at every corner. Neither ripple figure shows ringing. The final error comes from the switch's step and from VREF, which is still 1.65 V × exp(-5.5/0.6), about 0.17 mV, short of its final value at the fall, and which the loop multiplies by about 120 once the path is open. Rule 2 allows 23 mV for VREF.
 
 tests/settle_bench.rs runs the bench on ideal stand-ins of preamp whose OUT decays, re-enters the band, never settles or rings in known ways, and reads settle_ms within 1% of the hand value, 0.98 ms and 1.02 ms on either side of the row among them.
 
@@ -87,5 +89,5 @@ tests/settle_bench.rs runs the bench on ideal stand-ins of preamp whose OUT deca
 
 - The pulse is the shortest of rule 2, with a ramp of 100 us and IN on an ideal source. We ran no other ramp, pulse or source of IN, and no overload.
 - The settle bench samples at 1 us at most, so a ring near the crossover of about 0.75 MHz would show only through ngspice's shorter steps. The loop bench with RST high covers the loop's stability there.
-- The settle bench runs on the schematic only, and preamp_pseudo has no layout yet.
+- The settle bench runs on the three cells extracted and joined. The top cell is not drawn yet, so the routes between them are not in it.
 - The study Charge and resistance of the reset chain measured the channel charge of a PMOS switch. The NMOS switch's charge is known only from the step at the fall.

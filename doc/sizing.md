@@ -63,7 +63,7 @@ Every device has an even finger count, since the op-amp's rows are built of two-
 
 The phase margin keeps 15 deg. The first design sized with the op-amp's outline kept 10 deg and read 53.5 deg at fast on the loop bench with the extracted op-amp (Op-amp layout, Phase margin). The design lies on the edge of the space in the Cf count, the least.
 
-Predicted and measured figures are below. Predictions are from `make design`. Measured figures are from `signoff run signoff/preamp.toml` on the committed views, at tt, slow and fast, with the 40 mismatch seeds at tt. The phase margin is measured on the loop bench with preamp_opamp and preamp_caps extracted and the other rows on the schematic.
+Predicted and measured figures are below. Predictions are from `make design`. Measured figures are from `signoff run signoff/preamp.toml` on the committed views, at tt, slow and fast, with the 40 mismatch seeds at tt. The phase margin is measured on the loop bench with preamp_opamp, preamp_caps and preamp_pseudo extracted, with `signoff sim signoff/preamp.toml loop --corner C`, and the other rows on the schematic.
 
 | row | limit | predicted tt, slow, fast | binding corner | measured tt, slow, fast |
 |---|---|---|---|---|
@@ -71,14 +71,14 @@ Predicted and measured figures are below. Predictions are from `make design`. Me
 | gain_2k6 and gain_8k2 | at least 37 dB | 39.81, 39.82, 39.80 dB | fast | 39.80 dB at worst, fast |
 | noise_3k | at most 31 nV/rtHz | 24.56, 28.12, 20.74 | slow | 22.87, 26.27, 19.26 |
 | supply_current | at most 100 uA | 82.18, 82.12, 82.24 | fast | 82.18, 82.12, 82.24 |
-| phase_margin | at least 60 deg | 78.1, 79.8, 75.1 | fast | 70.0, 74.5, 63.0 |
+| phase_margin | at least 60 deg | 78.1, 79.8, 75.1 | fast | 70.2, 74.7, 63.2 |
 | settle | at most 1 ms | 0, 0, 0 | tt | 0, 0, 0 |
 | gain_5k_mismatch | 39 dB to 41 dB | margin only | | 39.78 dB at worst, sample 17 |
 | noise_3k_mismatch | at most 31 nV/rtHz | margin only | | 22.93 nV/rtHz at worst, sample 18 |
 | noise_1k, stretch | at most 12 nV/rtHz | 41.94, 48.15, 35.77 | slow | 39.18, 45.13, 33.33, missed |
-| area | at most 150,000 um2 | 32,050 um2 | | not measured, the block has no layout |
+| area | at most 150,000 um2 | 32,800 um2 | | not measured, the block has no layout |
 
-Every binding row holds, and the rows stay in signoff/pending until the block is laid out and extracted. With one Cf unit, one added unit halves the gain, so the extra_cf_unit fault is caught by spec:gain_5k/schematic (DR7). The input_pair_quarter fault is caught by spec:noise_3k/schematic.
+Every binding row holds. signoff judges phase_margin on the loop bench that joins the three extracted cells, so its row left signoff/pending once preamp_pseudo was drawn. The other rows stay there until the block is laid out and extracted. With one Cf unit, one added unit halves the gain, so the extra_cf_unit fault is caught by spec:gain_5k/schematic (DR7). The input_pair_quarter fault is caught by spec:noise_3k/schematic.
 
 ## Area against noise at 1 kHz
 
@@ -165,10 +165,9 @@ The committed designs/preamp.toml gives these areas. They are printed by `cargo 
 |---|---|
 | op-amp preamp_opamp | 12725 |
 | Ci/Cf array | 12388 |
-| pseudoresistor MP1 MP2 | 37 |
-| reset chain and switch | 494 |
-| routing | 6411 |
-| total | 32055 |
+| pseudoresistor and reset path preamp_pseudo | 1126 |
+| routing | 6560 |
+| total | 32799 |
 
 The op-amp and the array take about equal parts, and the bias family's row sets the op-amp's width. Before the model took the op-amp's outline it gave 22,139 um2 for the design of that time, whose op-amp parts it summed without their placement.
 
@@ -182,14 +181,12 @@ We compared the model with every drawn cell that we have.
 | array of 20.0 um units, 4 Cf, 36 Ci | 221.4 x 221.4 | 221.4 x 221.4 | the same |
 | preamp_pair of designs/preamp.toml | 51.36 x 37.25 | 51.36 x 37.25 | area_model_matches_the_built_pair |
 | preamp_opamp of designs/preamp.toml, of the hand-sized design, and of one with a long bias row | equal to the model | | opamp_area_is_the_drawn_bounding_box |
-| study_hv_pmos_chain | 202.82 x 2.42 | 202.67 x 2.42 | chain_matches_the_chain_study |
-| study_hv_nmos | 4.10 x 4.05 | 3.60 x 3.52 | two_finger_strips_match_the_hv_mos_study, ignored as a listed miss |
-| study_hv_pmos | 4.45 x 4.40 | 4.30 x 4.12 | the same |
+| preamp_pseudo of designs/preamp.toml, and with a longer chain | equal to the model | | pseudo_area_is_the_drawn_bounding_box, pseudo_area_grows_with_the_chain |
 
-The array outline equals the drawn bounding box to the nanometre, and it refuses exactly the arrays that the tiler refuses. The test outline_refuses_where_the_tiler_refuses checks this for 320 arrays of 6.0 um units and for units of 2.00 um and 2.02 um, where the two exits first clear each other. The chain study has a gate contact 0.15 um past one end, which the model leaves out. The hv MOS study cells carry a Metal1 wire for their G port 0.77 um past the Activ, and their top edge lies 0.90 um above the Activ where the model has the 0.37 um gate strap.
+The array outline equals the drawn bounding box to the nanometre, and it refuses exactly the arrays that the tiler refuses. The test outline_refuses_where_the_tiler_refuses checks this for 320 arrays of 6.0 um units and for units of 2.00 um and 2.02 um, where the two exits first clear each other. Until preamp_pseudo was drawn the model estimated the pseudoresistor and the reset path as tied strips, which it compared with the chain and hv MOS study cells, and the strips were 3% to 13% a side smaller than the hv MOS cells. The model now takes the cell's outline from its floorplan, so those estimates and their tests, with the listed miss two_finger_strips_match_the_hv_mos_study, went with them.
 
 ### Limits
 
-- The pseudoresistor cell and the top cell are not drawn, so their parts and the routing allowance have not been compared with a layout.
+- The top cell is not drawn, so the routing allowance has not been compared with a layout.
 - The op-amp's outline is not monotonic in the pair's fingers. Where the pair's floorplan turns from two rows to three the op-amp can shrink, so the staged search, which takes the smallest pair that holds the noise rows, can miss a smaller op-amp (listed miss total_grows_with_the_input_pair).
 - An NMOS-input op-amp, which the plan does not draw, keeps the earlier estimates of its blocks.
