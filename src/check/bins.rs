@@ -55,6 +55,18 @@ impl BinIndex {
             .filter(|rect| rect.overlaps(area))
             .collect()
     }
+
+    /// The pieces of `area` that no rectangle covers.
+    pub fn uncovered(&self, area: &Rect) -> Vec<Rect> {
+        let mut pieces = vec![*area];
+        for rect in self.overlapping(area) {
+            pieces = pieces.iter().flat_map(|piece| piece.subtract(&rect)).collect();
+            if pieces.is_empty() {
+                break;
+            }
+        }
+        pieces
+    }
 }
 
 /// Groups of rectangles that touch one another, directly or through others.

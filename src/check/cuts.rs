@@ -5,6 +5,7 @@ use serde_json::{Map, Value};
 
 use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
+use crate::check::units::{microns, square_microns};
 use crate::kit::layers::{
     Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
     VIA4, VMIM,
@@ -297,14 +298,7 @@ impl Metal {
     }
 
     fn uncovered(&self, area: &Rect) -> Vec<Rect> {
-        let mut pieces = vec![*area];
-        for rect in self.index.overlapping(area) {
-            pieces = pieces.iter().flat_map(|piece| piece.subtract(&rect)).collect();
-            if pieces.is_empty() {
-                break;
-            }
-        }
-        pieces
+        self.index.uncovered(area)
     }
 
     fn covers(&self, area: &Rect) -> bool {
@@ -538,16 +532,6 @@ impl CutReport {
         writeln!(text, "cut enclosure: {}", if self.passed() { "PASS" } else { "FAIL" }).unwrap();
         text
     }
-}
-
-fn microns(nanometres: i64) -> String {
-    let sign = if nanometres < 0 { "-" } else { "" };
-    let size = nanometres.abs();
-    format!("{sign}{}.{:03}", size / 1000, size % 1000)
-}
-
-fn square_microns(square_nanometres: i64) -> String {
-    format!("{:.6}", square_nanometres as f64 / 1e6)
 }
 
 // CHECK
@@ -895,12 +879,5 @@ mod tests {
         assert_eq!(table.nanometres("TV1_d"), Ok(420));
         assert_eq!(table.nanometres("Vn_c"), Ok(5));
         assert_eq!(table.nanometres("M1_c"), Ok(0));
-    }
-
-    #[test]
-    fn microns_keep_their_sign() {
-        assert_eq!(microns(202_390), "202.390");
-        assert_eq!(microns(-500), "-0.500");
-        assert_eq!(microns(5), "0.005");
     }
 }

@@ -3,6 +3,7 @@ use std::fmt::Write;
 
 use crate::check::bins::{touching_groups, BinIndex};
 use crate::check::gds_read::{FlatLayout, Placement};
+use crate::check::units::{microns, place};
 use crate::floorplan::pair::{PairPlan, CELL_NAME as PAIR_CELL};
 use crate::floorplan::row::GateOwner;
 use crate::geometry::Rect;
@@ -74,19 +75,6 @@ fn bounds(rects: &[Rect]) -> Option<Rect> {
     rects.iter().copied().reduce(|all, rect| all.union(&rect))
 }
 
-fn microns(value: i64) -> String {
-    format!("{:.3}", value as f64 / 1000.0)
-}
-
-fn place(rect: &Rect) -> String {
-    format!(
-        "({}, {}) to ({}, {}) um",
-        microns(rect.x0),
-        microns(rect.y0),
-        microns(rect.x1),
-        microns(rect.y1)
-    )
-}
 
 // CLOSURE ON A GRID
 

@@ -5,3 +5,4 @@ pub mod gds_read;
 pub mod guard;
 pub mod oxide;
 pub mod rings;
+pub mod units;

@@ -2,6 +2,7 @@ use std::fmt::Write;
 
 use crate::check::bins::{touching_groups, BinIndex};
 use crate::check::gds_read::FlatLayout;
+use crate::check::units::{microns, place, square_microns};
 use crate::geometry::Rect;
 use crate::kit::layers::{ACTIV, PSD, THICKGATEOX};
 use crate::kit::rules::{TGO_A_ACTIV_ENCLOSURE, TGO_B_ACTIV_SPACE};
@@ -30,14 +31,7 @@ impl Cover {
     }
 
     fn uncovered(&self, area: &Rect) -> Vec<Rect> {
-        let mut pieces = vec![*area];
-        for rect in self.index.overlapping(area) {
-            pieces = pieces.iter().flat_map(|piece| piece.subtract(&rect)).collect();
-            if pieces.is_empty() {
-                break;
-            }
-        }
-        pieces
+        self.index.uncovered(area)
     }
 
     fn overlaps(&self, area: &Rect) -> bool {
@@ -335,29 +329,10 @@ fn counted(count: usize, noun: &str) -> String {
     }
 }
 
-fn microns(nanometres: i64) -> String {
-    let sign = if nanometres < 0 { "-" } else { "" };
-    let size = nanometres.abs();
-    format!("{sign}{}.{:03}", size / 1000, size % 1000)
-}
-
-fn square_microns(square_nanometres: i64) -> String {
-    format!("{:.6}", square_nanometres as f64 / 1e6)
-}
-
 fn point(x: i64, y: i64) -> String {
     format!("({}, {}) um", microns(x), microns(y))
 }
 
-fn place(rect: &Rect) -> String {
-    format!(
-        "({}, {}) to ({}, {}) um",
-        microns(rect.x0),
-        microns(rect.y0),
-        microns(rect.x1),
-        microns(rect.y1)
-    )
-}
 
 // CHECK
 
