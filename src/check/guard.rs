@@ -38,14 +38,7 @@ impl Region {
     }
 
     fn uncovered(&self, area: &Rect) -> Vec<Rect> {
-        let mut pieces = vec![*area];
-        for rect in self.overlapping(area) {
-            pieces = pieces.iter().flat_map(|piece| piece.subtract(&rect)).collect();
-            if pieces.is_empty() {
-                break;
-            }
-        }
-        pieces
+        self.index.uncovered(area)
     }
 
     fn covers(&self, area: &Rect) -> bool {
