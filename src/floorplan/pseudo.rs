@@ -221,6 +221,17 @@ fn shapes(design: &Design) -> Result<(Shape, Shape, Shape, u32), PseudoError> {
     ))
 }
 
+// CHAIN LINKS
+
+/// The net after the chain's device `index` of `count`, from OUT before MR1 to RESET after the last.
+pub fn chain_link(index: u32, count: u32) -> String {
+    match index {
+        0 => OUT.to_string(),
+        last if last == count => RESET.to_string(),
+        inner => format!("CHAIN{inner}"),
+    }
+}
+
 // OUTLINE
 
 /// Width and height in nm of preamp_pseudo, from the spacings alone, for the optimiser's area model.
@@ -334,11 +345,6 @@ impl PseudoPlan {
         // MR1 at the east end on OUT, the last device at the west end on RESET.
         let chain_x0 = (switch.activ.x1 + rules::NW_D1_HV_NACTIV_SPACE).max(mp1_well.rect.x1 + rules::NW_B1_WELL_SPACE)
             + WELL_REACH;
-        let link = |index: u32| match index {
-            0 => OUT.to_string(),
-            last if last == count => RESET.to_string(),
-            inner => format!("CHAIN{inner}"),
-        };
         let devices: Vec<String> = (1..=count).rev().map(|index| format!("MR{index}")).collect();
         let chain = Strip::new(
             Flavour::Pmos,
@@ -348,7 +354,7 @@ impl PseudoPlan {
             &devices,
             StripNets {
                 gate: VSS.into(),
-                diffusions: (0..=count).rev().map(link).collect(),
+                diffusions: (0..=count).rev().map(|index| chain_link(index, count)).collect(),
                 contact: Contact::Middle,
             },
         );

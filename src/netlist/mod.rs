@@ -7,6 +7,7 @@ use crate::design::{CapArray, Design, Mos};
 use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET};
 use crate::floorplan::compensation::{self, CompensationError, OUT, ZERO};
 use crate::floorplan::pair::{Device as PairDevice, TAIL};
+use crate::floorplan::pseudo::chain_link;
 use crate::kit::{HIGH_RESISTOR, HV_NMOS, HV_PMOS, MIM_DEVICE};
 
 pub const CAPS_PORTS: [&str; 4] = [TOP_NET, CI_NET, CF_NET, GROUND_NET];
@@ -178,13 +179,8 @@ pub fn pseudo_transistors(design: &Design) -> Vec<(String, [String; 4], &'static
         ("MP1".to_string(), nets(["MIDDLE", "MIDDLE", "INM", "INM"]), HV_PMOS, pair),
         ("MP2".to_string(), nets(["MIDDLE", "MIDDLE", "OUT", "OUT"]), HV_PMOS, pair),
     ];
-    let link = |index: u32| match index {
-        0 => "OUT".to_string(),
-        last if last == reset.chain_devices => "RESET".to_string(),
-        inner => format!("CHAIN{inner}"),
-    };
     for index in 1..=reset.chain_devices {
-        let (drain, source) = (link(index - 1), link(index));
+        let (drain, source) = (chain_link(index - 1, reset.chain_devices), chain_link(index, reset.chain_devices));
         transistors.push((
             format!("MR{index}"),
             [drain, "VSS".to_string(), source, "VDD".to_string()],
