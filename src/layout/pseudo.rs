@@ -155,7 +155,7 @@ pub fn draw_plan(plan: &PseudoPlan) -> Result<Cell, PseudoError> {
             ),
             MIDDLE,
         );
-        via2_at(&mut cell, pad.x, track_y, MIDDLE);
+        wires::via2_at(&mut cell, pad.x, track_y, MIDDLE);
     }
     cell.add(METAL3, track, MIDDLE);
 
@@ -318,10 +318,6 @@ fn draw_strip(cell: &mut Cell, strip: &Strip) -> DrawnStrip {
 fn tie_ring(cell: &mut Cell, ring: &Ring, net: &str) {
     let [south, north, _, _] = ring.sides();
     wires::tie_ring(cell, ring, &[south, north], net, false);
-}
-
-fn via2_at(cell: &mut Cell, x: i64, y: i64, net: &str) {
-    cell.add(VIA2, Rect::centred(x, y, rules::VN_A_SIZE, rules::VN_A_SIZE), net);
 }
 
 #[cfg(test)]

@@ -103,7 +103,7 @@ pub fn draw_plan(plan: &RowBlockPlan) -> Result<(Cell, Vec<Terminal>), BlockErro
             ),
         };
         cell.add(METAL2, stub, net);
-        via2_at(&mut cell, column.x, (bus.low + bus.high) / 2, net);
+        wires::via2_at(&mut cell, column.x, (bus.low + bus.high) / 2, net);
         widen(&mut bus_spans, index, stub.x0, stub.x1);
     }
 
@@ -165,7 +165,7 @@ pub fn draw_plan(plan: &RowBlockPlan) -> Result<(Cell, Vec<Terminal>), BlockErro
                     bus.high.max(rect.y1),
                 );
                 cell.add(METAL2, riser, net);
-                via2_at(&mut cell, x, (bus.low + bus.high) / 2, net);
+                wires::via2_at(&mut cell, x, (bus.low + bus.high) / 2, net);
                 widen(&mut bus_spans, index, riser.x0, riser.x1);
                 rect
             }
@@ -256,9 +256,5 @@ fn drain_via(column: &Column, edge: Edge) -> Rect {
 fn tie_ring(cell: &mut Cell, ring: &Ring, net: &str) {
     let [south, north, _, _] = ring.sides();
     wires::tie_ring(cell, ring, &[south, north], net, false);
-}
-
-fn via2_at(cell: &mut Cell, x: i64, y: i64, net: &str) {
-    cell.add(VIA2, Rect::centred(x, y, rules::VN_A_SIZE, rules::VN_A_SIZE), net);
 }
 

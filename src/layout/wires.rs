@@ -1,12 +1,17 @@
 use crate::floorplan::pair::Ring;
 use crate::geometry::{cut_positions, Rect};
-use crate::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1};
+use crate::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1, VIA2};
 use crate::kit::rules;
 use crate::layout::geometry::Cell;
 
 /// One Via1 centred on (x, y).
 pub fn via1_at(cell: &mut Cell, x: i64, y: i64, net: &str) {
     cell.add(VIA1, Rect::centred(x, y, rules::V1_A_SIZE, rules::V1_A_SIZE), net);
+}
+
+/// One Via2 centred on (x, y).
+pub fn via2_at(cell: &mut Cell, x: i64, y: i64, net: &str) {
+    cell.add(VIA2, Rect::centred(x, y, rules::VN_A_SIZE, rules::VN_A_SIZE), net);
 }
 
 /// A column of Via1 centred on x across a bus, each cut inside the bus by the via enclosure.
