@@ -131,6 +131,29 @@ fn assert_one_line_changed(fresh: &Path, changed: &Path, device: &str) {
     assert!(differing[0].0.starts_with(&format!("{device} ")), "{differing:?}");
 }
 
+/// A copy of `netlist` named `name` in `folder`, with one size of one device changed by `change`.
+fn resized(netlist: &Path, folder: &Path, name: &str, device: &str, size: &str, change: impl Fn(f64) -> f64) -> PathBuf {
+    let text = std::fs::read_to_string(netlist).unwrap();
+    let line = text
+        .lines()
+        .find(|line| line.starts_with(&format!("{device} ")))
+        .unwrap_or_else(|| panic!("no {device} line"))
+        .to_string();
+    let prefix = format!("{size}=");
+    let value = line
+        .split_whitespace()
+        .find_map(|field| field.strip_prefix(prefix.as_str()))
+        .and_then(|field| field.strip_suffix('u'))
+        .and_then(|field| field.parse::<f64>().ok())
+        .unwrap_or_else(|| panic!("no {size} in {line}"));
+    let changed_line = line.replace(&format!("{size}={value}u"), &format!("{size}={}u", change(value)));
+    assert_ne!(changed_line, line);
+    let changed = folder.join(name);
+    std::fs::write(&changed, text.replace(&line, &changed_line)).unwrap();
+    assert_one_line_changed(netlist, &changed, device);
+    changed
+}
+
 // NORMAL RUN
 #[test]
 fn built_array_matches() {
@@ -393,26 +416,7 @@ fn pair_with_wider_m1_mismatches() {
     assert_eq!(run.code, MATCHED, "{}", run.text());
 
     // M1 one 5 nm grid step wider, as the array's case widens one unit.
-    let text = std::fs::read_to_string(&netlist).unwrap();
-    let line = text
-        .lines()
-        .find(|line| line.starts_with("M1 "))
-        .expect("an M1 line")
-        .to_string();
-    let width = line
-        .split_whitespace()
-        .find_map(|field| field.strip_prefix("w="))
-        .and_then(|field| field.strip_suffix('u'))
-        .and_then(|field| field.parse::<f64>().ok())
-        .unwrap_or_else(|| panic!("no width in {line}"));
-    let wider_line = line.replace(
-        &format!("w={width}u"),
-        &format!("w={}u", ((width + 0.005) * 1e6).round() / 1e6),
-    );
-    assert_ne!(wider_line, line);
-    let wider = folder.join("pair_wide_m1.cir");
-    std::fs::write(&wider, text.replace(&line, &wider_line)).unwrap();
-    assert_one_line_changed(&netlist, &wider, "M1");
+    let wider = resized(&netlist, &folder, "pair_wide_m1.cir", "M1", "w", |width| ((width + 0.005) * 1e6).round() / 1e6);
     let run = klayout_lvs(&kit_deck(), PAIR, &layout, &wider, &folder.join("wider"), &[]);
     assert_eq!(run.code, MISMATCHED, "{}", run.text());
 }
@@ -430,23 +434,7 @@ fn pseudo_matches_and_a_shorter_chain_device_mismatches() {
     assert_eq!(run.stdout.matches(" sg13_hv_nmos ").count(), 2, "{}", run.text());
 
     // MR2, in the middle of the chain, 1 um shorter.
-    let text = std::fs::read_to_string(&netlist).unwrap();
-    let line = text
-        .lines()
-        .find(|line| line.starts_with("MR2 "))
-        .expect("an MR2 line")
-        .to_string();
-    let length = line
-        .split_whitespace()
-        .find_map(|field| field.strip_prefix("l="))
-        .and_then(|field| field.strip_suffix('u'))
-        .and_then(|field| field.parse::<f64>().ok())
-        .unwrap_or_else(|| panic!("no length in {line}"));
-    let shorter_line = line.replace(&format!("l={length}u"), &format!("l={}u", length - 1.0));
-    assert_ne!(shorter_line, line);
-    let shorter = folder.join("pseudo_short_mr2.cir");
-    std::fs::write(&shorter, text.replace(&line, &shorter_line)).unwrap();
-    assert_one_line_changed(&netlist, &shorter, "MR2");
+    let shorter = resized(&netlist, &folder, "pseudo_short_mr2.cir", "MR2", "l", |length| length - 1.0);
     let run = klayout_lvs(&kit_deck(), PSEUDO, &layout, &shorter, &folder.join("shorter"), &[]);
     assert_eq!(run.code, MISMATCHED, "{}", run.text());
 }
