@@ -20,10 +20,11 @@ all: views
 NETLISTS := build/spice/preamp.spice build/spice/preamp_opamp.spice build/spice/preamp_pair.spice build/spice/preamp_caps.spice \
     build/spice/preamp_pseudo.spice
 
-LVS_CELLS := preamp_caps preamp_pair preamp_opamp preamp_pseudo
+LVS_CELLS := preamp_caps preamp_pair preamp_opamp preamp_pseudo preamp
 LVS_NETLISTS := $(patsubst %,build/lvs/%.cir,$(LVS_CELLS))
 LAYOUTS := build/gds/preamp_caps.gds build/lef/preamp_caps.lef build/gds/preamp_pair.gds build/lef/preamp_pair.lef \
-    build/gds/preamp_opamp.gds build/lef/preamp_opamp.lef build/gds/preamp_pseudo.gds build/lef/preamp_pseudo.lef
+    build/gds/preamp_opamp.gds build/lef/preamp_opamp.lef build/gds/preamp_pseudo.gds build/lef/preamp_pseudo.lef \
+    build/gds/preamp.gds build/lef/preamp.lef
 
 views: $(NETLISTS) $(LVS_NETLISTS) $(LAYOUTS)
 

@@ -15,8 +15,7 @@ use sulgm::kit::layers::DRAWN_CUTS;
 use sulgm::floorplan::array as floorplan_array;
 use sulgm::floorplan::compensation as floorplan_compensation;
 use sulgm::floorplan::pair::PairPlan;
-use sulgm::layout::pseudo as pseudo_layout;
-use sulgm::layout::{array, gds, lef, opamp, pair};
+use sulgm::layout::{gds, lef, pair, preamp};
 use sulgm::netlist;
 use sulgm::optimize::size;
 use sulgm::sizing::{corners, example, input_pair, predict, pseudo, tables};
@@ -196,11 +195,13 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             lef: lef_folder,
         } => {
             let design = Design::load(&design).map_err(|error| error.to_string())?;
+            let parts = preamp::Cells::new(&design).map_err(|error| error.to_string())?;
             let cells = [
-                array::draw_array(&design.caps).map_err(|error| error.to_string())?,
+                (*parts.array).clone(),
                 pair::draw_pair(&design).map_err(|error| error.to_string())?,
-                opamp::draw_opamp(&design).map_err(|error| error.to_string())?,
-                pseudo_layout::draw_pseudo(&design).map_err(|error| error.to_string())?,
+                (*parts.opamp).clone(),
+                (*parts.pseudo).clone(),
+                preamp::draw_with(&design, &parts).map_err(|error| error.to_string())?,
             ];
             create_folder(&gds_folder)?;
             create_folder(&lef_folder)?;

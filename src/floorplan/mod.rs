@@ -3,6 +3,7 @@ pub mod block;
 pub mod compensation;
 pub mod opamp;
 pub mod pair;
+pub mod preamp;
 pub mod pseudo;
 pub mod row;
 pub mod row_block;

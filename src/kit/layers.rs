@@ -44,6 +44,8 @@ pub const MIM: Layer = Layer::new("MIM", 36, 0);
 pub const VMIM: Layer = Layer::new("Vmim", 129, 0);
 pub const TOPVIA1: Layer = Layer::new("TopVia1", 125, 0);
 pub const TOPMETAL1: Layer = Layer::new("TopMetal1", 126, 0);
+pub const TOPVIA2: Layer = Layer::new("TopVia2", 133, 0);
+pub const TOPMETAL2: Layer = Layer::new("TopMetal2", 134, 0);
 
 // RESISTOR LAYERS
 // The GDS reader keeps none of these, since no check of ours reads them.
@@ -53,15 +55,16 @@ pub const EXTBLOCK: Layer = Layer::new("EXTBlock", 111, 0);
 pub const POLYRES: Layer = Layer::new("PolyRes", 128, 0);
 
 /// Every layer that the GDS reader keeps, lowest first.
-pub const ALL: [Layer; 19] = [
+pub const ALL: [Layer; 21] = [
     ACTIV, GATPOLY, CONT, PSD, NWELL, THICKGATEOX, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5, MIM, VMIM, TOPVIA1, TOPMETAL1,
+    TOPVIA2, TOPMETAL2,
 ];
 
 /// The cut layers that the array tiler draws.
 pub const DRAWN_CUTS: [Layer; 3] = [VMIM, VIA4, TOPVIA1];
 
 /// The metals that carry nets and appear in LEF, lowest first.
-pub const METALS: [Layer; 6] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1];
+pub const METALS: [Layer; 7] = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2];
 
 pub fn by_number(layer: i16, datatype: i16) -> Option<Layer> {
     ALL.iter().copied().find(|known| known.is(layer, datatype))

@@ -19,6 +19,14 @@ pub const TV1_D_TOPMETAL1_ENCLOSURE: i64 = 420;
 pub const TM1_A_WIDTH: i64 = 1_640;
 pub const TM1_B_SPACE: i64 = 1_640;
 
+// TOPVIA2 AND TOPMETAL2
+pub const TV2_A_SIZE: i64 = 900;
+pub const TV2_B_SPACE: i64 = 1_060;
+pub const TV2_C_TOPMETAL1_ENCLOSURE: i64 = 500;
+pub const TV2_D_TOPMETAL2_ENCLOSURE: i64 = 500;
+pub const TM2_A_WIDTH: i64 = 2_000;
+pub const TM2_B_SPACE: i64 = 2_000;
+
 // METAL5
 pub const M5_B_SPACE: i64 = 210;
 pub const M5_F_WIDE_SPACE: i64 = 600;

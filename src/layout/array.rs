@@ -2,7 +2,7 @@ use std::collections::VecDeque;
 
 use crate::design::CapArray;
 use crate::floorplan::array::{
-    cut_row, plate_bounds, site_origin, Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET,
+    cut_row, plate_bounds, site_origin, unit_pad, Floorplan, LayoutError, Role, CELL_NAME, CF_NET, CI_NET, GROUND_NET, TOP_NET,
 };
 use crate::geometry::Rect;
 use crate::kit::layers::{METAL4, METAL5, METALS, TOPMETAL1, TOPVIA1, VIA4};
@@ -29,6 +29,21 @@ pub fn outline(caps: &CapArray) -> Result<(i64, i64), LayoutError> {
     exit_column(&plan, caps.unit_side_nm())?;
     let outer = plate_bounds(plan.side, caps.unit_side_nm()).grow(FRAME_WIDTH);
     Ok((outer.width(), outer.height()))
+}
+
+/// The TopMetal1 pad of the easternmost Ci unit of the centre row, in the drawn cell's frame.
+/// The block's INM leaves the array there (DR15).
+pub fn inm_exit_pad(caps: &CapArray) -> Result<Rect, LayoutError> {
+    let plan = Floorplan::new(caps.cf_units, caps.ci_units)?;
+    let side = caps.unit_side_nm();
+    let row = plan.side / 2;
+    let column = (0..plan.side)
+        .rev()
+        .find(|&column| plan.role(row, column) != Role::Dummy)
+        .ok_or_else(|| LayoutError::Unroutable("the centre row holds no Ci unit".into()))?;
+    let pad = unit_pad(site_origin(column, side), site_origin(row, side), side);
+    let outer = plate_bounds(plan.side, side).grow(FRAME_WIDTH);
+    Ok(pad.moved(-outer.x0, -outer.y0))
 }
 
 /// Draws the Ci/Cf array with its dummy ring, ties, straps and exits.

@@ -7,6 +7,7 @@ pub mod mim;
 pub mod mos;
 pub mod opamp;
 pub mod pair;
+pub mod preamp;
 pub mod pseudo;
 pub mod row_block;
 pub mod wires;

@@ -1,6 +1,6 @@
 use crate::floorplan::pair::Ring;
 use crate::geometry::{cut_positions, Rect};
-use crate::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, VIA1, VIA2};
+use crate::kit::layers::{Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2, VIA1, VIA2};
 use crate::kit::rules;
 use crate::layout::geometry::Cell;
 
@@ -73,7 +73,7 @@ pub fn tie_ring(cell: &mut Cell, ring: &Ring, strips: &[Rect], net: &str, narrow
 /// The tiler's own guard: no two shapes of different nets touch on one conductor layer. Shapes
 /// without a net, such as a resistor's body, join nothing here.
 pub fn check_no_shorts(cell: &Cell) -> Result<(), String> {
-    for layer in [GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1] {
+    for layer in [GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2] {
         let mut shapes: Vec<_> = cell.shapes.iter().filter(|shape| shape.layer == layer).collect();
         shapes.sort_by_key(|shape| shape.rect.x0);
         for (index, first) in shapes.iter().enumerate() {

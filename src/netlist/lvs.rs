@@ -2,7 +2,7 @@ use std::fmt::{self, Write};
 
 use super::{
     opamp_transistors, pseudo_transistors, round_um, CAPS_PORTS, OPAMP_CELL, OPAMP_PORTS, PAIR_CELL, PAIR_PORTS, PSEUDO_CELL,
-    PSEUDO_PORTS, WRITTEN_BY,
+    PSEUDO_PORTS, TOP_CELL, TOP_PORTS, WRITTEN_BY,
 };
 use crate::design::{CapArray, Design};
 use crate::floorplan::array::{Floorplan, LayoutError, Role, CELL_NAME};
@@ -336,6 +336,19 @@ pub fn pseudo_subcircuit(design: &Design) -> Result<String, LvsError> {
     subcircuit(PSEUDO_CELL, &PSEUDO_PORTS, "pseudoresistor pair across Cf, with the reset path", &devices, &[])
 }
 
+// WHOLE BLOCK
+/// The three cells, then preamp, which calls them as the layout places them. The block adds no
+/// device of its own.
+pub fn preamp_subcircuit(design: &Design) -> Result<String, LvsError> {
+    let calls = [
+        format!("XOPAMP {} {OPAMP_CELL}", OPAMP_PORTS.join(" ")),
+        format!("XCAPS {} {CELL_NAME}", CAPS_PORTS.join(" ")),
+        format!("XPSEUDO {} {PSEUDO_CELL}", PSEUDO_PORTS.join(" ")),
+    ];
+    let top = subcircuit_with_cells(TOP_CELL, &TOP_PORTS, "hydrophone preamplifier, gain Ci/Cf", &calls, &[], &[])?;
+    Ok([caps_subcircuit(&design.caps)?, opamp_subcircuit(design)?, pseudo_subcircuit(design)?, top].join("\n"))
+}
+
 // CELLS WITH A LAYOUT
 /// The LVS netlist of every cell that has a layout.
 pub fn netlists(design: &Design) -> Result<Vec<(&'static str, String)>, LvsError> {
@@ -344,6 +357,7 @@ pub fn netlists(design: &Design) -> Result<Vec<(&'static str, String)>, LvsError
         (PAIR_CELL, pair_subcircuit(design, &pair_dummies(design)?)?),
         (OPAMP_CELL, opamp_subcircuit(design)?),
         (PSEUDO_CELL, pseudo_subcircuit(design)?),
+        (TOP_CELL, preamp_subcircuit(design)?),
     ])
 }
 
