@@ -5,7 +5,7 @@ use std::path::Path;
 use sulgm::design::{CapArray, Design};
 use sulgm::floorplan::array::LayoutError;
 use sulgm::layout::array::{draw_array, outline};
-use sulgm::optimize::area::area;
+use sulgm::optimize::area::{area, ROUTING_ALLOWANCE};
 
 fn committed() -> Design {
     Design::load(&common::root().join(common::DESIGN)).unwrap()
@@ -163,14 +163,13 @@ fn total_grows_with_the_unit_side() {
 }
 
 #[test]
-fn routing_is_the_rest_of_the_block() {
-    let design = stand_in();
-    let area = area(&design).unwrap();
+fn routing_allowance_is_applied_once() {
+    let area = area(&stand_in()).unwrap();
     let parts = area.parts();
     assert_eq!(parts[parts.len() - 1].0, "routing");
-    let cells: f64 = parts[..parts.len() - 1].iter().map(|(_, part)| part).sum();
-    let (width, height) = sulgm::floorplan::preamp::outline(&design).unwrap();
-    assert!((cells + area.routing - width as f64 * height as f64 * 1e-6).abs() < 1e-6);
+    let devices_and_passives: f64 = parts[..parts.len() - 1].iter().map(|(_, part)| part).sum();
+    assert!((area.routing - ROUTING_ALLOWANCE * devices_and_passives).abs() < 1e-6);
+    assert!((area.total() - (1.0 + ROUTING_ALLOWANCE) * devices_and_passives).abs() < 1e-6);
 }
 
 #[test]

@@ -1,13 +1,15 @@
 use crate::design::{Design, Mos, Role};
 use crate::floorplan::compensation;
 use crate::floorplan::opamp::{Outlines, Placement};
-use crate::floorplan::preamp::{self, PreampPlan};
 use crate::floorplan::pair::{GUARD_IMPLANT, GUARD_SPACE, GUARD_WIDTH, TIE_SPACE, TIE_WIDTH};
 use crate::floorplan::pseudo;
 use crate::floorplan::row::{END_DIFFUSION, SHARED_DIFFUSION};
 use crate::floorplan::{PAIR_LEAST_ROWS, UNIT_FINGERS};
 use crate::kit::{rules, Flavour};
 use crate::layout::array;
+
+/// Share of the summed parts added once for the routes and spaces between the cells.
+pub const ROUTING_ALLOWANCE: f64 = 0.25;
 
 // MOS OVERHEADS
 // Nanometres. The diffusions, the tie and its 0.58 um space from the device's Activ are the
@@ -56,8 +58,7 @@ impl Area {
     }
 }
 
-/// The block's parts in um2. The routing is the rest of the block's bounding box, which the
-/// block's floorplan places around the three cells.
+/// The block's parts in um2, with the routing allowance on their sum.
 pub fn area(design: &Design) -> Result<Area, String> {
     design.validate().map_err(|error| error.to_string())?;
 
@@ -88,23 +89,14 @@ pub fn area(design: &Design) -> Result<Area, String> {
         height: pseudo_height,
     };
 
-    let plan = PreampPlan::new(&preamp::Outlines {
-        array: (array.width, array.height),
-        opamp: (opamp.width, opamp.height),
-        pseudo: (pseudo.width, pseudo.height),
-    });
-    let block = Outline {
-        width: plan.bounds.width(),
-        height: plan.bounds.height(),
-    };
     let mut area = Area {
         opamp: opamp.area_um2(),
         array: array.area_um2(),
         pseudo: pseudo.area_um2(),
         routing: 0.0,
     };
-    // Routing is still zero here, so the cells alone are taken off the bounding box.
-    area.routing = block.area_um2() - area.total();
+    // Routing is still zero here, so the allowance goes on the other parts alone.
+    area.routing = ROUTING_ALLOWANCE * area.total();
     Ok(area)
 }
 
@@ -307,15 +299,12 @@ mod tests {
         assert!(odd.area_um2() > even.area_um2());
         assert_eq!(odd, four);
     }
-
     #[test]
-    fn total_is_the_block_floorplans_bounding_box() {
-        let design = example();
-        let area = area(&design).unwrap();
-        let (width, height) = preamp::outline(&design).unwrap();
-        assert!((area.total() - width as f64 * height as f64 * 1e-6).abs() < 1e-6);
-        let cells: f64 = area.parts()[..3].iter().map(|(_, part)| part).sum();
-        assert!(area.routing > 0.0 && area.routing < cells, "{area:?}");
+    fn routing_is_a_quarter_of_the_parts() {
+        let area = area(&example()).unwrap();
+        let parts: f64 = area.parts()[..3].iter().map(|(_, part)| part).sum();
+        assert!((area.routing - ROUTING_ALLOWANCE * parts).abs() < 1e-9);
+        assert!((area.total() - (1.0 + ROUTING_ALLOWANCE) * parts).abs() < 1e-9);
     }
 
     #[test]

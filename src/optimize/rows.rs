@@ -66,7 +66,7 @@ impl Figure {
     }
 
     /// The value that the figure is judged by, after its margin, against a lower or an upper
-    /// limit. Area keeps no margin, since the area model takes the block's bounding box from its floorplan.
+    /// limit. Area keeps no margin, since the area model holds its own routing allowance.
     pub fn with_margin(self, value: f64, upper: bool) -> f64 {
         let toward = if upper { 1.0 } else { -1.0 };
         match self {
