@@ -135,10 +135,13 @@ crossings: views
 	cat build/crossings/*.txt
 
 # PICTURES
-# Outside CI: the committed pictures of doc/input_pair.md, doc/opamp_layout.md and doc/pseudo_layout.md, drawn
-# from their GDS by KLayout.
+# Outside CI: the committed pictures of doc/input_pair.md, doc/opamp_layout.md, doc/pseudo_layout.md and
+# doc/block.md, drawn from their GDS by KLayout.
 pictures: doc/pictures/preamp_pair.png doc/pictures/preamp_opamp.png doc/pictures/preamp_pseudo.png \
-    doc/pictures/preamp_pseudo_west.png
+    doc/pictures/preamp_pseudo_west.png doc/pictures/preamp.png
+
+doc/pictures/preamp.png: build/gds/preamp.gds doc/pictures/draw_cell.py
+	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp.gds $@ --width 1400
 
 doc/pictures/preamp_pair.png: build/gds/preamp_pair.gds doc/pictures/draw_cell.py
 	$(PYTHON_EXE) doc/pictures/draw_cell.py build/gds/preamp_pair.gds $@ --width 600

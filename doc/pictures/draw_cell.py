@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # Layers shown, so that the picture shows devices, rings and routing and not every marker.
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0), (36, 0), (67, 0), (126, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0), (36, 0), (67, 0), (126, 0), (134, 0)}
 
 parser = argparse.ArgumentParser()
 parser.add_argument("gds")
