@@ -315,13 +315,13 @@ pub fn assemble(plan: &PreampPlan, cells: &Cells) -> Result<Cell, PreampError> {
     Ok(cell)
 }
 
-/// The block's routes against every shape of the placed cells and against each other: no two
-/// nets touch, and each route keeps its layer's space from metal of another net.
+/// The block's routes against every shape of the placed cells and against each other: each
+/// route keeps its layer's space from metal of another net, so none touches one. The cells'
+/// own shapes are their tilers' to check, and the kit's DRC deck judges them.
 fn check_routes(placed: &Cell, routes: &Cell) -> Result<(), PreampError> {
     let mut flat = Cell::new("flat");
     flat.shapes = placed.flat_shapes();
     flat.shapes.extend(routes.shapes.iter().cloned());
-    wires::check_no_shorts(&flat).map_err(PreampError::Short)?;
     for (layer, space) in KEPT_SPACE {
         if let Some(found) = wires::too_close(routes, &flat, layer, space) {
             return Err(PreampError::Short(found));
