@@ -77,6 +77,8 @@ checks: views
 	$(SULGM) cuts build/gds/preamp_opamp.gds --layers Cont,Via1,Via2,Via3,Via4,TopVia1,Vmim
 	$(SULGM) rings build/gds/preamp_pseudo.gds --design $(DESIGN)
 	$(SULGM) cuts build/gds/preamp_pseudo.gds --layers Cont,Via1,Via2
+	$(SULGM) rings build/gds/preamp.gds --design $(DESIGN)
+	$(SULGM) cuts build/gds/preamp.gds --layers Cont,Via1,Via2,Via3,Via4,TopVia1,TopVia2,Vmim
 	$(SULGM) oxide $(DEVICE_LAYOUTS)
 	mkdir -p build/checks
 	for gds in $(NO_DEVICE_LAYOUTS); do \

@@ -7,9 +7,15 @@ use gds21::{GdsElement, GdsLibrary};
 use sulgm::check::cuts::RuleTable;
 
 const TOPVIA1: (i16, i16) = (125, 0);
+const TOPVIA2: (i16, i16) = (133, 0);
 
 // The east tie of a ring dummy, whose TopMetal1 enclosure on the east is exactly TV1.d.
 const EAST_TIE_CUT: (i32, i32) = (202_390, 85_560);
+
+// The block's INM leaves the array on a TopMetal2 strip 2 um wide, through a 0.9 um TopVia2 cut
+// centred on it at its west end, so 0.55 um on the north and south.
+const STRIP_CUT: (i32, i32) = (178_350, 104_350);
+const BLOCK_CUTS: &str = "Cont,Via1,Via2,Via3,Via4,TopVia1,TopVia2,Vmim";
 
 fn run(arguments: &[&str]) -> (Option<i32>, String, String) {
     report(common::sulgm(arguments))
@@ -33,17 +39,32 @@ fn built(name: &str) -> (PathBuf, PathBuf) {
     (folder, gds)
 }
 
-/// Writes a copy of the GDS with the TopVia1 cut whose lower-left corner is `corner` moved by (dx, dy).
-fn copy_with_cut_moved(source: &Path, target: &Path, corner: (i32, i32), dx: i32, dy: i32) {
+/// The array's own GDS and the block's, which places it, drawn into one folder.
+fn built_block(name: &str) -> (PathBuf, PathBuf) {
+    let (folder, _) = built(name);
+    let gds = folder.join("preamp.gds");
+    (folder, gds)
+}
+
+/// Writes a copy of the GDS with the cut of `layer` in `cell` whose lower-left corner is `corner` moved by (dx, dy).
+fn copy_with_cut_moved(
+    source: &Path,
+    target: &Path,
+    (cell, layer): (&str, (i16, i16)),
+    corner: (i32, i32),
+    dx: i32,
+    dy: i32,
+) {
     let mut library = GdsLibrary::load(source).unwrap();
     let mut moved = 0;
-    for element in &mut library.structs[0].elems {
+    let structure = library.structs.iter_mut().find(|structure| structure.name == cell).unwrap();
+    for element in &mut structure.elems {
         let GdsElement::GdsBoundary(boundary) = element else {
             continue;
         };
         let x0 = boundary.xy.iter().map(|point| point.x).min().unwrap();
         let y0 = boundary.xy.iter().map(|point| point.y).min().unwrap();
-        if (boundary.layer, boundary.datatype) == TOPVIA1 && (x0, y0) == corner {
+        if (boundary.layer, boundary.datatype) == layer && (x0, y0) == corner {
             for point in &mut boundary.xy {
                 point.x += dx;
                 point.y += dy;
@@ -51,7 +72,7 @@ fn copy_with_cut_moved(source: &Path, target: &Path, corner: (i32, i32), dx: i32
             moved += 1;
         }
     }
-    assert_eq!(moved, 1, "no single TopVia1 cut at {corner:?} in {}", source.display());
+    assert_eq!(moved, 1, "no single cut on {layer:?} at {corner:?} in {}", source.display());
     library.save(target).unwrap();
 }
 
@@ -94,7 +115,7 @@ fn built_array_passes() {
 fn cut_moved_one_micron_east_fails() {
     let (folder, gds) = built("cuts_moved");
     let copy = folder.join("moved.gds");
-    copy_with_cut_moved(&gds, &copy, EAST_TIE_CUT, 1_000, 0);
+    copy_with_cut_moved(&gds, &copy, ("preamp_caps", TOPVIA1), EAST_TIE_CUT, 1_000, 0);
 
     let (code, stdout, stderr) = cuts(&copy);
     assert_eq!(code, Some(1), "{stdout}{stderr}");
@@ -113,7 +134,7 @@ fn cut_moved_one_micron_east_fails() {
 fn cut_five_nanometres_short_fails() {
     let (folder, gds) = built("cuts_short");
     let copy = folder.join("short.gds");
-    copy_with_cut_moved(&gds, &copy, EAST_TIE_CUT, 5, 0);
+    copy_with_cut_moved(&gds, &copy, ("preamp_caps", TOPVIA1), EAST_TIE_CUT, 5, 0);
 
     let (code, stdout, stderr) = cuts(&copy);
     assert_eq!(code, Some(1), "{stdout}{stderr}");
@@ -231,4 +252,73 @@ fn least_enclosures_match_the_hand_calculation() {
             .unwrap();
         assert!(line.contains(&expected), "{expected}: {stdout}");
     }
+}
+
+// TOPVIA2 IN THE BLOCK
+
+#[test]
+fn built_block_passes_on_every_cut_layer() {
+    let (_, gds) = built_block("cuts_block_pass");
+    let (code, stdout, stderr) = run(&["cuts", gds.to_str().unwrap(), "--layers", BLOCK_CUTS]);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert!(stdout.starts_with("cell preamp\n"), "{stdout}");
+    let topvia2 = stdout.lines().find(|line| line.starts_with("TopVia2:")).unwrap();
+    let strip = (2_000 - 900) / 2;
+    assert_eq!(
+        topvia2,
+        format!(
+            "TopVia2: 2 cuts, least TopMetal1 enclosure 1.050 um (TV2.c 0.500 um), \
+             least TopMetal2 enclosure 0.{strip:03} um (TV2.d 0.500 um)"
+        ),
+        "{stdout}"
+    );
+    assert!(violations(&stdout).is_empty(), "{stdout}");
+    assert!(stdout.ends_with("cut enclosure: PASS\n"), "{stdout}");
+}
+
+#[test]
+fn topvia2_cut_at_its_topmetal2_edge_passes_and_five_nanometres_past_fails() {
+    let (folder, gds) = built_block("cuts_block_topvia2");
+    let at_edge = folder.join("at_edge.gds");
+    copy_with_cut_moved(&gds, &at_edge, ("preamp", TOPVIA2), STRIP_CUT, 0, 50);
+    let (code, stdout, stderr) = run(&["cuts", at_edge.to_str().unwrap(), "--layers", "TopVia2"]);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert!(stdout.contains("least TopMetal2 enclosure 0.500 um"), "{stdout}");
+
+    let past = folder.join("past.gds");
+    copy_with_cut_moved(&gds, &past, ("preamp", TOPVIA2), STRIP_CUT, 0, 55);
+    let (code, stdout, stderr) = run(&["cuts", past.to_str().unwrap(), "--layers", "TopVia2"]);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert_eq!(
+        violations(&stdout),
+        ["TopVia2 cut at (178.350, 104.405) um has 0.495 um of TopMetal2 on the north, TV2.d asks 0.500 um"],
+        "{stdout}"
+    );
+    assert!(stdout.ends_with("cut enclosure: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn topvia2_cut_moved_off_its_strip_fails() {
+    let (folder, gds) = built_block("cuts_block_topvia2_off");
+    let copy = folder.join("off.gds");
+    copy_with_cut_moved(&gds, &copy, ("preamp", TOPVIA2), STRIP_CUT, 0, 3_000);
+    let (code, stdout, stderr) = run(&["cuts", copy.to_str().unwrap(), "--layers", "TopVia2"]);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(
+        violations(&stdout).contains(&"TopVia2 cut at (178.350, 107.350) um lies outside TopMetal2, TV2.d asks 0.500 um inside"),
+        "{stdout}"
+    );
+    assert!(stdout.ends_with("cut enclosure: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn array_without_topvia2_fails_with_a_clear_error() {
+    let (_, gds) = built("cuts_no_topvia2");
+    let (code, stdout, stderr) = run(&["cuts", gds.to_str().unwrap(), "--layers", "TopVia2"]);
+    assert_eq!(code, Some(2), "{stdout}{stderr}");
+    assert!(
+        stderr.contains("no TopVia2 shapes in preamp_caps, so nothing to check"),
+        "{stderr}"
+    );
+    assert!(!stdout.contains("PASS"), "{stdout}");
 }

@@ -8,7 +8,7 @@ use gds21::{GdsArrayRef, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct}
 use sulgm::check::gds_read::{self, FlatLabel, FlatLayout, ReadError};
 use sulgm::design::Design;
 use sulgm::geometry::Rect;
-use sulgm::kit::layers::{Layer, ACTIV, CONT, METAL1, METAL2};
+use sulgm::kit::layers::{Layer, ACTIV, CONT, METAL1, METAL2, TOPMETAL1, TOPMETAL2, TOPVIA2};
 use sulgm::layout::array;
 use sulgm::layout::gds;
 use sulgm::layout::geometry::Cell;
@@ -141,6 +141,70 @@ fn child_read_by_name_stays_in_its_own_frame() {
     assert_eq!(layout.on(ACTIV), [Rect::new(0, 0, 4_000, 1_000)]);
     assert_eq!(texts(&layout.labels), [("A".to_string(), 1_000, 500)]);
     assert!(layout.inner_labels.is_empty());
+}
+
+#[test]
+fn top_metals_and_their_labels_are_kept() {
+    let folder = common::run_folder("hierarchy_top_metals");
+    let mut top = Cell::new("top_metals");
+    top.add(TOPMETAL1, Rect::new(0, 0, 3_000, 3_000), "INM");
+    top.add(TOPVIA2, Rect::new(1_050, 1_050, 1_950, 1_950), "INM");
+    top.add(TOPMETAL2, Rect::new(500, 500, 20_000, 2_500), "INM");
+    top.label(TOPMETAL2, "INM", 19_500, 1_500);
+    let mut parent = Cell::new("top_parent");
+    parent.place(&Arc::new(top), 7_000, -2_000);
+    let path = write(&parent, &folder, "top_parent.gds");
+
+    let layout = gds_read::read(&path, None).unwrap();
+    assert_eq!(layout.on(TOPVIA2), [Rect::new(8_050, -950, 8_950, -50)]);
+    assert_eq!(layout.on(TOPMETAL2), [Rect::new(7_500, -1_500, 27_000, 500)]);
+    assert_eq!(layout.on(TOPMETAL1).len(), 1);
+    assert_eq!(texts(&layout.inner_labels), [("INM".to_string(), 26_500, -500)]);
+    assert_eq!(layout.inner_labels[0].metal, TOPMETAL2);
+}
+
+#[test]
+fn extents_cover_each_placed_cell_in_the_top_frame() {
+    let folder = common::run_folder("hierarchy_extents");
+    let path = write(&parent(), &folder, "parent.gds");
+    let layout = gds_read::read(&path, None).unwrap();
+    let child = Rect::new(0, 0, 4_000, 1_000);
+    assert_eq!(
+        sorted(layout.extents_of("child")),
+        sorted(vec![child.moved(1_237, 3_411), child.moved(-2_903, 7_019)])
+    );
+    assert!(layout.extents_of("parent").is_empty());
+
+    // The first child turned a quarter about its origin.
+    let path = reference_edited(&folder, "turned.gds", turned(90.0, false));
+    let layout = gds_read::read(&path, None).unwrap();
+    assert!(layout
+        .extents_of("child")
+        .contains(&Rect::new(1_237 - 1_000, 3_411, 1_237, 3_411 + 4_000)));
+
+    // Two levels down, the parent's extent holds its own Metal2 and both children.
+    let mut grandparent = Cell::new("grandparent");
+    grandparent.place(&Arc::new(parent()), 10_000, 20_000);
+    let path = write(&grandparent, &folder, "grandparent.gds");
+    let layout = gds_read::read(&path, None).unwrap();
+    assert_eq!(
+        sorted(layout.extents_of("child")),
+        sorted(vec![child.moved(11_237, 23_411), child.moved(7_097, 27_019)])
+    );
+    assert_eq!(layout.extents_of("parent"), [Rect::new(7_097, 19_500, 19_000, 28_019)]);
+}
+
+#[test]
+fn placed_cell_without_known_shapes_has_no_extent() {
+    let folder = common::run_folder("hierarchy_empty_extent");
+    let mut empty = Cell::new("empty");
+    empty.label(METAL1, "A", 0, 0);
+    let mut parent = parent();
+    parent.place(&Arc::new(empty), 5_000, 5_000);
+    let path = write(&parent, &folder, "parent.gds");
+    let layout = gds_read::read(&path, None).unwrap();
+    assert_eq!(layout.placements_of("empty").len(), 1);
+    assert!(layout.extents_of("empty").is_empty());
 }
 
 #[test]

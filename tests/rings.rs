@@ -2,8 +2,9 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use gds21::{GdsElement, GdsLibrary};
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
+const ARRAY_CELL: &str = "preamp_caps";
 const MIM: (i16, i16) = (36, 0);
 const VMIM: (i16, i16) = (129, 0);
 const TOPVIA1: (i16, i16) = (125, 0);
@@ -20,9 +21,23 @@ fn bounds(element: &GdsElement) -> Option<((i16, i16), (i32, i32, i32, i32))> {
     ))
 }
 
-/// MIM rectangles of the drawn array, as (x0, y0, x1, y1) in database units.
+/// The array's cell, alone in its own GDS or placed in the block's.
+fn array_cell(library: &mut GdsLibrary) -> &mut GdsStruct {
+    library
+        .structs
+        .iter_mut()
+        .find(|structure| structure.name == ARRAY_CELL)
+        .unwrap()
+}
+
+/// MIM rectangles of the drawn array in its own frame, as (x0, y0, x1, y1) in database units.
 fn mim_units(library: &GdsLibrary) -> Vec<(i32, i32, i32, i32)> {
-    library.structs[0]
+    let array = library
+        .structs
+        .iter()
+        .find(|structure| structure.name == ARRAY_CELL)
+        .unwrap();
+    array
         .elems
         .iter()
         .filter_map(bounds)
@@ -35,15 +50,16 @@ fn inside(inner: (i32, i32, i32, i32), outer: (i32, i32, i32, i32)) -> bool {
     outer.0 <= inner.0 && outer.1 <= inner.1 && inner.2 <= outer.2 && inner.3 <= outer.3
 }
 
-/// Writes a copy of the GDS without the shapes on `layers` that lie inside any of `areas`.
+/// Writes a copy of the GDS without the shapes of the array's cell on `layers` that lie inside any of `areas`.
 fn copy_without(source: &Path, target: &Path, areas: &[(i32, i32, i32, i32)], layers: &[(i16, i16)]) {
     let mut library = GdsLibrary::load(source).unwrap();
-    let before = library.structs[0].elems.len();
-    library.structs[0].elems.retain(|element| match bounds(element) {
+    let array = array_cell(&mut library);
+    let before = array.elems.len();
+    array.elems.retain(|element| match bounds(element) {
         Some((layer, rect)) => !(layers.contains(&layer) && areas.iter().any(|area| inside(rect, *area))),
         None => true,
     });
-    assert!(library.structs[0].elems.len() < before, "the copy removed nothing");
+    assert!(array.elems.len() < before, "the copy removed nothing");
     library.save(target).unwrap();
 }
 
@@ -271,4 +287,93 @@ fn missing_or_garbled_design_fails_with_a_clear_error() {
         assert!(stderr.contains(message), "{stderr}");
         assert!(stdout.is_empty(), "{stdout}");
     }
+}
+
+// ARRAY PLACED IN THE BLOCK
+// The block holds hv PMOS fingers and the op-amp's Cc row beside the placed array. The ring
+// check compares the units inside the placed array with the floorplan and leaves Cc alone.
+
+fn built_block(name: &str) -> (PathBuf, PathBuf) {
+    let (folder, _) = built(name);
+    let gds = folder.join("preamp.gds");
+    (folder, gds)
+}
+
+#[test]
+fn built_block_compares_its_placed_array() {
+    let (_, gds) = built_block("rings_block_pass");
+    let (code, stdout, stderr) = rings(&gds);
+    assert_eq!(code, Some(0), "{stdout}{stderr}");
+    assert!(
+        stdout.starts_with(
+            "cell preamp\ndummy units: checked on the MIM units inside the preamp_caps at (0.000, 3.000) to \
+             (203.600, 206.600) um\n  3 MIM units outside preamp_caps not checked"
+        ),
+        "{stdout}"
+    );
+    assert_eq!(stdout.matches("capacitor array ").count(), 1, "{stdout}");
+    assert!(
+        stdout.contains("13 rows by 13 columns at 15.400 um by 15.400 um pitch"),
+        "{stdout}"
+    );
+    assert!(stdout.contains("dummy sites: all 68 of the floorplan"), "{stdout}");
+    assert!(stdout.contains("dummy units: PASS\n"), "{stdout}");
+    assert!(stdout.contains("in the preamp_pair placed at"), "{stdout}");
+    assert!(stdout.contains("guard rings: PASS\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: PASS\n"), "{stdout}");
+}
+
+#[test]
+fn block_with_one_dummy_removed_from_its_array_fails() {
+    let (folder, gds) = built_block("rings_block_removed");
+    let library = GdsLibrary::load(&gds).unwrap();
+    let corner = unit_at(&mim_units(&library), 1, 9);
+    let copy = folder.join("block_removed.gds");
+    copy_without(&gds, &copy, &[corner], &[MIM, VMIM]);
+
+    let (code, stdout, stderr) = rings(&copy);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    // The array is placed 3 um north of the block's origin.
+    assert!(
+        stdout.contains("dummy site at row 1, column 9 (141.200, 21.000) um has no dummy unit"),
+        "{stdout}"
+    );
+    assert_eq!(stdout.matches(" site at ").count(), 1, "{stdout}");
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.contains("guard rings: PASS\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn block_against_the_floorplan_of_another_design_fails() {
+    let (folder, gds) = built_block("rings_block_other_design");
+    let other = array_variant(&folder, "ci_units = 100\n", "ci_units = 98\n");
+    let (code, stdout, stderr) = rings_against(&gds, &other);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert_eq!(
+        stdout.matches("holds a unit with its top plate on INM").count(),
+        2,
+        "{stdout}"
+    );
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: FAIL\n"), "{stdout}");
+}
+
+#[test]
+fn block_whose_array_lost_its_units_fails() {
+    let (folder, gds) = built_block("rings_block_empty");
+    let library = GdsLibrary::load(&gds).unwrap();
+    let units = mim_units(&library);
+    let copy = folder.join("block_empty.gds");
+    copy_without(&gds, &copy, &units, &[MIM, VMIM]);
+
+    let (code, stdout, stderr) = rings(&copy);
+    assert_eq!(code, Some(1), "{stdout}{stderr}");
+    assert!(
+        stdout.contains("no MIM units inside the placed preamp_caps, so there is no capacitor array to check"),
+        "{stdout}"
+    );
+    assert!(stdout.contains("3 MIM units outside preamp_caps not checked"), "{stdout}");
+    assert!(stdout.contains("dummy units: FAIL\n"), "{stdout}");
+    assert!(stdout.ends_with("rings: FAIL\n"), "{stdout}");
 }

@@ -7,8 +7,8 @@ use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
 use crate::check::units::{microns, square_microns};
 use crate::kit::layers::{
-    Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
-    VIA4, VMIM,
+    Layer, ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2,
+    VIA1, VIA2, VIA3, VIA4, VMIM,
 };
 use crate::geometry::Rect;
 use crate::kit::KIT_NAME;
@@ -75,7 +75,7 @@ pub struct CutRule {
 
 // Vmim is the top-plate contact that the kit's cap_cmim cell draws, with the MIM enclosure
 // Mim_d and the TopMetal1 enclosure TV1_d. The deck checks MIM.d and TV1.d on TopVia1 only.
-pub const CUT_RULES: [CutRule; 7] = [
+pub const CUT_RULES: [CutRule; 8] = [
     CutRule {
         cut: CONT,
         below: &[
@@ -108,6 +108,11 @@ pub const CUT_RULES: [CutRule; 7] = [
         cut: TOPVIA1,
         below: &[sides(METAL5, rule("TV1.c", "TV1_c"))],
         above: &[sides(TOPMETAL1, rule("TV1.d", "TV1_d"))],
+    },
+    CutRule {
+        cut: TOPVIA2,
+        below: &[sides(TOPMETAL1, rule("TV2.c", "TV2_c"))],
+        above: &[sides(TOPMETAL2, rule("TV2.d", "TV2_d"))],
     },
     CutRule {
         cut: VMIM,
@@ -598,8 +603,8 @@ pub fn check_cuts(layout: &FlatLayout, cuts: &[&CutRule], table: &RuleTable) -> 
 mod tests {
     use super::*;
 
-    const TABLE: &str = r#"{"drc_rules": {"TV1_c": 0.1, "TV1_d": 0.42, "Vn_c": 0.005, "Vn_c1": 0.05,
-        "Mn_c": 0.005, "Mim_d": 0.36, "Cnt_c": 0.07, "Cnt_d": 0.07, "M1_c": 0.0, "M1_c1": 0.05}}"#;
+    const TABLE: &str = r#"{"drc_rules": {"TV1_c": 0.1, "TV1_d": 0.42, "TV2_c": 0.5, "TV2_d": 0.5, "Vn_c": 0.005,
+        "Vn_c1": 0.05, "Mn_c": 0.005, "Mim_d": 0.36, "Cnt_c": 0.07, "Cnt_d": 0.07, "M1_c": 0.0, "M1_c1": 0.05}}"#;
 
     fn table() -> RuleTable {
         RuleTable::parse(TABLE, "test table").unwrap()
@@ -675,6 +680,117 @@ mod tests {
             report.violations,
             ["TopVia1 cut at (0.000, 0.000) um has 0.415 um of TopMetal1 on the east, TV1.d asks 0.420 um"]
         );
+    }
+
+    /// A TopVia2 cut at the origin with the given TopMetal1 and TopMetal2 enclosures on the (west, east) sides,
+    /// and 0.5 um on the south and north.
+    fn topvia2(topmetal1: (i64, i64), topmetal2: (i64, i64)) -> CutReport {
+        let cut = Rect::square(0, 0, 900);
+        let around = |(west, east): (i64, i64)| Rect::new(-west, -500, 900 + east, 1_400);
+        check(
+            &[(TOPVIA2, cut), (TOPMETAL1, around(topmetal1)), (TOPMETAL2, around(topmetal2))],
+            "TopVia2",
+        )
+    }
+
+    #[test]
+    fn topvia2_exactly_at_both_rules_passes() {
+        let report = topvia2((500, 500), (500, 500));
+        assert!(report.passed(), "{}", report.text());
+        assert!(
+            report.text().contains(
+                "TopVia2: 1 cuts, least TopMetal1 enclosure 0.500 um (TV2.c 0.500 um), \
+                 least TopMetal2 enclosure 0.500 um (TV2.d 0.500 um)"
+            ),
+            "{}",
+            report.text()
+        );
+    }
+
+    #[test]
+    fn topvia2_five_nanometres_short_on_either_metal_and_side_fails() {
+        let cases = [
+            ((495, 500), (500, 500), "has 0.495 um of TopMetal1 on the west, TV2.c asks 0.500 um"),
+            ((500, 495), (500, 500), "has 0.495 um of TopMetal1 on the east, TV2.c asks 0.500 um"),
+            ((500, 500), (495, 500), "has 0.495 um of TopMetal2 on the west, TV2.d asks 0.500 um"),
+            ((500, 500), (500, 495), "has 0.495 um of TopMetal2 on the east, TV2.d asks 0.500 um"),
+        ];
+        for (topmetal1, topmetal2, message) in cases {
+            let report = topvia2(topmetal1, topmetal2);
+            assert_eq!(
+                report.violations,
+                [format!("TopVia2 cut at (0.000, 0.000) um {message}")],
+                "{}",
+                report.text()
+            );
+            assert!(report.text().ends_with("cut enclosure: FAIL\n"));
+        }
+    }
+
+    #[test]
+    fn topvia2_least_enclosure_is_the_smaller_in_either_order() {
+        let west = Rect::square(0, 0, 900);
+        let east = Rect::square(10_000, 0, 900);
+        for (west_enclosure, east_enclosure) in [(530, 560), (560, 530)] {
+            let text = check(
+                &[
+                    (TOPVIA2, west),
+                    (TOPVIA2, east),
+                    (TOPMETAL1, west.grow(west_enclosure)),
+                    (TOPMETAL1, east.grow(east_enclosure)),
+                    (TOPMETAL2, west.grow(west_enclosure + 80)),
+                    (TOPMETAL2, east.grow(east_enclosure + 80)),
+                ],
+                "TopVia2",
+            )
+            .text();
+            assert!(text.contains("least TopMetal1 enclosure 0.530 um"), "{text}");
+            assert!(text.contains("least TopMetal2 enclosure 0.610 um"), "{text}");
+        }
+    }
+
+    #[test]
+    fn topvia2_on_metal5_instead_of_topmetal1_fails() {
+        let cut = Rect::square(0, 0, 900);
+        let report = check(
+            &[(TOPVIA2, cut), (METAL5, cut.grow(500)), (TOPMETAL2, cut.grow(500))],
+            "TopVia2",
+        );
+        assert_eq!(
+            report.violations,
+            ["TopVia2 cut at (0.000, 0.000) um lies outside TopMetal1, TV2.c asks 0.500 um inside"]
+        );
+    }
+
+    #[test]
+    fn topvia2_hanging_past_topmetal2_fails() {
+        let cut = Rect::square(0, 0, 900);
+        let topmetal2 = Rect::new(-500, -500, 700, 1_400);
+        let report = check(
+            &[(TOPVIA2, cut), (TOPMETAL1, cut.grow(500)), (TOPMETAL2, topmetal2)],
+            "TopVia2",
+        );
+        assert_eq!(
+            report.violations,
+            ["TopVia2 cut at (0.000, 0.000) um hangs 0.200 um past TopMetal2 on the east, TV2.d asks 0.500 um inside"]
+        );
+    }
+
+    #[test]
+    fn topvia2_without_its_keys_is_an_error() {
+        let cut = Rect::square(0, 0, 900);
+        let shapes = [(TOPVIA2, cut), (TOPMETAL1, cut.grow(500)), (TOPMETAL2, cut.grow(500))];
+        let rule = cut_rule("TopVia2").unwrap();
+        for (text, key) in [
+            (r#"{"drc_rules": {"TV2_d": 0.5}}"#, "TV2_c"),
+            (r#"{"drc_rules": {"TV2_c": 0.5}}"#, "TV2_d"),
+        ] {
+            let table = RuleTable::parse(text, "short table").unwrap();
+            let error = check_cuts(&layout(&shapes), &[rule], &table).unwrap_err();
+            assert_eq!(error, format!("short table has no rule {key} in drc_rules"));
+        }
+        let error = check_cuts(&layout(&[(TOPMETAL2, cut)]), &[rule], &table()).unwrap_err();
+        assert_eq!(error, "no TopVia2 shapes in probe, so nothing to check");
     }
 
     #[test]
@@ -847,6 +963,8 @@ mod tests {
     fn unknown_cut_layer_is_an_error() {
         assert!(cut_rule("Via9").is_err());
         assert!(cut_rule("Metal5").is_err());
+        assert!(cut_rule("TopVia3").is_err());
+        assert!(cut_rule("TopMetal2").is_err());
     }
 
     #[test]
@@ -877,6 +995,7 @@ mod tests {
     fn table_values_become_nanometres() {
         let table = table();
         assert_eq!(table.nanometres("TV1_d"), Ok(420));
+        assert_eq!(table.nanometres("TV2_c"), Ok(500));
         assert_eq!(table.nanometres("Vn_c"), Ok(5));
         assert_eq!(table.nanometres("M1_c"), Ok(0));
     }

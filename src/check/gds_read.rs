@@ -45,8 +45,18 @@ pub struct FlatLayout {
     /// Labels of the placed cells, moved into the top cell's frame. They name the ports of those
     /// cells and not of the top cell, so they are kept apart.
     pub inner_labels: Vec<FlatLabel>,
-    /// Every placed cell at every level, by name, with its placement in the top cell's frame.
-    pub instances: Vec<(String, Placement)>,
+    /// Every placed cell at every level.
+    pub instances: Vec<Instance>,
+}
+
+/// One placed cell, in the top cell's frame.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub cell: String,
+    pub placement: Placement,
+    /// The bounding box of the known layers of the placed cell and of every cell below it, or
+    /// none where they hold no shape.
+    pub extent: Option<Rect>,
 }
 
 impl FlatLayout {
@@ -58,8 +68,17 @@ impl FlatLayout {
     pub fn placements_of(&self, name: &str) -> Vec<Placement> {
         self.instances
             .iter()
-            .filter(|(placed, _)| placed == name)
-            .map(|(_, placement)| *placement)
+            .filter(|instance| instance.cell == name)
+            .map(|instance| instance.placement)
+            .collect()
+    }
+
+    /// What each instance of the named cell covers, where it holds any shape.
+    pub fn extents_of(&self, name: &str) -> Vec<Rect> {
+        self.instances
+            .iter()
+            .filter(|instance| instance.cell == name)
+            .filter_map(|instance| instance.extent)
             .collect()
     }
 }
@@ -220,8 +239,9 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
         cell: top.clone(),
         ..Default::default()
     };
-    let mut stack = vec![(top, Placement::IDENTITY, 0usize)];
-    while let Some((structure_name, outer, depth)) = stack.pop() {
+    // Each entry carries the instances that hold it, whose extents its shapes widen.
+    let mut stack = vec![(top, Placement::IDENTITY, 0usize, Vec::<usize>::new())];
+    while let Some((structure_name, outer, depth, holders)) = stack.pop() {
         if depth > 64 {
             return Err(ReadError::Garbled(
                 name.into(),
@@ -238,8 +258,14 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
                 ));
             }
             let placement = outer.then(&inner);
-            flat.instances.push((reference.to_string(), placement));
-            stack.push((reference.to_string(), placement, depth + 1));
+            let mut inner_holders = holders.clone();
+            inner_holders.push(flat.instances.len());
+            flat.instances.push(Instance {
+                cell: reference.to_string(),
+                placement,
+                extent: None,
+            });
+            stack.push((reference.to_string(), placement, depth + 1, inner_holders));
             Ok(())
         };
         for element in &structure.elems {
@@ -299,6 +325,10 @@ pub fn flatten(library: &GdsLibrary, cell: Option<&str>, name: &str) -> Result<F
                             layer.name
                         ))
                     })?;
+                    for &holder in &holders {
+                        let extent = &mut flat.instances[holder].extent;
+                        *extent = Some(extent.map_or(rect, |known| known.union(&rect)));
+                    }
                     flat.rects.entry(layer).or_default().push(rect);
                 }
                 GdsElement::GdsPath(path) => {

@@ -4,6 +4,7 @@ use std::fmt::Write;
 use crate::check::bins::BinIndex;
 use crate::check::gds_read::FlatLayout;
 use crate::check::guard::{self, GuardReport, PlannedPair};
+use crate::check::units::place;
 use crate::floorplan::array::{Floorplan, Role, CELL_NAME};
 use crate::geometry::Rect;
 use crate::kit::layers::{Layer, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1, VIA4, VMIM};
@@ -75,10 +76,11 @@ impl Nets {
         let roots: Vec<usize> = (0..shapes.items.len()).map(|index| union.find(index)).collect();
 
         // A placed cell's label names a net only where the top cell's labels leave it unnamed.
+        // Labels on the lower metals name nets that these layers do not reach, so they are passed over.
         let mut names: HashMap<usize, Vec<String>> = HashMap::new();
         for (labels, placed) in [(&layout.labels, false), (&layout.inner_labels, true)] {
             let mut found: Vec<(usize, String)> = Vec::new();
-            for label in labels {
+            for label in labels.iter().filter(|label| CONDUCTORS.contains(&label.metal)) {
                 let owner = shapes
                     .near(&Rect::new(label.x, label.y, label.x, label.y))
                     .into_iter()
@@ -226,6 +228,10 @@ impl RingReport {
 pub struct CellReport {
     pub cell: String,
     pub holds_mim: bool,
+    /// Where the cell places the array's cell, when the dummy check looks there alone.
+    pub placed_arrays: Vec<Rect>,
+    /// MIM units outside the placed arrays, which the dummy check leaves alone.
+    pub units_outside: usize,
     pub arrays: Option<RingReport>,
     pub guard: Option<GuardReport>,
 }
@@ -239,6 +245,24 @@ impl CellReport {
 
     pub fn text(&self) -> String {
         let mut text = format!("cell {}\n", self.cell);
+        if !self.placed_arrays.is_empty() {
+            let places: Vec<String> = self.placed_arrays.iter().map(place).collect();
+            writeln!(
+                text,
+                "dummy units: checked on the MIM units inside the {CELL_NAME} at {}",
+                places.join(" and at ")
+            )
+            .unwrap();
+            if self.units_outside > 0 {
+                writeln!(
+                    text,
+                    "  {} MIM units outside {CELL_NAME} not checked, since they sit beside hv PMOS fingers, as the \
+                     op-amp's Cc does, and such a row has no dummy ring",
+                    self.units_outside
+                )
+                .unwrap();
+            }
+        }
         match &self.arrays {
             Some(arrays) => text.push_str(&arrays.text()),
             None if self.guard.is_some() && self.holds_mim => text.push_str(
@@ -258,10 +282,11 @@ impl CellReport {
 
 /// Checks the dummy rings of the capacitor array or of a cell that holds MIM units without hv
 /// PMOS fingers, and the guard rings of a cell that holds hv PMOS fingers, is the input pair or
-/// places it. The op-amp's Cc row is set by its value and not by a ratio, so a cell of fingers
-/// and MIM units gets the guard check alone. A cell with neither gets both checks, so that both
-/// say what is missing. The pair's floorplan is compared
-/// with the pair's own cell and with each placed pair, moved to where it is placed.
+/// places it. The op-amp's Cc row is set by its value and not by a ratio, so in a cell of fingers
+/// and MIM units the dummy check looks only inside each placed array's cell, and a cell without
+/// one gets the guard check alone. A cell with neither gets both checks, so that both say what is
+/// missing. The pair's floorplan is compared with the pair's own cell and with each placed pair,
+/// moved to where it is placed.
 pub fn check_cell(
     layout: &FlatLayout,
     ground: &str,
@@ -271,15 +296,34 @@ pub fn check_cell(
     let holds_mim = !layout.on(MIM).is_empty();
     let has_fingers = !guard::pair_frames(layout).is_empty() || guard::holds_fingers(layout);
     let has_arrays = layout.cell == CELL_NAME || (holds_mim && !has_fingers);
+    let places_array = !has_arrays && has_fingers && !layout.placements_of(CELL_NAME).is_empty();
+    let placed_arrays = if places_array {
+        layout.extents_of(CELL_NAME)
+    } else {
+        Vec::new()
+    };
     let arrays = if has_arrays || !has_fingers {
-        Some(check_dummy_rings(layout, ground, planned)?)
+        Some(check_dummy_rings(layout, ground, planned, None)?)
+    } else if places_array {
+        Some(check_dummy_rings(layout, ground, planned, Some(&placed_arrays))?)
     } else {
         None
+    };
+    let units_outside = if places_array {
+        layout
+            .on(MIM)
+            .iter()
+            .filter(|mim| !placed_arrays.iter().any(|extent| extent.contains(mim)))
+            .count()
+    } else {
+        0
     };
     let guard = (has_fingers || !has_arrays).then(|| guard::check_guard_rings(layout, planned_pair));
     Ok(CellReport {
         cell: layout.cell.clone(),
         holds_mim,
+        placed_arrays,
+        units_outside,
         arrays,
         guard,
     })
@@ -287,11 +331,13 @@ pub fn check_cell(
 
 /// Checks that every array of MIM units has a complete ring of dummy units with both plates on `ground`.
 /// An array of the planned unit size must also hold a dummy on every dummy site of its floorplan.
-/// Units belong to one array where they lie closer than half a unit side to each other.
+/// Units belong to one array where they lie closer than half a unit side to each other. With
+/// `within`, only the units inside one of its areas are checked.
 pub fn check_dummy_rings(
     layout: &FlatLayout,
     ground: &str,
     planned: Option<&PlannedArray>,
+    within: Option<&[Rect]>,
 ) -> Result<RingReport, String> {
     let nets = Nets::extract(layout)?;
     let mut report = RingReport {
@@ -301,7 +347,8 @@ pub fn check_dummy_rings(
     };
 
     let mut units = Vec::new();
-    for mim in layout.on(MIM) {
+    let inside = |mim: &Rect| within.is_none_or(|areas| areas.iter().any(|area| area.contains(mim)));
+    for mim in layout.on(MIM).iter().filter(|mim| inside(mim)) {
         let (top, bottom) = nets.plates(mim);
         let top = top.ok_or_else(|| format!("MIM shape at {mim:?} lost from its own net"))?;
         let top_name = nets.name(top);
@@ -328,9 +375,11 @@ pub fn check_dummy_rings(
         });
     }
     if units.is_empty() {
-        report
-            .findings
-            .push("no MIM units, so there is no capacitor array to check".into());
+        let finding = match within {
+            Some(_) => format!("no MIM units inside the placed {CELL_NAME}, so there is no capacitor array to check"),
+            None => "no MIM units, so there is no capacitor array to check".to_string(),
+        };
+        report.findings.push(finding);
         return Ok(report);
     }
 
@@ -515,6 +564,8 @@ fn check_array(group: &[&Unit], ground: &str, plan: Option<&Floorplan>) -> Array
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::check::gds_read::FlatLabel;
+    use crate::kit::layers::METAL3;
 
     #[test]
     fn even_axis_gives_every_site() {
@@ -535,6 +586,80 @@ mod tests {
         assert!(grid_axis(&[0, 10, 25]).is_err());
         assert!(grid_axis(&[25, 10, 0]).is_err());
         assert!(grid_axis(&[0, 15, 25]).is_err());
+    }
+
+    fn label(metal: Layer, text: &str, x: i64, y: i64) -> FlatLabel {
+        FlatLabel {
+            metal,
+            text: text.into(),
+            x,
+            y,
+        }
+    }
+
+    /// Bare MIM units of 6 um on an 8 um pitch: a 3 by 3 array at the origin and a row of 3 at y = 100 um.
+    fn array_and_row() -> FlatLayout {
+        let mut layout = FlatLayout {
+            cell: "probe".into(),
+            ..Default::default()
+        };
+        let mut units = Vec::new();
+        for (row, column) in (0..3).flat_map(|row| (0..3).map(move |column| (row, column))) {
+            units.push(Rect::square(column * 8_000, row * 8_000, 6_000));
+        }
+        for column in 0..3 {
+            units.push(Rect::square(column * 8_000, 100_000, 6_000));
+        }
+        layout.rects.insert(MIM, units);
+        layout
+    }
+
+    #[test]
+    fn label_on_a_metal_below_the_array_is_passed_over() {
+        let mut layout = array_and_row();
+        layout.labels.push(label(METAL3, "VSS", 500_000, 500_000));
+        layout.inner_labels.push(label(METAL3, "INM", -500_000, 0));
+        assert!(Nets::extract(&layout).is_ok());
+    }
+
+    #[test]
+    fn label_on_an_array_metal_without_a_shape_is_an_error() {
+        for placed in [false, true] {
+            let mut layout = array_and_row();
+            let stray = label(TOPMETAL1, "VSS", 500_000, 500_000);
+            if placed {
+                layout.inner_labels.push(stray);
+            } else {
+                layout.labels.push(stray);
+            }
+            let error = Nets::extract(&layout).err().unwrap();
+            assert!(error.contains("VSS at (500000, 500000) nm lies on no TopMetal1 shape"), "{error}");
+        }
+    }
+
+    #[test]
+    fn areas_keep_only_the_units_inside_them() {
+        let layout = array_and_row();
+        let all = check_dummy_rings(&layout, "VSS", None, None).unwrap();
+        assert_eq!(all.arrays.len(), 2);
+
+        let array = Rect::new(0, 0, 22_000, 22_000);
+        let inside = check_dummy_rings(&layout, "VSS", None, Some(&[array])).unwrap();
+        assert_eq!(inside.arrays.len(), 1);
+        assert_eq!((inside.arrays[0].rows, inside.arrays[0].columns), (3, 3));
+
+        // A unit that reaches 1 nm past the area is left out with its whole column.
+        let short = Rect::new(0, 0, 21_999, 22_000);
+        let cut = check_dummy_rings(&layout, "VSS", None, Some(&[short])).unwrap();
+        assert_eq!((cut.arrays[0].rows, cut.arrays[0].columns), (3, 2));
+
+        let empty = check_dummy_rings(&layout, "VSS", None, Some(&[Rect::new(0, 40_000, 22_000, 60_000)])).unwrap();
+        assert!(empty.arrays.is_empty());
+        assert_eq!(
+            empty.findings,
+            ["no MIM units inside the placed preamp_caps, so there is no capacitor array to check"]
+        );
+        assert!(!empty.passed());
     }
 
     #[test]

@@ -26,8 +26,8 @@ make test
 |---|---|---|
 | `sulgm netlist` | design file | build/spice/preamp.spice with the top cell and its cells, and each cell on its own, and prints Ci, Cf and Cc in fF and Rz in ohm. With --lvs FOLDER it also writes the LVS netlist CELL.cir of each drawn cell, with M, C and R element lines and without the dummies whose four nets are one |
 | `sulgm layout` | design file | the GDS and LEF of preamp_caps, preamp_pair, preamp_opamp and preamp_pseudo, and prints each cell's size |
-| `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, and of the guard rings around every N-well with hv PMOS fingers. The n+ ring with its tie strips inside the well and the p+ ring outside it must each be a closed loop of Activ and Metal1 with contacts at most 1 um apart, and in preamp_pair, and in each preamp_pair that the cell places, every finger must sit where the floorplan puts it. Exit 1 on any failure and 2 when a file cannot be read |
-| `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the cuts of each layer given, by default Vmim, Via4 and TopVia1, by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
+| `sulgm rings GDS` | a GDS file and the design file | a report of the dummy units of each capacitor array, site by site against the design's floorplan, and of the guard rings around every N-well with hv PMOS fingers. The n+ ring with its tie strips inside the well and the p+ ring outside it must each be a closed loop of Activ and Metal1 with contacts at most 1 um apart, and in preamp_pair, and in each preamp_pair that the cell places, every finger must sit where the floorplan puts it. In a cell with hv PMOS fingers that places preamp_caps, as preamp does, the units inside each placed preamp_caps are compared with the floorplan and the op-amp's Cc units are left to the guard check. Exit 1 on any failure and 2 when a file cannot be read |
+| `sulgm cuts GDS` | a GDS file and the kit's rule table | a report of the least enclosure of the cuts of each layer given, from Cont, Via1 to Via4, TopVia1, TopVia2 and Vmim, by default Vmim, Via4 and TopVia1, by their lower and upper metal, exit 1 when a cut lies partly outside its metal or short of the kit's rule and 2 when the file or table cannot be read or a layer has no cuts |
 | `sulgm oxide GDS [GDS ...]` | GDS files | a report for each file of every Activ that crosses an edge of ThickGateOx, lies inside it by less than TGO.a or outside it by less than TGO.b, with Euclidean distances as the kit's deck measures them, and the least enclosure and space. Exit 1 when a file fails or holds Activ without ThickGateOx, and 2 when a file cannot be read or holds no Activ |
 | `sulgm example` | nothing | prints the worked example of System and Analog Front-End Design for Wireless Optogenetics and Marine Mammal Science, section 3.2, gm6, fSP, ID1 and Rz beside the thesis's figures, our Cc of equation 3.22 beside its 27 pF, and the first guess of Cc at beta 1 and 1/115, exit 1 when a figure is more than 2% from the thesis |
 | `sulgm tables` | the kit's hv models through ngspice, and the corners of signoff/preamp.limits.toml | build/tables/CORNER.csv, CORNER.noise.csv and CORNER.ekv.csv for each corner, one ngspice run each, and prints the EKV fit and the input-pair comparison, exit 1 when the PMOS input pair does not need the smaller gate area and 2 when a run or its output fails |
@@ -38,7 +38,7 @@ make test
 | `make design` | the tables | runs `sulgm size` into build/design/preamp.toml and copies it over designs/preamp.toml |
 | `make bench` | the tables | times `sulgm size` outside CI, into build/bench/size.txt |
 | `make predict` | | runs `sulgm predict` on the tables |
-| `make checks` | the built views | runs `sulgm rings` on every drawn cell, `sulgm cuts` on every built GDS, Cont to Via3 on the pair, every cut layer on the op-amp and Cont to Via2 on preamp_pseudo, and `sulgm oxide` on every built GDS of LAYOUTS. The cells of NO_DEVICE_CELLS, today preamp_caps, hold no Activ, so the oxide check must refuse them |
+| `make checks` | the built views | runs `sulgm rings` on every drawn cell, `sulgm cuts` on every built GDS, Cont to Via3 on the pair, every cut layer on the op-amp, Cont to Via2 on preamp_pseudo and every cut layer with TopVia2 on preamp, and `sulgm oxide` on every built GDS of LAYOUTS. The cells of NO_DEVICE_CELLS, today preamp_caps, hold no Activ, so the oxide check must refuse them |
 | `make klayout-lvs` | the built views | runs the kit's run_lvs.py in deep mode on each drawn cell against its LVS netlist through scripts/klayout_lvs.py, exit 1 on a mismatch and 2 when the result cannot be decided |
 | `make pictures` | the GDS of the pair, the op-amp and preamp_pseudo | draws doc/pictures/preamp_pair.png, preamp_opamp.png, preamp_pseudo.png and preamp_pseudo_west.png with KLayout, outside CI |
 | `make crossings` | the built netlists | runs every bench on the schematic at the four crossings of the operating ranges, outside CI, into build/crossings |
