@@ -535,10 +535,26 @@ mod tests {
     #[test]
     fn opamp_is_among_the_cells_with_a_layout() {
         let names: Vec<&str> = netlists(&folded(82.605)).unwrap().into_iter().map(|(name, _)| name).collect();
-        assert_eq!(names, ["preamp_caps", "preamp_pair", "preamp_opamp", "preamp_pseudo"]);
+        assert_eq!(names, ["preamp_caps", "preamp_pair", "preamp_opamp", "preamp_pseudo", "preamp"]);
         let mut empty = folded(82.605);
         empty.compensation.cc_units = 0;
         assert_eq!(netlists(&empty), Err(LvsError::Compensation(CompensationError::NoUnits)));
+    }
+
+    #[test]
+    fn block_calls_the_three_cells_defined_before_it() {
+        let text = preamp_subcircuit(&folded(82.605)).unwrap();
+        let top = text.find(".subckt preamp VDD VSS IN OUT VREF IBIAS RST\n").unwrap();
+        for (call, cell) in [
+            ("XOPAMP VDD VSS VREF INM OUT IBIAS preamp_opamp\n", ".subckt preamp_opamp "),
+            ("XCAPS INM IN OUT VSS preamp_caps\n", ".subckt preamp_caps "),
+            ("XPSEUDO INM OUT RST VDD VSS preamp_pseudo\n", ".subckt preamp_pseudo "),
+        ] {
+            assert!(text[top..].contains(call), "{call}");
+            assert!(text.find(cell).unwrap() < top, "{cell}");
+        }
+        assert_eq!(text.matches(".subckt preamp_pair ").count(), 1);
+        assert!(!text[top..].lines().any(|line| line.starts_with('M') || line.starts_with('C')));
     }
 
     #[test]
