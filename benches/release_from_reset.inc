@@ -9,7 +9,7 @@
 * with the extracted cells. A maximum step of 0.5 us in place of 1 us mended
 * fast and stopped tt and slow. These settings ran at every corner on the
 * schematic and on the extracted cells, about 3 minutes a run on the extracted
-* ones.
+* ones. settle.sp tightens reltol for the extracted block.
 .options method=gear reltol=1e-4 abstol=1e-14
 
 * SUPPLY AND REFERENCES

@@ -370,12 +370,16 @@ fn switch_step_matches_the_settle_bench_at_tt_and_fast() {
 }
 
 /// The settle bench on the three cells joined runs the same circuit as the settle bench on the
-/// top cell, so both print the same figures from the netlister's schematic.
+/// top cell, so both print the same figures from the netlister's schematic. The joined cells take
+/// the top cell's tighter tolerance here, so that both integrate alike.
 #[test]
 fn settle_on_the_joined_cells_equals_the_top_cell_at_tt() {
     let (corner, _) = built().corner("tt");
+    let tolerance = ".options reltol=1e-5\n";
+    assert!(common::bench_text("settle.sp").contains(tolerance));
     let top = figures("settle_top_tt", &bench_deck("settle.sp", corner, &netlist(), ""));
-    let cells = figures("settle_cells_tt", &bench_deck("settle_cells.sp", corner, &netlist(), ""));
+    let joined = bench_deck("settle_cells.sp", corner, &netlist(), "").replacen("\n.control", &format!("\n{tolerance}.control"), 1);
+    let cells = figures("settle_cells_tt", &joined);
     assert_eq!(top.keys().collect::<Vec<_>>(), cells.keys().collect::<Vec<_>>());
     for (name, value) in &top {
         let joined = cells[name];

@@ -129,5 +129,5 @@ The quarter-area pair fails only at slow, with 24.95 nV/rtHz to 35.33 nV/rtHz ov
 
 ## Not covered yet
 
-- The benches run on the schematic only. The block has no layout, so the extracted items of every row stay open.
+- The benches here ran on the schematic only. The whole-block note gives every row on the extracted block.
 - The predictions ignore the pseudoresistor's flicker noise. `sulgm predict` estimates the leakage of MP1's N-well into INM (Pseudoresistor and reset cell, Well leakage). The reset switch's junction leakage into INM is in the pseudoresistor's sweep only when it runs on the extracted cell, whose devices carry their drain and source areas.

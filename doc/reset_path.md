@@ -67,9 +67,9 @@ The settle bench runs with this shortest pulse of 5.5 ms and with VREF fed throu
 
 ## Settle bench
 
-benches/settle.sp ramps VDD and VSS apart from ground in 100 us, with IN on an ideal mid-supply source, VREF through 500 kohm and 1.2 nF, a 2 uA sink on IBIAS that fades out below 0.2 V, and 10 pF on OUT. RST follows VDD and falls 5.5 ms after the ramp, the shortest pulse of rule 2. The run ends 2.5 ms after the fall. settle_ms is the time from the fall to the last moment at which OUT lies more than 50 mV from VREF, and 0 when it never does. An OUT that never settles reads the whole 2.5 ms. The bench integrates with gear at reltol 1e-4 and abstol 1e-14 A, because the trapezoidal rule rings from step to step on INM after the fall, and at the default tolerances the run stopped where OUT leaves the rail during the power-up.
+benches/settle.sp ramps VDD and VSS apart from ground in 100 us, with IN on an ideal mid-supply source, VREF through 500 kohm and 1.2 nF, a 2 uA sink on IBIAS that fades out below 0.2 V, and 10 pF on OUT. RST follows VDD and falls 5.5 ms after the ramp, the shortest pulse of rule 2. The run ends 2.5 ms after the fall. settle_ms is the time from the fall to the last moment at which OUT lies more than 50 mV from VREF, and 0 when it never does. An OUT that never settles reads the whole 2.5 ms. The bench integrates with gear at reltol 1e-4 and abstol 1e-14 A, because the trapezoidal rule rings from step to step on INM after the fall, and at the default tolerances the run stopped where OUT leaves the rail during the power-up. settle.sp tightens reltol to 1e-5 for the extracted block (whole-block note, Settling).
 
-The sources, the pulse and the figures live in benches/release_from_reset.inc. settle.sp runs them on the top cell preamp, and settle_cells.sp on preamp_opamp, preamp_caps and preamp_pseudo joined as in the top cell, so that signoff runs it on each extracted cell while the top cell has no layout. settle_on_the_joined_cells_equals_the_top_cell_at_tt in tests/predictions.rs holds the two equal on the schematic.
+The sources, the pulse and the figures live in benches/release_from_reset.inc. settle.sp runs them on the top cell preamp, and settle_cells.sp on preamp_opamp, preamp_caps and preamp_pseudo joined as in the top cell, so that signoff can run it on each extracted cell without the block's routes. signoff's settle row now runs settle.sp on the extracted block. settle_on_the_joined_cells_equals_the_top_cell_at_tt in tests/predictions.rs holds the two equal on the schematic.
 
 The figures come from `signoff sim signoff/preamp.toml settle_cells --schematic --corner C` after `make views`, on the committed design. The extracted figures are in the pseudoresistor and reset cell note (Extraction).
 

@@ -76,9 +76,9 @@ Predicted and measured figures are below. Predictions are from `make design`. Me
 | gain_5k_mismatch | 39 dB to 41 dB | margin only | | 39.78 dB at worst, sample 17 |
 | noise_3k_mismatch | at most 31 nV/rtHz | margin only | | 22.93 nV/rtHz at worst, sample 18 |
 | noise_1k, stretch | at most 12 nV/rtHz | 41.94, 48.15, 35.77 | slow | 39.18, 45.13, 33.33, missed |
-| area | at most 150,000 um2 | 32,800 um2 | | not measured, the block has no layout |
+| area | at most 150,000 um2 | 32,800 um2 | | 40,165 um2, the drawn block |
 
-Every binding row holds. signoff judges phase_margin on the loop bench that joins the three extracted cells, so its row left signoff/pending once preamp_pseudo was drawn. The other rows stay there until the block is laid out and extracted. With one Cf unit, one added unit halves the gain, so the extra_cf_unit fault is caught by spec:gain_5k/schematic (DR7). The input_pair_quarter fault is caught by spec:noise_3k/schematic.
+Every binding row holds. signoff judges phase_margin on the loop bench that joins the three extracted cells, so its row left signoff/pending once preamp_pseudo was drawn. The whole-block note gives every row on the extracted block, where each holds, so their pending rows are gone. With one Cf unit, one added unit halves the gain, so the extra_cf_unit fault is caught by spec:gain_5k on the extracted block (DR7). The input_pair_quarter fault is caught by spec:noise_3k. The drawn block is 22% larger than the area model, which is a listed miss.
 
 ## Area against noise at 1 kHz
 
