@@ -3,7 +3,7 @@ Design review findings
 
 The review of the plan found ten cases, DR1 to DR10, in which the plan failed, a later study of single devices found DR11 and DR12, the review of the layout plan found DR13 to DR15, and the review of the sized design and the drawn pair found DR16 and DR17. The plan now carries a fix for each. Every row below gives the failing case with its numbers, the severity, the fix, and the test or run that is to cover it. Each row names the part that builds its test by the part's title.
 
-So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, the op, ac, noise, loop and settle benches on the schematic, the optimiser that writes the design file, the input pair cell preamp_pair with the kit's KLayout LVS, the op-amp cell preamp_opamp around it, and the pseudoresistor and reset cell preamp_pseudo. DR1 to DR5 and DR7 to DR12 are covered on the schematic, DR1 also with the op-amp extracted, DR6 in part, since its test against the full grid is a listed miss, DR13 and DR14 for every drawn cell, and DR17 by our own check while the kit's deck has the gap. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
+So far the project has built the Ci/Cf capacitor array cell preamp_caps with its checks, the device tables with the EKV fit and the worked example, the design file of the whole block with its netlists, the bias, noise and loop models, the reset path in the schematic, the op, ac, noise, loop and settle benches on the schematic, the optimiser that writes the design file, the input pair cell preamp_pair with the kit's KLayout LVS, the op-amp cell preamp_opamp around it, the pseudoresistor and reset cell preamp_pseudo, and the whole block preamp. DR1 to DR5 and DR7 to DR12 are covered on the schematic, DR1 also with the op-amp extracted, DR15 by the block, DR16 in part, since the sizing does not take the extracted coupling yet, DR6 in part, since its test against the full grid is a listed miss, DR13 and DR14 for every drawn cell, and DR17 by our own check while the kit's deck has the gap. The other findings wait for the parts that the Status column names. The two weaknesses that random layout faults found in the array are in the second table, with what covers each.
 
 Findings
 --------
@@ -108,13 +108,13 @@ Findings
      - The array's INM is the TopMetal1 pads of the active units inside a ring of VSS dummies, and Metal5 below them is the IN plane and the OUT island. An escape on TopMetal1 between two dummies has 0.6 um after MIM.e on each side, against TM1.a of 1.64 um.
      - INM leaves the array on TopMetal2 over a side of the dummy ring that the OUT and IN exits do not use, and drops to Metal3 through a via stack outside the array.
      - signoff drc and lvs on preamp, and the extracted INM-to-ground and INM-to-OUT capacitance printed beside the values that the sizing used.
-     - Open until the block is assembled. The pair takes INM on a Metal3 trunk, ready for the route from the array. The pair alone put 142.5 fF of wiring on INM in the design of the input pair note, against the 100 fF that the noise model allows for all of INM's routing. The extracted preamp_opamp of the committed design puts 119.1 fF on INM (Op-amp layout). The assembly of the block, with the array's TopMetal2 exit, will cover the finding.
+     - Covered. preamp takes INM out of the array on TopMetal2 over the east side of the dummy ring and down a stack 2 um east of the array, and passes signoff's drc and lvs and the kit's KLayout LVS. The extracted block puts 286.5 fF on INM, 155.9 fF of it to nets other than IN and OUT, against the 100 fF of routing that the noise model allows, and 1.07 fF from INM to OUT, against none in the sizing (Whole block, Extracted coupling).
    * - DR16
      - high
      - One Cf unit of 6 um leaves about 4.5 fF for coupling from INM to OUT outside the array. With 0, 2, 4 and 6 fF added at tt the closed-loop gain at 5 kHz is 39.69, 39.39, 39.10 and 38.82 dB, so about 4.5 fF from the block's routes, the pseudo cell's wiring or an INM route beside OUT takes gain_5k below 39 dB.
      - INM and OUT never cross or run side by side outside the array, and INM is shielded where OUT is near. The block's extracted coupling from INM to OUT and to ground is measured net by net and route by route, and the sizing takes it as an input with the run that made it.
      - The spec group's ac bench on the extracted block at the three corners and the 40 seeds, and the extracted coupling printed beside the figure that the sizing used.
-     - Open until the block is assembled. preamp_pseudo puts INM on its west edge and OUT on its east edge, 219 um apart. Its extraction holds no capacitor from INM to OUT, and through MIDDLE about 0.03 fF, under 1% of the 4.5 fF (Pseudoresistor and reset cell, Extraction). The block's extracted ac bench will cover the finding.
+     - Covered in part. The block's own INM and OUT routes lie 26.2 um apart at their nearest, and the extracted block holds 1.07 fF from INM to OUT, 1.06 fF of it inside the array and none from the block's routes. gain_5k reads 39.95 dB at worst on the extracted block at the three corners and 39.92 dB over the 40 seeds (Whole block). The sizing does not take the extracted coupling as an input yet.
    * - DR17
      - medium
      - With the ThickGateOx of preamp_pair moved 0.3 um east, its west edge runs through the Activ of the n+ ring. The kit's DRC deck, signoff's lvs, the kit's KLayout LVS and both own checks pass, because TGO.a measures only Activ edges inside the oxide and TGO.b only Activ outside it.

@@ -546,6 +546,7 @@ fn an_opamp_wider_than_its_outline_fails() {
     let error = draw_with(&drawn.design, &cells).unwrap_err();
     assert!(matches!(error, PreampError::Cell(_)), "{error}");
     assert!(error.to_string().contains("not the size of its outline"), "{error}");
+    assert!(error.to_string().contains("preamp_opamp is"), "{error}");
 }
 
 #[test]

@@ -354,7 +354,9 @@ fn predict_with_a_broken_design_fails() {
 }
 
 /// The step that the reset switch leaves on OUT when RST falls, which the optimiser's settle
-/// check holds at half the settle band, against the settle bench's fall_step_mv.
+/// check holds at half the settle band, against the settle bench's fall_step_mv on the schematic.
+/// The joined cells' deck runs there at every corner, while settle.sp, tightened for the extracted
+/// block, stops at fast on the schematic.
 #[test]
 fn switch_step_matches_the_settle_bench_at_tt_and_fast() {
     for name in ["tt", "fast"] {
@@ -363,7 +365,7 @@ fn switch_step_matches_the_settle_bench_at_tt_and_fast() {
         let design = Design::load(&root().join(common::DESIGN)).unwrap();
         let sweeps = sulgm::sizing::bias::Sweeps::new(&table);
         let predicted = sulgm::optimize::evaluate::switch_step(&sweeps, &design, &prediction.bias, prediction.network.cf).unwrap();
-        let printed = figures(&format!("settle_{name}"), &bench_deck("settle.sp", corner, &netlist(), ""));
+        let printed = figures(&format!("settle_{name}"), &bench_deck("settle_cells.sp", corner, &netlist(), ""));
         let simulated = figure(&printed, "fall_step_mv").abs() * 1e-3;
         assert_within(&format!("switch step at {name}"), predicted, simulated, SWITCH_STEP_TOLERANCE);
     }

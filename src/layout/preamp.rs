@@ -88,13 +88,21 @@ pub fn draw_preamp(design: &Design) -> Result<Cell, PreampError> {
 
 /// Draws preamp around cells already drawn from the same design.
 pub fn draw_with(design: &Design, cells: &Cells) -> Result<Cell, PreampError> {
-    let planned = PreampPlan::new(&Outlines::new(design).map_err(PreampError::Cell)?);
-    if PreampPlan::new(&cells.outlines()?) != planned {
-        return Err(PreampError::Cell(
-            "a drawn cell is not the size of its outline in the floorplan".into(),
-        ));
+    let outlines = Outlines::new(design).map_err(PreampError::Cell)?;
+    let drawn = cells.outlines()?;
+    let sizes = [
+        (&cells.array.name, outlines.array, drawn.array),
+        (&cells.opamp.name, outlines.opamp, drawn.opamp),
+        (&cells.pseudo.name, outlines.pseudo, drawn.pseudo),
+    ];
+    for (name, planned, drawn) in sizes {
+        if planned != drawn {
+            return Err(PreampError::Cell(format!(
+                "a drawn cell is not the size of its outline in the floorplan: {name} is {drawn:?} nm against {planned:?} nm"
+            )));
+        }
     }
-    assemble(&planned, cells)
+    assemble(&PreampPlan::new(&outlines), cells)
 }
 
 /// A port's only pin, moved to where the cell sits in the block.
