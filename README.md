@@ -52,7 +52,7 @@ A cell may place other cells, moved but neither turned nor mirrored. Its GDS hol
 - Rust with cargo, and the crates gds21, lef21, clap, serde, serde_json, toml, chrono, rust_decimal, indicatif and rayon from crates.io. chrono gives the GDS its fixed dates, rust_decimal the LEF its coordinates, serde_json reads the kit's rule table, indicatif shows the progress of the table build and the search, and rayon runs the search in parallel.
 - ngspice with the ihp-sg13g2 kit under $PDK_ROOT, for the tables and the tests that compare with ngspice.
 - KLayout with its Python module, for the kit's LVS deck and the picture, and the kit's run_lvs.py. PYTHON_EXE names the Python, python3 when unset.
-- signoff, the project's sign-off command, which runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check and the planted faults. Only a last line of SIGNOFF PASS is signed off. Until every open item is built, `signoff run signoff/preamp.toml` ends SIGNOFF OPEN.
+- signoff, the project's sign-off command, which runs the kit's DRC deck, Magic and netgen LVS, extraction, the LEF check and the planted faults. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/preamp.toml` ends SIGNOFF PASS on the committed design, with every row of the specification met on the extracted block. signoff/pending still lists the cells of the next release, the hand-over and the kit's two gaps, which are the project's own rows.
 
 .ci/run installs what is missing, runs `make test`, builds every view and the tables from source, rebuilds the sized design into build/design/preamp.toml, runs `make predict`, `make checks`, `make klayout-lvs` and `signoff run signoff/preamp.toml`, prints signoff/pending and runs the listed misses. signoff's rebuilt check fails when the rebuilt design differs from the committed one. The run fails when the tests, the tables, the sizing, the predictions, our own checks, the kit's KLayout LVS or signoff fail.
 

@@ -1,6 +1,6 @@
 # Whole block
 
-preamp is the top cell of the hydrophone preamplifier. `sulgm layout` draws it from whatever designs/preamp.toml holds. It places preamp_caps, preamp_opamp, which places preamp_pair, and preamp_pseudo as subcells, and routes INM, OUT, IN, VREF, IBIAS, RST and the supplies between them. It passes signoff's drc, lvs, pex and lef and the kit's KLayout LVS, and every row of the specification now runs on its extracted netlist.
+preamp is the top cell of the hydrophone preamplifier. `sulgm layout` draws it from whatever designs/preamp.toml holds. It places preamp_caps, preamp_opamp, which places preamp_pair, and preamp_pseudo as subcells, and routes INM, OUT, IN, VREF, IBIAS, RST and the supplies between them. It passes signoff's drc, lvs, pex and lef and the kit's KLayout LVS, and every row of the specification now runs on its extracted netlist and holds, so `signoff run signoff/preamp.toml` ends SIGNOFF PASS.
 
 ![preamp drawn by KLayout from build/gds/preamp.gds](pictures/preamp.png)
 
