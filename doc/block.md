@@ -18,7 +18,7 @@ preamp is the top cell of the hydrophone preamplifier. `sulgm layout` draws it f
 
 ## Floorplan
 
-src/floorplan/preamp.rs places every cell, strap and route column from the outlines of the three cells alone, so the area model can call it.
+src/floorplan/preamp.rs places every cell, strap and route column from the outlines of the three cells alone, so that `floorplan::preamp::outline` gives the block's size from the design without drawing it.
 
 - The array lies at the west end, with its IN and OUT exits on its south edge.
 - preamp_opamp stands 13 um east of the array, with preamp_pair at its west end, nearest the array.
@@ -148,12 +148,12 @@ OUT never leaves the 50 mV band after the fall. The swing of the chain's inner n
 | routes and spaces | 13,926 | 6,560, a quarter of the cells |
 | preamp | 40,165 | 32,799 |
 
-The drawn block is 22% larger than the model, because the array sets the height and preamp_pseudo the width, and the spaces over preamp_pseudo and between the cells are more than the model's quarter. area_model_is_the_drawn_block_within_5_percent in tests/preamp_layout.rs is a listed miss with both figures. We tried the block's bounding box as the area model, and `sulgm size` then chose another design, with a 6.0 um unit, 80 fingers of 19.65 um by 0.4 um in M1, 90.5 uA and 38,230 um2. That design was not drawn. The area model follows the block when the sizing is next centred on the extracted block, together with the INM coupling above.
+The drawn block is 22% larger than the model, because the array sets the height and preamp_pseudo the width, and the spaces over preamp_pseudo and between the cells are more than the model's quarter. area_model_is_the_drawn_block_within_5_percent in tests/preamp_layout.rs is a listed miss with both figures. We tried the block's bounding box as the area model, and `sulgm size` then chose another design, with a 6.0 um unit, 80 fingers of 19.65 um by 0.4 um in M1, 90.5 uA and 38,230 um2. That design was not drawn. We leave the area model as it is until the sizing is centred on the extracted block, which rebuilds the design in any case.
 
 ## Not covered
 
 - The loop bench still joins the three extracted cells, without the block's routes. It was not compared with a probe in a copy of the extracted top netlist.
-- The crossings and the 40 seeds at slow and fast were run with `signoff sim` only, and `make crossings` was not run on the extracted block.
+- `make crossings` was not run on the extracted block, and the 40 seeds at slow and fast ran only through `signoff sim`.
 - The per-route figures are a hand estimate, checked only in their sum against the extraction.
 - The settle bench runs on the extracted block only at reltol 1e-5 and on the schematic only at 1e-4 (Settling).
 - The ring check leaves the seven Cc units unchecked, and it proves the dummies' ground only up to the array's own VSS port, which LVS joins to the block's.
