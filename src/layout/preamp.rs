@@ -6,13 +6,14 @@ use crate::floorplan::preamp::{
     Outlines, PreampPlan, CELL_NAME, EXIT_WIDTH, IBIAS, IN, INM, OUT, RST, STACK_PAD, STRAP_WIDTH, VDD,
     VREF, VSS,
 };
-use crate::geometry::{cut_positions, Rect};
+use crate::geometry::Rect;
 use crate::kit::layers::{
     Layer, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA3, VIA4,
 };
 use crate::kit::rules;
 use crate::layout::geometry::{Cell, Direction, Port};
-use crate::layout::{array, opamp, pseudo, wires};
+use crate::layout::wires::{self, Cut};
+use crate::layout::{array, opamp, pseudo};
 
 /// Length of a port's pin from the block's edge.
 const PIN_LENGTH: i64 = 1_000;
@@ -126,19 +127,13 @@ fn expect_layer(cell: &Cell, name: &str, (layer, rect): (Layer, Rect), expected:
     Ok(rect)
 }
 
-/// Cuts of a via layer inside an area, each `enclosure` inside its edges, at `space` apart.
+/// Cuts of a via layer inside an area, each `enclosure` inside its edges. Arrays of more than
+/// three Via3 or Via4 cuts in a row need Vn.b1, which both share.
 fn cuts(cell: &mut Cell, layer: Layer, area: &Rect, size: i64, space: i64, enclosure: i64, net: &str) {
-    let columns = cut_positions(area.x0 + enclosure, area.x1 - enclosure, size, space);
-    let rows = cut_positions(area.y0 + enclosure, area.y1 - enclosure, size, space);
-    for y in &rows {
-        for x in &columns {
-            cell.add(layer, Rect::square(*x, *y, size), net);
-        }
-    }
+    wires::cut_grid(cell, Cut { layer, size, space }, area, enclosure, enclosure, net);
 }
 
-/// Via3 cuts where a Metal3 and a Metal4 shape of one net overlap. Arrays of more than three
-/// cuts in a row need Vn.b1, which Via3 and Via4 share.
+/// Via3 cuts where a Metal3 and a Metal4 shape of one net overlap.
 fn via3(cell: &mut Cell, metal3: &Rect, metal4: &Rect, net: &str) -> Result<(), PreampError> {
     let area = metal3
         .intersection(metal4)

@@ -31,11 +31,30 @@ pub fn via_array(cell: &mut Cell, layer: Layer, area: &Rect, enclosure: i64, net
 /// An array of Via2 or Via3 cuts inside an area, each at least `across_x` from its west and east
 /// edges and `across_y` from its south and north edges.
 pub fn via_grid(cell: &mut Cell, layer: Layer, area: &Rect, across_x: i64, across_y: i64, net: &str) {
-    let columns = cut_positions(area.x0 + across_x, area.x1 - across_x, rules::VN_A_SIZE, rules::VN_B_SPACE);
-    let rows = cut_positions(area.y0 + across_y, area.y1 - across_y, rules::VN_A_SIZE, rules::VN_B_SPACE);
+    let cut = Cut {
+        layer,
+        size: rules::VN_A_SIZE,
+        space: rules::VN_B_SPACE,
+    };
+    cut_grid(cell, cut, area, across_x, across_y, net);
+}
+
+/// A cut layer with the size and space of its cuts.
+#[derive(Clone, Copy, Debug)]
+pub struct Cut {
+    pub layer: Layer,
+    pub size: i64,
+    pub space: i64,
+}
+
+/// An array of cuts of any layer inside an area, each at least `across_x` from its west and east
+/// edges and `across_y` from its south and north edges.
+pub fn cut_grid(cell: &mut Cell, cut: Cut, area: &Rect, across_x: i64, across_y: i64, net: &str) {
+    let columns = cut_positions(area.x0 + across_x, area.x1 - across_x, cut.size, cut.space);
+    let rows = cut_positions(area.y0 + across_y, area.y1 - across_y, cut.size, cut.space);
     for y in &rows {
         for x in &columns {
-            cell.add(layer, Rect::square(*x, *y, rules::VN_A_SIZE), net);
+            cell.add(cut.layer, Rect::square(*x, *y, cut.size), net);
         }
     }
 }
