@@ -36,7 +36,16 @@ While RST is low the switch is open and the chain hangs from OUT alone. The pseu
 
 RST is high while VDD comes up and after an overload. The switch joins the chain to INM, and the op-amp drives INM towards VREF through the chain.
 
-The loop with RST high is stable. The loop bench gives 84.3° at tt with RST high against 84.4° with RST low, and 81.9° at fast for both (loop model note). The chain's gate capacitance cuts it off below the crossover, so the loop there sees Cf alone.
+The loop with RST high is stable. The loop bench prints pm_deg with RST low and pm_reset_deg with RST high. On the committed design the two lie within 0.4° of each other at every corner, and the least margin is at fast.
+
+| loop bench (deg) | tt | slow | fast |
+|---|---|---|---|
+| pm_deg, extracted cells | 70.2 | 74.7 | 63.2 |
+| pm_reset_deg, extracted cells | 70.5 | 75.0 | 63.4 |
+| pm_deg, schematic | 75.2 | 78.3 | 70.2 |
+| pm_reset_deg, schematic | 75.5 | 78.6 | 70.3 |
+
+The figures come from `signoff sim signoff/preamp.toml loop --corner tt,slow,fast --samples 0` after `make views`, with and without --schematic. The chain's gate capacitance cuts it off below the crossover, so the loop there sees Cf alone.
 
 The chain is not linear at the rails (reset chain study). With OUT at VDD it carries 93 nA to 239 nA, but with OUT at VSS only 0.8 nA to 7.5 nA, because the devices next to OUT then have little gate drive.
 

@@ -31,7 +31,7 @@ The specification's three corners put the slow process with hot and low supply a
 | fall_step_mv | | 2.21 | 2.96 | 2.55 | 3.26 |
 | final_error_mv | | 16.4 | 11.7 | 15.5 | 19.7 |
 
-Every binding row holds at all four crossings. The stretch row noise_1k is missed at each of them, as at the specification's corners. The largest offset of OUT, 8.8 mV at slow_cold, comes where the pseudoresistor is highest, so that the rounding current of the cap_cmim units moves OUT furthest. The noise at 3 kHz is worst with the slow process and the fast passives, 22.1 nV/rtHz, above the 21.9 nV/rtHz of the slow corner.
+Every binding row of the hand-sized design holds at all four crossings. These figures and this conclusion belong to that design, and the table holds none of the committed design. The stretch row noise_1k is missed at each of them, as at the specification's corners. The largest offset of OUT, 8.8 mV at slow_cold, comes where the pseudoresistor is highest, so that the rounding current of the cap_cmim units moves OUT furthest. The noise at 3 kHz is worst with the slow process and the fast passives, 22.1 nV/rtHz, above the 21.9 nV/rtHz of the slow corner.
 
 ## Seen on the way
 
