@@ -77,7 +77,7 @@ Findings
      - A hard reset switch sets the feedback factor to 1 while Cc is sized for 1/115. With a 1 pF Cc and gm1 of 0.45 mS the unity-gain crossover is near 70 MHz, past the second pole, so the follower rings or oscillates. At release any offset of INM from VREF appears about 100 times larger at OUT.
      - The reset path has a resistance R that keeps the zero 1/(2 pi R Cf) ten times below the normal crossover, about 50 Mohm for a Cf of 0.28 pF, made as a chain of long, narrow hv PMOS devices. Its time constant R Cf is about 14 us.
      - The settle bench at every corner, which must show OUT within 50 mV of VREF and no ringing after release.
-     - Covered on the schematic. The closed path measures 25.7 Mohm to 88.6 Mohm over the five table corners in ``sulgm predict``, and its zero with Cf lies 40.7 to 92.4 times below the loop model's crossover, which tests/predictions.rs requires to be ten times or more at tt, slow and fast. The loop bench with RST high gives 75.5°, 78.6° and 70.3° at tt, slow and fast on the schematic of the committed design, and 70.5°, 75.0° and 63.4° on its extracted cells, within 0.4° of RST low. The settle bench shows 0.25 mV to 0.90 mV peak to peak in the last 0.5 ms before release and 0.12 mV to 0.35 mV at the end of the run.
+     - Covered on the schematic. The closed path measures 25.7 Mohm to 88.6 Mohm over the five table corners in ``sulgm predict``, and its zero with Cf lies 40.7 to 92.4 times below the loop model's crossover, which tests/predictions.rs requires to be ten times or more at tt, slow and fast. On the committed design the loop bench with RST high lies within 0.4° of RST low at tt, slow and fast, on the schematic and on the extracted cells (reset path note, Power-up and overload). The settle bench shows 0.25 mV to 0.90 mV peak to peak in the last 0.5 ms before release and 0.12 mV to 0.35 mV at the end of the run.
 
    * - DR11
      - medium
